@@ -1,0 +1,42 @@
+PYTHON ?= python3
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+
+CELLS := lvs_dummy_pair
+BENCHES :=
+SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+
+.PHONY: all build install netlists benches layouts signoff test characterise clean
+
+all: build signoff
+
+build: install netlists benches layouts
+
+install:
+	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps -e .
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch $(SOURCES)
+	@mkdir -p $(@D)
+	ARETE_NETLIST=cell $(XSCHEM) -o $(@D) $< > build/netlist/$*.xschem.out 2>&1 || { cat build/netlist/$*.xschem.out; exit 1; }
+	@test -s $@
+
+benches: $(BENCHES:%=build/bench/%.spice)
+
+build/bench/%.spice: xschem/%.sch $(SOURCES)
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) $< > build/bench/$*.xschem.out 2>&1 || { cat build/bench/$*.xschem.out; exit 1; }
+	@test -s $@
+
+layouts: netlists
+	$(PYTHON) -m blocks.r2v.build
+
+signoff:
+	signoff run signoff/r2v.toml
+
+test:
+	$(PYTHON) -m pytest -q
+	$(MAKE) all
+
+clean:
+	rm -rf build

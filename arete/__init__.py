@@ -1,0 +1,1 @@
+"""Layout primitives and the read circuit built from them."""

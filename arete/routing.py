@@ -1,0 +1,61 @@
+"""Metal 2 tracks joined by metal 3 trunks."""
+
+from . import rules
+
+VIA2 = rules.VIA2.value
+VIA2_M2_END = rules.VIA2_M2_END.value
+M3_ENCLOSURE = rules.VIA2_M3_ENCLOSURE.value
+TRUNK = VIA2 + 2 * M3_ENCLOSURE
+TRUNK_PITCH = 140
+TRUNK_MIN_LENGTH = 160
+VIA1 = rules.VIA1.value
+VIA1_END = rules.VIA1_METAL_END.value
+
+
+def reach(cell, track, x):
+    """Extend a horizontal metal 2 track so that a trunk at x lands on it."""
+    margin = TRUNK // 2 + VIA2_M2_END + 4
+    if track.x0 <= x - margin and track.x1 >= x + margin:
+        return track
+    x0 = min(track.x0, x - margin)
+    x1 = max(track.x1, x + margin)
+    return cell.add("metal2", x0, track.y0, x1, track.y1)
+
+
+def land(cell, x, track):
+    """Via 2 from a metal 2 track up to a trunk centred at x."""
+    mid = (track.y0 + track.y1) // 2
+    half = VIA2 // 2
+    cell.add("metal2", x - half - VIA2_M2_END, mid - half, x + half + VIA2_M2_END, mid + half)
+    cell.add("via2", x - half, mid - half, x + half, mid + half)
+
+
+def trunk(cell, x, tracks, extra_y=()):
+    """A vertical metal 3 trunk at x joining metal 2 tracks; returns the trunk."""
+    if not tracks:
+        raise ValueError("a trunk needs at least one track")
+    ys = []
+    for track in tracks:
+        reach(cell, track, x)
+        land(cell, x, track)
+        mid = (track.y0 + track.y1) // 2
+        ys.append(mid)
+    ys.extend(extra_y)
+    half = TRUNK // 2
+    y0 = min(ys) - VIA2 // 2 - M3_ENCLOSURE
+    y1 = max(ys) + VIA2 // 2 + M3_ENCLOSURE
+    if y1 - y0 < TRUNK_MIN_LENGTH:
+        grow = TRUNK_MIN_LENGTH - (y1 - y0)
+        y0 -= grow // 2
+        y1 += grow - grow // 2
+    return cell.add("metal3", x - half, y0, x + half, y1)
+
+
+def ring_tap(cell, side, x, y_mid):
+    """A metal 2 stub on a horizontal metal 1 ring side, for a trunk to land on."""
+    half = VIA1 // 2
+    cell.add("metal1", x - half - VIA1_END, side.y0, x + half + VIA1_END, side.y1)
+    y0 = y_mid - half
+    cell.add("metal1", x - half, y0 - VIA1_END, x + half, y0 + VIA1 + VIA1_END)
+    cell.add("via1", x - half, y0, x + half, y0 + VIA1)
+    return cell.add("metal2", x - half - VIA1_END - 40, y0, x + half + VIA1_END + 40, y0 + VIA1)

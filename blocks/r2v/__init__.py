@@ -1,0 +1,1 @@
+"""Placement and routing of the read circuit from the primitives."""

@@ -1,0 +1,53 @@
+Layout primitives
+=================
+
+The primitives draw SkyWater sky130 thick-oxide transistors (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5) as Magic cells. Every primitive returns a cell with its guard ring and dummies, labels for its ports on metal, a SPICE subcircuit of its devices and a match record, which ``Primitive.write`` puts beside the layout as ``CELL.spice`` and ``CELL.match.json`` in build/match/. Coordinates are integers on the 5 nm grid, which is Magic's internal unit for sky130A, and every spacing, width and enclosure comes from arete/rules.py with the name of its SkyWater periphery rule.
+
+Finger row
+----------
+
+A finger row is one diffusion strip with a gate for each letter of a pattern such as ``DABBAD``. Each source and drain column is 0.29 um wide (a 0.17 um contact with 0.06 um to each gate), strapped on local interconnect and metal 1, and taken down to a metal 2 track of its net below the strip. Each gate has a poly contact above the diffusion and runs up on metal 1 to a metal 2 track of its net above the strip. The finger pitch is therefore L + 0.29 um.
+
+The columns are assigned nets by a search over the orientation of every finger. Two neighbouring fingers must agree on the net of the column that they share, so fingers of devices that share only their source come in pairs around each drain. Among the assignments that work, one whose end columns are sources is chosen. A pattern in which some pair of neighbours shares no net stops with an error.
+
+Dummies
+-------
+
+``D`` is a dummy finger and may only stand at the ends of a strip. Its gate is on the off rail of its type (VSS for NMOS, the well potential for PMOS), and its source and drain are both on the net of the diffusion column that it shares with the end of the row, so the outer column is tied to that net. A row that ends on a supply net gets dummies with every terminal on that rail.
+
+The two-finger cell lvs_dummy_pair was built to find out whether ``signoff run`` drops such dummies in LVS. It does not. In a run with only M1 in the schematic, ``signoff run`` reported "nfet_g5v0d10v5: 2 in the layout, 1 in the schematic (parallel ones as one)", because its LVS drops a device only when drain, gate and source are all on one net. Dummies are therefore drawn as explicit instances in every schematic, named MD1, MD2 and so on, one instance for each group of dummies that share a net, with W equal to the group's total width and nf equal to its number of fingers. LVS merges the layout's dummies of one group in parallel and matches them to that instance. Dummies that sit on a supply net have every terminal on that net, so both sides drop them.
+
+Because every dummy is in the schematic, the benches simulate the capacitance that the dummies add to their nets.
+
+Guard ring
+----------
+
+Every primitive is closed by a ring of tap, p tap (mvpsd) around NMOS and n tap (mvnsd) around PMOS. Each side of the ring is 0.29 um of tap with a contact strip, the four sides overlap at the corners, and local interconnect and metal 1 run as closed bands over it. The ring lies 0.37 um from the diffusion (difftap.15b) and clear of the cell's local interconnect and metal 1. For PMOS the n-well covers the devices and the ring with 0.33 um to spare (difftap.17, difftap.19). The tracks of the ring's own net, which carry the dummy gates, are joined to the ring's metal 1 on both sides through via 1.
+
+Arrays and matched devices
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - Arrangement
+   * - finger_row
+     - one device, one strip, a dummy at each end
+   * - interdigitated_array
+     - several devices sharing a net, in one or more rows of the same centred pattern
+   * - matched_mirror
+     - a mirror of integer ratio as an interdigitated row, with an optional cascode row
+   * - cascode_stack
+     - two devices in series sharing the middle diffusion, in the pattern ABBA
+   * - common_centroid_pair
+     - two devices that share no source or drain net, on separate strips as AB over BA
+
+A centred pattern has the same number of fingers of each device on both sides of the centre line. It is searched half by half, so that every neighbouring pair shares a net, and the right half mirrors the left. Devices that share no source or drain net (M3 and M6 of the conveyor, or the two cascodes of a mirror) cannot share a strip, because the shared column would short their nets. They are drawn on separate strips, either as a b b a along one row or as a b over b a, and each strip needs an even finger count so that it ends on its source at both sides.
+
+Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. A block such as the conveyor stacks its primitives in a column and joins the nets between them with one metal 3 trunk per net in a channel on the left, where the port labels are placed. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
+
+Parameter errors
+----------------
+
+Every primitive stops with ``arete.devices.ParameterError`` and a message that names the parameter when it is asked for L under 0.5 um, a finger width under 0.42 um, a device wider than 100 um over its fingers (the widest instance that the kit's model bins cover), zero fingers, a pattern that cannot be balanced or drawn, a dummy inside a row, or a device kind or model other than the two thick-oxide transistors.

@@ -1,0 +1,111 @@
+import concurrent.futures
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+
+REPOSITORY = pathlib.Path(__file__).resolve().parent.parent
+BUILD = REPOSITORY / "build" / "study"
+LIMITS = REPOSITORY / "signoff" / "r2v.limits.toml"
+MAX_PROCESSES = 3
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+FAILURE_PATTERNS = re.compile(
+    r"^\s*error|\berror:|could not find|simulation\(s\) aborted|timestep too small"
+    r"|singular matrix|no such vector|iteration limit reached",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+VALUE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SimulationError(f"model library not found: {path}")
+    return path
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    result = [(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+              for entry in table["corner"]]
+    if not result:
+        raise SimulationError(f"no corners in {LIMITS}")
+    return result
+
+
+def _run_one(folder, deck, timeout):
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice not found on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck)
+    with open(folder / "log.txt", "w") as log:
+        completed = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, timeout=timeout)
+    text = (folder / "log.txt").read_text(errors="replace")
+    if completed.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited with {completed.returncode}")
+    failure = FAILURE_PATTERNS.search(text)
+    if failure:
+        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
+        raise SimulationError(f"{folder}: {line.strip()}")
+    return text
+
+
+def run_decks(decks, group, timeout=900):
+    """Run every deck in its own folder under build/study/<group>/, at most three at once."""
+    base = BUILD / group
+    base.mkdir(parents=True, exist_ok=True)
+    logs = {}
+    with concurrent.futures.ThreadPoolExecutor(MAX_PROCESSES) as pool:
+        futures = {pool.submit(_run_one, base / name, deck, timeout): name
+                   for name, deck in decks.items()}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                logs[futures[future]] = future.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return logs
+
+
+def values(text, names, where):
+    found = {}
+    for name, value in VALUE_LINE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"{where}: cannot read {name} = {value}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{where}: missing {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def table_file(folder, columns):
+    rows = []
+    for line in pathlib.Path(folder).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise SimulationError(f"{folder}: expected {columns} columns, got {len(fields)}")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise SimulationError(f"{folder}: no data")
+    return rows

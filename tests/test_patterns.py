@@ -1,0 +1,193 @@
+import pytest
+
+from arete import primitives
+from arete.devices import ParameterError
+from arete.mos import DUMMY, Strip, assign_columns, check_balance
+from arete.primitives import centred_pattern, mirrored_strips
+
+
+def check_drawable(strip, columns, gates, off_rail):
+    """Every finger spans its own source and drain, and the end dummies are shorted to the end column."""
+    tokens = strip.tokens()
+    assert len(columns) == len(tokens) + 1
+    assert len(gates) == len(tokens)
+    real = [index for index, token in enumerate(tokens) if token != DUMMY]
+    first, last = real[0], real[-1]
+
+    for index in real:
+        device = strip.devices[tokens[index]]
+        left, right = columns[index], columns[index + 1]
+        assert {left, right} == {device.s, device.d}, (strip.pattern, index)
+        assert gates[index] == (device.name, device.g, left == device.s)
+
+    for index in range(first):
+        assert columns[index] == columns[index + 1] == columns[first]
+        assert gates[index] == (DUMMY, off_rail, True)
+    for index in range(last + 1, len(tokens)):
+        assert columns[index] == columns[index + 1] == columns[last + 1]
+        assert gates[index] == (DUMMY, off_rail, True)
+
+
+def sides(pattern):
+    half = len(pattern) // 2
+    return pattern[:half], pattern[len(pattern) - half:]
+
+
+# mirrors that share only the source
+
+@pytest.mark.parametrize("first, second", [(2, 2), (4, 4), (2, 4), (4, 2)])
+def test_mirror_pattern_is_balanced_and_drawable(devices, first, second):
+    pair = {"A": devices["M1"], "B": devices["M4"]}
+    pattern = centred_pattern({"A": first, "B": second}, pair)
+    left, right = sides(pattern)
+    assert (pattern.count("A"), pattern.count("B")) == (first, second)
+    for letter in "AB":
+        assert left.count(letter) == right.count(letter)
+
+    strip = Strip(DUMMY + pattern + DUMMY, pair)
+    columns, gates = assign_columns(strip, "VDD")
+    check_drawable(strip, columns, gates, "VDD")
+
+
+@pytest.mark.parametrize("first, second", [(4, 4), (2, 4), (4, 8)])
+def test_mirror_ends_on_sources(devices, first, second):
+    pair = {"A": devices["M1"], "B": devices["M4"]}
+    pattern = centred_pattern({"A": first, "B": second}, pair)
+    columns, _ = assign_columns(Strip(DUMMY + pattern + DUMMY, pair), "VDD")
+    assert columns[1] == columns[-2] == "VDD"
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6])
+def test_finger_row_ends_on_sources(devices, fingers):
+    strip = Strip(DUMMY + "A" * fingers + DUMMY, {"A": devices["M3"]})
+    columns, gates = assign_columns(strip, "VSS")
+    check_drawable(strip, columns, gates, "VSS")
+    assert columns[0] == columns[1] == columns[-2] == columns[-1] == "MTJ"
+
+
+def test_single_device_odd_count_takes_the_middle(devices):
+    assert centred_pattern({"A": 3}, {"A": devices["M1"]}) == "AAA"
+
+
+# cascode stacks
+
+@pytest.mark.parametrize("pattern", ["DABD", "DABBAD", "DABBAABD"])
+def test_cascode_pattern_is_drawable(devices, pattern):
+    strip = Strip(pattern, {"A": devices["M1"], "B": devices["M2"]})
+    columns, gates = assign_columns(strip, "VDD")
+    check_drawable(strip, columns, gates, "VDD")
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+def test_cascode_stack_pattern_is_drawable(devices, fingers):
+    stack = primitives.cascode_stack("stack", devices["M1"], devices["M2"], fingers, 0.5, 1.0)
+    row = stack.cell.match["rows"][0]
+    strip = Strip(row["patterns"][0], {"A": devices["M1"], "B": devices["M2"]})
+    columns, gates = assign_columns(strip, "VDD")
+    check_drawable(strip, columns, gates, "VDD")
+    assert row["columns"][0] == columns
+    assert columns[1] == "VDD"
+
+
+# balance check
+
+def test_balance_accepts_a_centred_row():
+    check_balance([list("DABBAD"), list("DBAABD")])
+
+
+def test_balance_refuses_more_fingers_on_the_left():
+    with pytest.raises(ParameterError, match=r"device A has 2 fingers left .* and 1 right"):
+        check_balance([list("DAABAD")])
+
+
+def test_balance_refuses_more_fingers_on_the_right():
+    with pytest.raises(ParameterError, match=r"device A has 1 fingers left .* and 2 right"):
+        check_balance([list("DABAAD")])
+
+
+def test_balance_counts_over_all_rows():
+    check_balance([list("DAABAD"), list("DABAAD")])
+    with pytest.raises(ParameterError, match=r"device A has 4 fingers left .* and 2 right"):
+        check_balance([list("DAABAD"), list("DAABAD")])
+
+
+# devices that share no net
+
+def test_unshared_pair_has_no_centred_pattern(devices):
+    with pytest.raises(ParameterError, match=r"M3 .* M6"):
+        centred_pattern({"A": 2, "B": 2}, {"A": devices["M3"], "B": devices["M6"]})
+
+
+def test_unshared_neighbours_are_refused(devices):
+    strip = Strip("DABD", {"A": devices["M3"], "B": devices["M6"]})
+    with pytest.raises(ParameterError, match="share no source or drain net"):
+        assign_columns(strip, "VSS")
+
+
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_mirrored_strips_end_on_sources(devices, fingers):
+    pair = {"A": devices["M3"], "B": devices["M6"]}
+    strips = mirrored_strips(pair, {"A": fingers, "B": fingers})
+    assert [set(strip.devices) for strip in strips] == [{"A"}, {"B"}, {"B"}, {"A"}]
+    for strip in strips:
+        (letter, device), = strip.devices.items()
+        assert strip.pattern == DUMMY + letter * (fingers // 2) + DUMMY
+        columns, gates = assign_columns(strip, "VSS")
+        check_drawable(strip, columns, gates, "VSS")
+        assert columns[1] == columns[-2] == device.s
+
+
+@pytest.mark.parametrize("fingers", [2, 6])
+def test_mirrored_strips_need_a_multiple_of_four(devices, fingers):
+    pair = {"A": devices["M3"], "B": devices["M6"]}
+    with pytest.raises(ParameterError, match=rf"M3: {fingers} fingers"):
+        mirrored_strips(pair, {"A": fingers, "B": 4})
+
+
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_common_centroid_pair_ends_on_sources(devices, fingers):
+    pair = primitives.common_centroid_pair("pair", "n", devices["M3"], devices["M6"], fingers, 1.0, 1.0, "VSS")
+    rows = pair.cell.match["rows"]
+    ends = [[(columns[1], columns[-2]) for columns in row["columns"]] for row in rows]
+    assert ends == [[("MTJ", "MTJ"), ("VBIAS", "VBIAS")], [("VBIAS", "VBIAS"), ("MTJ", "MTJ")]]
+    for row in rows:
+        for pattern in row["patterns"]:
+            assert pattern == DUMMY + "A" * (fingers // 2) + DUMMY
+
+
+@pytest.mark.parametrize("fingers", [2, 6])
+def test_common_centroid_pair_needs_a_multiple_of_four(devices, fingers):
+    with pytest.raises(ParameterError, match=rf"{fingers} fingers"):
+        primitives.common_centroid_pair("pair", "n", devices["M3"], devices["M6"], fingers, 1.0, 1.0, "VSS")
+
+
+# patterns that cannot be drawn
+
+@pytest.mark.parametrize("first, second", [(1, 1), (3, 1), (1, 3)])
+def test_two_odd_counts_cannot_be_balanced(devices, first, second):
+    with pytest.raises(ParameterError, match=r"finger counts of M1, M4 are odd"):
+        centred_pattern({"A": first, "B": second}, {"A": devices["M1"], "B": devices["M4"]})
+
+
+def test_odd_middle_without_a_shared_net_fails(devices):
+    with pytest.raises(ParameterError, match=r"M1 x 1, M4 x 2"):
+        centred_pattern({"A": 1, "B": 2}, {"A": devices["M1"], "B": devices["M4"]})
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("ADA", "dummy may only stand at the ends"),
+    ("DADAD", "dummy may only stand at the ends"),
+    ("DDD", "has no device finger"),
+    ("", "empty pattern"),
+    ("DAZD", "unknown device 'Z'"),
+])
+def test_bad_pattern_fails(devices, pattern, message):
+    with pytest.raises(ParameterError, match=message):
+        assign_columns(Strip(pattern, {"A": devices["M1"]}), "VDD")
+
+
+@pytest.mark.parametrize("pattern", ["A", "DAD", "DAAD", "AAD"])
+def test_pattern_inside_the_limits_passes(devices, pattern):
+    strip = Strip(pattern, {"A": devices["M1"]})
+    columns, gates = assign_columns(strip, "VDD")
+    check_drawable(strip, columns, gates, "VDD")

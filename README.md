@@ -1,0 +1,28 @@
+# ARETE
+
+ARETE is a Python library that writes Magic layouts of matched analog primitives for the SkyWater sky130 thick-oxide devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 at 3.3 V), and the current-conveyor resistance-to-voltage read circuit of "Performance of a Resistance-To-Voltage Read Circuit for Sensing Magnetic Tunnel Junctions" (section II) built from them.
+
+## Set-up
+
+The machine must have Magic, Netgen, xschem, ngspice, KLayout and the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not provide.
+
+```
+make        # build every netlist, bench and layout, then run signoff run signoff/r2v.toml
+make test   # the unit tests, then everything that make does
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2v.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| arete/ | rules, shapes, Magic writer, finger rows, primitives, guard rings, routing, netlist reader |
+| blocks/r2v/ | the cells of the read circuit, placed and routed from the primitives |
+| xschem/ | schematics, symbols and testbenches, with the project's xschemrc |
+| study/ | schematic studies that chose the topology |
+| signoff/ | r2v.toml, the specification's r2v.limits.toml and the pending list |
+| tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | primitives, conveyor, design review |
+
+Built views go to build/ and are never committed. `make build` writes the netlists, decks and layouts without running signoff. `.ci/run` installs the Python packages into build/venv and any missing Debian package, and runs `make test`.
