@@ -1,7 +1,7 @@
 PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := lvs_dummy_pair
+CELLS := lvs_dummy_pair r2v_conveyor
 BENCHES :=
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 

@@ -1,6 +1,9 @@
 """A block of primitives stacked in a column, joined by metal 3 trunks in a channel on the left."""
 
+import json
+
 from . import routing, rules
+from .devices import MODELS
 from .geometry import Cell, bbox
 
 GAP = 120
@@ -25,6 +28,7 @@ class Block:
         self.parts = parts
         self.port_nets = list(ports)
         self.tracks = {}
+        self.spurs = {}
         self.offsets = []
         self._place()
         self.trunks = self._route(order or self.port_nets)
@@ -32,6 +36,7 @@ class Block:
             if net not in self.trunks:
                 raise ValueError(f"block {name}: port {net} reaches no primitive")
             self.cell.label(net, self.trunks[net])
+        self.cell.match = self.match_record()
 
     def _place(self):
         y = 0
@@ -49,6 +54,9 @@ class Block:
             self.offsets.append((dx, dy))
             for net, rects in part.tracks.items():
                 self.tracks.setdefault(net, []).append(rects[0].moved(dx, dy))
+            if part.body not in part.tracks:
+                bottom, _, left, _ = part.ring_sides
+                self.spurs.setdefault(part.body, []).append((bottom.moved(dx, dy), left.moved(dx, dy)))
             top = y1 + dy
             previous = (top, None if well is None else (well[0] + dx, well[1] + dy, well[2] + dx, well[3] + dy))
             y = top
@@ -56,12 +64,29 @@ class Block:
     def _route(self, order):
         left = bbox(self.cell.rects)[0]
         trunks = {}
-        nets = [net for net in order if net in self.tracks]
+        nets = [net for net in order if net in self.tracks or net in self.spurs]
         nets += [net for net in self.tracks if net not in nets and len(self.tracks[net]) > 1]
         for index, net in enumerate(nets):
             x = left - CHANNEL_GAP - routing.TRUNK // 2 - index * routing.TRUNK_PITCH
-            trunks[net] = routing.trunk(self.cell, x, self.tracks[net])
+            tracks = list(self.tracks.get(net, []))
+            tracks += [self._spur(bottom, side, x) for bottom, side in self.spurs.get(net, [])]
+            trunks[net] = routing.trunk(self.cell, x, tracks)
         return trunks
+
+    def _spur(self, bottom, side, x):
+        """Metal 1 from a ring's bottom corner out to a via 1 just right of the trunk at x.
+
+        A ring whose body net has no track of its own reaches its trunk this way.
+        The spur grows only outwards, so the ring's spacing to its contents holds.
+        """
+        via = routing.VIA1
+        end = routing.VIA1_END
+        via_x = x + routing.TRUNK // 2 + 40
+        y1 = bottom.y1
+        y0 = y1 - via - 2 * end
+        self.cell.add("metal1", via_x - end, y0, side.x1, y1)
+        self.cell.add("via1", via_x, y0 + end, via_x + via, y0 + end + via)
+        return self.cell.add("metal2", via_x - end, y0 + end, via_x + via + end, y0 + end + via)
 
     def devices(self):
         rows = []
@@ -77,3 +102,16 @@ class Block:
 
     def match_record(self):
         return {"cell": self.cell.name, "parts": [part.cell.match for part in self.parts]}
+
+    def subcircuit(self):
+        lines = [f".subckt {self.cell.name} {' '.join(self.port_nets)}"]
+        for device in self.devices() + self.dummy_instances():
+            lines.append(
+                f"X{device['name']} {device['d']} {device['g']} {device['s']} {device['b']} "
+                f"{MODELS[device['kind']]} L={device['l_um']:g} W={device['w_um']:g} nf={device['fingers']}")
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"
+
+    def write(self, folder):
+        (folder / f"{self.cell.name}.match.json").write_text(json.dumps(self.cell.match, indent=1) + "\n")
+        (folder / f"{self.cell.name}.spice").write_text(self.subcircuit())

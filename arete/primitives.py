@@ -213,6 +213,8 @@ def interdigitated_array(name, kind, devices, counts, length_um, finger_width_um
     device's total fingers, which are shared evenly among the rows.
     """
     length, width = _sizes(length_um, finger_width_um)
+    if DUMMY in devices:
+        raise ParameterError(f"the letter {DUMMY} marks a dummy finger and cannot name device {devices[DUMMY].name}")
     for letter, device in devices.items():
         if device.kind != kind:
             raise ParameterError(f"device {device.name} is {device.kind}-type in a {kind}-type array")
@@ -247,7 +249,10 @@ def matched_mirror(name, kind, reference, outputs, fingers, length_um, finger_wi
     """
     devices = {}
     counts = {}
-    for letter, device in zip("ABCDEFGH", [reference] + list(outputs)):
+    letters = [letter for letter in "ABCEFGHIJK" if letter != DUMMY]
+    if len(outputs) + 1 > len(letters):
+        raise ParameterError(f"a mirror of {len(outputs) + 1} devices has more than {len(letters)}")
+    for letter, device in zip(letters, [reference] + list(outputs)):
         devices[letter] = device
         counts[letter] = check_fingers(device.name, fingers.get(device.name, 0))
     length, width = _sizes(length_um, finger_width_um)

@@ -9,7 +9,7 @@ import tomllib
 REPOSITORY = pathlib.Path(__file__).resolve().parent.parent
 BUILD = REPOSITORY / "build" / "study"
 LIMITS = REPOSITORY / "signoff" / "r2v.limits.toml"
-MAX_PROCESSES = 3
+MAX_PROCESSES = 4
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 

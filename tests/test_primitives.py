@@ -512,3 +512,24 @@ def test_magic_writes_a_two_finger_row(devices, tmp_path):
     assert mag.is_file() and gds.is_file()
     assert gds.stat().st_size > 0
     assert "tech sky130A" in mag.read_text().splitlines()[:3]
+
+
+# device letters
+
+def test_mirror_of_four_devices_draws_every_device():
+    gate, supply = "PGATE", "VDD"
+    devices = [Device(name, "p", drain, gate, supply, supply)
+               for name, drain in (("M1A", "P1"), ("M1B", "P1"), ("M4A", "P4"), ("M4B", "P4"))]
+    mirror = primitives.matched_mirror("mirror4", "p", devices[0], devices[1:],
+                                       {device.name: 4 for device in devices}, 0.5, 1.0, supply)
+    fingers = {device["name"]: device["fingers"] for device in mirror.cell.match["devices"]}
+    assert fingers == {"M1A": 4, "M1B": 4, "M4A": 4, "M4B": 4}
+    pattern = mirror.cell.match["rows"][0]["patterns"][0]
+    assert pattern.startswith(DUMMY) and pattern.endswith(DUMMY)
+    assert pattern.count(DUMMY) == 2
+
+
+def test_array_device_named_like_a_dummy_fails(devices):
+    with pytest.raises(ParameterError, match="marks a dummy"):
+        primitives.interdigitated_array("array", "p", {"D": devices["M1"], "B": devices["M4"]},
+                                        {"D": 2, "B": 2}, 0.5, 1.0, "VDD")
