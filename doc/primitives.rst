@@ -15,7 +15,7 @@ Dummies
 
 ``D`` is a dummy finger and may only stand at the ends of a strip. Its gate is on the off rail of its type (VSS for NMOS, the well potential for PMOS), and its source and drain are both on the net of the diffusion column that it shares with the end of the row, so the outer column is tied to that net. A row that ends on a supply net gets dummies with every terminal on that rail.
 
-The two-finger cell lvs_dummy_pair was built to find out whether ``signoff run`` drops such dummies in LVS. It does not. In a run with only M1 in the schematic, ``signoff run`` reported "nfet_g5v0d10v5: 2 in the layout, 1 in the schematic (parallel ones as one)", because its LVS drops a device only when drain, gate and source are all on one net. Dummies are therefore drawn as explicit instances in every schematic, named MD1, MD2 and so on, one instance for each group of dummies that share a net, with W equal to the group's total width and nf equal to its number of fingers. LVS merges the layout's dummies of one group in parallel and matches them to that instance. Dummies that sit on a supply net have every terminal on that net, so both sides drop them.
+The two-finger cell lvs_dummy_pair was built to find out whether ``signoff run`` drops such dummies in LVS. It does not. In ``signoff run signoff/r2v.toml --only lvs`` (signoff 1.6c) on a copy of the project whose lvs_dummy_pair schematic had only M1, the layout being unchanged, it reported "nfet_g5v0d10v5: 2 in the layout, 1 in the schematic (parallel ones as one)", signoff drops only shorted dummies, and these are not shorted, because their gate is on the off rail and their source and drain on the signal net. Dummies are therefore drawn as explicit instances in every schematic, named MD1, MD2 and so on, one instance for each group of dummies that share a net, with W equal to the group's total width and nf equal to its number of fingers. LVS merges the layout's dummies of one group in parallel and matches them to that instance. Dummies that sit on a supply net have every terminal on that net, so both sides drop them.
 
 Because every dummy is in the schematic, the benches simulate the capacitance that the dummies add to their nets.
 

@@ -1,0 +1,312 @@
+Current conveyor
+================
+
+The current conveyor holds the MTJ node at V_bias and carries I_mtj = V_bias / R_mtj out of the supply, as in section II of "Performance of a Resistance-To-Voltage Read Circuit for Sensing Magnetic Tunnel Junctions". The PMOS mirror M1, M4 makes the replica branch M4 to M6 carry the same current as the sense branch M1 to M3, so the gate-source voltages of M3 and M6 match and the source of M3 (the MTJ node) follows the source of M6 (VBIAS). Cell r2v_conveyor adds three things to the paper's six transistors, each chosen by the topology study below: cascodes M2 and M5 in n-wells tied to their own sources, NMOS drain cascodes M19 and M20 that hold the drains of M3 and M6 at the same voltage, and a wide-swing bias for both cascode gates. A start-up branch M23 to M25 pulls the PMOS gate down until the loop conducts.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - VBIAS
+     - input
+     - 0.1 V clamp reference, which sinks the replica branch current (I_mtj)
+   * - MTJ
+     - analog
+     - to the MTJ, whose other end is VSS
+   * - PGATE
+     - output
+     - PMOS mirror gate, for the comparator's copy of I_mtj
+   * - PCASC
+     - output
+     - PMOS cascode gate, for the comparator's cascode
+
+Devices
+-------
+
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes are provisional: the PMOS and clamp sizes come from equations (1) and (2) evaluated in the study below, and the coded extraction and sizing replace them later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Fingers
+     - Function
+   * - M1, M4
+     - p
+     - 2 x 57 / 0.5
+     - 2 x 8
+     - PMOS mirror, body VDD
+   * - M2, M5
+     - p
+     - 2 x 57 / 0.5
+     - 2 x 8
+     - cascodes, each in a well on its own source (P1, P4)
+   * - M3, M6
+     - n
+     - 100 / 1
+     - 16
+     - clamp pair, MTJ and VBIAS at their sources
+   * - M19, M20
+     - n
+     - 50 / 0.5
+     - 8
+     - drain cascodes of M3 and M6, gate NCASC
+   * - M17, M18
+     - p, n
+     - 1.6 / 1, 3 / 5
+     - 1, 2
+     - wide-swing bias of PCASC, M18 mirrored from M21
+   * - M21, M22
+     - n, p
+     - 3 / 5, 5 / 0.5
+     - 2, 1
+     - NCASC diode and its current from the PMOS mirror
+   * - M23
+     - n
+     - 1 / 1
+     - 1
+     - start-up pull-down of PGATE
+   * - M24, M25
+     - p, n
+     - 0.42 / 8, 2 / 1
+     - 1, 1
+     - start-up detector: M24 pulls NSTART up, M25 pulls it down once NGATE rises
+
+Topology study
+--------------
+
+The study netlists each candidate, runs the operating point at every corner of the specification with VDD at its corner value and 0.1 V below and above it, for R_mtj of 500 ohm and 1 kohm, and a 10 MHz toggle transient at tt and ss_cold. The table was made by ``python3 study/conveyor_topology.py`` (259 ngspice runs, 356 s on four cores), whose full report is committed as study/conveyor/topology.txt. Each candidate was run with M3 and M6 at L = 0.5 um and at L = 1 um, at the same W/L. V_mtj is in mV; the window columns are the lowest and highest V_mtj from 10 ns after each toggle to the next one, at tt and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - L of M3, M6
+     - V_mtj min
+     - V_mtj max
+     - Worst case
+     - 90 to 110 mV
+     - Window min
+     - Window max
+   * - a: diode cascode, M2 and M5 body at VDD
+     - 0.5
+     - 58.3
+     - 127.6
+     - sf_cold, 2.9 V, 500 ohm
+     - miss
+     - 73.3
+     - 100.2
+   * - a
+     - 1
+     - 64.8
+     - 103.7
+     - sf_cold, 2.9 V, 500 ohm
+     - miss
+     - 89.7
+     - 99.8
+   * - b: diode cascode, M2 and M5 in own wells
+     - 0.5
+     - 79.6
+     - 132.2
+     - ff_hot, 3.7 V, 1 kohm
+     - miss
+     - 83.9
+     - 105.8
+   * - b
+     - 1
+     - 93.8
+     - 104.5
+     - sf_cold, 2.9 V, 500 ohm
+     - pass
+     - 96.4
+     - 100.7
+   * - c: wide-swing bias, own wells
+     - 0.5
+     - 109.6
+     - 151.3
+     - ff_hot, 3.7 V, 1 kohm
+     - miss
+     - 111.5
+     - 127.5
+   * - c
+     - 1
+     - 101.4
+     - 108.4
+     - ff_hot, 3.7 V, 500 ohm
+     - pass
+     - 101.6
+     - 104.0
+   * - d: c with NMOS drain cascodes M19, M20
+     - 0.5
+     - 101.0
+     - 105.8
+     - ff_hot, 3.7 V, 500 ohm
+     - pass
+     - 101.1
+     - 102.8
+   * - d
+     - 1
+     - 100.6
+     - 103.3
+     - ff_hot, 3.7 V, 500 ohm
+     - pass
+     - 100.5
+     - 101.8
+   * - e: c with a cascode over M3 biased by a diode stacked on M6
+     - 0.5
+     - 96.4
+     - 102.7
+     - fs_cold, 2.9 V, 500 ohm
+     - pass
+     - 98.6
+     - 100.3
+   * - e
+     - 1
+     - 95.2
+     - 101.6
+     - fs_cold, 2.9 V, 500 ohm
+     - pass
+     - 98.5
+     - 100.2
+
+With the cascodes in the supply well (a), the body effect takes M2 out of saturation at the 3.0 V corners and V_mtj falls to 58 mV. Own wells (b) recover the low corners, but at L = 0.5 um the drain voltage difference of M3 and M6 at ff_hot lifts V_mtj to 132 mV. The wide-swing bias (c) gives the most headroom but leaves M3 and M6 with unequal drains. Candidate d, which equalises the drains with M19 and M20, has the smallest spread at both lengths, and d at L = 1 um is the chosen topology. It keeps V_mtj between 100.6 and 103.3 mV at every corner and supply, and moves it by less than 0.3 mV over the 0.2 V supply range at any corner, which is the clamp movement that the supply-step case of the design review asks to keep under about 7 mV.
+
+Chosen topology
+---------------
+
+.. list-table:: V_mtj (mV) at VDD - 0.1 V, VDD and VDD + 0.1 V, and supply current at VDD with 500 ohm
+   :header-rows: 1
+
+   * - Corner
+     - 500 ohm
+     - 1 kohm
+     - I_VDD (uA)
+   * - tt
+     - 101.47 to 101.67
+     - 101.41 to 101.57
+     - 440.4
+   * - ss_cold
+     - 100.63 to 100.85
+     - 100.76 to 100.94
+     - 433.1
+   * - ss_hot
+     - 101.57 to 101.83
+     - 101.57 to 101.76
+     - 435.1
+   * - ff_cold
+     - 101.53 to 101.69
+     - 101.40 to 101.53
+     - 449.4
+   * - ff_hot
+     - 103.05 to 103.28
+     - 102.62 to 102.80
+     - 451.4
+   * - sf_cold
+     - 100.66 to 100.87
+     - 100.69 to 100.86
+     - 434.2
+   * - fs_cold
+     - 100.90 to 101.13
+     - 101.04 to 101.22
+     - 437.6
+
+In the 10 MHz toggle run, V_mtj settles to within 1 mV of its final value 8.9 ns after a toggle at tt and 7.6 ns at ss_cold, and to within 5 mV in 1.9 ns. With 20 mismatch samples at tt (tt_mm, seeds 1 to 20) V_mtj lies between 98.38 and 107.81 mV over both states and all three supplies.
+
+The supply current is about 440 uA in the 500 ohm state, because the replica branch carries the full I_mtj into VBIAS. The plan budgeted a half-scale replica. A half-scale M4 to M6 would save about 100 uA in this state, but would give up the equal current densities of M3 and M6 that the clamp relies on, so the power budget is rechecked with the comparator.
+
+Start-up
+--------
+
+Without a start-up device the loop can rest with every transistor off, because only M3 can draw current through M1 and only M5 can lift the gates of M3 and M6. M24, a long weak PMOS, pulls NSTART up, and M23 then pulls PGATE down until M5 lifts NGATE, when M25 pulls NSTART low and turns M23 off. The study simulated start-up from discharged nodes at every corner, with VDD ramped in 10 ns and in 100 us, VBIAS present from the start or ramped after VDD, and R_mtj at 500 ohm and 1 kohm.
+
+.. list-table:: Start-up, time from the start of the VDD ramp to V_mtj inside 90 to 110 mV for good
+   :header-rows: 1
+
+   * - Circuit
+     - 10 ns ramp
+     - 100 us ramp, VBIAS first
+     - 100 us ramp, VBIAS after VDD
+   * - with M23 to M25
+     - 0.018 to 0.026 us at every corner
+     - 32.8 to 52.9 us
+     - 186.9 to 189.3 us (VBIAS ramps from 100 to 200 us)
+   * - without
+     - 0.46 us at ff_hot; at every other corner V_mtj was still under 0.1 mV at the end of the run (2.03 us)
+     - 123 us at tt, 33 to 49 us at ss_hot and ff_hot, never at the four cold corners (run to 302 us)
+     - 200 us at tt, 187 to 188 us at ss_hot and ff_hot, never at the four cold corners
+
+Once running, M24 and M25 draw 2.2 to 6.9 uA, M23 carries under 0.5 nA, and the start-up branch shifts V_mtj by less than 4 uV.
+
+Sizing
+------
+
+The study reads K and V_T of both devices at every corner from the steepest slope of the square root of the drain current of a diode-connected device, and evaluates equations (1) and (2) at each corner at its own VDD and at 2.9 V. The largest aspect ratio, 76.8 for M3 and M6 and 179.3 for the PMOS devices, comes from sf_cold at 2.9 V, where the headroom D is 0.573 V. With a margin of 1.25 this asks for 96.0 and 224.1; the drawn devices have 100 and 228. These sizes are provisional until the sizing is coded.
+
+.. list-table:: Kit parameters read by the study (K in uA/V2, V_T in V)
+   :header-rows: 1
+
+   * - Corner
+     - K_N (L = 1 um)
+     - V_TN
+     - K_P (L = 0.5 um)
+     - V_TP
+   * - tt
+     - 95.4
+     - 0.769
+     - 47.5
+     - -0.897
+   * - ss_cold
+     - 138.9
+     - 0.892
+     - 59.4
+     - -1.071
+   * - ss_hot
+     - 58.3
+     - 0.669
+     - 34.2
+     - -0.779
+   * - ff_cold
+     - 146.0
+     - 0.826
+     - 65.0
+     - -0.965
+   * - ff_hot
+     - 61.6
+     - 0.602
+     - 37.4
+     - -0.675
+   * - sf_cold
+     - 142.6
+     - 0.784
+     - 61.1
+     - -1.113
+   * - fs_cold
+     - 142.1
+     - 0.934
+     - 63.1
+     - -0.923
+
+Layout
+------
+
+The layout is generated from the netlisted schematic by ``python -m blocks.r2v.build``, and every part is a primitive with its own guard ring and end dummies. From the bottom, the column holds M3 and M6 as a common-centroid pair on separate strips (AB over BA, each strip of 8 fingers between two dummies), M19 and M20 in the same arrangement, M21 and M18 as a matched mirror, the start-up and bias devices as finger rows, the PMOS mirror M1A, M1B, M4A and M4B as one interdigitated row of 32 fingers, and M2 and M5 as interdigitated rows in n-wells of their own. The nets between the parts run on metal 3 trunks in a channel on the left. Rings whose body net has no track of their own (the NMOS pairs on VSS) reach the VSS trunk through a metal 1 spur from their bottom corner.
+
+The cell is 5292.8 um2 (``signoff run signoff/r2v.toml --only drc,lvs,pex``), against about 1400 um2 that the plan's area budget gives the conveyor. Most of the excess is the single column, in which each small part takes the full width and each n-well is 2 um from the next. The area row is judged on the whole read circuit and stays open.
+
+Sign-off
+--------
+
+r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV from 10 ns after each toggle to the next, at every corner and over 20 mismatch samples, on the extracted cell, and a start-up row holds the start from discharged nodes.

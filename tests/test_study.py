@@ -1,0 +1,164 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "study"))
+
+import conveyor_topology  # noqa: E402
+import kit_provisional  # noqa: E402
+import ngspice_jobs  # noqa: E402
+
+HALF = conveyor_topology.TOGGLE_PERIOD / 2
+STEP = 0.1e-9
+
+
+# kit parameters
+
+def square_law_sweep(k_value, threshold, aspect, polarity=1):
+    rows = []
+    for index in range(0, 721):
+        gate = index * 0.005
+        current = 0.5 * k_value * aspect * max(gate - threshold, 0.0) ** 2
+        rows.append((polarity * gate, current))
+    return rows
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_extract_recovers_square_law_parameters(polarity):
+    k_value, threshold, aspect = 95.4e-6, 0.769, 10.0
+    found_k, found_threshold = kit_provisional.extract(square_law_sweep(k_value, threshold, aspect, polarity), aspect)
+    assert found_k == pytest.approx(k_value, rel=1e-3)
+    assert found_threshold == pytest.approx(threshold, abs=0.005)
+
+
+def test_extract_without_current_fails():
+    rows = [(index * 0.005, 0.0) for index in range(100)]
+    with pytest.raises(ngspice_jobs.SimulationError):
+        kit_provisional.extract(rows, 10.0)
+
+
+def test_minimum_aspect_by_hand():
+    # sf_cold at 2.9 V: D = 2.9 - 1.113 - 1.113 - 0.1 = 0.574 V
+    room = kit_provisional.headroom(2.9, 0.784, 1.113, 0.1)
+    assert room == pytest.approx(0.574)
+    expected = 18 * 0.1 / (61.1e-6 * 500) / 0.574 ** 2
+    assert kit_provisional.minimum_aspect(61.1e-6, 2.9, 0.784, 1.113, 0.1, 500) == pytest.approx(expected)
+    assert expected == pytest.approx(178.8, abs=0.1)
+
+
+@pytest.mark.parametrize("threshold_n, threshold_p", [(0.9, 0.7), (0.7, 0.9)])
+def test_headroom_takes_the_larger_threshold(threshold_n, threshold_p):
+    room = kit_provisional.headroom(3.0, threshold_n, threshold_p, 0.1)
+    assert room == pytest.approx(3.0 - threshold_p - 0.9 - 0.1)
+
+
+def test_no_headroom_fails():
+    with pytest.raises(ValueError, match="no headroom"):
+        kit_provisional.minimum_aspect(60e-6, 2.0, 1.0, 1.0, 0.1, 500)
+
+
+# toggle windows
+
+def toggle_rows(periods=3, low=0.101, high=0.099, glitch=None):
+    rows = []
+    stop = periods * conveyor_topology.TOGGLE_PERIOD
+    for index in range(round(stop / STEP) + 1):
+        time_point = index * STEP
+        state = int(time_point // HALF) % 2
+        value = low if state == 0 else high
+        if glitch and abs(time_point - glitch[0]) < STEP / 2:
+            value = glitch[1]
+        rows.append((time_point, value, float(state)))
+    return rows
+
+
+def test_window_limits_by_state():
+    limits, _ = conveyor_topology.window_limits(toggle_rows())
+    assert limits[500] == pytest.approx((101.0, 101.0))
+    assert limits[1000] == pytest.approx((99.0, 99.0))
+
+
+@pytest.mark.parametrize("low, high", [(0.101, 0.099), (0.099, 0.101)])
+def test_window_limits_keep_states_apart(low, high):
+    limits, _ = conveyor_topology.window_limits(toggle_rows(low=low, high=high))
+    assert limits[500][0] == pytest.approx(low * 1000)
+    assert limits[1000][0] == pytest.approx(high * 1000)
+
+
+def test_glitch_just_inside_the_window_is_seen():
+    start = 2 * HALF + 10e-9
+    limits, _ = conveyor_topology.window_limits(toggle_rows(glitch=(start + 0.2e-9, 0.080)))
+    assert limits[500][0] == pytest.approx(80.0)
+
+
+def test_glitch_just_before_the_window_is_not_seen():
+    start = 2 * HALF + 10e-9
+    limits, _ = conveyor_topology.window_limits(toggle_rows(glitch=(start - 0.2e-9, 0.080)))
+    assert limits[500][0] == pytest.approx(101.0)
+
+
+def test_settling_counts_the_last_excursion():
+    rows = toggle_rows(glitch=(2 * HALF + 3e-9, 0.090))
+    _, settle = conveyor_topology.window_limits(rows)
+    assert settle[1.0] == pytest.approx(3e-9, abs=STEP)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(ngspice_jobs.SimulationError):
+        conveyor_topology.window_limits(toggle_rows(periods=1))
+
+
+def test_settle_time_outside_the_target_is_none():
+    rows = [(0.0, 0.0), (1e-6, 0.05), (2e-6, 0.08)]
+    assert conveyor_topology.settle_time(rows, 0.09, 0.11) is None
+
+
+def test_settle_time_is_the_last_time_outside():
+    rows = [(0.0, 0.0), (1e-6, 0.1), (2e-6, 0.2), (3e-6, 0.1), (4e-6, 0.1)]
+    assert conveyor_topology.settle_time(rows, 0.09, 0.11) == pytest.approx(2e-6)
+
+
+# simulator output
+
+def test_values_missing_name_fails():
+    with pytest.raises(ngspice_jobs.SimulationError, match="missing vmtj"):
+        ngspice_jobs.values("isupply = 1.0\n", ["vmtj", "isupply"], "deck")
+
+
+def test_values_garbled_number_fails():
+    with pytest.raises(ngspice_jobs.SimulationError, match="cannot read"):
+        ngspice_jobs.values("vmtj = 1.0x3\n", ["vmtj"], "deck")
+
+
+def test_table_with_wrong_columns_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("0 1 2\n1 2\n")
+    with pytest.raises(ngspice_jobs.SimulationError, match="columns"):
+        ngspice_jobs.table_file(path, 3)
+
+
+def test_empty_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("\n")
+    with pytest.raises(ngspice_jobs.SimulationError, match="no data"):
+        ngspice_jobs.table_file(path, 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        ngspice_jobs.table_file(tmp_path / "absent.txt", 2)
+
+
+# sizes against equations (1) and (2)
+
+def test_size_just_under_the_margin_fails():
+    instances = conveyor_topology.read_subcircuit()
+    drawn = conveyor_topology.aspect(conveyor_topology.devices(instances)["M1"])
+    need = drawn / conveyor_topology.MARGIN
+    rows = [("tt", 3.3, 1.0, 10.0, need * 1.001)]
+    with pytest.raises(SystemExit, match="M1"):
+        conveyor_topology.check_sizes(instances, rows)
+    rows = [("tt", 3.3, 1.0, 10.0, need * 0.999)]
+    conveyor_topology.check_sizes(instances, rows)
