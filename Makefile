@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := lvs_dummy_pair r2v_conveyor
-BENCHES :=
+BENCHES := tb_conveyor tb_conveyor_startup
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 .PHONY: all build install netlists benches layouts signoff test characterise clean

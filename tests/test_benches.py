@@ -1,0 +1,210 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector"
+                   r"|warning from checkvalid", re.IGNORECASE | re.MULTILINE)
+
+CLAMP = ("conveyor_vmtj_500_min_mv", "conveyor_vmtj_500_max_mv", "conveyor_vmtj_1k_min_mv", "conveyor_vmtj_1k_max_mv")
+STARTUP = ("startup_settle_us", "startup_vmtj_min_mv", "startup_vmtj_max_mv")
+NEVER = 1e6
+
+
+class DeckError(Exception):
+    pass
+
+
+def figures(text, names):
+    """The value of each name from the lines 'name = number', each name printed exactly once."""
+    found = {}
+    for name in names:
+        printed = re.findall(rf"^{name} = (.*)$", text, re.MULTILINE)
+        if len(printed) != 1:
+            raise DeckError(f"{name} printed {len(printed)} times")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise DeckError(f"{name} = {printed[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DeckError(f"{name} = {printed[0]!r} is not finite")
+        found[name] = value
+    return found
+
+
+def errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+# decks
+
+@pytest.fixture(scope="session")
+def benches(tmp_path_factory):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    folder = tmp_path_factory.mktemp("bench")
+    decks = {}
+    for name in ("tb_conveyor", "tb_conveyor_startup"):
+        done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+                               "-o", str(folder), str(ROOT / "xschem" / f"{name}.sch")],
+                              capture_output=True, text=True, timeout=60)
+        deck = folder / f"{name}.spice"
+        assert done.returncode == 0 and deck.is_file(), done.stdout + done.stderr
+        decks[name] = deck.read_text()
+    return decks
+
+
+def with_stand_in(deck, stand_in):
+    """The bench with the stand-in in place of the schematic of r2v_conveyor."""
+    body, count = re.subn(r"(?ms)^\.subckt r2v_conveyor\b.*?^\.ends\b[^\n]*$", "", deck.split("\n", 1)[1])
+    assert count == 1
+    return f"* bench with {stand_in.name}\n.param vdd=3.3\n.include {stand_in}\n{body}"
+
+
+def with_kit(deck):
+    """The bench as signoff runs it at tt, on the schematic of r2v_conveyor."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), library
+    title, body = deck.split("\n", 1)
+    return f"{title}\n.lib {library} tt\n.param vdd=3.3\n{body}"
+
+
+def run(deck, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=120)
+    return done.stdout + done.stderr
+
+
+def run_clean(deck, folder, names):
+    text = run(deck, folder)
+    assert not errors(text), errors(text)
+    return figures(text, names)
+
+
+# output parsing
+
+def test_figures_reads_each_name():
+    text = (CASES / "clamp_output.log").read_text()
+    assert figures(text, CLAMP) == pytest.approx({
+        "conveyor_vmtj_500_min_mv": 101.5599, "conveyor_vmtj_500_max_mv": 117.8577,
+        "conveyor_vmtj_1k_min_mv": 91.29173, "conveyor_vmtj_1k_max_mv": 101.4936})
+
+
+@pytest.mark.parametrize("case, message", [
+    ("clamp_output_missing.log", "conveyor_vmtj_1k_min_mv printed 0 times"),
+    ("clamp_output_empty.log", "conveyor_vmtj_1k_min_mv = '' is not a number"),
+    ("clamp_output_garbled.log", "conveyor_vmtj_500_max_mv = '1.178577e+0x' is not a number"),
+    ("clamp_output_nan.log", "conveyor_vmtj_1k_max_mv = 'nan' is not finite"),
+    ("clamp_output_twice.log", "conveyor_vmtj_500_min_mv printed 2 times"),
+])
+def test_figures_rejects_bad_output(case, message):
+    with pytest.raises(DeckError, match=re.escape(message)):
+        figures((CASES / case).read_text(), CLAMP)
+
+
+def test_errors_are_found():
+    text = "Error: no such vector vmtj_1k_1_min\nconveyor_vmtj_1k_min_mv = 1.0e+02\n"
+    assert errors(text) == ["Error: no such vector vmtj_1k_1_min"]
+    assert errors("conveyor_vmtj_1k_min_mv = 1.0e+02\n") == []
+
+
+# clamp bench
+
+def test_clamp_states_by_hand(benches, tmp_path):
+    # 0.2 mA into 500 ohm, 1 kohm, and 750 ohm at the midpoint of the edge that closes each window
+    found = run_clean(with_stand_in(benches["tb_conveyor"], CASES / "conveyor_norton.spice"), tmp_path, CLAMP)
+    assert found == pytest.approx({
+        "conveyor_vmtj_500_min_mv": 100.0, "conveyor_vmtj_500_max_mv": 150.0,
+        "conveyor_vmtj_1k_min_mv": 150.0, "conveyor_vmtj_1k_max_mv": 200.0}, abs=0.05)
+
+
+def test_clamp_window_edges(benches, tmp_path):
+    # seen: 100 mV at 60.2 ns, 65 mV at 149.8 ns (650 ohm), 250 mV at 210.2 ns, 255 mV at 299.8 ns (850 ohm)
+    # unseen: 400 mV at 109.8 ns, 50 mV at 159.8 ns, 390 mV at 200.2 ns, 42.5 mV at 250.2 ns
+    found = run_clean(with_stand_in(benches["tb_conveyor"], CASES / "conveyor_glitch.spice"), tmp_path, CLAMP)
+    assert found == pytest.approx({
+        "conveyor_vmtj_500_min_mv": 65.0, "conveyor_vmtj_500_max_mv": 250.0,
+        "conveyor_vmtj_1k_min_mv": 100.0, "conveyor_vmtj_1k_max_mv": 255.0}, abs=0.05)
+
+
+def test_clamp_failed_run_prints_nothing(benches, tmp_path):
+    text = run(with_stand_in(benches["tb_conveyor"], CASES / "conveyor_unsolvable.spice"), tmp_path)
+    assert errors(text)
+    for name in CLAMP:
+        assert not re.search(rf"^{name} = ", text, re.MULTILINE)
+
+
+def test_clamp_on_the_schematic(benches, tmp_path):
+    found = run_clean(with_kit(benches["tb_conveyor"]), tmp_path, CLAMP)
+    for value in found.values():
+        assert 75 <= value <= 125
+
+
+# start-up bench
+
+def startup_limit():
+    rows = tomllib.loads((ROOT / "signoff" / "r2v.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["figure"] == "conveyor_startup.startup_settle_us")
+
+
+@pytest.mark.parametrize("stand_in, expected", [
+    # 1 kohm enters the band at 0.5 us, leaves it upwards at 0.8 us and is back from 1.02 us,
+    # 10 ns after the end of the fast VDD ramp with VBIAS present
+    ("startup_rising.spice", {"startup_settle_us": 1.01, "startup_vmtj_min_mv": 100.0,
+                              "startup_vmtj_max_mv": 109.0909}),
+    # 500 ohm is above the band until 0.99 us
+    ("startup_falling.spice", {"startup_settle_us": 0.98, "startup_vmtj_min_mv": 88.8889,
+                               "startup_vmtj_max_mv": 100.0}),
+    # 500 ohm is below the band until 0.99 us
+    ("startup_just_below.spice", {"startup_settle_us": 0.98, "startup_vmtj_min_mv": 100.0,
+                                  "startup_vmtj_max_mv": 109.0909}),
+    # in the band before the later ramp ends, whether that is the VDD or the VBIAS ramp
+    ("startup_tracking.spice", {"startup_settle_us": 0.0, "startup_vmtj_min_mv": 100.0,
+                                "startup_vmtj_max_mv": 100.0}),
+    # 1 kohm ends just above the band
+    ("startup_stuck_high.spice", {"startup_settle_us": NEVER, "startup_vmtj_min_mv": 115.0417,
+                                  "startup_vmtj_max_mv": 125.5}),
+    # never starts
+    ("startup_dead.spice", {"startup_settle_us": NEVER, "startup_vmtj_min_mv": 0.0,
+                            "startup_vmtj_max_mv": 0.0}),
+])
+def test_startup_by_hand(benches, tmp_path, stand_in, expected):
+    found = run_clean(with_stand_in(benches["tb_conveyor_startup"], CASES / stand_in), tmp_path, STARTUP)
+    assert found == pytest.approx(expected, abs=1e-3)
+
+
+def test_startup_limit_lies_between_the_stand_ins():
+    assert 0.98 < startup_limit() < 1.01
+
+
+def test_startup_failed_run_prints_nothing(benches, tmp_path):
+    text = run(with_stand_in(benches["tb_conveyor_startup"], CASES / "conveyor_unsolvable.spice"), tmp_path)
+    assert errors(text)
+    for name in STARTUP:
+        assert not re.search(rf"^{name} = \S", text, re.MULTILINE)
+
+
+def test_startup_on_the_schematic(benches, tmp_path):
+    found = run_clean(with_kit(benches["tb_conveyor_startup"]), tmp_path, STARTUP)
+    assert 0 < found["startup_settle_us"] < startup_limit()
+    assert 75 <= found["startup_vmtj_min_mv"] <= found["startup_vmtj_max_mv"] <= 125
+
+
+# configuration
+
+@pytest.mark.parametrize("bench, names", [("conveyor", CLAMP), ("conveyor_startup", STARTUP)])
+def test_rows_name_printed_figures(bench, names):
+    config = tomllib.loads((ROOT / "signoff" / "r2v.toml").read_text())
+    assert {"name": bench, "deck": f"build/bench/tb_{bench}.spice", "cell": ["r2v_conveyor"]} in config["bench"]
+    figures_used = {row["figure"] for row in config["spec"] if row["figure"].startswith(f"{bench}.")}
+    assert figures_used == {f"{bench}.{name}" for name in names}
