@@ -18,7 +18,11 @@ def rcfile():
 
 
 def script(cell, mag_dir, gds_dir):
-    """Tcl that paints the cell, labels its ports and writes .mag and GDS."""
+    """Tcl that paints the cell, labels its ports and writes .mag and GDS.
+
+    Magic runs in mag_dir and saves the cell by its bare name, because a save
+    to a path renames the cell to that path, which then becomes the GDS top cell.
+    """
     lines = [
         "drc off",
         "snap internal",
@@ -46,7 +50,7 @@ def script(cell, mag_dir, gds_dir):
     lines += [
         "select top cell",
         f"property FIXED_BBOX [box values]",
-        f"save {Path(mag_dir) / cell.name}",
+        f"save {cell.name}",
         f"gds write {Path(gds_dir) / cell.name}.gds",
         "quit -noprompt",
     ]
@@ -89,7 +93,7 @@ def build(cells, build_dir="build", jobs=None):
             result = subprocess.run(
                 ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(tcl.resolve())],
                 stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                cwd=build_dir)
+                cwd=mag_dir)
         if result.returncode != 0 or not mag.is_file() or not gds.is_file():
             raise RuntimeError(f"Magic did not write {cell.name} (see {log})")
         errors = [line for line in log.read_text().splitlines() if TCL_ERROR.search(line)]

@@ -309,4 +309,36 @@ The cell is 5292.8 um2 (``signoff run signoff/r2v.toml --only drc,lvs,pex``), ag
 Sign-off
 --------
 
-r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV from 10 ns after each toggle to the next, at every corner and over 20 mismatch samples, on the extracted cell, and a start-up row holds the start from discharged nodes.
+r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge.
+
+.. list-table:: Extracted r2v_conveyor, V_mtj in mV (.ci/run on a fresh clone, signoff run signoff/r2v.toml)
+   :header-rows: 1
+
+   * - Row
+     - Every corner
+     - Worst corner
+     - 20 samples at tt
+   * - lowest, 500 ohm
+     - 100.40 to 102.86
+     - ss_cold
+     - 99.42 to 103.51
+   * - highest, 500 ohm
+     - 115.30 to 122.95
+     - ff_hot
+     - 116.57 to 121.08
+   * - lowest, 1 kohm
+     - 89.92 to 92.13
+     - ss_hot
+     - 89.25 to 93.01
+   * - highest, 1 kohm
+     - 100.61 to 102.57
+     - ff_hot
+     - 99.52 to 103.55
+
+Every row meets the specification window, but the highest V_mtj in the 500 ohm state and the lowest in the 1 kohm state fall outside the 90 to 110 mV design target. Both extremes lie in the first half of the following R_mtj edge, where R_mtj has already moved by up to 250 ohm and the loop has not yet changed the current. With the same decks ending each window at the start of the edge instead (a run of the tt, ss_hot and ff_hot decks of that CI run with only the window ends moved), V_mtj stayed between 99.2 and 104.9 mV. The design target is therefore met while R_mtj holds its state, and missed in the half edge that the window takes in, by up to 12.95 mV above it (500 ohm, ff_hot) and 0.75 mV below it (1 kohm, tt sample 1).
+
+Mismatch at the other corners is not part of CI. Twenty samples at each of the six other corners (``signoff sim signoff/r2v.toml conveyor --corner CORNER`` with 20 samples, 120 runs) met three of the four rows, and the highest V_mtj in the 500 ohm state exceeded 125 mV in 3 of the 120 samples, by up to 0.72 mV (125.72 mV, ff_hot sample 11).
+
+The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.024 us (ss_hot), and V_mtj ended between 100.33 and 102.88 mV.
+
+One clamp run on the extracted cell took 12.3 s on one core with KLU, and one start-up run (eight cases) 16.6 s, both at tt, timed with the decks of that CI run under ngspice -b. The whole .ci/run took 104 s on an eight-core machine, 80 s of it in the specification runs.

@@ -437,7 +437,7 @@ def test_script_knows_every_layer(builds):
 def test_script_writes_mag_and_gds(builds, tmp_path):
     cell = builds["finger_row_n"].primitive.cell
     lines = magic.script(cell, tmp_path / "mag", tmp_path / "gds").splitlines()
-    assert f"save {tmp_path / 'mag' / cell.name}" in lines
+    assert f"save {cell.name}" in lines
     assert f"gds write {tmp_path / 'gds' / cell.name}.gds" in lines
 
 
@@ -512,6 +512,23 @@ def test_magic_writes_a_two_finger_row(devices, tmp_path):
     assert mag.is_file() and gds.is_file()
     assert gds.stat().st_size > 0
     assert "tech sky130A" in mag.read_text().splitlines()[:3]
+    assert gds_structure_names(gds) == ["row_two"]
+
+
+def gds_structure_names(path):
+    """Names of the GDS structures, from the STRNAME records."""
+    data = path.read_bytes()
+    names = []
+    offset = 0
+    while offset + 4 <= len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        record = data[offset + 2:offset + 4]
+        if length < 4:
+            break
+        if record == b"\x06\x06":
+            names.append(data[offset + 4:offset + length].rstrip(b"\0").decode())
+        offset += length
+    return names
 
 
 # device letters
