@@ -5,9 +5,9 @@ CELLS := lvs_dummy_pair r2v_conveyor
 BENCHES := tb_conveyor tb_conveyor_startup
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts signoff test characterise clean
+.PHONY: all build install netlists benches layouts ringcheck signoff test characterise clean
 
-all: build signoff
+all: build ringcheck signoff
 
 build: install netlists benches layouts
 
@@ -30,6 +30,9 @@ build/bench/%.spice: xschem/%.sch $(SOURCES)
 
 layouts: netlists
 	$(PYTHON) -m blocks.r2v.build
+
+ringcheck: layouts
+	$(PYTHON) -m arete.ringcheck --config signoff/r2v.toml --gds-dir build/gds --schematics build/netlist --matches build/match
 
 signoff:
 	signoff run signoff/r2v.toml

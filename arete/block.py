@@ -36,6 +36,9 @@ class Block:
             if net not in self.trunks:
                 raise ValueError(f"block {name}: port {net} reaches no primitive")
             self.cell.label(net, self.trunks[net])
+        for net, tracks in self.tracks.items():
+            if net not in self.port_nets:
+                self.cell.label(net, self.trunks[net] if net in self.trunks else tracks[0], port=False)
         self.cell.match = self.match_record()
 
     def _place(self):

@@ -51,3 +51,32 @@ Parameter errors
 ----------------
 
 Every primitive stops with ``arete.devices.ParameterError`` and a message that names the parameter when it is asked for L under 0.5 um, a finger width under 0.42 um, a device wider than 100 um over its fingers (the widest instance that the kit's model bins cover), zero fingers, a pattern that cannot be balanced or drawn, a dummy inside a row, or a device kind or model other than the two thick-oxide transistors.
+
+Ring and dummy check
+--------------------
+
+LVS cannot show that the rings and dummies are present, because a missing dummy changes only the dummy instance and a ring is a wire. ``python -m arete.ringcheck`` therefore reads the GDS that Magic wrote and judges it by itself. ``make`` runs it on every cell that signoff/r2v.toml lists, before signoff, as ``python -m arete.ringcheck --config signoff/r2v.toml --schematics build/netlist --matches build/match``, and a failure stops the build.
+
+The check extracts the cell with KLayout's netlist extraction (the klayout Python module). Diffusion under nsdm outside the n-well gives NMOS, diffusion under psdm inside the n-well gives PMOS, and every finger is a device of its own. Tap under psdm outside the n-well is p tap, and tap under nsdm inside the n-well is n tap. Contacts, local interconnect, metal 1 to metal 3 and their vias join the nets, and the labels on metal name them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A cell fails when
+     - Found by
+   * - a device has no closed ring of the right tap around it
+     - a merged tap polygon of the device's ring type with a hole that contains the gate; a gap of one grid step leaves no hole
+   * - a side of a ring has no contact
+     - contacts on the tap in each of the four sides between the hole and the outer edge
+   * - a row does not end in a dummy at both sides
+     - each merged diffusion strip, with its fingers in order along it; the first and the last must be dummies
+   * - the cell has no device, or a device lies outside the thick-oxide marker
+     - the extracted devices, and each gate against the marker (75/20)
+   * - the active device count differs from the netlisted schematic
+     - the fingers that are not dummies, against the sum of nf over the schematic's instances other than MD
+   * - the top cell is missing, or the file is missing, empty or unreadable
+     - the file and its cells
+
+A dummy is a finger whose gate is on the net of the ring around it and whose source and drain are on one net. A dummy whose gate was moved to a signal net is therefore reported as a missing dummy at its end of the row, and counted as an active device. The report gives for each cell the devices, the active ones and the dummies, each row as a pattern of D (dummy) and A (active) with the names of its devices, and each ring with its tap, its net and its contacts per side. The names come from the match record and serve the report only.
+
+The check does not judge spacing, enclosure or the sizes of devices, which DRC and LVS judge, and it does not judge matching: a row with its devices in the wrong order passes. It takes every ring as a rectangle, so the contacts of a ring of another shape are counted against the bounding box of its hole, and a device inside several rings is judged by the innermost ring of its type.
