@@ -5,11 +5,11 @@ CELLS := lvs_dummy_pair r2v_conveyor
 BENCHES := tb_conveyor tb_conveyor_startup
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts ringcheck signoff test characterise clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff test characterise clean
 
 all: build ringcheck signoff
 
-build: install netlists benches layouts
+build: install netlists benches layouts kit sizing
 
 install:
 	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps -e .
@@ -30,6 +30,13 @@ build/bench/%.spice: xschem/%.sch $(SOURCES)
 
 layouts: netlists
 	$(PYTHON) -m blocks.r2v.build
+
+kit:
+	$(PYTHON) -m arete.kit --out build/kit/parameters.csv
+
+# the schematic must hold the sizes that the committed parameter table gives
+sizing: kit
+	$(PYTHON) -m arete.sizing --table doc/kit_parameters.csv
 
 ringcheck: layouts
 	$(PYTHON) -m arete.ringcheck --config signoff/r2v.toml --gds-dir build/gds --schematics build/netlist --matches build/match

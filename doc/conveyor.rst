@@ -34,7 +34,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes are provisional: the PMOS and clamp sizes come from equations (1) and (2) evaluated in the study below, and the coded extraction and sizing replace them later.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes of M1 to M6 are written by the coded sizing (Sizing, below), and those of the added devices come from the topology study.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,9 @@ Once running, M24 and M25 draw 2.2 to 6.9 uA, M23 carries under 0.5 nA, and the 
 Sizing
 ------
 
-The study reads K and V_T of both devices at every corner from the steepest slope of the square root of the drain current of a diode-connected device, and evaluates equations (1) and (2) at each corner at its own VDD and at 2.9 V. The largest aspect ratio, 76.8 for M3 and M6 and 179.3 for the PMOS devices, comes from sf_cold at 2.9 V, where the headroom D is 0.573 V. With a margin of 1.25 this asks for 96.0 and 224.1; the drawn devices have 100 and 228. These sizes are provisional until the sizing is coded.
+M3 and M6 are sized by equation (1) and M1, M2, M4 and M5 by equation (2) of the reference paper, by ``python -m arete.sizing``. It reads K and V_T of both devices at every corner from the kit parameter table (doc/kit_parameters.csv, written by ``python -m arete.kit``), evaluates both equations at each corner's own VDD and at VDD_min - 0.1 V and VDD_max + 0.1 V (2.9 V and 3.7 V), takes the largest aspect ratio of each, and applies a margin of 1.25. It then rounds up to whole fingers of a fixed width (6.25 um for M3 and M6 at L = 1 um, 7.125 um for the PMOS devices at L = 0.5 um), to a multiple of four fingers for M3 and M6, which sit on two strips each, and to an even count in each of the two instances of every PMOS device. It writes W, L and nf into xschem/r2v_conveyor.sch by instance name, together with the dummies of those rows. ``make build`` runs it without ``--write`` and stops when the schematic differs from its sizes. The drain cascodes M19 and M20 and the bias and start-up devices keep the sizes of the topology study, because the equations do not cover them.
+
+With the committed table, the largest aspect ratios come from sf_cold at 2.9 V, where D is 0.558 V: 76.9 for M3 and M6 and 178.6 for the PMOS devices, or 96.1 and 223.2 with the margin (``python -m arete.sizing``). The drawn 100 and 228 are the sizes that the topology study chose provisionally from its own extraction (76.8 and 179.3 at the same corner), so the coded sizing changed no device, and the clamp figures above stand for the coded sizes.
 
 .. list-table:: Kit parameters read by the study (K in uA/V2, V_T in V)
    :header-rows: 1

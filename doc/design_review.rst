@@ -16,7 +16,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - With the paper's sizes, V_mtj falls below 75 mV at ss_cold (3.0 V) and rises above 125 mV at ff_hot (3.6 V), the first from M2's body effect and M3 near triode, the second from the unequal drain voltages of M3 and M6 at L = 0.5 um.
      - serious
      - Fixed on the schematic. The conveyor has M3 and M6 at L = 1 um, cascodes M2 and M5 in wells of their own, a wide-swing bias of their gates and NMOS drain cascodes M19 and M20. The study kept V_mtj between 100.6 and 103.3 mV at every corner at VDD and VDD +- 0.1 V, and between 98.4 and 107.8 mV over 20 mismatch samples at tt.
-     - The topology study (``python3 study/conveyor_topology.py``), and the own conveyor clamp rows on the extracted r2v_conveyor at every corner and 20 samples. The locked read rows on the whole circuit are planned.
+     - The topology study (``python3 study/conveyor_topology.py``), the coded sizing (``python -m arete.sizing``, checked by ``make build``), and the own conveyor clamp rows on the extracted r2v_conveyor at every corner and over 20 samples at tt. The locked read rows on the whole circuit are planned.
    * - R2
      - A clamp at 74 mV in the 500 ohm state gives I_mtj below I_th, so N1 never rises and MCLK stays low, and every delay and edge row fails with it.
      - serious
@@ -30,7 +30,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - R4
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
-     - The study sized at 2.9 V and simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. The edge shift itself is planned.
+     - The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. The edge shift itself is planned.
      - The topology study; planned: the supply bench at ss_cold on the schematic, then the extracted supply row
    * - R5
      - An end dummy that shares the MTJ diffusion cannot have every terminal on VSS, and M3 and M6 share no source or drain net, so they cannot share a strip.
@@ -60,8 +60,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - R10
      - A PMOS of 125 um has no model in the kit's ngspice library, and a sizing test of W/L alone would not see it.
      - minor
-     - Every primitive refuses a device over 100 um (tested just past the limit). M1, M2, M4 and M5 are two instances of 57 um each.
-     - the parameter tests of the primitives; every conveyor bench run; planned: a test that netlists the sized schematic and runs an operating point
+     - Every primitive and the sizing refuse an instance over 100 um (tested just past the limit), and M1, M2, M4 and M5 are two instances of 57 um each. The limit belongs to the kit's ngspice model library (libs.tech/ngspice), where a pfet_g5v0d10v5 of W = 101 um at L = 0.5 um finds no model. The combined library (libs.tech/combined) simulated 125 um and 200 um without complaint, so a bench on that library alone would not show the fault.
+     - the parameter tests of the primitives and of the sizing; a test that netlists the sized schematic and runs an operating point with the ngspice library, beside a copy with M1A at 114 um that must fail there
    * - S1
      - The self-biased conveyor has no start-up device and can rest with every transistor off, and the start-up row fixes no ramp, corner or order of VDD and VBIAS.
      - serious
