@@ -9,7 +9,7 @@ SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 all: build ringcheck signoff
 
-build: install netlists benches layouts kit sizing
+build: install kit sizing netlists benches layouts
 
 install:
 	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps -e .
