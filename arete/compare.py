@@ -5,6 +5,11 @@ import math
 DUMMY_PREFIX = "MD"
 
 
+def is_dummy(name):
+    """MD<n>, or x<child>_MD<n> in a flattened schematic."""
+    return name.rsplit("_", 1)[-1].startswith(DUMMY_PREFIX)
+
+
 def compare(layout, schematic):
     """Lines naming every difference in devices, nets and sizes; empty when they agree.
 
@@ -16,7 +21,7 @@ def compare(layout, schematic):
     drawn.update({d["name"]: d for d in layout.dummy_instances()})
     drawn_dummies = {d["name"] for d in layout.dummy_instances()}
     for name, instance in schematic.instances.items():
-        if name.startswith(DUMMY_PREFIX):
+        if is_dummy(name):
             continue
         if name not in drawn:
             problems.append(f"schematic device {name} is not drawn")
@@ -30,7 +35,7 @@ def compare(layout, schematic):
 
     schematic_dummies = {}
     for name, instance in schematic.instances.items():
-        if name.startswith(DUMMY_PREFIX):
+        if is_dummy(name):
             key = (instance.kind, instance.d, instance.g, instance.s, instance.b, round(instance.l_um, 3))
             schematic_dummies[key] = schematic_dummies.get(key, 0) + instance.w_um
     layout_dummies = {}

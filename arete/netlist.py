@@ -1,7 +1,7 @@
 """Device sizes and nets from a schematic netlisted by xschem."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .devices import ParameterError, kind_of_model
@@ -24,11 +24,19 @@ class Instance:
         return self.w_um / self.nf
 
 
+@dataclass(frozen=True)
+class Child:
+    name: str
+    cell: str
+    nets: tuple
+
+
 @dataclass
 class Subcircuit:
     name: str
     ports: list
     instances: dict
+    children: dict = field(default_factory=dict)
 
     def device(self, name):
         if name not in self.instances:
@@ -43,8 +51,8 @@ def _number(text, where):
         raise ParameterError(f"{where}: {text!r} is not a number") from None
 
 
-def read(path, name=None):
-    """The subcircuit named name (or the only one) in a netlist file."""
+def read_all(path):
+    """Every subcircuit in a netlist file, by name."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"no netlist at {path}")
@@ -55,6 +63,8 @@ def read(path, name=None):
         else:
             lines.append(raw)
 
+    defined = {line.split()[1] for line in lines if line.split()[:1] and line.split()[0].lower() == ".subckt"
+               and len(line.split()) > 1}
     found = {}
     current = None
     for line in lines:
@@ -70,6 +80,13 @@ def read(path, name=None):
         elif current is not None and head.startswith("x"):
             positional = [w for w in words[1:] if "=" not in w]
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            if positional and positional[-1] in defined:
+                if params:
+                    raise ParameterError(f"{path}: {words[0]} passes parameters to {positional[-1]}; "
+                                         "repeat the instance instead")
+                child_name = re.sub(r"^[xX]", "", words[0])
+                current.children[child_name] = Child(child_name, positional[-1], tuple(positional[:-1]))
+                continue
             if len(positional) != 5:
                 raise ParameterError(f"{path}: cannot read instance line {line!r}")
             d, g, s, b, model = positional
@@ -88,6 +105,18 @@ def read(path, name=None):
         elif current is not None and not head.startswith("."):
             raise ParameterError(f"{path}: element {words[0]} is not a kit transistor")
 
+    for subcircuit in found.values():
+        for child in subcircuit.children.values():
+            ports = found[child.cell].ports if child.cell in found else None
+            if ports is None or len(ports) != len(child.nets):
+                raise ParameterError(f"{path}: {child.name} gives {len(child.nets)} nets to {child.cell}, "
+                                     f"which has {len(ports or [])} ports")
+    return found
+
+
+def read(path, name=None):
+    """The subcircuit named name (or the only one) in a netlist file."""
+    found = read_all(path)
     if name is None:
         if len(found) != 1:
             raise ParameterError(f"{path} holds {len(found)} subcircuits; name one")
@@ -95,3 +124,21 @@ def read(path, name=None):
     if name not in found:
         raise ParameterError(f"{path} has no subcircuit {name}")
     return found[name]
+
+
+def flatten(cells, name):
+    """The subcircuit name with every child expanded, nets and devices named as x<child>_<name>."""
+    if name not in cells:
+        raise ParameterError(f"no subcircuit {name} to flatten")
+    top = cells[name]
+    flat = Subcircuit(top.name, list(top.ports), dict(top.instances))
+    for child in top.children.values():
+        inner = flatten(cells, child.cell)
+        nets = dict(zip(inner.ports, child.nets))
+        prefix = f"x{child.name}_"
+        rename = lambda net: nets.get(net, prefix + net)
+        for instance in inner.instances.values():
+            flat.instances[prefix + instance.name] = Instance(
+                prefix + instance.name, instance.kind, rename(instance.d), rename(instance.g),
+                rename(instance.s), rename(instance.b), instance.w_um, instance.l_um, instance.nf)
+    return flat
