@@ -11,10 +11,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .compare import is_dummy
 from .devices import ParameterError
-from .netlist import read as read_netlist
-
-DUMMY_PREFIX = "MD"
+from .netlist import flatten, read_all
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -327,12 +326,11 @@ def check_cell(layout, name, schematic=None, match=None):
     # against the schematic
     if schematic is not None:
         try:
-            subcircuit = read_netlist(schematic, name)
+            subcircuit = flatten(read_all(schematic), name)
         except ParameterError as error:
             result.problems.append(f"{name}: cannot read the schematic: {error}")
             return result
-        wanted = sum(instance.nf for key, instance in subcircuit.instances.items()
-                     if not key.startswith(DUMMY_PREFIX))
+        wanted = sum(instance.nf for key, instance in subcircuit.instances.items() if not is_dummy(key))
         if wanted != result.active:
             result.problems.append(f"{name}: active devices: {result.active} in the layout, {wanted} in the schematic")
     return result

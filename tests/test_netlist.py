@@ -89,3 +89,30 @@ def test_two_subcircuits_need_a_name(tmp_path):
         read(path)
     with pytest.raises(ParameterError, match="no subcircuit c"):
         read(path, "c")
+
+
+def test_flatten_names_children_and_their_nets(tmp_path):
+    from arete.netlist import flatten
+    path = write(tmp_path, f".subckt top P Q VSS\nx1 P Q VSS mid\n.ends\n"
+                           f".subckt mid A B VSS\nx2 A N VSS leaf\nXM3 N B VSS VSS {NFET} L=0.5 W=2 nf=2\n.ends\n"
+                           f".subckt leaf A B VSS\nXM1 A B VSS VSS {NFET} L=0.5 W=1 nf=1\n"
+                           f"XMD1 VSS VSS VSS VSS {NFET} L=0.5 W=1 nf=1\n.ends\n")
+    flat = flatten(read_all(path), "top")
+    assert sorted(flat.instances) == ["x1_M3", "x1_x2_M1", "x1_x2_MD1"]
+    m1 = flat.instances["x1_x2_M1"]
+    assert (m1.d, m1.g, m1.s) == ("P", "x1_N", "VSS")
+    m3 = flat.instances["x1_M3"]
+    assert (m3.d, m3.g, m3.nf) == ("x1_N", "Q", 2)
+
+
+def test_flatten_unknown_cell_fails(tmp_path):
+    from arete.netlist import flatten
+    path = write(tmp_path, ".subckt a A\n.ends\n")
+    with pytest.raises(ParameterError, match="no subcircuit b"):
+        flatten(read_all(path), "b")
+
+
+def test_flattened_dummies_are_dummies():
+    from arete.compare import is_dummy
+    assert is_dummy("MD3") and is_dummy("x1_MD3") and is_dummy("x1_x2_MD3")
+    assert not is_dummy("M3") and not is_dummy("x1_M3") and not is_dummy("x1_MMD3")

@@ -1,5 +1,7 @@
 """Cells of the read circuit, each built from its netlisted schematic."""
 
+import re
+
 from arete import primitives
 from arete.block import Block
 from arete.devices import Device, ParameterError
@@ -82,7 +84,95 @@ def r2v_conveyor(netlists=NETLISTS):
     return Block("r2v_conveyor", nmos + pmos, CONVEYOR_PORTS), schematic
 
 
+COMPARATOR_PORTS = ["VDD", "VSS", "PGATE", "PCASC", "ITH", "N1"]
+BUFFER_PORTS = ["VDD", "VSS", "N1", "MCLK"]
+R2V_PORTS = ["VDD", "VSS", "VBIAS", "MTJ", "ITH", "MCLK"]
+
+
+def instances_of(schematic, device):
+    """The instances of a device: M7, or M7A, M7B and so on where it is split."""
+    names = sorted(name for name in schematic.instances if re.fullmatch(rf"{device}[A-Z]?", name))
+    if not names:
+        raise ParameterError(f"subcircuit {schematic.name} has no instance of {device}")
+    return names
+
+
+def row_of(schematic, device_name, cell_name, net=same, prefix=""):
+    """One device in its own ring: a finger row, or an interdigitated row of its instances."""
+    names = instances_of(schematic, device_name)
+    if len(names) == 1:
+        return single(schematic, names[0], cell_name, net, prefix)
+    length, finger, count = same_size(schematic, names)
+    first = schematic.device(names[0])
+    letters = [letter for letter in "ABCEFGHIJK"][:len(names)]
+    devices = {letter: device(schematic.device(name), net, prefix) for letter, name in zip(letters, names)}
+    return primitives.interdigitated_array(cell_name, first.kind, devices, {letter: count for letter in letters},
+                                           length, finger, net(first.b))
+
+
+def comparator_parts(schematic, net=same, prefix=""):
+    get = lambda name: device(schematic.device(name), net, prefix)
+
+    # sink of I_th: M16 and M10 below, the cascodes M15 and M9 on strips of their own above
+    length, finger, count = same_size(schematic, ["M15", "M16", "M9", "M10"])
+    sink = primitives.matched_mirror(
+        "comparator_sink", "n", get("M16"), [get("M10")],
+        {prefix + name: count for name in ("M16", "M10", "M15", "M9")}, length, finger, net("VSS"),
+        cascode=[get("M15"), get("M9")])
+    copy = row_of(schematic, "M7", "comparator_m7", net, prefix)
+    cascode = row_of(schematic, "M8", "comparator_m8", net, prefix)
+    return [sink], [copy, cascode]
+
+
+def buffer_parts(schematic, net=same, prefix=""):
+    nmos, pmos = [], []
+    for name in sorted(schematic.instances, key=lambda name: int(re.sub(r"\D", "", name) or 0)):
+        if name.startswith("MD"):
+            continue
+        part = single(schematic, name, f"buffer_{name.lower()}", net, prefix)
+        (nmos if schematic.device(name).kind == "n" else pmos).append(part)
+    return nmos, pmos
+
+
+def r2v_comparator(netlists=NETLISTS):
+    schematic = read(f"{netlists}/r2v_comparator.spice", "r2v_comparator")
+    nmos, pmos = comparator_parts(schematic)
+    return Block("r2v_comparator", nmos + pmos, COMPARATOR_PORTS), schematic
+
+
+def r2v_buffer(netlists=NETLISTS):
+    schematic = read(f"{netlists}/r2v_buffer.spice", "r2v_buffer")
+    nmos, pmos = buffer_parts(schematic)
+    return Block("r2v_buffer", nmos + pmos, BUFFER_PORTS), schematic
+
+
+PARTS = {"r2v_conveyor": conveyor_parts, "r2v_comparator": comparator_parts, "r2v_buffer": buffer_parts}
+
+
+def r2v(netlists=NETLISTS):
+    """The read circuit: every part of its children in one column, NMOS below and PMOS above."""
+    cells = read_all(f"{netlists}/r2v.spice")
+    if "r2v" not in cells:
+        raise ParameterError(f"{netlists}/r2v.spice has no subcircuit r2v")
+    top = cells["r2v"]
+    nmos, pmos = [], []
+    for child in top.children.values():
+        if child.cell not in PARTS:
+            raise ParameterError(f"r2v: no layout for {child.cell}")
+        inner = cells[child.cell]
+        nets = dict(zip(inner.ports, child.nets))
+        prefix = f"x{child.name}_"
+        low, high = PARTS[child.cell](inner, lambda name, nets=nets, prefix=prefix: nets.get(name, prefix + name),
+                                      prefix)
+        nmos += low
+        pmos += high
+    return Block("r2v", nmos + pmos, R2V_PORTS), flatten(cells, "r2v")
+
+
 BUILDERS = {
     "lvs_dummy_pair": lvs_dummy_pair,
     "r2v_conveyor": r2v_conveyor,
+    "r2v_comparator": r2v_comparator,
+    "r2v_buffer": r2v_buffer,
+    "r2v": r2v,
 }
