@@ -45,7 +45,7 @@ Arrays and matched devices
 
 A centred pattern has the same number of fingers of each device on both sides of the centre line. It is searched half by half, so that every neighbouring pair shares a net, and the right half mirrors the left. Devices that share no source or drain net (M3 and M6 of the conveyor, or the two cascodes of a mirror) cannot share a strip, because the shared column would short their nets. They are drawn on separate strips, either as a b b a along one row or as a b over b a, and each strip needs an even finger count so that it ends on its source at both sides.
 
-Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. A block such as the conveyor stacks its primitives in a column and joins the nets between them with one metal 3 trunk per net in a channel on the left, where the port labels are placed. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
+Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. A block such as the conveyor stacks its primitives in a column and joins the nets between them with one metal 3 trunk per net in a channel on the left, where the port labels are placed. A tiered block, used for the top cell r2v, places its primitives in tiers of two, the left one routed to a channel on the left of the block and the right one to a channel on its right, 2 um apart. A net with trunks in both channels is joined by a metal 2 line under the lowest tier. The tier width is chosen as the one of least block area among the widths that the widest part and each possible partner give. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
 
 Parameter errors
 ----------------

@@ -4,6 +4,7 @@ import re
 
 from arete import primitives
 from arete.block import Block
+from arete.tiers import packed
 from arete.devices import Device, ParameterError
 from arete.netlist import flatten, read, read_all
 
@@ -150,7 +151,7 @@ PARTS = {"r2v_conveyor": conveyor_parts, "r2v_comparator": comparator_parts, "r2
 
 
 def r2v(netlists=NETLISTS):
-    """The read circuit: every part of its children in one column, NMOS below and PMOS above."""
+    """The read circuit: the parts of its children in tiers of two, NMOS below and PMOS above."""
     cells = read_all(f"{netlists}/r2v.spice")
     if "r2v" not in cells:
         raise ParameterError(f"{netlists}/r2v.spice has no subcircuit r2v")
@@ -166,7 +167,7 @@ def r2v(netlists=NETLISTS):
                                       prefix)
         nmos += low
         pmos += high
-    return Block("r2v", nmos + pmos, R2V_PORTS), flatten(cells, "r2v")
+    return packed("r2v", [nmos, pmos], R2V_PORTS), flatten(cells, "r2v")
 
 
 BUILDERS = {
