@@ -32,9 +32,13 @@ class Block:
         self.offsets = []
         self._place()
         self.trunks = self._route(order or self.port_nets)
+        self._finish()
+
+    def _finish(self):
+        """Port labels on the trunks, a label on every other net, and the match record."""
         for net in self.port_nets:
             if net not in self.trunks:
-                raise ValueError(f"block {name}: port {net} reaches no primitive")
+                raise ValueError(f"block {self.cell.name}: port {net} reaches no primitive")
             self.cell.label(net, self.trunks[net])
         for net, tracks in self.tracks.items():
             if net not in self.port_nets:

@@ -27,14 +27,7 @@ class TieredBlock(Block):
         self.tracks = {}
         self._place()
         self.trunks = self._route()
-        for net in self.port_nets:
-            if net not in self.trunks:
-                raise ValueError(f"block {name}: port {net} reaches no primitive")
-            self.cell.label(net, self.trunks[net])
-        for net, tracks in self.tracks.items():
-            if net not in self.port_nets:
-                self.cell.label(net, self.trunks[net] if net in self.trunks else tracks[0], port=False)
-        self.cell.match = self.match_record()
+        self._finish()
 
     def _place(self):
         widths = []

@@ -116,13 +116,20 @@ def comparator_parts(schematic, net=same, prefix=""):
 
     # sink of I_th: M16 and M10 below, the cascodes M15 and M9 on strips of their own above
     length, finger, count = same_size(schematic, ["M15", "M16", "M9", "M10"])
-    sink = primitives.matched_mirror(
-        "comparator_sink", "n", get("M16"), [get("M10")],
-        {prefix + name: count for name in ("M16", "M10", "M15", "M9")}, length, finger, net("VSS"),
-        cascode=[get("M15"), get("M9")])
+    counts = {prefix + name: count for name in ("M16", "M10", "M15", "M9")}
+    if count % 4 == 0:
+        sink = primitives.matched_mirror("comparator_sink", "n", get("M16"), [get("M10")], counts, length, finger,
+                                         net("VSS"), cascode=[get("M15"), get("M9")])
+        nmos = [sink]
+    else:
+        # cascodes whose fingers do not split into two even strips each get a row of their own
+        sink = primitives.matched_mirror("comparator_sink", "n", get("M16"), [get("M10")], counts, length, finger,
+                                         net("VSS"))
+        nmos = [sink, single(schematic, "M15", "comparator_m15", net, prefix),
+                single(schematic, "M9", "comparator_m9", net, prefix)]
     copy = row_of(schematic, "M7", "comparator_m7", net, prefix)
     cascode = row_of(schematic, "M8", "comparator_m8", net, prefix)
-    return [sink], [copy, cascode]
+    return nmos, [copy, cascode]
 
 
 def buffer_parts(schematic, net=same, prefix=""):
