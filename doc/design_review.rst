@@ -20,18 +20,18 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - R2
      - A clamp at 74 mV in the 500 ohm state gives I_mtj below I_th, so N1 never rises and MCLK stays low, and every delay and edge row fails with it.
      - serious
-     - R1's fix leaves I_mtj at 201 uA or more in the 500 ohm state at every corner of the study. The edge count is planned with the read bench.
-     - planned: the read bench counting MCLK edges at ss_cold and sf_cold
+     - R1's fix leaves I_mtj at 201 uA or more in the 500 ohm state at every corner of the study. The schematic read transient of the whole circuit counted one MCLK edge for every R_mtj toggle (5 of 5) at every corner and in 20 mismatch samples at tt.
+     - ``python3 study/r2v_read.py`` (Read circuit, Results); planned: the read bench counting MCLK edges on the extracted r2v
    * - R3
      - N1 swings nearly rail to rail with about 60 fF, so at quarter scale its delay alone is about 6.4 ns and the read path exceeds 10 ns at ss_cold.
      - serious
-     - Planned with the comparator: half or full scale, first-stage threshold in the middle of the N1 swing, N1 budget from device capacitances.
-     - planned: the schematic read bench at ss_cold, sf_cold and ff_hot before layout, then the extracted delay rows
+     - The comparator runs at half scale with a first inverter whose threshold lies within 7.4 % of the middle of the N1 swing. N1 carries 28.6 to 30.6 fF of device capacitance at that threshold, plus a 10 fF wire allowance. Both delays stay at 6.63 ns or less at every corner of the schematic study, and at 7.91 ns or less over 20 mismatch samples at ff_hot.
+     - ``python3 study/r2v_read.py`` at every corner; planned: the extracted delay rows
    * - R4
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
-     - The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. The edge shift itself is planned.
-     - The topology study; planned: the supply bench at ss_cold on the schematic, then the extracted supply row
+     - The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. On the schematic of the whole circuit, a 100 mV step down and up at ss_cold, at the toggle and 2 and 5 ns after it, moved an MCLK edge by 0.262 ns at most, with no extra edge.
+     - The topology study and ``python3 study/r2v_read.py``; planned: the extracted supply row
    * - R5
      - An end dummy that shares the MTJ diffusion cannot have every terminal on VSS, and M3 and M6 share no source or drain net, so they cannot share a strip.
      - serious
@@ -70,8 +70,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - S2
      - A half-scale comparator cannot reach the 105 MHz 3 dB frequency, and a full-scale one does not fit the area budget, and the plan first simulates f3db after the r2v layout.
      - serious
-     - Not built yet. The comparator's scale and N1 capacitance are to be chosen with f3db at tt simulated on the schematic before layout, and its area budgeted for that scale.
-     - planned: the schematic frequency run before the comparator layout
+     - Held in part. The schematic study simulated f3db at tt for both scales before the comparator sizes were fixed: half scale reaches 98.1 MHz and full scale 85.2 MHz with 10 fF of N1 wire, because full scale doubles the drain capacitance of M8 on N1 as well as the current. Half scale was chosen, and its primitives take 326.5 um2. The 105 MHz stretch goal is missed by 6.9 MHz with the allowance and met (112.1 MHz) without it.
+     - ``python3 study/r2v_read.py`` (Read circuit, 3 dB frequency); the miss stands in the pending row of the frequency bench
    * - S3
      - A .noise run at a rest state, with N1 near a rail, sizes the trnoise sources far too low, so both jitter rows can pass while the real jitter exceeds 10 ps.
      - serious

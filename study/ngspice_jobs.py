@@ -68,7 +68,7 @@ def _run_one(folder, deck, timeout):
 
 
 def run_decks(decks, group, timeout=900):
-    """Run every deck in its own folder under build/study/<group>/, at most three at once."""
+    """Run every deck in its own folder under build/study/<group>/, at most MAX_PROCESSES at once."""
     base = BUILD / group
     base.mkdir(parents=True, exist_ok=True)
     logs = {}

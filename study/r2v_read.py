@@ -6,6 +6,7 @@ import math
 import pathlib
 import sys
 import time
+import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
@@ -50,22 +51,50 @@ STEP_RAMP = 0.5e-9
 STEP_OFFSETS = (0.0, 2e-9, 5e-9)
 STEP_TOGGLES = {"rise": 150e-9, "fall": 200e-9}
 MISMATCH_SEEDS = range(1, 21)
-SWEEP = (10e6, 20e6, 30e6, 40e6, 50e6, 60e6, 70e6, 80e6, 90e6, 100e6, 115e6, 130e6, 150e6, 175e6, 200e6,
-         250e6, 300e6, 400e6)
+MISMATCH_CORNERS = (("tt", "tt_mm"), ("ff_hot", "ff_mm"))
+SWEEP = (10e6, 30e6, 50e6, 60e6, 70e6, 80e6, 90e6, 100e6, 115e6, 130e6, 150e6, 200e6)
 REFINE_POINTS = 3
+WIDE_INPUT = {"M11": (5.0, 2), "M12": (1.0, 2), "M26": (8.0, 2), "M27": (3.0, 2)}
 SWEEP_SETTLE = 100e-9
 SWEEP_PERIODS = 3
 
-DELAY_MAX = 10e-9
-EDGE_MAX = 1e-9
-POWER_MAX = 2.5e-3
-SHIFT_MAX = 1e-9
-F3DB_GOAL = 105e6
 PLAN_N1 = 60e-15
+UNITS = {"ns": 1e-9, "mW": 1e-3, "MHz": 1e6}
+FIGURES = ("read.tp_rise2fall_ns", "read.tp_fall2rise_ns", "read.mclk_rise_ns", "read.mclk_fall_ns",
+           "read.power_mw", "supply.edge_shift_ns", "freq.f3db_mhz")
 
 
 class MeasurementError(RuntimeError):
     pass
+
+
+def read_limits(path):
+    """The bound of every figure the study judges, in SI units, from the specification rows."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"cannot read limits {path}: {error}") from None
+    found = {}
+    for figure in FIGURES:
+        rows = [row for row in table.get("spec", []) if row.get("figure") == figure]
+        if len(rows) != 1:
+            raise SystemExit(f"{path}: {len(rows)} rows for {figure}")
+        row = rows[0]
+        bounds = [key for key in ("max", "min") if key in row]
+        if len(bounds) != 1 or row.get("unit") not in UNITS:
+            raise SystemExit(f"{path}: row {row.get('name')} needs one of min and max and a unit in "
+                             f"{', '.join(UNITS)}")
+        found[figure] = float(row[bounds[0]]) * UNITS[row["unit"]]
+    return found
+
+
+LIMIT = read_limits(ngspice_jobs.LIMITS)
+DELAY_MAX = min(LIMIT["read.tp_rise2fall_ns"], LIMIT["read.tp_fall2rise_ns"])
+EDGE_MAX = min(LIMIT["read.mclk_rise_ns"], LIMIT["read.mclk_fall_ns"])
+POWER_MAX = LIMIT["read.power_mw"]
+SHIFT_MAX = LIMIT["supply.edge_shift_ns"]
+F3DB_GOAL = LIMIT["freq.f3db_mhz"]
 
 
 # waveform measurements
@@ -140,15 +169,35 @@ def count_edges(toggles, edges, stop):
     return EdgeCount(len(edges), len(toggles), misses)
 
 
+def chain(toggles, stages):
+    """For every toggle, the intervals to the first crossing of each stage in turn, each opposite in
+    direction to the toggle and no earlier than the crossing before it."""
+    rows = []
+    for moment, direction in toggles:
+        marks = [moment]
+        for number, events in enumerate(stages):
+            later = [event[0] for event in events if event[0] >= marks[-1] and event[1] == -direction]
+            if not later:
+                raise MeasurementError(f"no crossing of stage {number + 1} after the toggle at {moment * 1e9:.2f} ns")
+            marks.append(later[0])
+        rows.append((direction, [after - before for before, after in zip(marks, marks[1:])]))
+    return rows
+
+
 def delays(toggles, edges):
     """Toggle midpoint to the first MCLK edge of the opposite direction after it, in two lists."""
     found = {"rise2fall": [], "fall2rise": []}
-    for moment, direction in toggles:
-        later = [edge[0] for edge in edges if edge[0] >= moment and edge[1] == -direction]
-        if not later:
-            raise MeasurementError(f"no MCLK edge after the toggle at {moment * 1e9:.2f} ns")
-        found["rise2fall" if direction > 0 else "fall2rise"].append(later[0] - moment)
+    for direction, (interval,) in chain(toggles, [edges]):
+        found["rise2fall" if direction > 0 else "fall2rise"].append(interval)
     return found
+
+
+def worst_chain(rows, direction):
+    """The intervals of the toggle of the given direction whose total is the largest."""
+    chosen = [intervals for sign, intervals in rows if sign == direction]
+    if not chosen:
+        raise MeasurementError(f"no toggle of direction {direction}")
+    return max(chosen, key=sum)
 
 
 def transition_times(times, values, low, high):
@@ -282,6 +331,7 @@ class Design:
     scale: float
     comparator: netlist.Subcircuit
     buffer: netlist.Subcircuit
+    wire: float = WIRE_N1
 
     @property
     def threshold_current(self):
@@ -326,7 +376,7 @@ def check_rules(subcircuit, conveyor):
     if subcircuit.name == "r2v_comparator":
         missing = [name for name in COMPARATOR_DEVICES if name not in devices]
         extra = [name for name in devices if name not in COMPARATOR_DEVICES]
-        pmos_finger = conveyor.instances["M1A"].finger_um
+        pmos_finger = grouped(conveyor)["M1"][0].finger_um
         fingers = {round(item.finger_um, 4) for name in ("M7", "M8") for item in devices.get(name, [])}
         if fingers != {round(pmos_finger, 4)}:
             problems.append(f"M7, M8 finger widths {sorted(fingers)} differ from the conveyor's {pmos_finger:g} um")
@@ -375,6 +425,16 @@ def scaled_comparator(comparator, factor):
     return netlist.Subcircuit(comparator.name, comparator.ports, instances)
 
 
+def resized(subcircuit, sizes):
+    """A copy with the named instances at new (W, nf)."""
+    missing = [name for name in sizes if name not in subcircuit.instances]
+    if missing:
+        raise SystemExit(f"{subcircuit.name} has no {', '.join(missing)}")
+    instances = {name: dataclasses.replace(item, w_um=sizes[name][0], nf=sizes[name][1]) if name in sizes else item
+                 for name, item in subcircuit.instances.items()}
+    return netlist.Subcircuit(subcircuit.name, subcircuit.ports, instances)
+
+
 def render(subcircuit):
     """Subcircuit text with the drain and source areas of finger rows, which the kit defaults to zero."""
     lines = [f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}"]
@@ -389,12 +449,19 @@ def render(subcircuit):
     return "\n".join(lines) + "\n"
 
 
-def load_design():
+def read_subcircuit_conveyor():
+    try:
+        return netlist.read(CONVEYOR, "r2v_conveyor")
+    except ParameterError as error:
+        raise SystemExit(str(error)) from None
+
+
+def load_design(comparator_path=COMPARATOR, buffer_path=BUFFER):
     if not CONVEYOR.is_file():
         raise SystemExit(f"{CONVEYOR} is missing; run make netlists first")
     conveyor = read_subcircuit_conveyor()
-    comparator = read_subcircuit(COMPARATOR, "r2v_comparator")
-    buffer = read_subcircuit(BUFFER, "r2v_buffer")
+    comparator = read_subcircuit(comparator_path, "r2v_comparator")
+    buffer = read_subcircuit(buffer_path, "r2v_buffer")
     check_rules(comparator, conveyor)
     check_rules(buffer, conveyor)
     scale = scale_of(comparator, conveyor)
@@ -404,13 +471,6 @@ def load_design():
     other_scale = 1.0 if scale == 0.5 else 0.5
     other = Design(other_scale, scaled_comparator(comparator, other_scale / scale), buffer)
     return chosen, other
-
-
-def read_subcircuit_conveyor():
-    try:
-        return netlist.read(CONVEYOR, "r2v_conveyor")
-    except ParameterError as error:
-        raise SystemExit(str(error)) from None
 
 
 # decks
@@ -446,8 +506,9 @@ def read_path(design, supply, suffix="", mtj=None):
     lines += [f"ith{suffix} {supply}_T ITH{suffix} {design.threshold_current:.6g}",
               mtj or (f"bmtj{suffix} MTJ{suffix} 0 i = v(MTJ{suffix}) / "
                       f"({RESISTANCES[0]} + {RESISTANCES[1] - RESISTANCES[0]} * v(toggle))"),
-              f"cload{suffix} MCLK{suffix} 0 {LOAD:g}",
-              f"cwire{suffix} N1{suffix} 0 {WIRE_N1:g}"]
+              f"cload{suffix} MCLK{suffix} 0 {LOAD:g}"]
+    if design.wire:
+        lines.append(f"cwire{suffix} N1{suffix} 0 {design.wire:g}")
     return lines
 
 
@@ -508,42 +569,50 @@ def step_deck(title, corner, design, moment, direction):
 
 
 def node_capacitance(design, node):
-    """ngspice expressions of the self-capacitance of every own device terminal on node."""
-    terms = []
+    """ngspice expressions, by device, of the self-capacitance of every own device terminal on node."""
+    terms = {}
     for prefix, subcircuit in (("xcomparator", design.comparator), ("xbuffer", design.buffer)):
         for item in subcircuit.instances.values():
             device = f"@m.{prefix}.x{item.name.lower()}.m{MODELS[item.kind]}"
+            parts = []
             if item.d == node:
-                terms += [f"{device}[cdd]", f"{device}[cgdo]", f"{device}[capbd]"]
+                parts += [f"{device}[cdd]", f"{device}[cgdo]", f"{device}[capbd]"]
             if item.g == node:
-                terms += [f"{device}[cgg]", f"{device}[cgso]", f"{device}[cgdo]", f"{device}[cgbo]"]
+                parts += [f"{device}[cgg]", f"{device}[cgso]", f"{device}[cgdo]", f"{device}[cgbo]"]
             if item.s == node:
-                terms += [f"{device}[css]", f"{device}[cgso]", f"{device}[capbs]"]
+                parts += [f"{device}[css]", f"{device}[cgso]", f"{device}[capbs]"]
+            if parts:
+                terms[item.name] = " + ".join(parts)
     if not terms:
         raise SystemExit(f"no own device on {node}")
-    return " + ".join(terms)
+    return terms
 
 
 def device_current(prefix, item):
     return f"abs(@m.{prefix}.x{item.name.lower()}.m{MODELS[item.kind]}[id])"
 
 
-def operating_deck(title, corner, design):
-    """Threshold of the first stage, then each state with N1 free and held at that threshold."""
+def threshold_deck(title, corner, design):
+    name, process, vdd, temperature = corner
+    return "\n".join([header(title, process, temperature, design),
+                      f"vdd VDD 0 {vdd}", "vprobe PROBE 0 0",
+                      "xprobe VDD 0 PROBE PROBE_OUT r2v_buffer",
+                      ".control",
+                      f"dc vprobe 0 {vdd} 0.001",
+                      f"meas dc threshold when v(xprobe.n2)={vdd / 2:g}",
+                      'echo "threshold = $&threshold"',
+                      ".endc", ".end", ""])
+
+
+def operating_deck(title, corner, design, threshold):
+    """Each state with N1 free, and held at the first-stage threshold."""
     name, process, vdd, temperature = corner
     mtj = f"rmtj MTJ 0 {RESISTANCES[0]}"
     first = [item for item in design.buffer.instances.values() if item.g == "N1"]
     lines = [header(title, process, temperature, design),
              f"vdd VDD 0 {vdd}", f"vbias VBIAS 0 {VBIAS}"]
     lines += read_path(design, "VDD", mtj=mtj)
-    lines += ["rhold N1 N1H 1e12", "vhold N1H 0 0",
-              f"vprobe_supply PROBE_VDD 0 {vdd}", "vprobe PROBE 0 0",
-              "xprobe PROBE_VDD 0 PROBE PROBE_OUT r2v_buffer",
-              ".control",
-              f"dc vprobe 0 {vdd} 0.002",
-              f"meas dc threshold when v(xprobe.n2)={vdd / 2:g}",
-              'echo "threshold = $&threshold"',
-              "alter vhold dc = $&threshold"]
+    lines += ["rhold N1 N1H 1e12", f"vhold N1H 0 {threshold:.6g}", ".control"]
     capacitance = node_capacitance(design, "N1")
     for resistance in RESISTANCES:
         for hold, value in (("free", "1e12"), ("held", "1e-3")):
@@ -551,10 +620,12 @@ def operating_deck(title, corner, design):
             lines += [f"alter rmtj resistance = {resistance}",
                       f"alter rhold resistance = {value}",
                       "op",
-                      f"let value = {capacitance}",
+                      f"let value = {' + '.join(capacitance.values())}",
                       f'echo "cn1_{label} = $&value"']
             if hold == "held":
                 lines += ["let value = i(vhold)", f'echo "islew_{resistance} = $&value"']
+                for device, expression in capacitance.items():
+                    lines += [f"let value = {expression}", f'echo "cn1_{device}_{label} = $&value"']
             else:
                 lines += ["let value = v(n1)", f'echo "n1_{resistance} = $&value"',
                           "let value = i(vbias)", f'echo "ireplica_{resistance} = $&value"',
@@ -568,10 +639,12 @@ def operating_deck(title, corner, design):
     return "\n".join(lines)
 
 
-OPERATING_NAMES = (["threshold"]
-                   + [f"cn1_{resistance}_{hold}" for resistance in RESISTANCES for hold in ("free", "held")]
-                   + [f"{what}_{resistance}" for resistance in RESISTANCES
-                      for what in ("islew", "n1", "ireplica", "imtj", "iconveyor", "ifirst")])
+def operating_names(design):
+    return ([f"cn1_{resistance}_{hold}" for resistance in RESISTANCES for hold in ("free", "held")]
+            + [f"cn1_{device}_{resistance}_held" for resistance in RESISTANCES
+               for device in node_capacitance(design, "N1")]
+            + [f"{what}_{resistance}" for resistance in RESISTANCES
+               for what in ("islew", "n1", "ireplica", "imtj", "iconveyor", "ifirst")])
 
 
 # runs
@@ -606,10 +679,11 @@ class Read:
     low: float = None
     power: float = None
     branches: dict = None
+    parts: dict = None
     problem: str = ""
 
 
-def measure_read(folder):
+def measure_read(folder, threshold=None, conveyor_midpoint=None):
     data = columns(folder, "read.txt", READ_COLUMNS)
     times = data["time"]
     vdd = data["vdd"][0]
@@ -621,6 +695,12 @@ def measure_read(folder):
         return result
     found = delays(toggles, edges)
     result.rise2fall, result.fall2rise = max(found["rise2fall"]), max(found["fall2rise"])
+    if threshold is not None:
+        conveyor = [-total - comparator - buffer - reference for total, comparator, buffer, reference
+                    in zip(data["ivdd"], data["icomparator"], data["ibuffer"], data["ithreshold"])]
+        rows = chain(toggles, [crossings(times, conveyor, conveyor_midpoint),
+                               crossings(times, data["n1"], threshold), edges])
+        result.parts = {"rise2fall": worst_chain(rows, 1), "fall2rise": worst_chain(rows, -1)}
     rises, falls = transition_times(times, data["mclk"], 0.1 * vdd, 0.9 * vdd)
     if not rises or not falls:
         raise MeasurementError(f"{folder}: MCLK makes no full 10 to 90 % transition")
@@ -707,6 +787,7 @@ def read_report(reads, operating, corners, label):
              f"{'N1 high':>7} {'N1 low':>6} {'swing':>5} {'stage 1':>7} {'centre':>6} {'slew up':>7} "
              f"{'slew dn':>7} {'C_N1 fF':>7} {'power':>6}"]
     problems = []
+    worst = {}
     for name in corners:
         result, found = reads[name], operating[name]
         edges = f"{result.edges.edges}/{result.edges.toggles}"
@@ -728,29 +809,52 @@ def read_report(reads, operating, corners, label):
                                      ("power", result.power, POWER_MAX)):
             if verdict(value, limit) != "pass":
                 problems.append(f"{label} {name}: {figure} over its limit")
+            if figure not in worst or value > worst[figure][0]:
+                worst[figure] = (value, name, limit)
     lines.append("  (centre: first-stage threshold from the middle of the N1 swing, in % of the swing; "
                  f"C_N1: own device capacitances at the threshold plus {WIRE_N1 * 1e15:g} fF of wire)")
+    lines.append("  largest against the limit: " + ", ".join(
+        f"{figure} {value / limit * 100:.0f} % ({name})" for figure, (value, name, limit) in worst.items()))
     return lines, problems
 
 
-def capacitance_report(operating, corners):
-    lines = ["N1 capacitance from the operating point (own devices, fF), free at each rest and held at the "
-             f"first-stage threshold, against the plan's {PLAN_N1 * 1e15:g} fF (wire allowance of "
-             f"{WIRE_N1 * 1e15:g} fF not included)"]
+def parts_report(reads, corners):
+    lines = ["delay parts of the slowest toggle of each direction (ns): toggle to the conveyor supply current "
+             "crossing the middle of its two rest values, then to N1 crossing the first-stage threshold, "
+             "then to MCLK through VDD/2",
+             f"{'corner':8} {'rise2fall':>26} {'fall2rise':>26}"]
     for name in corners:
-        found = operating[name]
-        lines.append(f"  {name:8} " + "  ".join(
-            f"{resistance} ohm {hold} {found[f'cn1_{resistance}_{hold}'] * 1e15:5.1f}"
-            for resistance in RESISTANCES for hold in ("free", "held")))
+        parts = reads[name].parts
+        if parts is None:
+            continue
+        lines.append(f"{name:8} " + " ".join(
+            f"{' + '.join(f'{value * 1e9:.2f}' for value in parts[figure]):>26}"
+            for figure in ("rise2fall", "fall2rise")))
     return lines
 
 
-def power_report(reads, operating, table):
+def capacitance_report(operating, corners, design):
+    devices = list(node_capacitance(design, "N1"))
+    lines = ["N1 capacitance from the operating point (own devices, fF), free at each rest and held at the "
+             f"first-stage threshold, against the plan's {PLAN_N1 * 1e15:g} fF (wire allowance of "
+             f"{WIRE_N1 * 1e15:g} fF not included), and by device when held in the 500 ohm state",
+             f"{'corner':8} {'500 free':>8} {'500 held':>8} {'1k free':>8} {'1k held':>8}  "
+             + " ".join(f"{device:>5}" for device in devices)]
+    for name in corners:
+        found = operating[name]
+        lines.append(f"{name:8} " + " ".join(f"{found[f'cn1_{resistance}_{hold}'] * 1e15:8.1f}"
+                                            for resistance in RESISTANCES for hold in ("free", "held"))
+                     + "  " + " ".join(f"{found[f'cn1_{device}_{RESISTANCES[0]}_held'] * 1e15:5.1f}"
+                                       for device in devices))
+    return lines
+
+
+def power_report(reads, operating, table, names):
     lines = ["supply power by branch (mW): transient averages over whole periods, and the conveyor split "
              "from the operating point (mean of both states)",
              f"{'corner':8} {'total':>6} {'conveyor':>8} {'sense':>6} {'replica':>7} {'bias':>5} "
-             f"{'comparator':>10} {'I_th':>6} {'buffer':>6} {'stage 1':>7}"]
-    for name in READ_CORNERS:
+             f"{'comparator':>10} {'I_th':>6} {'buffer':>6} {'stage 1 uW':>10}"]
+    for name in names:
         result, found = reads[name], operating[name]
         if result.power is None:
             continue
@@ -763,7 +867,7 @@ def power_report(reads, operating, table):
         lines.append(f"{name:8} {result.power * 1e3:6.3f} {branches['conveyor'] * 1e3:8.3f} {sense * 1e3:6.3f} "
                      f"{replica * 1e3:7.3f} {(conveyor - sense - replica) * 1e3:5.3f} "
                      f"{branches['comparator'] * 1e3:10.3f} {branches['threshold'] * 1e3:6.3f} "
-                     f"{branches['buffer'] * 1e3:6.3f} {first * 1e3:7.4f}")
+                     f"{branches['buffer'] * 1e3:6.3f} {first * 1e6:10.3f}")
     return lines
 
 
@@ -789,13 +893,13 @@ def step_report(steps):
     return lines, problems
 
 
-def mismatch_report(samples):
-    lines = [f"mismatch at tt (tt_mm), seeds {MISMATCH_SEEDS.start} to {MISMATCH_SEEDS.stop - 1}"]
+def mismatch_report(samples, name, process):
+    lines = [f"mismatch at {name} ({process}), seeds {MISMATCH_SEEDS.start} to {MISMATCH_SEEDS.stop - 1}"]
     problems = []
     good = [result for result in samples.values() if not result.problem]
     for seed, result in samples.items():
         if result.problem:
-            problems.append(f"mismatch seed {seed}: MCLK edges {result.problem}")
+            problems.append(f"mismatch {name} seed {seed}: MCLK edges {result.problem}")
             lines.append(f"  seed {seed}: {result.problem}")
     edges = sorted({f"{result.edges.edges}/{result.edges.toggles}" for result in samples.values()})
     lines.append(f"  edges against toggles: {', '.join(edges)}")
@@ -803,7 +907,7 @@ def mismatch_report(samples):
         low, high = spread([getattr(result, figure) for result in good], figure)
         lines.append(f"  {figure}: {low * 1e9:.2f} to {high * 1e9:.2f} ns")
         if high > DELAY_MAX:
-            problems.append(f"mismatch {figure} over its limit")
+            problems.append(f"mismatch {name} {figure} over its limit")
     return lines, problems
 
 
@@ -811,39 +915,52 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--only", choices=("read", "step", "sweep", "mismatch"), action="append",
                         help="run only these parts (repeatable)")
+    parser.add_argument("--comparator", type=pathlib.Path, default=COMPARATOR, help="comparator subcircuit file")
+    parser.add_argument("--buffer", type=pathlib.Path, default=BUFFER, help="buffer subcircuit file")
     arguments = parser.parse_args()
     parts = set(arguments.only or ("read", "step", "sweep", "mismatch"))
 
     started = time.monotonic()
-    chosen, other = load_design()
+    chosen, other = load_design(arguments.comparator, arguments.buffer)
     table = corner_table()
-    report = ["generated by python3 study/r2v_read.py" + "".join(f" --only {part}" for part in sorted(
-        arguments.only or [])), ""]
+    report = [" ".join(["generated by python3 study/r2v_read.py"] + sys.argv[1:]), ""]
     report += design_report(chosen) + [""]
     problems = []
     runs = 0
 
     if "read" in parts:
+        every = [corner[0] for corner in ngspice_jobs.corners()]
+        cases = [(chosen, every), (other, list(READ_CORNERS))]
+        logs = run_all({f"threshold_{name}": threshold_deck(f"first-stage threshold, {name}", table[name], chosen)
+                        for name in every})
+        runs += len(logs)
+        thresholds = {name: ngspice_jobs.values(logs[f"threshold_{name}"], ["threshold"],
+                                                f"threshold_{name}")["threshold"] for name in every}
         decks = {}
-        for design in (chosen, other):
+        for design, names in cases:
             label = scale_label(design.scale)
-            for name in READ_CORNERS:
+            for name in names:
                 decks[f"read_{label}_{name}"] = read_deck(f"read transient, {label} scale, {name}",
                                                           table[name], design)
                 decks[f"op_{label}_{name}"] = operating_deck(f"operating point, {label} scale, {name}",
-                                                             table[name], design)
+                                                             table[name], design, thresholds[name])
         logs = run_all(decks)
         runs += len(decks)
-        for design in (chosen, other):
+        for design, names in cases:
             label = scale_label(design.scale)
-            reads = {name: measure_read(f"read_{label}_{name}") for name in READ_CORNERS}
-            operating = {name: ngspice_jobs.values(logs[f"op_{label}_{name}"], OPERATING_NAMES,
-                                                   f"op_{label}_{name}") for name in READ_CORNERS}
+            operating, reads = {}, {}
+            for name in names:
+                operating[name] = ngspice_jobs.values(logs[f"op_{label}_{name}"], operating_names(design),
+                                                      f"op_{label}_{name}")
+                operating[name]["threshold"] = thresholds[name]
+                midpoint = sum(operating[name][f"iconveyor_{resistance}"] for resistance in RESISTANCES) / 2
+                reads[name] = measure_read(f"read_{label}_{name}", thresholds[name], midpoint)
             title = f"{label} scale" + (" (chosen)" if design is chosen else "")
-            lines, found = read_report(reads, operating, READ_CORNERS, title)
+            lines, found = read_report(reads, operating, names, title)
             report += lines + [""]
-            report += capacitance_report(operating, READ_CORNERS) + [""]
-            report += power_report(reads, operating, table) + [""]
+            report += parts_report(reads, names) + [""]
+            report += capacitance_report(operating, names, design) + [""]
+            report += power_report(reads, operating, table, names) + [""]
             if design is chosen:
                 problems += found
 
@@ -866,11 +983,19 @@ def main():
     if "sweep" in parts:
         lines = ["3 dB frequency of the N1 swing at tt (swing from the last "
                  f"{SWEEP_PERIODS} periods, after at least {SWEEP_SETTLE * 1e9:g} ns)"]
-        for design in (chosen, other):
-            label = scale_label(design.scale)
-            frequency, reference, points, count = f3db(design, table["tt"], label)
+        label = scale_label(chosen.scale)
+        wide = dataclasses.replace(chosen, buffer=resized(chosen.buffer, WIDE_INPUT))
+        check_rules(wide.buffer, read_subcircuit_conveyor())
+        cases = ((chosen, label, "chosen"), (other, scale_label(other.scale), "other scale"),
+                 (wide, f"{label}_wide", "first two stages at " + ", ".join(
+                     f"{name} {width:g}/{fingers}" for name, (width, fingers) in WIDE_INPUT.items())),
+                 (dataclasses.replace(chosen, wire=0.0), f"{label}_bare", "chosen without the wire allowance"))
+        for design, folder, description in cases:
+            frequency, reference, points, count = f3db(design, table["tt"], folder)
             runs += count
-            lines.append(f"  {label} scale: f3db {frequency / 1e6:.1f} MHz, 10 MHz swing {reference:.3f} V; "
+            wire = f"{design.wire * 1e15:g} fF of wire on N1"
+            lines.append(f"  {description}, {scale_label(design.scale)} scale, {wire}: f3db {frequency / 1e6:.1f} MHz, "
+                         f"10 MHz swing {reference:.3f} V; "
                          + ", ".join(f"{point / 1e6:.1f} {value:.3f}" for point, value in sorted(points.items())))
             if design is chosen:
                 lines.append(f"  chosen against the {F3DB_GOAL / 1e6:g} MHz stretch goal: "
@@ -878,14 +1003,16 @@ def main():
         report += lines + [""]
 
     if "mismatch" in parts:
-        decks = {f"mismatch_{seed}": read_deck(f"read transient, tt mismatch seed {seed}", table["tt"], chosen,
-                                               seed=seed, process="tt_mm") for seed in MISMATCH_SEEDS}
-        run_all(decks)
-        runs += len(decks)
-        samples = {seed: measure_read(f"mismatch_{seed}") for seed in MISMATCH_SEEDS}
-        lines, found = mismatch_report(samples)
-        report += lines + [""]
-        problems += found
+        for name, process in MISMATCH_CORNERS:
+            decks = {f"mismatch_{name}_{seed}": read_deck(f"read transient, {name} mismatch seed {seed}",
+                                                          table[name], chosen, seed=seed, process=process)
+                     for seed in MISMATCH_SEEDS}
+            run_all(decks)
+            runs += len(decks)
+            samples = {seed: measure_read(f"mismatch_{name}_{seed}") for seed in MISMATCH_SEEDS}
+            lines, found = mismatch_report(samples, name, process)
+            report += lines + [""]
+            problems += found
 
     report.append(f"{runs} ngspice runs in {time.monotonic() - started:.0f} s, at most {JOBS} at once")
     text = "\n".join(report) + "\n"
@@ -898,4 +1025,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (MeasurementError, ngspice_jobs.SimulationError) as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,7 +8,7 @@ T {r2v output buffer: four inverters from N1 to MCLK, the last (M13, M14) drivin
 MD1 and on are the end dummies of the layout rows.} -40 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M11
 L=0.5
-W=3
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=M12
 L=0.5
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 460 0 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 0 0 0 {name=M27
 L=0.5
-W=3
+W=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,8 +80,8 @@ C {lab_pin.sym} 640 0 0 0 {name=l15 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 680 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 0 0 0 {name=M28
 L=0.5
-W=14
-nf=2
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,8 +98,8 @@ C {lab_pin.sym} 860 0 0 0 {name=l19 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 900 0 2 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=M29
 L=0.5
-W=7
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -152,7 +152,7 @@ C {lab_pin.sym} 200 160 0 0 {name=l31 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 240 160 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 160 0 0 {name=MD1
 L=0.5
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -170,7 +170,7 @@ C {lab_pin.sym} 420 160 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 160 2 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 160 0 0 {name=MD2
 L=0.5
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,7 +206,7 @@ C {lab_pin.sym} 860 160 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 160 2 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 160 0 0 {name=MD4
 L=0.5
-W=3
+W=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1080 160 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 160 2 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 320 0 0 {name=MD5
 L=0.5
-W=7
+W=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,7 +242,7 @@ C {lab_pin.sym} -20 320 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 320 2 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 320 0 0 {name=MD6
 L=0.5
-W=3
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,7 +260,7 @@ C {lab_pin.sym} 200 320 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 320 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 320 0 0 {name=MD7
 L=0.5
-W=3
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -314,7 +314,7 @@ C {lab_pin.sym} 860 320 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 320 2 0 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 320 0 0 {name=MD10
 L=0.5
-W=14
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -45,8 +45,8 @@ C {lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=PCASC}
 C {lab_pin.sym} 240 0 2 0 {name=l8 sig_type=std_logic lab=P7}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 0 0 0 {name=M15
 L=0.5
-W=10
-nf=4
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,8 +63,8 @@ C {lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 460 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 0 0 0 {name=M16
 L=0.5
-W=10
-nf=4
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,8 +81,8 @@ C {lab_pin.sym} 640 0 0 0 {name=l15 sig_type=std_logic lab=N15}
 C {lab_pin.sym} 680 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 0 0 0 {name=M9
 L=0.5
-W=10
-nf=4
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,8 +99,8 @@ C {lab_pin.sym} 860 0 0 0 {name=l19 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} 900 0 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=M10
 L=0.5
-W=10
-nf=4
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,14 +129,14 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 190 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=N15}
+C {lab_pin.sym} 20 190 0 0 {name=l26 sig_type=std_logic lab=N15}
 C {lab_pin.sym} -20 160 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 160 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 160 0 0 {name=MD2
 L=0.5
-W=10
-nf=4
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -153,8 +153,8 @@ C {lab_pin.sym} 200 160 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 160 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 160 0 0 {name=MD3
 L=0.5
-W=10
-nf=4
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,427 @@
+Read circuit: comparator and output buffer
+==========================================
+
+The current comparator and the output buffer turn the conveyor's current into the logic signal MCLK, as in section II of "Performance of a Resistance-To-Voltage Read Circuit for Sensing Magnetic Tunnel Junctions". M7 and its cascode M8 copy I_mtj from the conveyor's PGATE and PCASC at half scale and source it into N1. M9 and M10 sink a copy of the threshold current I_th, which the diode stack M15, M16 takes at ITH. N1 rises while the copy of I_mtj is the larger (R_mtj of 500 ohm) and falls while the copy of I_th is the larger (1 kohm). Four inverters follow N1, so MCLK is high while R_mtj is 500 ohm. The first is small, so that N1 stays light, and its threshold lies in the middle of the N1 swing. The last drives the 600 fF load.
+
+The nominal I_th is the conductance midpoint, V_bias (1/500 + 1/1000) / 2 = 150 uA, times the mirror ratio, which gives 75 uA at half scale. In the benches it comes from an ideal current source fed from VDD, so that its power is counted.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Direction
+     - Description
+   * - r2v_comparator
+     - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V, ground and substrate
+   * - r2v_comparator
+     - PGATE, PCASC
+     - input
+     - mirror and cascode gates of the conveyor
+   * - r2v_comparator
+     - ITH
+     - input
+     - I_th (75 uA), sunk into the M15, M16 stack from a supply-referenced source
+   * - r2v_comparator
+     - N1
+     - output
+     - comparator output, high for 500 ohm
+   * - r2v_buffer
+     - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V, ground and substrate
+   * - r2v_buffer
+     - N1
+     - input
+     - comparator output
+   * - r2v_buffer
+     - MCLK
+     - output
+     - rail-to-rail output into 600 fF, high for 500 ohm
+
+Devices
+-------
+
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the study netlists study/r2v/r2v_comparator.spice and study/r2v/r2v_buffer.spice. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Fingers
+     - Function
+   * - M7
+     - p
+     - 57 / 0.5
+     - 8
+     - copy of I_mtj, gate PGATE, source and body VDD
+   * - M8
+     - p
+     - 57 / 0.5
+     - 8
+     - cascode, gate PCASC, in a well on its own source (P7)
+   * - M15, M16
+     - n
+     - 5 / 0.5
+     - 2, 2
+     - diode stack that takes I_th at ITH
+   * - M9, M10
+     - n
+     - 5 / 0.5
+     - 2, 2
+     - cascode and mirror that sink the copy of I_th from N1
+   * - M11, M12
+     - p, n
+     - 2.5 / 0.5, 0.5 / 0.5
+     - 1, 1
+     - first stage, N1 to N2
+   * - M26, M27
+     - p, n
+     - 6 / 0.5, 2 / 0.5
+     - 2, 2
+     - second stage, N2 to N3
+   * - M28, M29
+     - p, n
+     - 16 / 0.5, 8 / 0.5
+     - 4, 4
+     - third stage, N3 to N4
+   * - M13, M14
+     - p, n
+     - 40 / 0.5, 20 / 0.5
+     - 8, 4
+     - MCLK driver, N4 to MCLK
+
+Schematic study
+---------------
+
+``python3 study/r2v_read.py`` joins the conveyor, as netlisted by ``make netlists`` into build/netlist/r2v_conveyor.spice, with both cells and runs every figure below. It made 153 ngspice runs in 429 s, at most three at once, and writes its report to build/study/r2v/report.txt.
+
+The read transient toggles R_mtj between 500 ohm and 1 kohm at 10 MHz with 1 ns linear edges (a B source driven by a PULSE), with V_bias at 0.1 V, I_th from an ideal source on VDD and 600 fF on MCLK. It starts from the operating point in the 500 ohm state and runs 290 ns, which holds five toggles. A toggle is the midpoint of the R_mtj edge.
+
+Two additions make the schematic closer to the layout. The kit's device subcircuits default the drain and source areas to zero, so the study gives every comparator and buffer instance the areas and perimeters of a finger row with 0.29 um diffusion columns between gates. The conveyor is included as netlisted, without them. The study also places 10 fF on N1 as an allowance for its wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - MCLK edges
+     - crossings of VDD/2, with exactly one edge of the right direction for every toggle before the next one, and none before the first
+   * - delays
+     - toggle to the first MCLK crossing of VDD/2 in the opposite direction, largest over the run
+   * - MCLK rise and fall
+     - 10 to 90 % of VDD, largest over the run
+   * - N1 rest levels
+     - N1 at the start of each R_mtj edge, lowest high level and highest low level
+   * - first-stage threshold
+     - N1 at which N2 crosses VDD/2, from a DC sweep of the buffer alone
+   * - N1 slew current
+     - current into N1 in the operating point with N1 held at the first-stage threshold, in each state
+   * - N1 capacitance
+     - sum of the self-capacitances of the own device terminals on N1 in that operating point, which are cdd, cgdo and capbd for a drain and cgg, cgso, cgdo and cgbo for a gate
+   * - power
+     - mean of VDD times its current over two whole periods from the first toggle, I_th source included
+
+Results
+-------
+
+The comparator and buffer meet the edge, delay and power limits at every corner of the specification (from ``python3 study/r2v_read.py``). Times are in ns and power in mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edges / toggles
+     - R_mtj rise to MCLK fall
+     - R_mtj fall to MCLK rise
+     - MCLK rise
+     - MCLK fall
+     - Power
+   * - tt
+     - 5 / 5
+     - 5.32
+     - 4.65
+     - 0.38
+     - 0.31
+     - 1.658
+   * - ss_cold
+     - 5 / 5
+     - 4.79
+     - 4.29
+     - 0.39
+     - 0.30
+     - 1.474
+   * - ss_hot
+     - 5 / 5
+     - 6.12
+     - 5.69
+     - 0.54
+     - 0.44
+     - 1.485
+   * - ff_cold
+     - 5 / 5
+     - 4.88
+     - 4.08
+     - 0.29
+     - 0.25
+     - 1.849
+   * - ff_hot
+     - 5 / 5
+     - 6.63
+     - 5.30
+     - 0.40
+     - 0.35
+     - 1.869
+   * - sf_cold
+     - 5 / 5
+     - 4.82
+     - 4.02
+     - 0.39
+     - 0.27
+     - 1.478
+   * - fs_cold
+     - 5 / 5
+     - 4.61
+     - 4.15
+     - 0.34
+     - 0.30
+     - 1.487
+   * - limit
+     - 5 / 5
+     - 10
+     - 10
+     - 1
+     - 1
+     - 2.5
+
+.. list-table:: N1 in V and uA (the centre is the first-stage threshold less the middle of the swing, in % of the swing)
+   :header-rows: 1
+
+   * - Corner
+     - High rest
+     - Low rest
+     - Swing
+     - First-stage threshold
+     - Centre
+     - Slew current, rising
+     - Slew current, falling
+   * - tt
+     - 3.122
+     - 0.304
+     - 2.82
+     - 1.729
+     - 0.6
+     - 27.8
+     - 23.3
+   * - ss_cold
+     - 2.843
+     - 0.285
+     - 2.56
+     - 1.488
+     - -3.0
+     - 26.9
+     - 23.5
+   * - ss_hot
+     - 2.801
+     - 0.330
+     - 2.47
+     - 1.631
+     - 2.6
+     - 28.0
+     - 23.1
+   * - ff_cold
+     - 3.428
+     - 0.302
+     - 3.13
+     - 1.876
+     - 0.4
+     - 27.9
+     - 23.4
+   * - ff_hot
+     - 3.398
+     - 0.338
+     - 3.06
+     - 2.009
+     - 4.6
+     - 29.7
+     - 22.8
+   * - sf_cold
+     - 2.840
+     - 0.264
+     - 2.58
+     - 1.362
+     - -7.4
+     - 27.0
+     - 23.5
+   * - fs_cold
+     - 2.842
+     - 0.317
+     - 2.53
+     - 1.618
+     - 1.5
+     - 27.3
+     - 23.4
+
+The slowest delay is R_mtj rise to MCLK fall at ff_hot, where N1 leaves its high rest. There M7 and M8 are in triode and N1 carries 67.3 fF of device capacitance, against 29.5 fF at the threshold. At the threshold the drain of M8 holds 22.4 to 24.4 fF of it, M9 2.1 to 3.0 fF and the first stage about 4 fF. The rising slew current is the larger, partly because V_mtj sits 1 to 3 mV above V_bias (Current conveyor, Chosen topology).
+
+With 20 mismatch samples at tt (tt_mm, seeds 1 to 20), every sample gave 5 edges for 5 toggles, and the delays were 4.42 to 6.45 ns (R_mtj rise to MCLK fall) and 4.10 to 5.09 ns (R_mtj fall to MCLK rise). The same 20 seeds at ff_hot (ff_mm) gave 5.58 to 7.91 ns and 4.61 to 5.80 ns, with every edge present. At half scale each millivolt of V_mtj in the 500 ohm state moves the copy of I_mtj by 1 uA, and the conveyor's clamp moves by up to about 8 mV over mismatch (Current conveyor, Chosen topology).
+
+The supply bench steps the supply of one copy of the whole circuit by 100 mV down or up in 0.5 ns at ss_cold, at the R_mtj toggle and 2 and 5 ns after it, for a rising and a falling toggle, and compares each MCLK edge through half its own supply with the same edge of an unstepped copy in the same deck. The largest shift of the 12 cases was 0.262 ns (step down, 2 ns after an R_mtj fall), against 1 ns, and both copies gave 5 edges for 5 toggles in every case.
+
+Scale
+-----
+
+The comparator runs at half scale. Doubling M7 and M8 doubles the slew current, but it also doubles the drain of M8, which holds most of the N1 capacitance, so N1 slews no faster. The full-scale comparator was run with the same buffer, its NMOS devices doubled to 4 fingers and I_th at 150 uA. Its N1 part of the delay grew (5.43 against 4.82 ns at ff_hot), because the capacitance at the high rest doubled (130.1 against 66.5 fF at tt), and its conveyor part grew (0.97 against 0.72 ns) with a second M7 instance on PGATE.
+
+.. list-table:: Half and full scale (``python3 study/r2v_read.py``)
+   :header-rows: 1
+
+   * - Figure
+     - Half scale
+     - Full scale
+   * - slowest delay, tt, ss_cold, sf_cold and ff_hot (ns)
+     - 6.63 (ff_hot)
+     - 7.51 (ff_hot)
+   * - N1 capacitance at the threshold, tt, with the wire allowance (fF)
+     - 39.6
+     - 65.1
+   * - slew current, tt, rising and falling (uA)
+     - 27.8, 23.3
+     - 55.6, 46.7
+   * - power, ff_hot (mW)
+     - 1.869
+     - 2.399
+   * - 3 dB frequency, tt (MHz)
+     - 98.1
+     - 85.2
+
+Half scale is faster, uses 22 % less power at ff_hot and needs one PMOS instance less for each of M7 and M8. Full scale would leave 0.1 mW of margin on the power limit.
+
+3 dB frequency
+--------------
+
+The frequency bench sweeps the R_mtj toggle frequency at tt, keeping the 1 ns edges, and takes the N1 swing as the peak-to-peak value over the last three periods after at least 100 ns. The 3 dB frequency is where the swing first falls below its 10 MHz value divided by the square root of 2, interpolated on a log frequency scale between sweep points. The sweep runs from 10 to 200 MHz and is refined twice around the crossing. The stretch goal of 105 MHz was not met with the wire allowance in three attempts (``python3 study/r2v_read.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wire on N1 (fF)
+     - 10 MHz swing (V)
+     - 3 dB frequency (MHz)
+   * - full scale
+     - 10
+     - 2.974
+     - 85.2
+   * - half scale, first two stages at M11 5 um / 2, M12 1 um / 2, M26 8 um / 2, M27 3 um / 2
+     - 10
+     - 2.887
+     - 92.2
+   * - half scale, as chosen
+     - 10
+     - 2.900
+     - 98.1
+   * - half scale, as chosen
+     - 0
+     - 2.924
+     - 112.1
+
+The smaller first two stages of the chosen buffer gave 5.9 MHz more than the second attempt. Without the allowance the chosen circuit reaches 112.1 MHz, so the goal depends on the N1 wire of the layout. By linear interpolation between the last two rows, it is met with up to about 5 fF of wire.
+
+Budgets
+-------
+
+The table sets the budgets of the architecture for the half-scale comparator (ARETE architecture, Budgets), with the rest levels of the design review (Design review of the architecture, R3), beside the simulated values, all from ``python3 study/r2v_read.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget
+     - Simulated
+   * - N1 capacitance at the first-stage threshold
+     - about 60 fF of drain, gate and wire
+     - 28.6 to 30.6 fF of devices, and the 10 fF wire allowance
+   * - N1 capacitance at the high rest
+     - not budgeted
+     - 64.4 to 67.6 fF of devices
+   * - N1 capacitance at the low rest
+     - not budgeted
+     - 30.0 to 31.3 fF of devices
+   * - N1 rest levels, tt
+     - 0.33 and 3.0 V
+     - 0.304 and 3.122 V
+   * - first-stage threshold
+     - middle of the N1 swing
+     - -7.4 to 4.6 % of the swing from the middle (sf_cold, ff_hot)
+   * - N1 slew current
+     - 25 uA with a perfect clamp, 15 uA with 10 mV of clamp error
+     - 26.9 to 29.7 uA rising, 22.8 to 23.5 uA falling
+   * - delay, conveyor current settles
+     - 1.5 ns
+     - 0.44 to 0.72 ns for an R_mtj rise, 0.89 to 1.67 ns for a fall
+   * - delay, N1 to the first-stage threshold
+     - 5.2 ns
+     - 3.14 to 4.82 ns for an R_mtj rise, 2.03 to 2.76 ns for a fall
+   * - delay, buffer stages
+     - 2 ns
+     - 0.80 to 1.38 ns
+   * - delay, total at the slow corners
+     - 8.7 ns
+     - 6.63 ns at most, at ff_hot
+   * - supply step, edge shift
+     - about 0.13 ns per mV of clamp movement
+     - 0.262 ns at most
+   * - power of the conveyor sense branch, ff_hot
+     - 150 uA, 0.54 mW
+     - 0.556 mW
+   * - power of the conveyor replica branch, ff_hot
+     - 75 uA, 0.27 mW (half-scale replica)
+     - 0.571 mW (full replica), and 0.100 mW for the bias and start-up devices
+   * - power of the comparator M7 to M10, ff_hot
+     - 65 uA, 0.23 mW
+     - 0.236 mW
+   * - power of the I_th reference M15, M16, ff_hot
+     - 75 uA, 0.27 mW
+     - 0.270 mW
+   * - power of the buffer, ff_hot
+     - 10 uA static in the first stage and 0.08 mW for MCLK
+     - 0.125 mW in all, of which about 0.1 uW is static current of the first stage
+   * - total power, ff_hot
+     - 1.35 mW static and 0.08 mW switching
+     - 1.869 mW
+
+The delay parts are measured on the slowest toggle of each direction at every corner. The conveyor part runs from the toggle until the conveyor's supply current crosses the middle of its two rest values, the N1 part from there until N1 crosses the first-stage threshold, and the buffer part from there until MCLK crosses VDD/2. N1 needs less time than the budget because its capacitance at the threshold is lower and the clamp error is about 1 to 3 mV, not 10 mV. The power exceeds the budget mainly by the conveyor's full replica branch (0.30 mW more) and its bias and start-up devices (0.10 mW), both choices of the conveyor (Current conveyor, Chosen topology), and still leaves 0.63 mW of margin at ff_hot.
+
+Layout
+------
+
+r2v_comparator and r2v_buffer are generated from their netlisted schematics by ``python -m blocks.r2v.build``, each device group as a primitive with its own guard ring and end dummies. M16 and M10 form a matched mirror in one row. M15 and M9 have two fingers each, too few for two strips of an even count, so each is a finger row of its own. M7 and M8 are finger rows, M8 in an n-well on P7. The buffer is one finger row for each of its eight devices. The top cell r2v holds every primitive of the three parts in tiers of two, NMOS below and PMOS above, and is generated from the netlisted r2v schematic, whose inner nets appear in the layout as x1_NET, x2_NET and x3_NET.
+
+.. list-table:: Areas from ``signoff run signoff/r2v.toml --only drc,lvs,pex``, with every cell passing drc, lvs and pex
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Primitive boxes (um2)
+   * - r2v_conveyor
+     - 5292.8
+     - 2093.7
+   * - r2v_comparator
+     - 726.71
+     - 326.5
+   * - r2v_buffer
+     - 914.07
+     - 335.3
+   * - r2v
+     - 9074.1
+     - 2755.5
+
+The area row of the specification (3000 um2) is not met. The boxes of the primitives with their rings add up to 2755.5 um2 before any space between them, most of it in the conveyor (M3 and M6 alone take 653.6 um2), so no arrangement of these primitives meets the bar. Shared rings for devices on one body net and a packed floorplan are needed. The rest of the r2v area is the trunk channels on both sides and the 2 um between n-wells. As one column, the same primitives took 11081 um2.
