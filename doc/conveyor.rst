@@ -327,7 +327,7 @@ r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (para
    * - highest, 500 ohm
      - 115.30 to 122.95
      - ff_hot
-     - 116.57 to 121.08
+     - 116.57 to 121.07
    * - lowest, 1 kohm
      - 89.92 to 92.13
      - ss_hot
@@ -343,4 +343,4 @@ Mismatch at the other corners is not part of CI. Twenty samples at each of the s
 
 The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.024 us (ss_hot), and V_mtj ended between 100.33 and 102.88 mV.
 
-One clamp run on the extracted cell took 12.3 s on one core with KLU, and one start-up run (eight cases) 16.6 s, both at tt, timed with the decks of that CI run under ngspice -b. The whole .ci/run took 104 s on an eight-core machine, 80 s of it in the specification runs.
+One clamp run on the extracted cell took 12.3 s on one core with KLU, and one start-up run (eight cases) 16.6 s, both at tt, timed with the decks of that CI run under ngspice -b. A .ci/run on a fresh clone with all five cells took 150 s on an eight-core machine, 67 s of it in the specification runs.

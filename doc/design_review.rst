@@ -56,7 +56,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - The CI budget leaves out the supply cases, the stretch benches and the fault.
      - minor
      - Every bench goes into the budget with its run count and time. One short conveyor run on the extracted cell and the whole CI run are timed in the conveyor's landing.
-     - One clamp run on the extracted conveyor takes 12.3 s and one start-up run 16.6 s on one core, so the conveyor rows (27 clamp runs and 7 start-up runs) cost about 450 core-seconds, and .ci/run took 104 s on eight cores (doc/conveyor.rst, Sign-off). planned: the timing table of the read and supply benches
+     - One clamp run on the extracted conveyor takes 12.3 s and one start-up run 16.6 s on one core, so the conveyor rows (27 clamp runs and 7 start-up runs) cost about 450 core-seconds, and .ci/run took 150 s on eight cores (Current conveyor, Sign-off). planned: the timing table of the read and supply benches
    * - R10
      - A PMOS of 125 um has no model in the kit's ngspice library, and a sizing test of W/L alone would not see it.
      - minor

@@ -20,9 +20,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2v.toml` is signed
 | arete/ | rules, shapes, Magic writer, finger rows, primitives, guard rings, routing, netlist reader, ring and dummy check |
 | blocks/r2v/ | the cells of the read circuit, placed and routed from the primitives |
 | xschem/ | schematics, symbols and testbenches, with the project's xschemrc |
-| study/ | schematic studies that chose the topology |
+| study/ | schematic studies that chose the conveyor topology and closed the comparator and buffer |
 | signoff/ | r2v.toml, the specification's r2v.limits.toml and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | primitives, conveyor, design review |
+| doc/ | primitives and the ring and dummy check, kit parameters, conveyor, read circuit, design review |
 
 Built views go to build/ and are never committed. `make build` writes the netlists, decks and layouts without running signoff, and `make` then runs the ring and dummy check (`python -m arete.ringcheck`, which needs the klayout Python module from PyPI) before signoff. `.ci/run` installs the Python packages into build/venv and any missing Debian package, and runs `make test`.
