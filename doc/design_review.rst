@@ -36,7 +36,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - An end dummy that shares the MTJ diffusion cannot have every terminal on VSS, and M3 and M6 share no source or drain net, so they cannot share a strip.
      - serious
      - A dummy has its gate on the off rail and source and drain on the net that it shares. lvs_dummy_pair showed that signoff's LVS does not drop such dummies, so every dummy group is an explicit schematic instance (MD1 and on). M3 and M6, and M19 and M20, are on separate strips in common centroid with even finger counts.
-     - lvs_dummy_pair and r2v_conveyor passing drc, lvs and pex in CI; the unit tests of the dummy instances; planned: the ring and dummy check cases for the M3 and M6 pair and the differential pair
+     - lvs_dummy_pair and every cell of the read circuit passing drc, lvs and pex in CI; the unit tests of the dummy instances; the ring and dummy check on every signed-off cell, with its planted cases for the M3 and M6 pair and a differential-pair row (both must pass) and for missing or misconnected dummies (which must fail)
    * - R6
      - M3 at 0.95 times equation (1) still passes at tt, so that fault proves nothing, and a fault build that calls the signoff target would recurse.
      - serious
@@ -45,8 +45,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - R7
      - The ring and dummy check passes a cell with no devices, with thin-oxide devices or with a misnamed top cell.
      - minor
-     - Planned with the check: fail on zero devices, a device count unlike the schematic's, a device outside the thick-oxide marker and a missing top cell.
-     - planned: check cases for an empty cell, a thin-oxide device and a missing top cell
+     - The check fails on zero devices, on an active device count unlike the netlisted schematic's, on a device outside the thick-oxide marker and on a missing top cell, as well as on a missing, empty or unreadable file.
+     - the planted cases of the ring and dummy check (no devices, thin-oxide device, misnamed top cell, counts one short and one long, truncated, empty and missing files)
    * - R8
      - A .noise run that includes the buffer reads low or void, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise.
      - minor
