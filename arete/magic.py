@@ -6,15 +6,11 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .pdk import kit_file
+
 
 def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise RuntimeError(f"no Magic start-up file at {path}")
-    return path
+    return kit_file("libs.tech/magic/sky130A.magicrc", what="Magic start-up file")
 
 
 def script(cell, mag_dir, gds_dir):
