@@ -37,7 +37,7 @@ SWEEP_POINTS = round(SWEEP_TOP / SWEEP_STEP) + 1
 FIT_WINDOWS = ((0.1, 0.5), (0.3, 0.6))
 CHECK_OVERDRIVES = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 FAILURE = re.compile(
     r"^\s*error|\berror:|could not find|simulation\(s\) aborted|timestep too small"
     r"|singular matrix|no such vector|iteration limit reached|unknown subckt",

@@ -134,7 +134,7 @@ C {lab_pin.sym} -20 160 0 0 {name=l27 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 20 160 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 160 0 0 {name=M14
 L=0.5
-W=20
+W=22
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,7 +188,7 @@ C {lab_pin.sym} 640 160 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 160 2 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 160 0 0 {name=MD3
 L=0.5
-W=10
+W=11
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
