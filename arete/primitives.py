@@ -298,21 +298,24 @@ def cascode_stack(name, lower, upper, fingers, length_um, finger_width_um):
 def common_centroid_pair(name, kind, first, second, fingers, length_um, finger_width_um, body):
     """Two devices that share no source or drain, on separate strips in a 2 x 2 common centroid.
 
-    Each device has two strips of fingers / 2 fingers, which must be even so
-    that every strip ends on its source.
+    fingers is one count for both devices, or a count for each by device
+    name, so that a ratioed pair such as 8 over 16 can be drawn. Each device
+    has two strips of half its fingers, which must be even so that every
+    strip ends on its source.
     """
     length, width = _sizes(length_um, finger_width_um)
-    check_fingers(first.name, fingers)
-    if fingers % 4:
-        raise ParameterError(
-            f"devices {first.name} and {second.name}: {fingers} fingers cannot be split into "
-            "two strips of an even count each")
+    counts = fingers if isinstance(fingers, dict) else {first.name: fingers, second.name: fingers}
+    if set(counts) != {first.name, second.name}:
+        raise ParameterError(f"finger counts name {sorted(counts)}, the pair is {first.name} and {second.name}")
     for device in (first, second):
+        count = check_fingers(device.name, counts[device.name])
+        if count % 4:
+            raise ParameterError(
+                f"device {device.name}: {count} fingers cannot be split into two strips of an even count each")
         if device.kind != kind or device.b != body:
             raise ParameterError(f"device {device.name} does not belong in a {kind}-type pair on {body}")
-    each = _with_dummies("A" * (fingers // 2))
-    a = Strip(each, {"A": first})
-    b = Strip(each, {"A": second})
+    a = Strip(_with_dummies("A" * (counts[first.name] // 2)), {"A": first})
+    b = Strip(_with_dummies("A" * (counts[second.name] // 2)), {"A": second})
     rows = [[a, b], [b, a]]
     array = Array(name, kind, length, width, rows, body)
     return Primitive(array, kind, body, [[first.name, second.name]], "common-centroid pair")

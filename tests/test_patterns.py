@@ -161,6 +161,36 @@ def test_common_centroid_pair_needs_a_multiple_of_four(devices, fingers):
         primitives.common_centroid_pair("pair", "n", devices["M3"], devices["M6"], fingers, 1.0, 1.0, "VSS")
 
 
+@pytest.mark.parametrize("first, second", [(8, 16), (16, 8)])
+def test_common_centroid_pair_of_unequal_counts(devices, first, second):
+    pair = primitives.common_centroid_pair("pair", "n", devices["M3"], devices["M6"],
+                                           {"M3": first, "M6": second}, 1.0, 1.0, "VSS")
+    rows = pair.cell.match["rows"]
+    assert [row["patterns"] for row in rows] == [
+        [DUMMY + "A" * (first // 2) + DUMMY, DUMMY + "A" * (second // 2) + DUMMY],
+        [DUMMY + "A" * (second // 2) + DUMMY, DUMMY + "A" * (first // 2) + DUMMY]]
+    ends = [[(columns[1], columns[-2]) for columns in row["columns"]] for row in rows]
+    assert ends == [[("MTJ", "MTJ"), ("VBIAS", "VBIAS")], [("VBIAS", "VBIAS"), ("MTJ", "MTJ")]]
+    fingers = {device["name"]: device["fingers"] for device in pair.devices()}
+    assert fingers == {"M3": first, "M6": second}
+
+    # each device's strips sit at mirrored places about the centre of the pair
+    spans = [row["x"] for row in pair.array.rows]
+    centre = (spans[0][0][0] + spans[0][-1][1]) / 2
+    for device, (top, bottom) in (("M3", (0, 1)), ("M6", (1, 0))):
+        middle = ((spans[0][top][0] + spans[0][top][1]) + (spans[1][bottom][0] + spans[1][bottom][1])) / 4
+        assert middle == pytest.approx(centre), device
+
+
+@pytest.mark.parametrize("counts, message", [({"M3": 8, "M6": 6}, "M6: 6 fingers"),
+                                             ({"M3": 6, "M6": 8}, "M3: 6 fingers"),
+                                             ({"M3": 8}, "finger counts name"),
+                                             ({"M3": 8, "M6": 8, "M9": 4}, "finger counts name")])
+def test_common_centroid_pair_of_unequal_counts_needs_fours(devices, counts, message):
+    with pytest.raises(ParameterError, match=message):
+        primitives.common_centroid_pair("pair", "n", devices["M3"], devices["M6"], counts, 1.0, 1.0, "VSS")
+
+
 # patterns that cannot be drawn
 
 @pytest.mark.parametrize("first, second", [(1, 1), (3, 1), (1, 3)])

@@ -31,6 +31,16 @@ def same_size(schematic, names):
     return sizes.pop()
 
 
+def same_fingers(schematic, names):
+    """Length and finger width shared by the named instances, and the finger count of each."""
+    sizes = {(schematic.device(name).l_um, round(schematic.device(name).finger_um, 4)) for name in names}
+    if len(sizes) != 1:
+        raise ParameterError(f"{', '.join(names)} must have one length and finger width to be matched, "
+                             f"found {sorted(sizes)}")
+    length, finger = sizes.pop()
+    return length, finger, {name: schematic.device(name).nf for name in names}
+
+
 def lvs_dummy_pair(netlists=NETLISTS):
     schematic = read(f"{netlists}/lvs_dummy_pair.spice", "lvs_dummy_pair")
     m1 = schematic.device("M1")
@@ -61,9 +71,10 @@ def conveyor_parts(schematic, net=same, prefix=""):
         net("P4"))
 
     # nmos clamp pair and its drain cascodes, each pair on separate strips in common centroid
-    length, finger, count = same_size(schematic, ["M3", "M6"])
-    clamp = primitives.common_centroid_pair("conveyor_m3m6", "n", get("M3"), get("M6"), count, length, finger,
-                                            net("VSS"))
+    length, finger, counts = same_fingers(schematic, ["M3", "M6"])
+    clamp = primitives.common_centroid_pair("conveyor_m3m6", "n", get("M3"), get("M6"),
+                                            {prefix + name: count for name, count in counts.items()},
+                                            length, finger, net("VSS"))
     length, finger, count = same_size(schematic, ["M19", "M20"])
     drain_cascode = primitives.common_centroid_pair(
         "conveyor_m19m20", "n", get("M19"), get("M20"), count, length, finger, net("VSS"))
