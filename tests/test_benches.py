@@ -10,12 +10,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# no ng_nomodcheck, so that a size the models refuse stops the run as it does under signoff
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector"
                    r"|warning from checkvalid", re.IGNORECASE | re.MULTILINE)
 
 CLAMP = ("conveyor_vmtj_500_min_mv", "conveyor_vmtj_500_max_mv", "conveyor_vmtj_1k_min_mv", "conveyor_vmtj_1k_max_mv")
 STARTUP = ("startup_settle_us", "startup_vmtj_min_mv", "startup_vmtj_max_mv")
+READ = ("vmtj_500_min_mv", "vmtj_500_max_mv", "vmtj_1k_min_mv", "vmtj_1k_max_mv", "mclk_rise_ns", "mclk_fall_ns",
+        "tp_rise2fall_ns", "tp_fall2rise_ns", "power_mw", "mclk_edge_misses")
+RUN_NS = 350.0
 NEVER = 1e6
 
 
@@ -51,7 +55,7 @@ def benches(tmp_path_factory):
     assert shutil.which("xschem"), "xschem is not on PATH"
     folder = tmp_path_factory.mktemp("bench")
     decks = {}
-    for name in ("tb_conveyor", "tb_conveyor_startup"):
+    for name in ("tb_conveyor", "tb_conveyor_startup", "tb_read"):
         done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
                                "-o", str(folder), str(ROOT / "xschem" / f"{name}.sch")],
                               capture_output=True, text=True, timeout=60)
@@ -62,14 +66,14 @@ def benches(tmp_path_factory):
 
 
 def with_stand_in(deck, stand_in):
-    """The bench with the stand-in in place of the schematic of r2v_conveyor."""
-    body, count = re.subn(r"(?ms)^\.subckt r2v_conveyor\b.*?^\.ends\b[^\n]*$", "", deck.split("\n", 1)[1])
-    assert count == 1
+    """The bench with the stand-in in place of the schematic of the cell under test and its children."""
+    body, count = re.subn(r"(?ms)^\.subckt (r2v\w*)\b.*?^\.ends\b[^\n]*$", "", deck.split("\n", 1)[1])
+    assert count >= 1
     return f"* bench with {stand_in.name}\n.param vdd=3.3\n.include {stand_in}\n{body}"
 
 
 def with_kit(deck):
-    """The bench as signoff runs it at tt, on the schematic of r2v_conveyor."""
+    """The bench as signoff runs it at tt, on the schematic of the cell under test."""
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     assert library.is_file(), library
     title, body = deck.split("\n", 1)
@@ -137,6 +141,13 @@ def test_clamp_window_edges(benches, tmp_path):
         "conveyor_vmtj_1k_min_mv": 100.0, "conveyor_vmtj_1k_max_mv": 255.0}, abs=0.05)
 
 
+def test_clamp_window_opens_on_a_time_point(benches, tmp_path):
+    found = run_clean(with_stand_in(benches["tb_conveyor"], CASES / "conveyor_window_start.spice"), tmp_path, CLAMP)
+    assert found == pytest.approx({
+        "conveyor_vmtj_500_min_mv": 100.0, "conveyor_vmtj_500_max_mv": 100.0,
+        "conveyor_vmtj_1k_min_mv": 80.0, "conveyor_vmtj_1k_max_mv": 120.0}, abs=0.05)
+
+
 def test_clamp_failed_run_prints_nothing(benches, tmp_path):
     text = run(with_stand_in(benches["tb_conveyor"], CASES / "conveyor_unsolvable.spice"), tmp_path)
     assert errors(text)
@@ -200,11 +211,86 @@ def test_startup_on_the_schematic(benches, tmp_path):
     assert 75 <= found["startup_vmtj_min_mv"] <= found["startup_vmtj_max_mv"] <= 125
 
 
+# read bench
+
+NOMINAL = {"vmtj_500_min_mv": 100.0, "vmtj_500_max_mv": 150.0, "vmtj_1k_min_mv": 150.0, "vmtj_1k_max_mv": 200.0,
+           "mclk_rise_ns": 0.4, "mclk_fall_ns": 0.8, "tp_rise2fall_ns": 5.5, "tp_fall2rise_ns": 4.25,
+           "power_mw": 2.4255, "mclk_edge_misses": 0}
+WORST = {"vmtj_500_min_mv": 80.0, "vmtj_500_max_mv": 120.0, "vmtj_1k_min_mv": 90.0, "vmtj_1k_max_mv": 110.0,
+         "mclk_rise_ns": 0.7, "mclk_fall_ns": 0.9, "tp_rise2fall_ns": 7.0, "tp_fall2rise_ns": 6.0,
+         "power_mw": 2.4255, "mclk_edge_misses": 0}
+PAST = {"vmtj_500_min_mv": 74.9, "vmtj_500_max_mv": 125.1, "vmtj_1k_min_mv": 74.9, "vmtj_1k_max_mv": 125.1,
+        "mclk_rise_ns": 1.01, "mclk_fall_ns": 1.01, "tp_rise2fall_ns": 10.05, "tp_fall2rise_ns": 10.05,
+        "power_mw": 2.51, "mclk_edge_misses": 0}
+WITHIN = {"vmtj_500_min_mv": 75.1, "vmtj_500_max_mv": 124.9, "vmtj_1k_min_mv": 75.1, "vmtj_1k_max_mv": 124.9,
+          "mclk_rise_ns": 0.99, "mclk_fall_ns": 0.99, "tp_rise2fall_ns": 9.95, "tp_fall2rise_ns": 9.95,
+          "power_mw": 2.49, "mclk_edge_misses": 0}
+STUCK = dict(NOMINAL, mclk_rise_ns=RUN_NS, mclk_fall_ns=RUN_NS, tp_rise2fall_ns=RUN_NS, tp_fall2rise_ns=RUN_NS,
+             mclk_edge_misses=6)
+
+
+@pytest.mark.parametrize("stand_in, expected", [
+    ("read_nominal.spice", NOMINAL),
+    ("read_worst_first.spice", WORST),
+    ("read_worst_last.spice", WORST),
+    ("read_past_limits.spice", PAST),
+    ("read_within_limits.spice", WITHIN),
+    # every toggle misses, every edge is the run length, and the clamp figures still print
+    ("read_mclk_stuck.spice", STUCK),
+    ("read_inverted.spice", STUCK),
+    # the edges are measured from their first crossing; each glitch costs one miss
+    ("read_glitch.spice", dict(NOMINAL, mclk_edge_misses=2)),
+    ("read_window_start.spice", dict(NOMINAL, vmtj_500_min_mv=100.0, vmtj_500_max_mv=100.0,
+                                     vmtj_1k_min_mv=80.0, vmtj_1k_max_mv=120.0)),
+])
+def test_read_by_hand(benches, tmp_path, stand_in, expected):
+    found = run_clean(with_stand_in(benches["tb_read"], CASES / stand_in), tmp_path, READ)
+    assert found == pytest.approx(expected, abs=2e-3)
+
+
+def read_rows():
+    config = tomllib.loads((ROOT / "signoff" / "r2v.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "r2v.limits.toml").read_text())
+    return [row for row in config.get("spec", []) + limits["spec"] if row["figure"].startswith("read.")]
+
+
+def test_read_limits_lie_between_the_stand_ins():
+    rows = read_rows()
+    assert {row["figure"] for row in rows} == {f"read.{name}" for name in READ}
+    for row in rows:
+        name = row["figure"].split(".", 1)[1]
+        if name == "mclk_edge_misses":
+            assert row["max"] == 0
+            continue
+        if "max" in row:
+            assert WITHIN[name] <= row["max"] < PAST[name], row["name"]
+        else:
+            assert PAST[name] < row["min"] <= WITHIN[name], row["name"]
+
+
+def test_read_failed_run_prints_nothing(benches, tmp_path):
+    text = run(with_stand_in(benches["tb_read"], CASES / "read_unsolvable.spice"), tmp_path)
+    assert errors(text)
+    for name in READ:
+        assert not re.search(rf"^{name} = ", text, re.MULTILINE)
+
+
+def test_read_on_the_schematic(benches, tmp_path):
+    found = run_clean(with_kit(benches["tb_read"]), tmp_path, READ)
+    assert found["mclk_edge_misses"] == 0
+    for row in read_rows():
+        value = found[row["figure"].split(".", 1)[1]]
+        assert row.get("min", -math.inf) <= value <= row.get("max", math.inf), (row["name"], value)
+
+
 # configuration
 
-@pytest.mark.parametrize("bench, names", [("conveyor", CLAMP), ("conveyor_startup", STARTUP)])
-def test_rows_name_printed_figures(bench, names):
+@pytest.mark.parametrize("bench, cell, names", [("conveyor", "r2v_conveyor", CLAMP),
+                                                ("conveyor_startup", "r2v_conveyor", STARTUP),
+                                                ("read", "r2v", READ)])
+def test_rows_name_printed_figures(bench, cell, names):
     config = tomllib.loads((ROOT / "signoff" / "r2v.toml").read_text())
-    assert {"name": bench, "deck": f"build/bench/tb_{bench}.spice", "cell": ["r2v_conveyor"]} in config["bench"]
-    figures_used = {row["figure"] for row in config["spec"] if row["figure"].startswith(f"{bench}.")}
+    limits = tomllib.loads((ROOT / "signoff" / "r2v.limits.toml").read_text())
+    assert {"name": bench, "deck": f"build/bench/tb_{bench}.spice", "cell": [cell]} in config["bench"]
+    figures_used = {row["figure"] for row in config["spec"] + limits["spec"] if row["figure"].startswith(f"{bench}.")}
     assert figures_used == {f"{bench}.{name}" for name in names}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {R_mtj toggles between 500 ohm (STATE = 0) and 1 kohm (STATE = 1) every 50 ns with 1 ns linear edges.
-The PWL of STATE has a point at the midpoint of every edge, so that each window closes on a computed time point.} -440 -320 0 0 0.3 0.3 {}
+The PWL of STATE has a point at every toggle and at every window start, so that each clamp window opens and closes
+on a computed time point.} -440 -320 0 0 0.3 0.3 {}
 C {r2v_conveyor.sym} 0 0 0 0 {name=xconveyor}
 C {lab_pin.sym} 0 -90 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 90 0 0 {name=l2 sig_type=std_logic lab=GND}
@@ -22,9 +23,9 @@ C {lab_pin.sym} -340 30 0 0 {name=l10 sig_type=std_logic lab=GND}
 C {bsource.sym} -240 0 0 0 {name=Bmtj VAR=I FUNC="v(MTJ) / (500 + 500 * v(STATE))" m=1}
 C {lab_pin.sym} -240 -30 0 0 {name=l11 sig_type=std_logic lab=MTJ}
 C {lab_pin.sym} -240 30 0 0 {name=l12 sig_type=std_logic lab=GND}
-C {vsource.sym} -140 0 0 0 {name=Vstate value="pwl(0 0 49.5n 0 50n 0.5 50.5n 1 99.5n 1 100n 0.5 100.5n 0
-+ 149.5n 0 150n 0.5 150.5n 1 199.5n 1 200n 0.5 200.5n 0 249.5n 0 250n 0.5 250.5n 1
-+ 299.5n 1 300n 0.5 300.5n 0 349.5n 0 350n 0.5 350.5n 1)"}
+C {vsource.sym} -140 0 0 0 {name=Vstate value="pwl(0 0 49.5n 0 50n 0.5 50.5n 1 60n 1 99.5n 1 100n 0.5 100.5n 0 110n 0
++ 149.5n 0 150n 0.5 150.5n 1 160n 1 199.5n 1 200n 0.5 200.5n 0 210n 0 249.5n 0 250n 0.5 250.5n 1 260n 1
++ 299.5n 1 300n 0.5 300.5n 0 310n 0 349.5n 0 350n 0.5 350.5n 1)"}
 C {lab_pin.sym} -140 -30 0 0 {name=l13 sig_type=std_logic lab=STATE}
 C {lab_pin.sym} -140 30 0 0 {name=l14 sig_type=std_logic lab=GND}
 C {code_shown.sym} -440 160 0 0 {name=control only_toplevel=false value="* klu, since sparse is three times slower on the 10 000 wire resistors of the extracted cell
