@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the read circuit was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the case as found, how it is handled in the design, and the run or test that covers it. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The plan of the read circuit was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification added three cases (S1 to S3). A second round on the compact floorplan, the planted fault and the read and supply benches added T1 to T7 (Design review of the architecture, second round). Each row gives the case as found, how it is handled in the design, and the run or test that covers it. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - A clamp at 74 mV in the 500 ohm state gives I_mtj below I_th, so N1 never rises and MCLK stays low, and every delay and edge row fails with it.
      - serious
      - R1's fix leaves I_mtj at 201 uA or more in the 500 ohm state at every corner of the study. The schematic read transient of the whole circuit counted one MCLK edge for every R_mtj toggle (5 of 5) at every corner and in 20 mismatch samples at tt.
-     - ``python3 study/r2v_read.py`` (Read circuit, Results); planned: the read bench counting MCLK edges on the extracted r2v
+     - ``python3 study/r2v_read.py`` (Read circuit, Results); the own rows read_edge_misses at every corner and read_edge_misses_samples over 20 samples at tt, which count every toggle without exactly one MCLK edge of the right direction on the extracted r2v. Both gave 0 misses in the signoff run of the read bench (Read circuit, Extracted read figures).
    * - R3
      - N1 swings nearly rail to rail with about 60 fF, so at quarter scale its delay alone is about 6.4 ns and the read path exceeds 10 ns at ss_cold.
      - serious
      - The comparator runs at half scale with a first inverter whose threshold lies within 7.4 % of the middle of the N1 swing. N1 carries 28.6 to 30.6 fF of device capacitance at that threshold, plus a 10 fF wire allowance. Both delays stay at 6.63 ns or less at every corner of the schematic study, and at 7.91 ns or less over 20 mismatch samples at ff_hot.
-     - ``python3 study/r2v_read.py`` at every corner; planned: the extracted delay rows
+     - ``python3 study/r2v_read.py`` at every corner; the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v, all met with 9.85 ns at most (tt sample 14) and 9.74 ns at ff_hot without mismatch (Read circuit, Extracted read figures)
    * - R4
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
@@ -40,8 +40,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - R6
      - M3 at 0.95 times equation (1) still passes at tt, so that fault proves nothing, and a fault build that calls the signoff target would recurse.
      - serious
-     - ``make build`` never runs signoff. The fault halving M3's width, with one entry per clamp row, is planned with the read bench.
-     - planned: the two fault entries and their hand calculation
+     - ``make build`` never runs signoff. tests/faults/undersized_m3.patch halves M3 and leaves M6, with a hand calculation of the clamp in its header, in two fault entries, one for each lower clamp row, rebuilt with ``make netlists benches layouts``.
+     - The faults check of ``signoff run``: undersized_m3_500 is caught by vmtj_500_min (50.92 to 58.81 mV over 20 samples on the patched extracted r2v). undersized_m3_1k stays pending while vmtj_1k_min fails on the clean design. The hand calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
    * - R7
      - The ring and dummy check passes a cell with no devices, with thin-oxide devices or with a misnamed top cell.
      - minor
@@ -56,7 +56,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - The CI budget leaves out the supply cases, the stretch benches and the fault.
      - minor
      - Every bench goes into the budget with its run count and time. One short conveyor run on the extracted cell and the whole CI run are timed in the conveyor's landing.
-     - One clamp run on the extracted conveyor takes 12.3 s and one start-up run 16.6 s on one core, so the conveyor rows (27 clamp runs and 7 start-up runs) cost about 450 core-seconds, and .ci/run took 150 s on eight cores (Current conveyor, Sign-off). planned: the timing table of the read and supply benches
+     - One clamp run on the extracted conveyor takes 12.3 s and one start-up run 16.6 s on one core, so the conveyor rows (27 clamp runs and 7 start-up runs) cost about 450 core-seconds, and .ci/run took 150 s on eight cores (Current conveyor, Sign-off). The read bench adds 27 runs of 12.2 to 13.5 s and the fault 20 more after its rebuild (Read circuit, Sign-off time). planned: the supply bench
    * - R10
      - A PMOS of 125 um has no model in the kit's ngspice library, and a sizing test of W/L alone would not see it.
      - minor
@@ -77,3 +77,38 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - serious
      - Not built yet. The .noise run is to hold N1 at the first-stage threshold with M7 to M10 saturated, and the trnoise sources are to be sized from the device current noise there, conveyor included.
      - planned: the noise bench
+   * - T1
+     - A group ring with a tap strap between rows is one tap polygon with two holes, and the ring check reads only the first hole, so two strapped rows in one ring fail as if they had no ring and no dummies.
+     - serious
+     - Planned with the well groups: every hole is taken as a ring, and contacts are counted against each compartment's edges, a strap counting for both sides.
+     - planned: the planted cases of a strapped ring (pass), a gap in the outer ring beside one compartment (fail) and a compartment without contacts on its strap side (fail)
+   * - T2
+     - The fault cannot build. With M3 at 50 um in 8 fingers the sizing check exits 1, and past it the cell builder refused M3 and M6 of unlike size.
+     - serious
+     - The sizing check stays in ``make build`` unchanged. The fault entries build with ``make netlists benches layouts``, and the common-centroid pair takes a finger count for each device, so M3 of 8 fingers is drawn against M6 of 16.
+     - the fault entries of signoff/r2v.toml (the patched copy builds, passes LVS and is simulated in undersized_m3_500); the unit tests of an 8 over 16 and a 16 over 8 pair in tests/test_patterns.py, which check the patterns, the end nets, the finger counts and the common centroid, and refuse counts that are not multiples of four
+   * - T3
+     - With the fault, MCLK stops, so a bench whose figures are built from MCLK crossings voids the run, the clamp figures never print and the fault is not caught.
+     - serious
+     - The clamp figures of tb_read come from v(mtj) over fixed windows alone. A missing edge gives 350 ns, the run length, for its delay and transition time, and counts as a miss, so no measure fails.
+     - the stand-ins read_mclk_stuck.spice and read_inverted.spice in tests/test_benches.py (six misses, every delay and edge 350 ns, every clamp figure printed); in the faults check the patched extracted r2v printed every clamp figure with six misses in every sample
+   * - T4
+     - On the extracted tiered r2v the read rows are near their limits: 8.17 ns at tt and 9.77 ns at ff_hot from the R_mtj rise to the MCLK fall, and a lowest V_mtj in the 1 kohm window of 80.0 mV at tt and 75.8 mV at ff_hot, because M8's drain pulls PCASC, and with it the conveyor cascodes, when N1 falls.
+     - serious
+     - Measured, not yet mended. The read rows on the extracted r2v gave 8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt and 76.32 mV at ff_hot, and 74.46 mV at tt sample 7, so vmtj_1k_min stays pending. A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. Planned: a cascode bias of its own for M8, and the wire budget of the compact floorplan.
+     - the locked read rows over 20 samples and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures)
+   * - T5
+     - The extracted comparator alone has 15.8 fF of wire on N1, so the budget of 5 fF that the 105 MHz stretch goal needs cannot be met.
+     - minor
+     - Planned: the floorplan budgets N1 at 15 fF, and the stretch goal is expected to stay a recorded miss.
+     - planned: the frequency bench on the extracted r2v
+   * - T6
+     - A signoff row reads one figure of one bench, so supply cases in separate decks cannot give the locked largest shift.
+     - minor
+     - Planned: one supply bench runs all twelve cases and prints the largest shift.
+     - planned: the supply row at every corner
+   * - T7
+     - M14 at 20 um in 4 fingers stops under signoff's model set with "Pclm = -0.576224 is not positive", so any schematic-level run of the read circuit is void.
+     - minor
+     - M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck), which signoff leaves on. The bench tests and the kit parameter sweeps no longer turn it off, and the schematic study keeps its own netlists and settings as recorded.
+     - tests/test_models.py, an operating point of every netlisted schematic at all seven corners under the combined models without ng_nomodcheck, beside a copy with M14 back at 20 um in 4 fingers that must stop with the Pclm message; test_read_on_the_schematic in tests/test_benches.py, the read bench on the schematic at tt

@@ -47,7 +47,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the study netlists study/r2v/r2v_comparator.spice and study/r2v/r2v_buffer.spice. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the study netlists study/r2v/r2v_comparator.spice and study/r2v/r2v_buffer.spice, except M14. The study drew M14 at 20 um in 4 fingers, which the kit's combined models refuse at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters, as it does under signoff. Its run had that check turned off. M14 is therefore 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L
      - third stage, N3 to N4
    * - M13, M14
      - p, n
-     - 40 / 0.5, 20 / 0.5
+     - 40 / 0.5, 22 / 0.5
      - 8, 4
      - MCLK driver, N4 to MCLK
 
@@ -425,3 +425,185 @@ r2v_comparator and r2v_buffer are generated from their netlisted schematics by `
      - 2755.5
 
 The area row of the specification (3000 um2) is not met. The boxes of the primitives with their rings add up to 2755.5 um2 before any space between them, most of it in the conveyor (M3 and M6 alone take 653.6 um2), so no arrangement of these primitives meets the bar. Shared rings for devices on one body net and a packed floorplan are needed. The rest of the r2v area is the trunk channels on both sides and the 2 um between n-wells. As one column, the same primitives took 11081 um2.
+
+Read bench
+----------
+
+The testbench tb_read holds the top cell r2v and is the bench ``read`` of signoff/r2v.toml, so its rows are judged on the extracted r2v with wire resistance. R_mtj is a B source between MTJ and VSS that toggles between 500 ohm and 1 kohm every 50 ns with 1 ns linear edges, starting in the 500 ohm state. V_bias is 0.1 V, an ideal 75 uA source from VDD feeds ITH, and MCLK drives 600 fF. The transient runs 350 ns with KLU and reltol = 1e-4, which holds six toggles (three of each direction) at 50 to 300 ns. A toggle is the midpoint of the R_mtj edge. The control script prints its figures only when the transient reached 350 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - read.vmtj_500_min_mv, read.vmtj_500_max_mv, read.vmtj_1k_min_mv, read.vmtj_1k_max_mv
+     - least and greatest v(mtj) over the three windows of each state, each from 10 ns after a toggle to the next toggle. The PWL of STATE has a time point at every window start and every toggle, so the ends of each window are simulated points.
+   * - read.tp_rise2fall_ns, read.tp_fall2rise_ns
+     - toggle to the first MCLK crossing of VDD/2 in the opposite direction before the next toggle, largest over the toggles of that direction. A missing edge gives 350 ns, the run length.
+   * - read.mclk_rise_ns, read.mclk_fall_ns
+     - 10 to 90 % (90 to 10 %) of VDD on the first such edge after each toggle, largest over the run, 350 ns where an edge is missing
+   * - read.power_mw
+     - mean of -v(vdd) i(vdd) over the three whole periods from 50 to 350 ns, I_th source included
+   * - read.mclk_edge_misses
+     - toggles after which MCLK does not cross VDD/2 exactly once, in the opposite direction, before the next toggle, and one more for any crossing before the first toggle
+
+Crossings are interpolated linearly between neighbouring time points. The clamp figures come from v(mtj) alone, so they print whatever MCLK does (Design review, T3). The own rows read_edge_misses (every corner) and read_edge_misses_samples (20 samples at tt) bar any miss, and the own rows ending in _corners judge the clamp and delay figures at every corner, because signoff runs the samples of a locked row only at tt.
+
+The bench's measurements are tested with stand-ins for r2v in tests/cases/ whose V_mtj, MCLK and supply current are known by construction (tests/test_benches.py). They cover nominal values, values just past and just within every limit, the worst toggle first and last in the run, MCLK stuck low and with its sense swapped (six misses, every delay and edge 350 ns, clamp figures printed), two glitches (two misses), a V_mtj ramp through a window start, and a circuit that ngspice cannot solve, which prints no figure.
+
+With 0.2 ns steps and the default tolerances, the MCLK edges of the extracted r2v at tt read 0.563 and 0.554 ns, against 0.511 and 0.483 ns with 0.05 ns steps. With reltol = 1e-4 and 0.2 ns steps they read 0.513 and 0.484 ns, and the delays agree with the 0.05 ns run within 6 ps, at 15 s per run against 41 s (single ngspice runs of the extracted r2v at tt, timed on one core).
+
+Extracted read figures
+----------------------
+
+The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v, as ``.ci/run`` runs it, beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
+
+.. list-table:: Extracted r2v at every corner, schematic in parentheses
+   :header-rows: 1
+
+   * - Corner
+     - V_mtj 500 ohm
+     - V_mtj 1 kohm
+     - R_mtj rise to MCLK fall
+     - R_mtj fall to MCLK rise
+     - MCLK rise
+     - MCLK fall
+     - Power
+   * - tt
+     - 100.67 to 118.41 (101.26 to 118.04)
+     - 79.74 to 101.97 (91.10 to 101.64)
+     - 8.13 (4.67)
+     - 7.59 (4.26)
+     - 0.511 (0.382)
+     - 0.459 (0.287)
+     - 1.675 (1.657)
+   * - ss_cold
+     - 99.80 to 115.48 (100.40 to 114.87)
+     - 84.21 to 101.86 (91.67 to 101.01)
+     - 7.68 (4.17)
+     - 7.31 (3.97)
+     - 0.514 (0.392)
+     - 0.446 (0.277)
+     - 1.486 (1.474)
+   * - ss_hot
+     - 100.66 to 121.18 (101.18 to 121.47)
+     - 78.16 to 101.77 (89.79 to 101.78)
+     - 9.46 (5.48)
+     - 9.16 (5.27)
+     - 0.697 (0.534)
+     - 0.612 (0.405)
+     - 1.496 (1.484)
+   * - ff_cold
+     - 100.80 to 116.00 (101.48 to 115.22)
+     - 85.36 to 102.34 (92.51 to 101.65)
+     - 7.42 (4.23)
+     - 6.79 (3.67)
+     - 0.398 (0.285)
+     - 0.379 (0.226)
+     - 1.877 (1.849)
+   * - ff_hot
+     - 102.19 to 122.58 (102.70 to 122.66)
+     - 76.32 to 102.94 (90.93 to 102.91)
+     - 9.74 (5.94)
+     - 8.39 (4.84)
+     - 0.541 (0.396)
+     - 0.509 (0.324)
+     - 1.896 (1.869)
+   * - sf_cold
+     - 99.95 to 115.26 (100.59 to 114.59)
+     - 87.58 to 101.17 (91.73 to 100.88)
+     - 7.53 (4.18)
+     - 6.81 (3.71)
+     - 0.516 (0.393)
+     - 0.418 (0.253)
+     - 1.492 (1.478)
+   * - fs_cold
+     - 100.06 to 115.72 (100.74 to 115.06)
+     - 86.52 to 102.63 (91.99 to 101.36)
+     - 7.32 (4.05)
+     - 7.01 (3.82)
+     - 0.462 (0.344)
+     - 0.442 (0.275)
+     - 1.497 (1.487)
+   * - limit
+     - 75 to 125
+     - 75 to 125
+     - 10
+     - 10
+     - 1
+     - 1
+     - 2.5
+
+.. list-table:: 20 mismatch samples at tt (seeds of signoff's samples 1 to 20), extracted r2v, schematic in parentheses
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - V_mtj 500 ohm, lowest and highest
+     - 98.99 (97.91)
+     - 121.91 (124.57)
+   * - V_mtj 1 kohm, lowest and highest
+     - 74.46 (88.26)
+     - 105.07 (107.61)
+   * - R_mtj rise to MCLK fall
+     - 6.76 (3.85)
+     - 9.85 (5.63)
+   * - R_mtj fall to MCLK rise
+     - 6.77 (3.74)
+     - 8.69 (4.73)
+   * - MCLK rise
+     - 0.509 (0.381)
+     - 0.516 (0.385)
+   * - MCLK fall
+     - 0.458 (0.286)
+     - 0.462 (0.288)
+   * - power
+     - 1.645 (1.594)
+     - 1.719 (1.768)
+
+Every row of the specification passes except the lowest V_mtj in the 1 kohm state over the mismatch samples, which is 74.46 mV at tt sample 7 (3 of the 20 samples under 75 mV) and stays in signoff/pending. Without mismatch it is 76.32 mV at ff_hot and 79.74 mV at tt. The schematic, without the wire of the extracted cell, stays at 89.8 mV or more.
+
+The low point lies at the start of the 1 kohm window, and it follows the MCLK fall. In a probe run of the extracted r2v at tt (the signoff deck with added measures), N1 crossed VDD/2 at 55.8 ns and MCLK at 58.1 ns, 8.1 ns after the R_mtj rise. V_mtj was 100.7 mV at 57 ns, 75.0 mV at 59 ns, 79.7 mV where the window opens at 60 ns and 99.2 mV at 65 ns. NGATE was 56 mV below its settled 1.056 V at 59 ns, PGATE 0.11 V above its settled 2.24 V at 58 ns, and PCASC 1.56 V at 60 ns against 1.85 V settled. The design review traced the dip to the drain of M8 pulling PCASC when N1 falls (Design review, T4). That the deepest point comes 1 ns after the MCLK fall, not at the N1 fall, leaves the current of the MCLK driver in the extracted supply wiring and the coupling of the buffer's wires as further causes, which these runs do not separate.
+
+The delays are 4 to 5 ns longer than on the schematic, and the slowest is 9.85 ns (tt sample 14) against the 10 ns limit. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 to N4 and the M8 coupling take the rest, which the compact floorplan is to remove (ARETE architecture, Floorplan). The MCLK edges and the power hold with margin, the power at 1.896 mW at ff_hot against 2.5 mW.
+
+Undersized M3 fault
+-------------------
+
+tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (50 um in 8 fingers) and leaves M6 at 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so M3 is drawn as two strips of 4 fingers against two of 8 for M6.
+
+The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of the signoff run above, the patched extracted r2v gave 50.92 to 58.81 mV for the lowest V_mtj in the 500 ohm state and 51.39 to 59.38 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed and six misses in every sample. undersized_m3_500 is caught. undersized_m3_1k stays in signoff/pending, because its row already fails on the clean design and a fault must turn a passing row into a failing one.
+
+Sign-off time
+-------------
+
+Each run of a bench is one ngspice process on one core. The times per run are single runs of the decks that signoff wrote, timed with ngspice -b on one core of an otherwise idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or check
+     - Runs in a signoff run
+     - Time per run (s)
+     - Core time (s)
+   * - conveyor (r2v_conveyor, 7 corners and 20 samples)
+     - 27
+     - 12.3
+     - 332
+   * - conveyor_startup (r2v_conveyor, 7 corners)
+     - 7
+     - 16.6
+     - 116
+   * - read (r2v, 7 corners and 20 samples)
+     - 27
+     - 12.2 to 13.5
+     - about 350
+   * - faults: undersized_m3_500 (rebuild of the patched copy, then 20 read runs)
+     - 20
+     - 12.2 to 13.5
+     - about 300
+   * - faults: undersized_m3_1k (not simulated while its row fails on the clean design)
+     - 0
+     -
+     - 0
