@@ -311,7 +311,7 @@ The cell is 5292.8 um2 (``signoff run signoff/r2v.toml --only drc,lvs,pex``), ag
 Sign-off
 --------
 
-r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge.
+r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge. The PWL of STATE has a time point at every window start as well as at every toggle, so that both ends of a window are simulated points. Before the start points were added, a V_mtj that rises through the start of a window read up to one time step late (82 mV against 80 mV in the stand-in test of a ramp). The figures below did not change with them.
 
 .. list-table:: Extracted r2v_conveyor, V_mtj in mV (.ci/run on a fresh clone, signoff run signoff/r2v.toml)
    :header-rows: 1

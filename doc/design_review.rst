@@ -95,7 +95,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - T4
      - On the extracted tiered r2v the read rows are near their limits: 8.17 ns at tt and 9.77 ns at ff_hot from the R_mtj rise to the MCLK fall, and a lowest V_mtj in the 1 kohm window of 80.0 mV at tt and 75.8 mV at ff_hot, because M8's drain pulls PCASC, and with it the conveyor cascodes, when N1 falls.
      - serious
-     - Measured, not yet mended. The read rows on the extracted r2v gave 8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt and 76.32 mV at ff_hot, and 74.46 mV at tt sample 7, so vmtj_1k_min stays pending. A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. Planned: a cascode bias of its own for M8, and the wire budget of the compact floorplan.
+     - Measured, not yet mended. The read rows on the extracted r2v gave 8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt and 76.31 mV at ff_hot, and 74.46 mV at tt sample 7, so vmtj_1k_min stays pending. A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. Planned: a cascode bias of its own for M8, and the wire budget of the compact floorplan.
      - the locked read rows over 20 samples and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures)
    * - T5
      - The extracted comparator alone has 15.8 fF of wire on N1, so the budget of 5 fF that the 105 MHz stretch goal needs cannot be met.

@@ -456,7 +456,7 @@ With 0.2 ns steps and the default tolerances, the MCLK edges of the extracted r2
 Extracted read figures
 ----------------------
 
-The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v, as ``.ci/run`` runs it, beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
+The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v in a ``.ci/run`` on a fresh clone, beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
 
 .. list-table:: Extracted r2v at every corner, schematic in parentheses
    :header-rows: 1
@@ -474,7 +474,7 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - 79.74 to 101.97 (91.10 to 101.64)
      - 8.13 (4.67)
      - 7.59 (4.26)
-     - 0.511 (0.382)
+     - 0.512 (0.382)
      - 0.459 (0.287)
      - 1.675 (1.657)
    * - ss_cold
@@ -503,11 +503,11 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - 1.877 (1.849)
    * - ff_hot
      - 102.19 to 122.58 (102.70 to 122.66)
-     - 76.32 to 102.94 (90.93 to 102.91)
+     - 76.31 to 102.94 (90.93 to 102.91)
      - 9.74 (5.94)
      - 8.39 (4.84)
      - 0.541 (0.396)
-     - 0.509 (0.324)
+     - 0.508 (0.324)
      - 1.896 (1.869)
    * - sf_cold
      - 99.95 to 115.26 (100.59 to 114.59)
@@ -554,7 +554,7 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - 8.69 (4.73)
    * - MCLK rise
      - 0.509 (0.381)
-     - 0.516 (0.385)
+     - 0.515 (0.385)
    * - MCLK fall
      - 0.458 (0.286)
      - 0.462 (0.288)
@@ -562,7 +562,7 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - 1.645 (1.594)
      - 1.719 (1.768)
 
-Every row of the specification passes except the lowest V_mtj in the 1 kohm state over the mismatch samples, which is 74.46 mV at tt sample 7 (3 of the 20 samples under 75 mV) and stays in signoff/pending. Without mismatch it is 76.32 mV at ff_hot and 79.74 mV at tt. The schematic, without the wire of the extracted cell, stays at 89.8 mV or more.
+Every row of the specification passes except the lowest V_mtj in the 1 kohm state over the mismatch samples, which is 74.46 mV at tt sample 7 (3 of the 20 samples under 75 mV) and stays in signoff/pending. Without mismatch it is 76.31 mV at ff_hot and 79.74 mV at tt. The schematic, without the wire of the extracted cell, stays at 89.8 mV or more.
 
 The low point lies at the start of the 1 kohm window, and it follows the MCLK fall. In a probe run of the extracted r2v at tt (the signoff deck with added measures), N1 crossed VDD/2 at 55.8 ns and MCLK at 58.1 ns, 8.1 ns after the R_mtj rise. V_mtj was 100.7 mV at 57 ns, 75.0 mV at 59 ns, 79.7 mV where the window opens at 60 ns and 99.2 mV at 65 ns. NGATE was 56 mV below its settled 1.056 V at 59 ns, PGATE 0.11 V above its settled 2.24 V at 58 ns, and PCASC 1.56 V at 60 ns against 1.85 V settled. The design review traced the dip to the drain of M8 pulling PCASC when N1 falls (Design review, T4). That the deepest point comes 1 ns after the MCLK fall, not at the N1 fall, leaves the current of the MCLK driver in the extracted supply wiring and the coupling of the buffer's wires as further causes, which these runs do not separate.
 
@@ -573,7 +573,7 @@ Undersized M3 fault
 
 tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (50 um in 8 fingers) and leaves M6 at 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so M3 is drawn as two strips of 4 fingers against two of 8 for M6.
 
-The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of the signoff run above, the patched extracted r2v gave 50.92 to 58.81 mV for the lowest V_mtj in the 500 ohm state and 51.39 to 59.38 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed and six misses in every sample. undersized_m3_500 is caught. undersized_m3_1k stays in signoff/pending, because its row already fails on the clean design and a fault must turn a passing row into a failing one.
+The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of the same run, the patched extracted r2v gave 50.92 to 58.81 mV for the lowest V_mtj in the 500 ohm state and 51.39 to 59.38 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed and six misses in every sample. undersized_m3_500 is caught. undersized_m3_1k stays in signoff/pending, because its row already fails on the clean design and a fault must turn a passing row into a failing one.
 
 Sign-off time
 -------------
@@ -607,3 +607,5 @@ Each run of a bench is one ngspice process on one core. The times per run are si
      - 0
      -
      - 0
+
+A ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with taskset, took 982 s: 224 s of unit tests, 393 s of specification runs and 324 s of faults, the rest in building, DRC, LVS and extraction.
