@@ -1,32 +1,51 @@
 """The layout primitives. Each returns a cell with its ring, dummies, ports, subcircuit and match record."""
 
 import json
+from dataclasses import dataclass
 
 from . import ring, routing, rules
 from .devices import INSTANCE_WIDTH_MAX_UM, Device, ParameterError, check_finger_width, check_fingers, check_length
-from .geometry import um
-from .mos import DUMMY, Array, Strip, assign_columns, check_balance
+from .geometry import Cell, um
+from .mos import DUMMY, TRACK, TRACK_PITCH, Array, Strip, assign_columns, check_balance
+
+
+@dataclass(frozen=True)
+class Part:
+    """Rows drawn for a primitive or a well group, before any ring is added."""
+    array: Array
+    kind: str
+    body: str
+    groups: list
+    primitive: str
 
 
 class Primitive:
     """A generated cell with what is written beside it."""
 
     def __init__(self, array, kind, body, groups, kind_name):
+        self.arrays = [array]
         self.array = array
         self.cell = array.cell
         self.kind = kind
         self.body = body
         self.tracks = array.tracks
         self.ring_sides = ring.add_ring(self.cell, kind, body, label=False)
-        for rect in self.tracks.get(body, []):
+        self._finish(groups, kind_name)
+
+    @classmethod
+    def of(cls, part):
+        return cls(part.array, part.kind, part.body, part.groups, part.primitive)
+
+    def _finish(self, groups, kind_name):
+        for rect in self.tracks.get(self.body, []):
             ring.strap_track(self.cell, rect, self.ring_sides)
         self.trunks = self._join_tracks()
         self.groups = groups
         self.primitive = kind_name
         for net, rects in self.tracks.items():
             self.cell.label(net, rects[0])
-        if body not in self.tracks:
-            self.cell.label(body, self.ring_sides[0])
+        if self.body not in self.tracks:
+            self.cell.label(self.body, self.ring_sides[0])
         self.cell.match = self.match_record()
 
     def _join_tracks(self):
@@ -41,13 +60,19 @@ class Primitive:
             trunks[net] = routing.trunk(self.cell, x, self.tracks[net])
         return trunks
 
+    def _array_of(self, name):
+        for array in self.arrays:
+            if name in array.fingers:
+                return array
+        raise ParameterError(f"device {name} is in no row of {self.cell.name}")
+
     def devices(self):
-        width = self.array.width
         rows = []
         for device in self.cell.devices:
-            fingers = self.array.fingers[device["name"]]
-            rows.append(dict(device, fingers=fingers, finger_width_um=um(width),
-                             w_um=um(width * fingers), l_um=um(self.array.length)))
+            array = self._array_of(device["name"])
+            fingers = array.fingers[device["name"]]
+            rows.append(dict(device, fingers=fingers, finger_width_um=um(array.width),
+                             w_um=um(array.width * fingers), l_um=um(array.length)))
         return rows
 
     def ports(self):
@@ -71,35 +96,39 @@ class Primitive:
         return "\n".join(lines) + "\n"
 
     def dummy_groups(self):
-        """Dummy fingers by the net of their source and drain; LVS merges each group in parallel."""
+        """Dummy fingers by the net of their source and drain and their size; LVS merges each group in parallel."""
         groups = {}
-        for dummy in self.array.dummies:
-            if dummy["gate"] != self.body:
-                raise ParameterError(f"a dummy gate is on {dummy['gate']}, not on the off rail {self.body}")
-            groups[dummy["net"]] = groups.get(dummy["net"], 0) + 1
+        for array in self.arrays:
+            for dummy in array.dummies:
+                if dummy["gate"] != self.body:
+                    raise ParameterError(f"a dummy gate is on {dummy['gate']}, not on the off rail {self.body}")
+                key = (dummy["net"], array.width, array.length)
+                groups[key] = groups.get(key, 0) + 1
         return groups
 
     def dummy_instances(self, first=1):
-        """The dummies as schematic instances, one for each net that they sit on.
+        """The dummies as schematic instances, one for each net and size that they sit on.
 
         A group wider than an instance may be is split into equal instances.
         """
         rows = []
-        finger = self.array.width
-        most = max(1, int(INSTANCE_WIDTH_MAX_UM / um(finger) + 1e-9))
         number = first
-        for net, count in self.dummy_groups().items():
+        for (net, finger, length), count in self.dummy_groups().items():
+            most = max(1, int(INSTANCE_WIDTH_MAX_UM / um(finger) + 1e-9))
             pieces = -(-count // most)
             for piece in range(pieces):
                 fingers = count // pieces + (piece < count % pieces)
                 rows.append({"name": f"MD{number}", "kind": self.kind, "d": net, "g": self.body, "s": net,
                              "b": self.body, "fingers": fingers, "finger_width_um": um(finger),
-                             "w_um": um(finger * fingers), "l_um": um(self.array.length)})
+                             "w_um": um(finger * fingers), "l_um": um(length)})
                 number += 1
         return rows
 
+    def _rows(self):
+        return [{"patterns": row["patterns"], "columns": row["columns"]} for array in self.arrays for row in array.rows]
+
     def match_record(self):
-        dummies = sum(row_pattern.count(DUMMY) for row in self.array.rows for row_pattern in row["patterns"])
+        dummies = sum(len(array.dummies) for array in self.arrays)
         return {
             "cell": self.cell.name,
             "primitive": self.primitive,
@@ -108,13 +137,150 @@ class Primitive:
             "body": self.body,
             "devices": self.devices(),
             "groups": self.groups,
-            "rows": [{"patterns": row["patterns"], "columns": row["columns"]} for row in self.array.rows],
+            "rows": self._rows(),
             "dummies": dummies,
         }
 
     def write(self, folder):
         (folder / f"{self.cell.name}.match.json").write_text(json.dumps(self.cell.match, indent=1) + "\n")
         (folder / f"{self.cell.name}.spice").write_text(self.subcircuit())
+
+
+JOIN_GAP = 120
+
+
+class WellGroup(Primitive):
+    """Parts on one body net inside one guard ring, in rows of one or two parts.
+
+    Rows are stacked bottom to top with a tap strap across the ring between
+    them, and the two parts of a row have a tap strap between them, so every
+    part sits in a compartment of its own. The rows of a matched part stay
+    together in one compartment. A left part's nets are joined by metal 3
+    trunks left of the ring and a right part's by trunks on the right, and
+    a net of a right part reaches the left by a metal 2 line under the ring.
+    """
+
+    def __init__(self, name, rows, exports=None):
+        rows = [list(row) if isinstance(row, (list, tuple)) else [row] for row in rows]
+        parts = [part for row in rows for part in row]
+        if not parts:
+            raise ParameterError(f"well group {name} has no parts")
+        if any(not 1 <= len(row) <= 2 for row in rows):
+            raise ParameterError(f"well group {name}: a row holds one or two parts")
+        kinds = {part.kind for part in parts}
+        bodies = {part.body for part in parts}
+        if len(kinds) != 1 or len(bodies) != 1:
+            raise ParameterError(f"well group {name}: the parts have kinds {sorted(kinds)} and bodies {sorted(bodies)}, "
+                                 "one of each is needed")
+        self.parts = parts
+        self.arrays = [part.array for part in parts]
+        self.array = None
+        self.kind = kinds.pop()
+        self.body = bodies.pop()
+        self.cell = Cell(name)
+        self.tracks = {}
+        self.offsets = []
+        sides = {"left": {}, "right": {}}
+
+        boxes = {id(part): ring.inner_box(part.array.cell) for part in parts}
+        size = lambda part: _span(boxes[id(part)])
+        # n diffusions on both sides of a strap need their hvntm apart
+        extra = 0
+        if self.kind == "n":
+            needed = (rules.HVNTM_SPACE.value + 2 * rules.HVNTM_GROWTH.value - ring.TAP + 1) // 2
+            extra = max(0, needed - rules.DIFF_TAP_SPACE.value)
+        width = max(sum(size(part)[0] for part in row) + (ring.TAP + 2 * extra) * (len(row) - 1) for row in rows)
+        straps = []
+        y = 0
+        for number, row in enumerate(rows):
+            height = max(size(part)[1] for part in row)
+            for index, part in enumerate(row):
+                x0, y0, x1, y1 = boxes[id(part)]
+                side = "right" if index == 1 else "left"
+                dx = -x0 if side == "left" else width - x1
+                dy = y - y0
+                self.cell.place(part.array.cell, dx, dy)
+                self.offsets.append((dx, dy))
+                for net, rects in part.array.tracks.items():
+                    sides[side].setdefault(net, []).extend(rect.moved(dx, dy) for rect in rects)
+            if len(row) == 2:
+                x = size(row[0])[0] + extra
+                straps.append((x, y, x + ring.TAP, y + height))
+            y += height
+            if number < len(rows) - 1:
+                straps.append((0, y, width, y + ring.TAP))
+                y += ring.TAP
+        self.ring_sides = ring.add_ring(self.cell, self.kind, self.body, inner=(0, 0, width, y), label=False,
+                                        straps=straps)
+        self.straps = straps
+        nets = list(dict.fromkeys(list(sides["left"]) + list(sides["right"])))
+        self._route(sides, nets if exports is None else [net for net in nets if net in exports])
+        self.groups = [group for part in parts for group in part.groups]
+        self.primitive = "well group"
+        for net, rects in self.tracks.items():
+            self.cell.label(net, rects[0])
+        self.cell.match = self.match_record()
+        self.cell.match["members"] = [{"primitive": part.primitive, "groups": part.groups} for part in parts]
+        self.cell.match["ring_shared_by"] = [device for group in self.groups for device in group]
+
+    def _route(self, sides, exports):
+        """Every net joined by metal 3 trunks over the devices.
+
+        A net of both a left and a right part, and every net that leaves the
+        group, also gets a metal 2 line under the ring across its whole width,
+        which is the one track that the group offers for the net. The body's
+        tracks are also joined to the ring side of their part.
+        """
+        bottom, _, left, right = self.ring_sides
+        for side in ("left", "right"):
+            for rect in sides[side].get(self.body, []):
+                ring.strap_track(self.cell, rect, self.ring_sides, ends=(side,))
+
+        enclosure = rules.NWELL_NTAP_ENCLOSURE.value if self.kind == "p" else 0
+        floor = bottom.y0 - ring.EDGE + 6 - enclosure
+        nets = list(dict.fromkeys(list(sides["left"]) + list(sides["right"])))
+        crossing = [net for net in nets if net in sides["left"] and net in sides["right"] and net != self.body]
+        lined = [net for net in nets if net in exports or net in crossing]
+        lines = {}
+        for index, net in enumerate(lined):
+            top = floor - JOIN_GAP - index * TRACK_PITCH
+            lines[net] = self.cell.add("metal2", left.x0, top - TRACK, right.x1, top)
+
+        wanted = []
+        for net in nets:
+            for number, side in enumerate(("left", "right")):
+                tracks = sides[side].get(net, [])
+                if net == self.body and net in lines and number and sides["left"].get(net):
+                    continue
+                if net in lines and tracks:
+                    wanted.append((net, tracks + [lines[net]]))
+                elif len(tracks) > 1 and net != self.body:
+                    wanted.append((net, tracks))
+            self.tracks[net] = [lines[net]] if net in lines else sides["left"].get(net, []) + sides["right"].get(net, [])
+
+        # the narrowest spans first, so that a net over a short row still finds room
+        self.trunks = {}
+        used = []
+        for net, tracks in sorted(wanted, key=lambda item: min(t.x1 for t in item[1]) - max(t.x0 for t in item[1])):
+            x = routing.place_over(tracks, used)
+            if x is None:
+                raise ParameterError(f"well group {self.cell.name}: no room over the devices for a trunk of {net}")
+            trunk = routing.trunk(self.cell, x, tracks)
+            used.append((x, trunk.y0, trunk.y1))
+            self.trunks.setdefault(net, trunk)
+        self.used = used
+
+
+def _span(box):
+    return box[2] - box[0], box[3] - box[1]
+
+
+def well_group(name, rows, exports=None):
+    """One guard ring around parts that share a body net: rows of one or two parts, with tap straps between.
+
+    exports names the nets that leave the group; by default every net does.
+    """
+    return WellGroup(name, rows, exports)
 
 
 def _sizes(length_um, finger_width_um):
@@ -125,13 +291,13 @@ def _with_dummies(body):
     return DUMMY + body + DUMMY
 
 
-def finger_row(name, device, fingers, length_um, finger_width_um):
+def finger_row_part(name, device, fingers, length_um, finger_width_um):
     """One device in one strip, with a dummy finger at both ends."""
     length, width = _sizes(length_um, finger_width_um)
     check_fingers(device.name, fingers)
     strip = Strip(_with_dummies("A" * fingers), {"A": device})
     array = Array(name, device.kind, length, width, [[strip]], device.b)
-    return Primitive(array, device.kind, device.b, [[device.name]], "finger row")
+    return Part(array, device.kind, device.b, [[device.name]], "finger row")
 
 
 def centred_pattern(counts, devices):
@@ -206,7 +372,7 @@ def mirrored_strips(devices, counts):
     return half + half[::-1]
 
 
-def interdigitated_array(name, kind, devices, counts, length_um, finger_width_um, body, rows=1):
+def interdigitated_array_part(name, kind, devices, counts, length_um, finger_width_um, body, rows=1):
     """Several devices interdigitated in one or more rows, each row with dummies at both ends.
 
     devices maps a pattern letter to a Device, counts maps the letter to the
@@ -236,10 +402,10 @@ def interdigitated_array(name, kind, devices, counts, length_um, finger_width_um
     strips = [[Strip(p, devices)] for p in patterns]
     array = Array(name, kind, length, width, strips, body)
     groups = [[device.name for device in devices.values()]]
-    return Primitive(array, kind, body, groups, "interdigitated array")
+    return Part(array, kind, body, groups, "interdigitated array")
 
 
-def matched_mirror(name, kind, reference, outputs, fingers, length_um, finger_width_um,
+def matched_mirror_part(name, kind, reference, outputs, fingers, length_um, finger_width_um,
                    body, cascode=None):
     """A mirror of integer ratio as an interdigitated array, with an optional cascode row.
 
@@ -278,24 +444,39 @@ def matched_mirror(name, kind, reference, outputs, fingers, length_um, finger_wi
         groups.append([d.name for d in cas_devices.values()])
     check_balance([[token for strip in strips for token in strip.pattern] for strips in rows])
     array = Array(name, kind, length, width, rows, body)
-    return Primitive(array, kind, body, groups, "matched mirror")
+    return Part(array, kind, body, groups, "matched mirror")
 
 
-def cascode_stack(name, lower, upper, fingers, length_um, finger_width_um):
-    """Two devices in series sharing the middle diffusion, finger by finger."""
-    if lower.kind != upper.kind or lower.b != upper.b:
-        raise ParameterError(f"cascode {upper.name} and {lower.name} differ in kind or body")
-    if upper.s != lower.d:
-        raise ParameterError(f"cascode {upper.name} source {upper.s} is not {lower.name} drain {lower.d}")
+def cascode_stack_part(name, lower, upper, fingers, length_um, finger_width_um, matched=None):
+    """Two devices in series sharing the middle diffusion, finger by finger.
+
+    Alone the stack is drawn as ABBA. With matched, a second stack (lower,
+    upper) that must match the first, the four devices share one strip in a
+    centred pattern in which each upper device meets its lower one on their
+    shared net, such as M15 M16 M10 M9 M9 M10 M16 M15.
+    """
+    stacks = [(lower, upper)] + ([tuple(matched)] if matched else [])
+    for low, high in stacks:
+        if low.kind != lower.kind or high.kind != lower.kind or low.b != lower.b or high.b != lower.b:
+            raise ParameterError(f"cascode {high.name} and {low.name} differ in kind or body from {lower.name}")
+        if high.s != low.d:
+            raise ParameterError(f"cascode {high.name} source {high.s} is not {low.name} drain {low.d}")
     check_fingers(lower.name, fingers)
     length, width = _sizes(length_um, finger_width_um)
-    pattern = "".join("AB" if index % 2 == 0 else "BA" for index in range(fingers))
-    strip = Strip(_with_dummies(pattern), {"A": lower, "B": upper})
+    if not matched:
+        pattern = "".join("AB" if index % 2 == 0 else "BA" for index in range(fingers))
+        strip = Strip(_with_dummies(pattern), {"A": lower, "B": upper})
+        groups = [[lower.name], [upper.name]]
+    else:
+        devices = {"A": lower, "B": upper, "C": matched[0], "E": matched[1]}
+        pattern = centred_pattern({letter: fingers for letter in devices}, devices)
+        strip = Strip(_with_dummies(pattern), devices)
+        groups = [[lower.name, matched[0].name], [upper.name, matched[1].name]]
     array = Array(name, lower.kind, length, width, [[strip]], lower.b)
-    return Primitive(array, lower.kind, lower.b, [[lower.name], [upper.name]], "cascode stack")
+    return Part(array, lower.kind, lower.b, groups, "cascode stack")
 
 
-def common_centroid_pair(name, kind, first, second, fingers, length_um, finger_width_um, body):
+def common_centroid_pair_part(name, kind, first, second, fingers, length_um, finger_width_um, body):
     """Two devices that share no source or drain, on separate strips in a 2 x 2 common centroid.
 
     fingers is one count for both devices, or a count for each by device
@@ -318,4 +499,27 @@ def common_centroid_pair(name, kind, first, second, fingers, length_um, finger_w
     b = Strip(_with_dummies("A" * (counts[second.name] // 2)), {"A": second})
     rows = [[a, b], [b, a]]
     array = Array(name, kind, length, width, rows, body)
-    return Primitive(array, kind, body, [[first.name, second.name]], "common-centroid pair")
+    return Part(array, kind, body, [[first.name, second.name]], "common-centroid pair")
+
+
+# the primitives, each with its own ring
+
+def finger_row(*arguments, **options):
+    return Primitive.of(finger_row_part(*arguments, **options))
+
+
+def interdigitated_array(*arguments, **options):
+    return Primitive.of(interdigitated_array_part(*arguments, **options))
+
+
+def matched_mirror(*arguments, **options):
+    return Primitive.of(matched_mirror_part(*arguments, **options))
+
+
+def cascode_stack(*arguments, **options):
+    return Primitive.of(cascode_stack_part(*arguments, **options))
+
+
+def common_centroid_pair(*arguments, **options):
+    return Primitive.of(common_centroid_pair_part(*arguments, **options))
+

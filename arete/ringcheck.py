@@ -204,30 +204,49 @@ class Extraction:
         return found
 
     def rings(self):
+        """A ring for every hole of every tap polygon, so that each compartment of a strapped ring is one."""
         db = self.db
         result = []
         for kind, tap in self.taps.items():
             contacts = self.layer["licon"] & tap
             # minimum coherence, so that sides touching only at a corner stay apart and leave no hole
             for polygon in tap.merged(True, 0).each():
-                if polygon.holes() == 0:
-                    continue
                 outer = polygon.bbox()
-                hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
-                regions = {
-                    "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
-                    "top": db.Box(hole.left, hole.top, hole.right, outer.top),
-                    "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
-                    "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
-                }
-                counts = {side: (contacts & db.Region(region)).merged().count() for side, region in regions.items()}
-                probe = db.DPoint((hole.left + hole.right) / 2 * self.dbu, (outer.bottom + hole.bottom) / 2 * self.dbu)
-                net = self.l2n.probe_net(tap, probe)
-                result.append(Ring(kind, self.net_name(net), outer, hole, counts))
+                holes = [db.Polygon(list(polygon.each_point_hole(index))).bbox() for index in range(polygon.holes())]
+                for hole in holes:
+                    regions = _sides(hole, outer, [other for other in holes if other != hole], db)
+                    counts = {side: (contacts & db.Region(region)).merged().count()
+                              for side, region in regions.items()}
+                    bottom = regions["bottom"]
+                    probe = db.DPoint((bottom.left + bottom.right) / 2 * self.dbu,
+                                      (bottom.bottom + bottom.top) / 2 * self.dbu)
+                    net = self.l2n.probe_net(tap, probe)
+                    result.append(Ring(kind, self.net_name(net), outer, hole, counts))
         return result
 
     def strips(self, kind):
         return list(self.diffusions[kind].merged().each())
+
+
+def _sides(hole, outer, others, db):
+    """The tap beside each edge of a hole, out to the outer edge or to the nearest other hole.
+
+    A strap between two compartments is the top side of the one below and the
+    bottom side of the one above, so its contacts count for both.
+    """
+    def overlaps(low, high, other_low, other_high):
+        return other_low < high and other_high > low
+
+    below = [other.top for other in others if other.top <= hole.bottom and overlaps(hole.left, hole.right, other.left, other.right)]
+    above = [other.bottom for other in others if other.bottom >= hole.top and overlaps(hole.left, hole.right, other.left, other.right)]
+    left = [other.right for other in others if other.right <= hole.left and overlaps(hole.bottom, hole.top, other.bottom, other.top)]
+    right = [other.left for other in others if other.left >= hole.right and overlaps(hole.bottom, hole.top, other.bottom, other.top)]
+    return {
+        "bottom": db.Box(hole.left, max([outer.bottom] + below), hole.right, hole.bottom),
+        "top": db.Box(hole.left, hole.top, hole.right, min([outer.top] + above)),
+        "left": db.Box(max([outer.left] + left), hole.bottom, hole.left, hole.top),
+        "right": db.Box(hole.right, hole.bottom, min([outer.right] + right), hole.top),
+    }
 
 
 def _enclosing(box, rings, kind):

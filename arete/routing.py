@@ -8,6 +8,7 @@ M3_ENCLOSURE = rules.VIA2_M3_ENCLOSURE.value
 TRUNK = VIA2 + 2 * M3_ENCLOSURE
 TRUNK_PITCH = 140
 TRUNK_MIN_LENGTH = 160
+M3_SPACE = rules.M3_SPACE.value
 VIA1 = rules.VIA1.value
 VIA1_END = rules.VIA1_METAL_END.value
 
@@ -59,3 +60,37 @@ def ring_tap(cell, side, x, y_mid):
     cell.add("metal1", x - half, y0 - VIA1_END, x + half, y0 + VIA1 + VIA1_END)
     cell.add("via1", x - half, y0, x + half, y0 + VIA1)
     return cell.add("metal2", x - half - VIA1_END - 40, y0, x + half + VIA1_END + 40, y0 + VIA1)
+
+
+def span(tracks, ys=()):
+    """The y range that a trunk over these track middles, and any extra y, must cover."""
+    mids = [(track.y0 + track.y1) // 2 for track in tracks] + list(ys)
+    y0 = min(mids) - VIA2 // 2 - M3_ENCLOSURE
+    y1 = max(mids) + VIA2 // 2 + M3_ENCLOSURE
+    if y1 - y0 < TRUNK_MIN_LENGTH:
+        grow = TRUNK_MIN_LENGTH - (y1 - y0)
+        y0 -= grow // 2
+        y1 += grow - grow // 2
+    return y0, y1
+
+
+def place_over(tracks, used, step=TRUNK_PITCH):
+    """An x inside the span that every track covers, clear of the trunks in used, or None.
+
+    used holds (x, y0, y1) of the trunks already drawn. A trunk lands on each
+    of its own tracks where it crosses them, so over a row it needs no metal 2
+    of its own, and it passes over the tracks of other nets on metal 3.
+    """
+    margin = TRUNK // 2 + VIA2_M2_END + 4
+    low = max(track.x0 for track in tracks) + margin
+    high = min(track.x1 for track in tracks) - margin
+    y0, y1 = span(tracks)
+    x = low
+    while x <= high:
+        blocked = [ux for ux, uy0, uy1 in used
+                   if abs(ux - x) < step and uy0 < y1 + M3_SPACE and uy1 > y0 - M3_SPACE]
+        if not blocked:
+            return x
+        x = max(blocked) + step
+    return None
+

@@ -41,6 +41,10 @@ NWELL_PDIFF_ENCLOSURE = _r(330, "difftap.17", "n-well around thick-oxide p diffu
 NWELL_NTAP_ENCLOSURE = _r(330, "difftap.19", "n-well around thick-oxide n tap")
 PDIFF_PTAP_SPACE = _r(760, "difftap.20", "p diffusion in n-well to p tap")
 
+# high-voltage n tip implant, which Magic grows around thick-oxide n diffusion and cuts back from p tap
+HVNTM_SPACE = _r(700, "hvntm.2", "hvntm spacing")
+HVNTM_GROWTH = _r(185, "hvntm.3", "hvntm around thick-oxide n diffusion, which Magic's GDS output also keeps this far short of p tap")
+
 # wells
 NWELL_WIDTH = _r(840, "nwell.1", "n-well width")
 NWELL_SPACE_HV = _r(2000, "nwell.8", "thick-oxide n-well to n-well at another potential")

@@ -44,6 +44,8 @@ def base_primitives(devices):
         primitives.common_centroid_pair("pair_m3_m6", "n", m["M3"], m["M6"], 4, 1.0, 1.0, "VSS"),
         primitives.interdigitated_array("diffpair_m7_m8", "n", {"A": m7, "B": m8}, {"A": 2, "B": 2}, 1.0, 1.0, "VSS"),
         primitives.cascode_stack("stack_m1_m2", m["M1"], m["M2"], 1, 0.5, 1.0),
+        primitives.well_group("group_m3_m9", [primitives.finger_row_part("group_row_m3", m["M3"], 2, 1.0, 1.0),
+                                              primitives.finger_row_part("group_row_m9", m["M9"], 2, 1.0, 1.0)]),
     ]
     return {primitive.cell.name: primitive for primitive in made}
 
@@ -92,25 +94,41 @@ def features(layout, cell):
     found = {"cell": cell.bbox()}
     tap = layer_region(layout, cell, LAYER_TAP).merged()
     licon = layer_region(layout, cell, LAYER_LICON)
-    rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
+    rings = [polygon for polygon in tap.each() if polygon.holes() >= 1]
     if len(rings) != 1:
         raise ValueError(f"cell {cell.name} has {len(rings)} closed tap rings, the cases expect one")
     outer = rings[0].bbox()
-    hole = kdb.Polygon(list(rings[0].each_point_hole(0))).bbox()
+    holes = sorted((kdb.Polygon(list(rings[0].each_point_hole(index))).bbox() for index in range(rings[0].holes())),
+                   key=lambda b: (b.bottom, b.left))
     found["ring"] = outer
-    found["ring.hole"] = hole
+    inner = kdb.Box(min(h.left for h in holes), min(h.bottom for h in holes),
+                    max(h.right for h in holes), max(h.top for h in holes))
+    found["ring.hole"] = inner
     sides = {
-        "left": kdb.Box(outer.left, outer.bottom, hole.left, outer.top),
-        "right": kdb.Box(hole.right, outer.bottom, outer.right, outer.top),
-        "bottom": kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom),
-        "top": kdb.Box(outer.left, hole.top, outer.right, outer.top),
+        "left": kdb.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": kdb.Box(inner.right, outer.bottom, outer.right, outer.top),
+        "bottom": kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": kdb.Box(outer.left, inner.top, outer.right, outer.top),
     }
-    for side, box in sides.items():
-        found[f"ring.{side}"] = box
-        vertical = side in ("left", "right")
+
+    def contacts_in(name, box, vertical):
+        found[name] = box
         contacts = sorted(boxes(licon & kdb.Region(box)),
                           key=lambda b: (b.center().y, b.center().x) if vertical else (b.center().x, b.center().y))
-        indexed(found, f"ring.{side}.contact", contacts)
+        indexed(found, f"{name}.contact", contacts)
+
+    for side, box in sides.items():
+        contacts_in(f"ring.{side}", box, side in ("left", "right"))
+
+    # compartments of a strapped ring, bottom to top, and the straps between them
+    if len(holes) > 1:
+        for number, hole in enumerate(holes):
+            found[f"compartment[{number}]"] = hole
+            others = [other for other in holes if other != hole]
+            for side, box in ringcheck._sides(hole, outer, others, kdb).items():
+                contacts_in(f"compartment[{number}].{side}", box, side in ("left", "right"))
+        for number, (low, high) in enumerate(zip(holes, holes[1:])):
+            found[f"strap[{number}]"] = kdb.Box(low.left, low.top, low.right, high.bottom)
 
     poly = layer_region(layout, cell, LAYER_POLY).merged()
     via1 = layer_region(layout, cell, LAYER_VIA1)
@@ -415,13 +433,24 @@ def test_case(name, bases, tmp_path):
         assert results.get(cell_name) == ok, shown
 
 
-@pytest.mark.parametrize("name", ["row_m3", "mirror_m1_m4", "pair_m3_m6", "diffpair_m7_m8", "stack_m1_m2"])
+@pytest.mark.parametrize("name", ["row_m3", "mirror_m1_m4", "pair_m3_m6", "diffpair_m7_m8", "stack_m1_m2",
+                                  "group_m3_m9"])
 def test_base_passes_as_magic_wrote_it(name, bases):
     base = bases[name]
     report = ringcheck.check(base.gds, [name], schematic_dir=base.folder, match_dir=base.folder)
     assert report.ok, report.text()
     cell = report.cells[0]
-    assert (cell.active, cell.dummies) == (sum(base.primitive.array.fingers.values()), base.primitive.cell.match["dummies"])
+    active = sum(sum(array.fingers.values()) for array in base.primitive.arrays)
+    assert (cell.active, cell.dummies) == (active, base.primitive.cell.match["dummies"])
+
+
+def test_strapped_ring_has_a_ring_for_each_compartment(bases):
+    base = bases["group_m3_m9"]
+    report = ringcheck.check(base.gds, ["group_m3_m9"], schematic_dir=base.folder, match_dir=base.folder)
+    rings = report.cells[0].rings
+    assert len(rings) == 2 and all(ring.net == "VSS" for ring in rings), report.text()
+    for ring in rings:
+        assert all(count >= 1 for count in ring.contacts.values()), ring.describe()
 
 
 def test_row_ends_at_the_contact_enclosure(bases):
