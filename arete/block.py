@@ -20,6 +20,13 @@ def _well(cell):
     return bbox(wells) if wells else None
 
 
+def _trunks_of(part):
+    """(x, y0, y1) of every metal 3 trunk that a part drew for itself."""
+    if hasattr(part, "used"):
+        return list(part.used)
+    return [((trunk.x0 + trunk.x1) // 2, trunk.y0, trunk.y1) for trunk in getattr(part, "trunks", {}).values()]
+
+
 class Block:
     """Primitives placed bottom to top, each net's tracks joined by one trunk per net."""
 
@@ -69,13 +76,24 @@ class Block:
             y = top
 
     def _route(self, order):
+        """One metal 3 trunk per net, over the parts where its tracks allow, else in the channel on the left."""
         left = bbox(self.cell.rects)[0]
         trunks = {}
         nets = [net for net in order if net in self.tracks or net in self.spurs]
         nets += [net for net in self.tracks if net not in nets and len(self.tracks[net]) > 1]
-        for index, net in enumerate(nets):
-            x = left - CHANNEL_GAP - routing.TRUNK // 2 - index * routing.TRUNK_PITCH
+        used = [(x + dx, y0 + dy, y1 + dy) for part, (dx, dy) in zip(self.parts, self.offsets)
+                for x, y0, y1 in _trunks_of(part)]
+        channel = 0
+        for net in nets:
             tracks = list(self.tracks.get(net, []))
+            if tracks and not self.spurs.get(net):
+                x = routing.place_over(tracks, used)
+                if x is not None:
+                    trunks[net] = routing.trunk(self.cell, x, tracks)
+                    used.append((x, trunks[net].y0, trunks[net].y1))
+                    continue
+            x = left - CHANNEL_GAP - routing.TRUNK // 2 - channel * routing.TRUNK_PITCH
+            channel += 1
             tracks += [self._spur(bottom, side, x) for bottom, side in self.spurs.get(net, [])]
             trunks[net] = routing.trunk(self.cell, x, tracks)
         return trunks

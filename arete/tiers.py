@@ -125,27 +125,41 @@ def _width(part):
     return box[2] - box[0]
 
 
-def pair_up(parts, capacity):
-    """Tiers of two, widest first, each part beside the widest partner that still fits the width."""
+def pair_up(parts, capacity, right=()):
+    """Tiers of two, widest first, each part beside the widest partner that still fits the width.
+
+    Parts in right go only on the right of a tier, so that their nets stay in
+    the right channel; the others may go on either side.
+    """
     waiting = sorted(parts, key=_width, reverse=True)
     tiers = []
     while waiting:
         part = waiting.pop(0)
         room = capacity - _width(part) - SIDE_GAP
+        if any(part is other for other in right):
+            partner = next((other for other in waiting if _width(other) <= room
+                            and not any(other is fixed for fixed in right)), None)
+            if partner is not None:
+                waiting.remove(partner)
+            tiers.append((partner, part))
+            continue
         partner = next((other for other in waiting if _width(other) <= room), None)
+        if partner is not None and not any(partner is fixed for fixed in right):
+            partner = next((other for other in waiting if _width(other) <= room
+                            and any(other is fixed for fixed in right)), partner)
         if partner is not None:
             waiting.remove(partner)
         tiers.append((part, partner))
     return tiers
 
 
-def packed(name, groups, ports):
+def packed(name, groups, ports, right=()):
     """The tiered block of least area over a choice of tier widths; groups are stacked in order."""
     parts = [part for group in groups for part in group]
     widest = max(_width(part) for part in parts)
     best = None
     for capacity in sorted({widest} | {widest + SIDE_GAP + _width(part) for part in parts}):
-        tiers = [tier for group in groups for tier in pair_up(group, capacity)]
+        tiers = [tier for group in groups for tier in pair_up(group, capacity, right)]
         block = TieredBlock(name, tiers, ports)
         x0, y0, x1, y1 = bbox(block.cell.rects)
         area = (x1 - x0) * (y1 - y0)

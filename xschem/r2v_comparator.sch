@@ -129,47 +129,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=N15}
-C {lab_pin.sym} 20 190 0 0 {name=l26 sig_type=std_logic lab=N15}
+C {lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=ITH}
+C {lab_pin.sym} 20 190 0 0 {name=l26 sig_type=std_logic lab=ITH}
 C {lab_pin.sym} -20 160 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 160 2 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 160 0 0 {name=MD2
-L=0.5
-W=5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 240 130 0 0 {name=l29 sig_type=std_logic lab=N15}
-C {lab_pin.sym} 240 190 0 0 {name=l30 sig_type=std_logic lab=N15}
-C {lab_pin.sym} 200 160 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 160 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 160 0 0 {name=MD3
-L=0.5
-W=5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 460 130 0 0 {name=l33 sig_type=std_logic lab=N9}
-C {lab_pin.sym} 460 190 0 0 {name=l34 sig_type=std_logic lab=N9}
-C {lab_pin.sym} 420 160 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 160 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 160 0 0 {name=MD4
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 160 0 0 {name=MD2
 L=0.5
 W=14.25
 nf=2
@@ -187,7 +151,7 @@ C {lab_pin.sym} 680 130 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 190 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 160 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 160 2 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 160 0 0 {name=MD5
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 160 0 0 {name=MD3
 L=0.5
 W=14.25
 nf=2

@@ -48,19 +48,24 @@ def lvs_dummy_pair(netlists=NETLISTS):
     return cell, schematic
 
 
-def single(schematic, name, cell_name, net=same, prefix=""):
+def single_part(schematic, name, cell_name, net=same, prefix=""):
     instance = schematic.device(name)
-    return primitives.finger_row(cell_name, device(instance, net, prefix), instance.nf, instance.l_um,
-                                 instance.finger_um)
+    return primitives.finger_row_part(cell_name, device(instance, net, prefix), instance.nf, instance.l_um,
+                                      instance.finger_um)
+
+
+def single(schematic, name, cell_name, net=same, prefix=""):
+    return primitives.Primitive.of(single_part(schematic, name, cell_name, net, prefix))
 
 
 def conveyor_parts(schematic, net=same, prefix=""):
+    """The conveyor as one NMOS group on VSS, one PMOS group on VDD and the two own-well cascodes."""
     get = lambda name: device(schematic.device(name), net, prefix)
-    one = lambda name, cell_name: single(schematic, name, cell_name, net, prefix)
+    one = lambda name, cell_name: single_part(schematic, name, cell_name, net, prefix)
 
     # pmos mirror and the two cascodes, each cascode in a well on its own source
     length, finger, count = same_size(schematic, ["M1A", "M1B", "M4A", "M4B", "M2A", "M2B", "M5A", "M5B"])
-    mirror = primitives.matched_mirror(
+    mirror = primitives.matched_mirror_part(
         "conveyor_pmirror", "p", get("M1A"), [get("M1B"), get("M4A"), get("M4B")],
         {prefix + name: count for name in ("M1A", "M1B", "M4A", "M4B")}, length, finger, net("VDD"))
     cascode_sense = primitives.interdigitated_array(
@@ -70,24 +75,27 @@ def conveyor_parts(schematic, net=same, prefix=""):
         "conveyor_m5", "p", {"A": get("M5A"), "B": get("M5B")}, {"A": count, "B": count}, length, finger,
         net("P4"))
 
-    # nmos clamp pair and its drain cascodes, each pair on separate strips in common centroid
+    # nmos clamp pair and its drain cascodes, each pair on separate strips in common centroid;
+    # M3 and M19 differ in length, so they cannot share a diffusion as a cascode stack
     length, finger, counts = same_fingers(schematic, ["M3", "M6"])
-    clamp = primitives.common_centroid_pair("conveyor_m3m6", "n", get("M3"), get("M6"),
-                                            {prefix + name: count for name, count in counts.items()},
-                                            length, finger, net("VSS"))
+    clamp = primitives.common_centroid_pair_part("conveyor_m3m6", "n", get("M3"), get("M6"),
+                                                 {prefix + name: count for name, count in counts.items()},
+                                                 length, finger, net("VSS"))
     length, finger, count = same_size(schematic, ["M19", "M20"])
-    drain_cascode = primitives.common_centroid_pair(
+    drain_cascode = primitives.common_centroid_pair_part(
         "conveyor_m19m20", "n", get("M19"), get("M20"), count, length, finger, net("VSS"))
 
     # cascode bias
     length, finger, count = same_size(schematic, ["M21", "M18"])
-    bias = primitives.matched_mirror("conveyor_nbias", "n", get("M21"), [get("M18")],
-                                     {prefix + "M21": count, prefix + "M18": count}, length, finger, net("VSS"))
+    bias = primitives.matched_mirror_part("conveyor_nbias", "n", get("M21"), [get("M18")],
+                                          {prefix + "M21": count, prefix + "M18": count}, length, finger,
+                                          net("VSS"))
 
-    nmos = [clamp, drain_cascode, bias, one("M23", "conveyor_m23"), one("M25", "conveyor_m25")]
-    pmos = [one("M24", "conveyor_m24"), one("M22", "conveyor_m22"), one("M17", "conveyor_m17"),
-            mirror, cascode_sense, cascode_replica]
-    return nmos, pmos
+    nmos = primitives.well_group("conveyor_nmos", [
+        [clamp, drain_cascode], [bias, one("M25", "conveyor_m25")], [one("M23", "conveyor_m23")]])
+    pmos = primitives.well_group("conveyor_pmos", [
+        [mirror, one("M22", "conveyor_m22")], [one("M24", "conveyor_m24"), one("M17", "conveyor_m17")]])
+    return [nmos], [pmos, cascode_sense, cascode_replica]
 
 
 def r2v_conveyor(netlists=NETLISTS):
@@ -125,19 +133,11 @@ def row_of(schematic, device_name, cell_name, net=same, prefix=""):
 def comparator_parts(schematic, net=same, prefix=""):
     get = lambda name: device(schematic.device(name), net, prefix)
 
-    # sink of I_th: M16 and M10 below, the cascodes M15 and M9 on strips of their own above
+    # sink of I_th: the stacks M16 under M15 and M10 under M9 matched in one strip
     length, finger, count = same_size(schematic, ["M15", "M16", "M9", "M10"])
-    counts = {prefix + name: count for name in ("M16", "M10", "M15", "M9")}
-    if count % 4 == 0:
-        sink = primitives.matched_mirror("comparator_sink", "n", get("M16"), [get("M10")], counts, length, finger,
-                                         net("VSS"), cascode=[get("M15"), get("M9")])
-        nmos = [sink]
-    else:
-        # cascodes whose fingers do not split into two even strips each get a row of their own
-        sink = primitives.matched_mirror("comparator_sink", "n", get("M16"), [get("M10")], counts, length, finger,
-                                         net("VSS"))
-        nmos = [sink, single(schematic, "M15", "comparator_m15", net, prefix),
-                single(schematic, "M9", "comparator_m9", net, prefix)]
+    sink = primitives.cascode_stack("comparator_sink", get("M16"), get("M15"), count, length, finger,
+                                    matched=(get("M10"), get("M9")))
+    nmos = [sink]
     copy = row_of(schematic, "M7", "comparator_m7", net, prefix)
     cascode = row_of(schematic, "M8", "comparator_m8", net, prefix)
     return nmos, [copy, cascode]
@@ -174,7 +174,7 @@ def r2v(netlists=NETLISTS):
     if "r2v" not in cells:
         raise ParameterError(f"{netlists}/r2v.spice has no subcircuit r2v")
     top = cells["r2v"]
-    nmos, pmos = [], []
+    nmos, pmos, right = [], [], []
     for child in top.children.values():
         if child.cell not in PARTS:
             raise ParameterError(f"r2v: no layout for {child.cell}")
@@ -185,7 +185,10 @@ def r2v(netlists=NETLISTS):
                                       prefix)
         nmos += low
         pmos += high
-    return packed("r2v", [nmos, pmos], R2V_PORTS), flatten(cells, "r2v")
+        # the comparator and buffer keep to the right channel, so that N1 to N4 need no line under the block
+        if child.cell != "r2v_conveyor":
+            right += low + high
+    return packed("r2v", [nmos, pmos], R2V_PORTS, right), flatten(cells, "r2v")
 
 
 BUILDERS = {
