@@ -304,16 +304,35 @@ With the committed table, the largest aspect ratios come from sf_cold at 2.9 V, 
 Layout
 ------
 
-The layout is generated from the netlisted schematic by ``python -m blocks.r2v.build``, and every part is a primitive with its own guard ring and end dummies. From the bottom, the column holds M3 and M6 as a common-centroid pair on separate strips (AB over BA, each strip of 8 fingers between two dummies), M19 and M20 in the same arrangement, M21 and M18 as a matched mirror, the start-up and bias devices as finger rows, the PMOS mirror M1A, M1B, M4A and M4B as one interdigitated row of 32 fingers, and M2 and M5 as interdigitated rows in n-wells of their own. The nets between the parts run on metal 3 trunks in a channel on the left. Rings whose body net has no track of their own (the NMOS pairs on VSS) reach the VSS trunk through a metal 1 spur from their bottom corner.
+The layout is generated from the netlisted schematic by ``python -m blocks.r2v.build``. It holds two well groups and the two own-well cascodes, stacked in a column from the bottom.
 
-The cell is 5292.8 um2 (``signoff run signoff/r2v.toml --only drc,lvs,pex``), against about 1400 um2 that the plan's area budget gives the conveyor. Most of the excess is the single column, in which each small part takes the full width and each n-well is 2 um from the next. The area row is judged on the whole read circuit and stays open.
+.. list-table:: Parts of r2v_conveyor, areas as drawn by ``python -m blocks.r2v.build`` (bounding boxes, including the group's trunks and lines)
+   :header-rows: 1
+
+   * - Part
+     - Contents, in compartment rows from the bottom
+     - Area (um2)
+   * - NMOS group on VSS, one p tap ring
+     - M3 and M6 as a common-centroid pair (AB over BA, strips of 8 fingers) beside M19 and M20 in the same arrangement; the bias mirror M21, M18 beside M25; M23
+     - 1386.7 (39.49 x 35.12 um)
+   * - PMOS group on VDD, one n-well and n tap ring
+     - the mirror M1A, M1B, M4A and M4B in one interdigitated row of 32 fingers beside M22; M24 beside M17
+     - 672.2 (32.82 x 20.48 um)
+   * - M2 in a well on P1
+     - M2A and M2B interdigitated, 16 fingers
+     - 181.9
+   * - M5 in a well on P4
+     - M5A and M5B interdigitated, 16 fingers
+     - 181.9
+
+Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measured 5292.8 um2 when every part had its own ring in one column with a trunk channel on the left (``signoff run signoff/r2v.toml --only drc,lvs,pex`` before the groups), and it measures 3288.6 um2 with the groups (the same command after them), 37.9 % less. The wire capacitance that signoff reports for the cell rose from 510.3 fF to 576.9 fF, because trunks now cross the rows.
 
 Sign-off
 --------
 
-r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge. The PWL of STATE has a time point at every window start as well as at every toggle, so that both ends of a window are simulated points. Before the start points were added, a V_mtj that rises through the start of a window read up to one time step late (82 mV against 80 mV in the stand-in test of a ramp). The figures below did not change with them.
+r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge. The PWL of STATE has a time point at every window start as well as at every toggle, so that both ends of a window are simulated points. Before the start points were added, a V_mtj that rises through the start of a window read up to one time step late (82 mV against 80 mV in the stand-in test of a ramp). The figures of the first layout did not change with them.
 
-.. list-table:: Extracted r2v_conveyor, V_mtj in mV (.ci/run on a fresh clone, signoff run signoff/r2v.toml)
+.. list-table:: Extracted r2v_conveyor with its well groups, V_mtj in mV (.ci/run on a fresh clone, signoff run signoff/r2v.toml)
    :header-rows: 1
 
    * - Row
@@ -321,26 +340,26 @@ r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (para
      - Worst corner
      - 20 samples at tt
    * - lowest, 500 ohm
-     - 100.40 to 102.86
+     - 100.07 to 102.53
      - ss_cold
-     - 99.42 to 103.51
+     - 98.68 to 105.03
    * - highest, 500 ohm
-     - 115.30 to 122.95
+     - 115.09 to 122.62
      - ff_hot
-     - 116.57 to 121.07
+     - 115.88 to 122.83
    * - lowest, 1 kohm
-     - 89.92 to 92.13
+     - 89.80 to 91.95
      - ss_hot
-     - 89.25 to 93.01
+     - 88.78 to 94.53
    * - highest, 1 kohm
-     - 100.61 to 102.57
+     - 100.45 to 102.41
      - ff_hot
-     - 99.52 to 103.55
+     - 99.02 to 105.16
 
-Every row meets the specification window, but the highest V_mtj in the 500 ohm state and the lowest in the 1 kohm state fall outside the 90 to 110 mV design target. Both extremes lie in the first half of the following R_mtj edge, where R_mtj has already moved by up to 250 ohm and the loop has not yet changed the current. With the same decks ending each window at the start of the edge instead (a run of the tt, ss_hot and ff_hot decks of that CI run with only the window ends moved), V_mtj stayed between 99.2 and 104.9 mV. The design target is therefore met while R_mtj holds its state, and missed in the half edge that the window takes in, by up to 12.95 mV above it (500 ohm, ff_hot) and 0.75 mV below it (1 kohm, tt sample 1).
+Every row meets the specification window, but the highest V_mtj in the 500 ohm state and the lowest in the 1 kohm state fall outside the 90 to 110 mV design target. Both extremes lie in the first half of the following R_mtj edge, where R_mtj has already moved by up to 250 ohm and the loop has not yet changed the current. With the first layout (every part in its own ring, 5292.8 um2) the same rows gave 100.40 to 122.95 mV at the corners and 89.25 to 121.07 mV over the samples, and with the decks of that layout ending each window at the start of the edge instead (the tt, ss_hot and ff_hot decks of its CI run with only the window ends moved), V_mtj stayed between 99.2 and 104.9 mV. The design target is therefore met while R_mtj holds its state, and missed in the half edge that the window takes in, by up to 12.83 mV above it (500 ohm, tt sample 6) and 1.22 mV below it (1 kohm, tt sample 18) with the well groups.
 
-Mismatch at the other corners is not part of CI. Twenty samples at each of the six other corners (``signoff sim signoff/r2v.toml conveyor --corner CORNER`` with 20 samples, 120 runs) met three of the four rows, and the highest V_mtj in the 500 ohm state exceeded 125 mV in 3 of the 120 samples, by up to 0.72 mV (125.72 mV, ff_hot sample 11).
+Mismatch at the other corners is not part of CI. On the first layout, twenty samples at each of the six other corners (``signoff sim signoff/r2v.toml conveyor --corner CORNER`` with 20 samples, 120 runs) met three of the four rows, and the highest V_mtj in the 500 ohm state exceeded 125 mV in 3 of the 120 samples, by up to 0.72 mV (125.72 mV, ff_hot sample 11). These runs have not been repeated on the well groups.
 
-The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.024 us (ss_hot), and V_mtj ended between 100.33 and 102.88 mV.
+The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.029 us (ss_hot), and V_mtj ended between 100.04 and 102.55 mV.
 
-One clamp run on the extracted cell took 12.3 s on one core with KLU, and one start-up run (eight cases) 16.6 s, both at tt, timed with the decks of that CI run under ngspice -b. A .ci/run on a fresh clone with all five cells took 150 s on an eight-core machine, 67 s of it in the specification runs.
+One clamp run on the extracted first layout took 12.3 s on one core with KLU, and one start-up run (eight cases) 16.6 s, both at tt, timed with the decks of its CI run under ngspice -b. A .ci/run on a fresh clone with all five cells took 150 s on an eight-core machine, 67 s of it in the specification runs.

@@ -21,12 +21,12 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - A clamp at 74 mV in the 500 ohm state gives I_mtj below I_th, so N1 never rises and MCLK stays low, and every delay and edge row fails with it.
      - serious
      - R1's fix leaves I_mtj at 201 uA or more in the 500 ohm state at every corner of the study. The schematic read transient of the whole circuit counted one MCLK edge for every R_mtj toggle (5 of 5) at every corner and in 20 mismatch samples at tt.
-     - ``python3 study/r2v_read.py`` (Read circuit, Results); the own rows read_edge_misses at every corner and read_edge_misses_samples over 20 samples at tt, which count every toggle without exactly one MCLK edge of the right direction on the extracted r2v. Both gave 0 misses in the signoff run of the read bench (Read circuit, Extracted read figures).
+     - ``python3 study/r2v_read.py`` (Read circuit, Results); the own rows read_edge_misses at every corner and read_edge_misses_samples over 20 samples at tt, which count every toggle without exactly one MCLK edge of the right direction on the extracted r2v. Both gave 0 misses in .ci/run (Read circuit, Extracted read figures).
    * - R3
      - N1 swings nearly rail to rail with about 60 fF, so at quarter scale its delay alone is about 6.4 ns and the read path exceeds 10 ns at ss_cold.
      - serious
      - The comparator runs at half scale with a first inverter whose threshold lies within 7.4 % of the middle of the N1 swing. N1 carries 28.6 to 30.6 fF of device capacitance at that threshold, plus a 10 fF wire allowance. Both delays stay at 6.63 ns or less at every corner of the schematic study, and at 7.91 ns or less over 20 mismatch samples at ff_hot.
-     - ``python3 study/r2v_read.py`` at every corner; the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v, all met with 9.85 ns at most (tt sample 14) and 9.74 ns at ff_hot without mismatch (Read circuit, Extracted read figures)
+     - ``python3 study/r2v_read.py`` at every corner; the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v, all met, with 9.81 ns at most (tt sample 13) and 9.67 ns at ff_hot without mismatch (Read circuit, Extracted read figures)
    * - R4
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
@@ -41,7 +41,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - M3 at 0.95 times equation (1) still passes at tt, so that fault proves nothing, and a fault build that calls the signoff target would recurse.
      - serious
      - ``make build`` never runs signoff. tests/faults/undersized_m3.patch halves M3 and leaves M6, with a hand calculation of the clamp in its header, in two fault entries, one for each lower clamp row, rebuilt with ``make netlists benches layouts``.
-     - The faults check of ``signoff run``: undersized_m3_500 is caught by vmtj_500_min (50.92 to 58.81 mV over 20 samples on the patched extracted r2v). undersized_m3_1k stays pending while vmtj_1k_min fails on the clean design. The hand calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
+     - The faults check of ``signoff run``: undersized_m3_500 is caught by vmtj_500_min (51.42 to 57.04 mV over 20 samples on the patched extracted r2v) and undersized_m3_1k by vmtj_1k_min (51.94 to 57.59 mV). The hand calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
    * - R7
      - The ring and dummy check passes a cell with no devices, with thin-oxide devices or with a misnamed top cell.
      - minor
@@ -80,8 +80,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - T1
      - A group ring with a tap strap between rows is one tap polygon with two holes, and the ring check reads only the first hole, so two strapped rows in one ring fail as if they had no ring and no dummies.
      - serious
-     - Planned with the well groups: every hole is taken as a ring, and contacts are counted against each compartment's edges, a strap counting for both sides.
-     - planned: the planted cases of a strapped ring (pass), a gap in the outer ring beside one compartment (fail) and a compartment without contacts on its strap side (fail)
+     - Fixed. Every hole of a tap polygon is a ring of its own, and the contacts of each side are counted on the tap out to the outer edge or to the next hole, so a strap counts for both compartments. A gap in a strap joins two compartments and leaves their rows in a closed ring, so it is not reported.
+     - the planted cases group_strapped_ring (pass), group_outer_gap_beside_compartment, group_strap_no_contact, group_row_no_right_dummy and group_unlike_tap_type (all fail) in tests/cases/ringcheck/, and the ring check of r2v_conveyor, whose two groups hold eleven compartments, in every ``make``
    * - T2
      - The fault cannot build. With M3 at 50 um in 8 fingers the sizing check exits 1, and past it the cell builder refused M3 and M6 of unlike size.
      - serious
@@ -95,7 +95,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - T4
      - On the extracted tiered r2v the read rows are near their limits: 8.17 ns at tt and 9.77 ns at ff_hot from the R_mtj rise to the MCLK fall, and a lowest V_mtj in the 1 kohm window of 80.0 mV at tt and 75.8 mV at ff_hot, because M8's drain pulls PCASC, and with it the conveyor cascodes, when N1 falls.
      - serious
-     - Measured, not yet mended. The read rows on the extracted r2v gave 8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt and 76.31 mV at ff_hot, and 74.46 mV at tt sample 7, so vmtj_1k_min stays pending. A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. Planned: a cascode bias of its own for M8, and the wire budget of the compact floorplan.
+     - Measured on the first layout (8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt, 76.31 mV at ff_hot and 74.46 mV at tt sample 7, so vmtj_1k_min failed). A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. With the conveyor in well groups and the comparator and buffer kept to one side of r2v, so that N1 to N4 no longer run under the whole block, the same rows gave 89.99 mV at worst over the corners and 86.05 mV over the samples, and 9.81 ns at most. Planned: a cascode bias of its own for M8, and the wire budget of the compact floorplan.
      - the locked read rows over 20 samples and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures)
    * - T5
      - The extracted comparator alone has 15.8 fF of wire on N1, so the budget of 5 fF that the 105 MHz stretch goal needs cannot be met.

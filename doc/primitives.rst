@@ -22,7 +22,7 @@ Because every dummy is in the schematic, the benches simulate the capacitance th
 Guard ring
 ----------
 
-Every primitive is closed by a ring of tap, p tap (mvpsd) around NMOS and n tap (mvnsd) around PMOS. Each side of the ring is 0.29 um of tap with a contact strip, the four sides overlap at the corners, and local interconnect and metal 1 run as closed bands over it. The ring lies 0.37 um from the diffusion (difftap.15b) and clear of the cell's local interconnect and metal 1. For PMOS the n-well covers the devices and the ring with 0.33 um to spare (difftap.17, difftap.19). The tracks of the ring's own net, which carry the dummy gates, are joined to the ring's metal 1 on both sides through via 1.
+Every primitive is closed by a ring of tap, p tap (mvpsd) around NMOS and n tap (mvnsd) around PMOS. Each side of the ring is 0.29 um of tap with a contact strip, the four sides overlap at the corners, and local interconnect and metal 1 run as closed bands over it. The ring lies 0.37 um from the diffusion (difftap.15b) and clear of the cell's local interconnect and metal 1. For PMOS the n-well covers the devices and the ring with 0.33 um to spare (difftap.17, difftap.19). The tracks of the ring's own net, which carry the dummy gates, are joined to the ring's metal 1 on both sides through via 1. A ring may also carry straps, bands of the same tap with their own contact strip and li and metal 1, which run across the inside from side to side or from strap to strap and divide it into compartments.
 
 Arrays and matched devices
 --------------------------
@@ -41,11 +41,24 @@ Arrays and matched devices
    * - cascode_stack
      - two devices in series sharing the middle diffusion, in the pattern ABBA
    * - common_centroid_pair
-     - two devices that share no source or drain net, on separate strips as AB over BA
+     - two devices that share no source or drain net, on separate strips as AB over BA, with a finger count of its own for each device, so that a pair such as 8 over 16 can be drawn
+   * - cascode_stack with matched
+     - two stacks that must match, such as M16 under M15 and M10 under M9 of the comparator, in one strip of a centred pattern (M15 M16 M10 M9 M9 M10 M16 M15) in which each cascode meets its lower device on their shared net
+   * - well_group
+     - several of the above on one body net in one ring, described below
 
 A centred pattern has the same number of fingers of each device on both sides of the centre line. It is searched half by half, so that every neighbouring pair shares a net, and the right half mirrors the left. Devices that share no source or drain net (M3 and M6 of the conveyor, or the two cascodes of a mirror) cannot share a strip, because the shared column would short their nets. They are drawn on separate strips, either as a b b a along one row or as a b over b a, and each strip needs an even finger count so that it ends on its source at both sides.
 
-Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. A block such as the conveyor stacks its primitives in a column and joins the nets between them with one metal 3 trunk per net in a channel on the left, where the port labels are placed. A tiered block, used for the top cell r2v, places its primitives in tiers of two, the left one routed to a channel on the left of the block and the right one to a channel on its right, 2 um apart. A net with trunks in both channels is joined by a metal 2 line under the lowest tier. The tier width is chosen as the one of least block area among the widths that the widest part and each possible partner give. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
+Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. A block such as the conveyor stacks its primitives and groups in a column and joins the nets between them with one metal 3 trunk per net, over the parts where their tracks share an x and otherwise in a channel on the left. The port labels are placed on the trunks. A tiered block, used for the top cell r2v, places its parts in tiers of two, the left one routed to a channel on the left of the block and the right one to a channel on its right, 2 um apart. A net with trunks in both channels is joined by a metal 2 line under the lowest tier. The tier width is chosen as the one of least block area among the widths that the widest part and each possible partner give, and parts that are named for the right stay on the right, so that their nets need no such line. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
+
+Well groups
+-----------
+
+A well group puts parts that share a body net into one guard ring. Each part is the rows of one of the primitives above before its ring is drawn (``finger_row_part``, ``matched_mirror_part`` and so on), so a matched part keeps its pattern and dummies and stays one block of rows. The parts are given as rows of one or two parts. The rows are stacked bottom to top with a tap strap across the ring between them, and the two parts of a row have a strap between them, so every part sits in a compartment of its own and no diffusion lies farther from a tap than the height of its part. Each part keeps the spacing to the strap that it would keep to its own ring. Between two NMOS parts the strap is moved 0.02 um further from each diffusion than difftap.15b asks, because Magic draws hvntm 0.185 um around thick-oxide n diffusion and cuts it 0.185 um short of p tap, and the two hvntm areas across a 0.29 um strap must be 0.7 um apart (hvntm.2). The match record names every device that shares the ring (``ring_shared_by``) and the primitive of each part (``members``).
+
+A group routes its nets over its own devices. A net whose tracks all cover some common x is joined by one metal 3 trunk there, which lands on each of its tracks through via 2 and passes over the tracks of other nets. A net of parts that share no such x, and every net that leaves the group, also gets a metal 2 line under the ring across its whole width, and a trunk over each part joins the part's tracks to that line. The line is then the one track that the group offers to the block around it. The body's tracks are joined to the ring side next to their part. Trunks are placed narrowest span first, at the trunk pitch from every trunk whose height they share. A block joins the nets between its parts the same way, over the parts where the tracks allow, and in its channel on the left where they do not.
+
+The conveyor's NMOS clamp M3 (L = 1 um) and its drain cascode M19 (L = 0.5 um) share N3, and M6 and M20 share N6, but a strip of this library has one gate length, so neither pair can be drawn as a cascode stack. They are two common-centroid pairs in one compartment row of the conveyor's NMOS group instead. M16 with M15 and M10 with M9 in the comparator have one size, and they are drawn as matched cascode stacks in one strip.
 
 Parameter errors
 ----------------
@@ -65,9 +78,9 @@ The check extracts the cell with KLayout's netlist extraction (the klayout Pytho
    * - A cell fails when
      - Found by
    * - a device has no closed ring of the right tap around it
-     - a merged tap polygon of the device's ring type with a hole that contains the gate; a gap of one grid step leaves no hole
+     - a merged tap polygon of the device's ring type with a hole that contains the gate; a gap of one grid step leaves no hole. Every hole of a strapped ring is a ring of its own.
    * - a side of a ring has no contact
-     - contacts on the tap in each of the four sides between the hole and the outer edge
+     - contacts on the tap beside each of the four edges of the hole, out to the outer edge or to the next hole, so that a strap counts for the compartments on both of its sides
    * - a row does not end in a dummy at both sides
      - each merged diffusion strip, with its fingers in order along it; the first and the last must be dummies
    * - the cell has no device, or a device lies outside the thick-oxide marker
@@ -79,4 +92,4 @@ The check extracts the cell with KLayout's netlist extraction (the klayout Pytho
 
 A dummy is a finger whose gate is on the net of the ring around it and whose source and drain are on one net. A dummy whose gate was moved to a signal net is therefore reported as a missing dummy at its end of the row, and counted as an active device. The report gives for each cell the devices, the active ones and the dummies, each row as a pattern of D (dummy) and A (active) with the names of its devices, and each ring with its tap, its net and its contacts per side. The names come from the match record and serve the report only.
 
-The check does not judge spacing, enclosure or the sizes of devices, which DRC and LVS judge, and it does not judge matching: a row with its devices in the wrong order passes. It takes every ring as a rectangle, so the contacts of a ring of another shape are counted against the bounding box of its hole, and a device inside several rings is judged by the innermost ring of its type.
+The check does not judge spacing, enclosure or the sizes of devices, which DRC and LVS judge, and it does not judge matching: a row with its devices in the wrong order passes. It takes every hole as a rectangle, so the contacts of a compartment of another shape are counted against the bounding box of its hole, and a device inside several rings is judged by the innermost ring of its type. A gap in a strap joins two compartments into one hole, and the rows in it are still inside a closed ring, so such a gap is not reported.

@@ -403,28 +403,35 @@ The delay parts are measured on the slowest toggle of each direction at every co
 Layout
 ------
 
-r2v_comparator and r2v_buffer are generated from their netlisted schematics by ``python -m blocks.r2v.build``, each device group as a primitive with its own guard ring and end dummies. M16 and M10 form a matched mirror in one row. M15 and M9 have two fingers each, too few for two strips of an even count, so each is a finger row of its own. M7 and M8 are finger rows, M8 in an n-well on P7. The buffer is one finger row for each of its eight devices. The top cell r2v holds every primitive of the three parts in tiers of two, NMOS below and PMOS above, and is generated from the netlisted r2v schematic, whose inner nets appear in the layout as x1_NET, x2_NET and x3_NET.
+r2v_comparator and r2v_buffer are generated from their netlisted schematics by ``python -m blocks.r2v.build``, each device group as a primitive with its own guard ring and end dummies. The sink of I_th is one strip of matched cascode stacks, M15 M16 M10 M9 M9 M10 M16 M15, in which M15 meets M16 on N15, M9 meets M10 on N9, and M16 and M10 are interdigitated about VSS (Layout primitives, Arrays and matched devices). Its end dummies sit on ITH. M7 and M8 are finger rows, M8 in an n-well on P7. The buffer is one finger row for each of its eight devices. The blocks join their nets by metal 3 trunks over their parts where the tracks allow.
 
-.. list-table:: Areas from ``signoff run signoff/r2v.toml --only drc,lvs,pex``, with every cell passing drc, lvs and pex
+The top cell r2v is generated from the netlisted r2v schematic, whose inner nets appear in the layout as x1_NET, x2_NET and x3_NET. It places the conveyor's two well groups and its own-well cascodes (Current conveyor, Layout) and the primitives of the comparator and buffer in tiers of two, NMOS below and PMOS above. The comparator and buffer keep to the right side, so that N1 to N4 run in the right channel only. Where N1 was routed in both channels, the metal 2 line that joined them under the block gave N1 58.4 fF of wire, against 30.4 fF with one side, and the delay from the R_mtj rise to the MCLK fall reached 13.6 ns over the samples at tt (``signoff sim signoff/r2v.toml read`` on that layout).
+
+.. list-table:: Areas from ``signoff run signoff/r2v.toml``, with every cell passing drc, lvs and pex, before and after the well groups
    :header-rows: 1
 
    * - Cell
-     - Area (um2)
-     - Primitive boxes (um2)
+     - Area before (um2)
+     - Area after (um2)
+     - Boxes of the primitives and groups after (um2)
    * - r2v_conveyor
      - 5292.8
-     - 2093.7
+     - 3288.6
+     - 2422.6
    * - r2v_comparator
      - 726.71
-     - 326.5
+     - 364.55
+     - 308.2
    * - r2v_buffer
      - 914.07
-     - 335.3
+     - 618.08
+     - 338.5
    * - r2v
      - 9074.1
-     - 2755.5
+     - 8101.7
+     - 3069.3
 
-The area row of the specification (3000 um2) is not met. The boxes of the primitives with their rings add up to 2755.5 um2 before any space between them, most of it in the conveyor (M3 and M6 alone take 653.6 um2), so no arrangement of these primitives meets the bar. Shared rings for devices on one body net and a packed floorplan are needed. The rest of the r2v area is the trunk channels on both sides and the 2 um between n-wells. As one column, the same primitives took 11081 um2.
+The area row of the specification (3000 um2) is not met. The parts of r2v take 3069.3 um2 as boxes with their rings, trunks and lines before any space between them, and the tiers leave most of the comparator's and buffer's small primitives alone in a tier. One NMOS and one PMOS group for the whole block, with the own-well cascodes side by side, are needed (ARETE architecture, Floorplan).
 
 Read bench
 ----------
@@ -451,12 +458,12 @@ Crossings are interpolated linearly between neighbouring time points. The clamp 
 
 The bench's measurements are tested with stand-ins for r2v in tests/cases/ whose V_mtj, MCLK and supply current are known by construction (tests/test_benches.py). They cover nominal values, values just past and just within every limit, the worst toggle first and last in the run, MCLK stuck low and with its sense swapped (six misses, every delay and edge 350 ns, clamp figures printed), two glitches (two misses), a V_mtj ramp through a window start, and a circuit that ngspice cannot solve, which prints no figure.
 
-With 0.2 ns steps and the default tolerances, the MCLK edges of the extracted r2v at tt read 0.563 and 0.554 ns, against 0.511 and 0.483 ns with 0.05 ns steps. With reltol = 1e-4 and 0.2 ns steps they read 0.513 and 0.484 ns, and the delays agree with the 0.05 ns run within 6 ps, at 15 s per run against 41 s (single ngspice runs of the extracted r2v at tt, timed on one core).
+With 0.2 ns steps and the default tolerances, the MCLK edges of the first extracted r2v layout at tt read 0.563 and 0.554 ns, against 0.511 and 0.483 ns with 0.05 ns steps. With reltol = 1e-4 and 0.2 ns steps they read 0.513 and 0.484 ns, and the delays agree with the 0.05 ns run within 6 ps, at 15 s per run against 41 s (single ngspice runs of that layout at tt, timed on one core).
 
 Extracted read figures
 ----------------------
 
-The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v in a ``.ci/run`` on a fresh clone, beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
+The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v in a ``.ci/run`` on a fresh clone, with the well groups of the conveyor and the matched sink stacks of the comparator (Layout, above), beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
 
 .. list-table:: Extracted r2v at every corner, schematic in parentheses
    :header-rows: 1
@@ -470,60 +477,60 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - MCLK fall
      - Power
    * - tt
-     - 100.67 to 118.41 (101.26 to 118.04)
-     - 79.74 to 101.97 (91.10 to 101.64)
-     - 8.13 (4.67)
-     - 7.59 (4.26)
-     - 0.512 (0.382)
-     - 0.459 (0.287)
-     - 1.675 (1.657)
+     - 101.38 to 119.06 (101.25 to 118.04)
+     - 90.98 to 101.41 (91.10 to 101.64)
+     - 8.10 (4.66)
+     - 6.06 (4.22)
+     - 0.559 (0.382)
+     - 0.393 (0.287)
+     - 1.672 (1.657)
    * - ss_cold
-     - 99.80 to 115.48 (100.40 to 114.87)
-     - 84.21 to 101.86 (91.67 to 101.01)
-     - 7.68 (4.17)
-     - 7.31 (3.97)
-     - 0.514 (0.392)
-     - 0.446 (0.277)
+     - 100.53 to 116.07 (100.39 to 114.87)
+     - 91.35 to 100.74 (91.67 to 101.01)
+     - 7.53 (4.16)
+     - 5.66 (3.93)
+     - 0.571 (0.393)
+     - 0.380 (0.276)
      - 1.486 (1.474)
    * - ss_hot
-     - 100.66 to 121.18 (101.18 to 121.47)
-     - 78.16 to 101.77 (89.79 to 101.78)
-     - 9.46 (5.48)
-     - 9.16 (5.27)
-     - 0.697 (0.534)
-     - 0.612 (0.405)
+     - 101.47 to 121.89 (101.17 to 121.47)
+     - 89.99 to 101.53 (89.79 to 101.78)
+     - 9.14 (5.47)
+     - 7.37 (5.22)
+     - 0.733 (0.533)
+     - 0.532 (0.405)
      - 1.496 (1.484)
    * - ff_cold
-     - 100.80 to 116.00 (101.48 to 115.22)
-     - 85.36 to 102.34 (92.51 to 101.65)
-     - 7.42 (4.23)
-     - 6.79 (3.67)
-     - 0.398 (0.285)
-     - 0.379 (0.226)
-     - 1.877 (1.849)
+     - 101.46 to 116.60 (101.47 to 115.22)
+     - 92.12 to 101.42 (92.51 to 101.66)
+     - 7.55 (4.22)
+     - 5.31 (3.63)
+     - 0.448 (0.285)
+     - 0.319 (0.226)
+     - 1.872 (1.849)
    * - ff_hot
-     - 102.19 to 122.58 (102.70 to 122.66)
-     - 76.31 to 102.94 (90.93 to 102.91)
-     - 9.74 (5.94)
-     - 8.39 (4.84)
-     - 0.541 (0.396)
-     - 0.508 (0.324)
-     - 1.896 (1.869)
+     - 103.01 to 123.32 (102.69 to 122.66)
+     - 91.02 to 102.66 (90.93 to 102.91)
+     - 9.67 (5.93)
+     - 6.91 (4.80)
+     - 0.583 (0.400)
+     - 0.437 (0.325)
+     - 1.886 (1.869)
    * - sf_cold
-     - 99.95 to 115.26 (100.59 to 114.59)
-     - 87.58 to 101.17 (91.73 to 100.88)
-     - 7.53 (4.18)
-     - 6.81 (3.71)
-     - 0.516 (0.393)
-     - 0.418 (0.253)
+     - 100.57 to 115.86 (100.58 to 114.59)
+     - 91.34 to 100.68 (91.73 to 100.88)
+     - 7.51 (4.17)
+     - 5.28 (3.67)
+     - 0.571 (0.391)
+     - 0.353 (0.253)
      - 1.492 (1.478)
    * - fs_cold
-     - 100.06 to 115.72 (100.74 to 115.06)
-     - 86.52 to 102.63 (91.99 to 101.36)
-     - 7.32 (4.05)
-     - 7.01 (3.82)
-     - 0.462 (0.344)
-     - 0.442 (0.275)
+     - 100.84 to 116.33 (100.72 to 115.06)
+     - 91.72 to 101.09 (91.98 to 101.36)
+     - 7.22 (4.05)
+     - 5.47 (3.77)
+     - 0.513 (0.344)
+     - 0.378 (0.275)
      - 1.497 (1.487)
    * - limit
      - 75 to 125
@@ -541,39 +548,39 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - Least
      - Greatest
    * - V_mtj 500 ohm, lowest and highest
-     - 98.99 (97.91)
-     - 121.91 (124.57)
+     - 96.45 (97.90)
+     - 124.18 (124.57)
    * - V_mtj 1 kohm, lowest and highest
-     - 74.46 (88.26)
-     - 105.07 (107.61)
+     - 86.05 (88.26)
+     - 105.90 (107.61)
    * - R_mtj rise to MCLK fall
-     - 6.76 (3.85)
-     - 9.85 (5.63)
+     - 6.85 (3.85)
+     - 9.81 (5.65)
    * - R_mtj fall to MCLK rise
-     - 6.77 (3.74)
-     - 8.69 (4.73)
+     - 5.51 (3.68)
+     - 6.98 (4.64)
    * - MCLK rise
-     - 0.509 (0.381)
-     - 0.515 (0.385)
+     - 0.554 (0.381)
+     - 0.560 (0.385)
    * - MCLK fall
-     - 0.458 (0.286)
-     - 0.462 (0.288)
+     - 0.391 (0.286)
+     - 0.394 (0.288)
    * - power
-     - 1.645 (1.594)
-     - 1.719 (1.768)
+     - 1.582 (1.594)
+     - 1.771 (1.768)
 
-Every row of the specification passes except the lowest V_mtj in the 1 kohm state over the mismatch samples, which is 74.46 mV at tt sample 7 (3 of the 20 samples under 75 mV) and stays in signoff/pending. Without mismatch it is 76.31 mV at ff_hot and 79.74 mV at tt. The schematic, without the wire of the extracted cell, stays at 89.8 mV or more.
+Every read row of the specification passes. The narrowest are the slowest delay, 9.81 ns against 10 ns (R_mtj rise to MCLK fall, tt sample 13), and the highest V_mtj in the 500 ohm state, 124.18 mV against 125 mV (tt sample 10). The latter lies in the half of the next R_mtj edge that the window takes in, as the conveyor alone shows (Current conveyor, Sign-off).
 
-The low point lies at the start of the 1 kohm window, and it follows the MCLK fall. In a probe run of the extracted r2v at tt (the signoff deck with added measures), N1 crossed VDD/2 at 55.8 ns and MCLK at 58.1 ns, 8.1 ns after the R_mtj rise. V_mtj was 100.7 mV at 57 ns, 75.0 mV at 59 ns, 79.7 mV where the window opens at 60 ns and 99.2 mV at 65 ns. NGATE was 56 mV below its settled 1.056 V at 59 ns, PGATE 0.11 V above its settled 2.24 V at 58 ns, and PCASC 1.56 V at 60 ns against 1.85 V settled. The design review traced the dip to the drain of M8 pulling PCASC when N1 falls (Design review, T4). That the deepest point comes 1 ns after the MCLK fall, not at the N1 fall, leaves the current of the MCLK driver in the extracted supply wiring and the coupling of the buffer's wires as further causes, which these runs do not separate.
+The first layout of r2v, with every primitive in its own ring in tiers of two, gave 9.85 ns for the slowest delay and 74.46 mV for the lowest V_mtj in the 1 kohm state over the samples at tt (3 of 20 under 75 mV, so that row failed), 76.31 mV at ff_hot and 79.74 mV at tt without mismatch (.ci/run of the read bench before the well groups). There V_mtj dipped at the start of the 1 kohm window as MCLK fell. In a probe run of that layout at tt (the signoff deck with added measures), N1 crossed VDD/2 at 55.8 ns and MCLK at 58.1 ns, 8.1 ns after the R_mtj rise. V_mtj was 100.7 mV at 57 ns, 75.0 mV at 59 ns, 79.7 mV where the window opens at 60 ns and 99.2 mV at 65 ns. NGATE was 56 mV below its settled 1.056 V at 59 ns, PGATE 0.11 V above its settled 2.24 V at 58 ns, and PCASC 1.56 V at 60 ns against 1.85 V settled. The design review traced the dip to the drain of M8 pulling PCASC when N1 falls (Design review, T4). With the present layout, in which N1 and the buffer nets no longer run under the whole block, the lowest V_mtj in the 1 kohm state is 89.99 mV (ss_hot) without mismatch, against 89.80 mV for the conveyor alone at the same corner, so the dip is gone at the corners. Over the samples at tt it is 86.05 mV, against 88.78 mV for the conveyor alone. These runs do not separate M8's coupling from that of the wires.
 
-The delays are 4 to 5 ns longer than on the schematic, and the slowest is 9.85 ns (tt sample 14) against the 10 ns limit. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 to N4 and the M8 coupling take the rest, which the compact floorplan is to remove (ARETE architecture, Floorplan). The MCLK edges and the power hold with margin, the power at 1.896 mW at ff_hot against 2.5 mW.
+The delays are 3 to 4 ns longer than on the schematic. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 (30.4 fF at tt, with 8.5 fF to P7 and 6.0 fF to MCLK) and on N2 to N4 (22.0 to 33.0 fF) takes the rest, which the compact floorplan is to hold to its budget (ARETE architecture, Floorplan). The MCLK edges and the power hold with margin, the power at 1.886 mW at ff_hot against 2.5 mW.
 
 Undersized M3 fault
 -------------------
 
 tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (50 um in 8 fingers) and leaves M6 at 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so M3 is drawn as two strips of 4 fingers against two of 8 for M6.
 
-The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of the same run, the patched extracted r2v gave 50.92 to 58.81 mV for the lowest V_mtj in the 500 ohm state and 51.39 to 59.38 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed and six misses in every sample. undersized_m3_500 is caught. undersized_m3_1k stays in signoff/pending, because its row already fails on the clean design and a fault must turn a passing row into a failing one.
+The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of the same run, the patched extracted r2v gave 51.42 to 57.04 mV for the lowest V_mtj in the 500 ohm state and 51.94 to 57.59 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught. Before the well groups, undersized_m3_1k could not be judged, because its row failed on the clean design.
 
 Sign-off time
 -------------
@@ -597,15 +604,11 @@ Each run of a bench is one ngspice process on one core. The times per run are si
      - 116
    * - read (r2v, 7 corners and 20 samples)
      - 27
-     - 12.2 to 13.5
-     - about 350
-   * - faults: undersized_m3_500 (rebuild of the patched copy, then 20 read runs)
-     - 20
-     - 12.2 to 13.5
-     - about 300
-   * - faults: undersized_m3_1k (not simulated while its row fails on the clean design)
-     - 0
-     -
-     - 0
+     - 20.5 (tt)
+     - about 550
+   * - faults undersized_m3_500 and undersized_m3_1k (a rebuild of the patched copy each, then 20 read runs)
+     - 40
+     - 20.5 (tt)
+     - about 820
 
-A ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with taskset, took 982 s: 224 s of unit tests, 393 s of specification runs and 324 s of faults, the rest in building, DRC, LVS and extraction.
+The read run took 12.2 to 13.5 s on the first layout of r2v and 20.5 s at tt on the present one. A ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with taskset, took 743 s: 187 s of unit tests, 292 s of specification runs and 226 s of faults, the rest in building, DRC, LVS and extraction.
