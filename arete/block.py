@@ -1,10 +1,10 @@
-"""A block of primitives stacked in a column, joined by metal 3 trunks in a channel on the left."""
+"""A block of primitives stacked in a column, joined by metal 3 trunks over the parts or in a channel on the left."""
 
 import json
 
 from . import routing, rules
 from .devices import MODELS
-from .geometry import Cell, bbox
+from .geometry import Cell, Rect, bbox
 
 GAP = 120
 WELL_GAP = rules.NWELL_SPACE_HV.value
@@ -28,11 +28,19 @@ def _trunks_of(part):
 
 
 class Block:
-    """Primitives placed bottom to top, each net's tracks joined by one trunk per net."""
+    """Primitives placed bottom to top, each net's tracks joined by one trunk per net.
+
+    An entry may be a tuple of parts, which are placed side by side at the
+    well spacing. Their tracks of one net at one height are bridged on
+    metal 2 across the gap, and any other track of a part right of the
+    first must be reached over the parts, never through the channel.
+    """
 
     def __init__(self, name, parts, ports, order=None):
         self.cell = Cell(name)
-        self.parts = parts
+        self.rows = [tuple(entry) if isinstance(entry, (tuple, list)) else (entry,) for entry in parts]
+        self.parts = [part for row in self.rows for part in row]
+        self.inner = set()
         self.port_nets = list(ports)
         self.tracks = {}
         self.spurs = {}
@@ -55,25 +63,57 @@ class Block:
     def _place(self):
         y = 0
         previous = None
-        right = max(_outline(part.cell)[2] - _outline(part.cell)[0] for part in self.parts)
-        for part in self.parts:
-            x0, y0, x1, y1 = _outline(part.cell)
-            well = _well(part.cell)
+        size = lambda part: (_outline(part.cell)[2] - _outline(part.cell)[0])
+        widths = [sum(size(part) for part in row) + WELL_GAP * (len(row) - 1) for row in self.rows]
+        right = max(widths)
+        for row, width in zip(self.rows, widths):
+            outlines = [_outline(part.cell) for part in row]
+            wells = [well for well in (_well(part.cell) for part in row) if well is not None]
+            bottom = min(outline[1] for outline in outlines)
             gap = GAP
-            if previous is not None and well is not None and previous[1] is not None:
-                gap = max(gap, WELL_GAP - (well[1] - y0) - (previous[0] - previous[1][3]))
-            dy = (y + (gap if previous is not None else 0)) - y0
-            dx = -x0 + (right - (x1 - x0)) // 2
-            self.cell.place(part.cell, dx, dy, prefix="")
-            self.offsets.append((dx, dy))
-            for net, rects in part.tracks.items():
-                self.tracks.setdefault(net, []).append(rects[0].moved(dx, dy))
-            if part.body not in part.tracks:
-                bottom, _, left, _ = part.ring_sides
-                self.spurs.setdefault(part.body, []).append((bottom.moved(dx, dy), left.moved(dx, dy)))
-            top = y1 + dy
-            previous = (top, None if well is None else (well[0] + dx, well[1] + dy, well[2] + dx, well[3] + dy))
+            if previous is not None and wells and previous[1] is not None:
+                well_bottom = min(well[1] - outline[1] for well, outline in zip(
+                    [_well(part.cell) for part in row], outlines) if well is not None)
+                gap = max(gap, WELL_GAP - well_bottom - (previous[0] - previous[1]))
+            base = y + (gap if previous is not None else 0)
+            x = (right - width) // 2
+            top, well_top, placed = base, None, []
+            for index, (part, (x0, y0, x1, y1)) in enumerate(zip(row, outlines)):
+                dx, dy = x - x0, base - y0
+                self.cell.place(part.cell, dx, dy, prefix="")
+                self.offsets.append((dx, dy))
+                tracks = {net: rects[0].moved(dx, dy) for net, rects in part.tracks.items()}
+                placed.append(tracks)
+                if index and part.body not in part.tracks:
+                    raise ValueError(f"block {self.cell.name}: {part.cell.name} beside another part has no body track")
+                if part.body not in part.tracks:
+                    ring_bottom, _, left, _ = part.ring_sides
+                    self.spurs.setdefault(part.body, []).append((ring_bottom.moved(dx, dy), left.moved(dx, dy)))
+                well = _well(part.cell)
+                if well is not None:
+                    well_top = max(well_top or well[3] + dy, well[3] + dy)
+                top = max(top, y1 + dy)
+                x += x1 - x0 + WELL_GAP
+            self._bridge(placed)
+            previous = (top, well_top)
             y = top
+
+    def _bridge(self, placed):
+        """Tracks of the parts of one row, those of one net at one height joined across the gaps."""
+        merged = dict(placed[0])
+        for tracks in placed[1:]:
+            for net, rect in tracks.items():
+                before = merged.get(net)
+                if before is not None and (before.y0, before.y1) == (rect.y0, rect.y1):
+                    self.cell.add("metal2", before.x1, rect.y0, rect.x0, rect.y1)
+                    merged[net] = Rect("metal2", before.x0, rect.y0, rect.x1, rect.y1)
+                    continue
+                if before is not None:
+                    self.tracks.setdefault(net, []).append(before)
+                merged[net] = rect
+                self.inner.add(id(rect))
+        for net, rect in merged.items():
+            self.tracks.setdefault(net, []).append(rect)
 
     def _route(self, order):
         """One metal 3 trunk per net, over the parts where its tracks allow, else in the channel on the left."""
@@ -92,6 +132,10 @@ class Block:
                     trunks[net] = routing.trunk(self.cell, x, tracks)
                     used.append((x, trunks[net].y0, trunks[net].y1))
                     continue
+            inner = [track for track in tracks if id(track) in self.inner]
+            if inner:
+                raise ValueError(f"block {self.cell.name}: {net} has a track beside another part and no room over "
+                                 "the parts, so it cannot reach the channel")
             x = left - CHANNEL_GAP - routing.TRUNK // 2 - channel * routing.TRUNK_PITCH
             channel += 1
             tracks += [self._spur(bottom, side, x) for bottom, side in self.spurs.get(net, [])]

@@ -6,8 +6,9 @@ S {}
 E {}
 T {r2v current conveyor: PMOS cascode mirror M1, M2, M4, M5 with each cascode in its own well,
 NMOS clamp pair M3, M6 with drain cascodes M19, M20, wide-swing cascode bias M17, M18, M21, M22
-and start-up M23 to M25. M1, M2, M4 and M5 are each two instances (A and B) of 57 um.
-MD1 to MD18 are the end dummies of the layout rows, with source and drain on the net of
+and start-up M23 to M25. M30 is a PMOS capacitor that holds PCASC to VDD.
+M1, M2, M4 and M5 are each two instances (A and B) of 57 um.
+MD1 to MD19 are the end dummies of the layout rows, with source and drain on the net of
 the diffusion that they share and gate on the off rail.} -40 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1A
 L=0.5
@@ -675,6 +676,42 @@ C {lab_pin.sym} 20 930 0 0 {name=l145 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 20 990 0 0 {name=l146 sig_type=std_logic lab=P4}
 C {lab_pin.sym} -20 960 0 0 {name=l147 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 20 960 2 0 {name=l148 sig_type=std_logic lab=P4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 960 0 0 {name=M30
+L=2
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 240 930 0 0 {name=l149 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 990 0 0 {name=l150 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 960 0 0 {name=l151 sig_type=std_logic lab=PCASC}
+C {lab_pin.sym} 240 960 2 0 {name=l152 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 960 0 0 {name=MD19
+L=2
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 460 930 0 0 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 990 0 0 {name=l154 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 960 0 0 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 960 2 0 {name=l156 sig_type=std_logic lab=VDD}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -320 0 0 {name=p3 lab=VBIAS}

@@ -94,8 +94,9 @@ def conveyor_parts(schematic, net=same, prefix=""):
     nmos = primitives.well_group("conveyor_nmos", [
         [clamp, drain_cascode], [bias, one("M25", "conveyor_m25")], [one("M23", "conveyor_m23")]])
     pmos = primitives.well_group("conveyor_pmos", [
-        [mirror, one("M22", "conveyor_m22")], [one("M24", "conveyor_m24"), one("M17", "conveyor_m17")]])
-    return [nmos], [pmos, cascode_sense, cascode_replica]
+        [mirror, one("M22", "conveyor_m22")], [one("M24", "conveyor_m24")],
+        [one("M30", "conveyor_m30"), one("M17", "conveyor_m17")]])
+    return [nmos], [pmos, (cascode_sense, cascode_replica)]
 
 
 def r2v_conveyor(netlists=NETLISTS):
@@ -168,6 +169,10 @@ def r2v_buffer(netlists=NETLISTS):
 PARTS = {"r2v_conveyor": conveyor_parts, "r2v_comparator": comparator_parts, "r2v_buffer": buffer_parts}
 
 
+def flat(entries):
+    return [part for entry in entries for part in (entry if isinstance(entry, tuple) else (entry,))]
+
+
 def r2v(netlists=NETLISTS):
     """The read circuit: the parts of its children in tiers of two, NMOS below and PMOS above."""
     cells = read_all(f"{netlists}/r2v.spice")
@@ -183,6 +188,7 @@ def r2v(netlists=NETLISTS):
         prefix = f"x{child.name}_"
         low, high = PARTS[child.cell](inner, lambda name, nets=nets, prefix=prefix: nets.get(name, prefix + name),
                                       prefix)
+        low, high = flat(low), flat(high)
         nmos += low
         pmos += high
         # the comparator and buffer keep to the right channel, so that N1 to N4 need no line under the block
