@@ -34,7 +34,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes of M1 to M6 are written by the coded sizing (Sizing, below), and those of the added devices come from the topology study.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes of M1 to M6 are written by the coded sizing (Sizing, below), those of M17 to M25 come from the topology study, and M30 was added after the whole circuit was laid out.
 
 .. list-table::
    :header-rows: 1
@@ -84,6 +84,11 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1,
      - 0.42 / 8, 2 / 1
      - 1, 1
      - start-up detector: M24 pulls NSTART up, M25 pulls it down once NGATE rises
+   * - M30
+     - p
+     - 20 / 2
+     - 4
+     - capacitor of about 100 fF from PCASC to VDD, gate PCASC, source, drain and body VDD (Read circuit, PCASC capacitor)
 
 Topology study
 --------------
@@ -304,7 +309,7 @@ With the committed table, the largest aspect ratios come from sf_cold at 2.9 V, 
 Layout
 ------
 
-The layout is generated from the netlisted schematic by ``python -m blocks.r2v.build``. It holds two well groups and the two own-well cascodes, stacked in a column from the bottom.
+The layout is generated from the netlisted schematic by ``python -m blocks.r2v.build``. It holds the NMOS group at the bottom, the PMOS group above it, and the two own-well cascodes side by side at the top, 2 um apart (nwell.8), with their PCASC gate tracks joined on metal 2 across the gap.
 
 .. list-table:: Parts of r2v_conveyor, areas as drawn by ``python -m blocks.r2v.build`` (bounding boxes, including the group's trunks and lines)
    :header-rows: 1
@@ -316,8 +321,8 @@ The layout is generated from the netlisted schematic by ``python -m blocks.r2v.b
      - M3 and M6 as a common-centroid pair (AB over BA, strips of 8 fingers) beside M19 and M20 in the same arrangement; the bias mirror M21, M18 beside M25; M23
      - 1386.7 (39.49 x 35.12 um)
    * - PMOS group on VDD, one n-well and n tap ring
-     - the mirror M1A, M1B, M4A and M4B in one interdigitated row of 32 fingers beside M22; M24 beside M17
-     - 672.2 (32.82 x 20.48 um)
+     - the mirror M1A, M1B, M4A and M4B in one interdigitated row of 32 fingers beside M22; M24; the capacitor M30 beside M17
+     - 878.1 (32.82 x 26.75 um)
    * - M2 in a well on P1
      - M2A and M2B interdigitated, 16 fingers
      - 181.9
@@ -325,7 +330,7 @@ The layout is generated from the netlisted schematic by ``python -m blocks.r2v.b
      - M5A and M5B interdigitated, 16 fingers
      - 181.9
 
-Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measured 5292.8 um2 when every part had its own ring in one column with a trunk channel on the left (``signoff run signoff/r2v.toml --only drc,lvs,pex`` before the groups), and it measures 3288.6 um2 with the groups (the same command after them), 37.9 % less. The wire capacitance that signoff reports for the cell rose from 510.3 fF to 576.9 fF, because trunks now cross the rows.
+Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measured 5292.8 um2 when every part had its own ring in one column with a trunk channel on the left (``signoff run signoff/r2v.toml --only drc,lvs,pex`` before the groups), and 3288.6 um2 with the groups in one column (the same command after them), 37.9 % less. With M30 and with M2 and M5 side by side it measures 3018.5 um2 (``make``), 43.0 % less than the first layout. The wire capacitance that signoff reports for the cell rose from 510.3 fF on the first layout to 576.9 fF with the groups and 609.8 fF with M30, because trunks now cross the rows.
 
 Sign-off
 --------

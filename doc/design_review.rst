@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the read circuit was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification added three cases (S1 to S3). A second round on the compact floorplan, the planted fault and the read and supply benches added T1 to T7 (Design review of the architecture, second round). Each row gives the case as found, how it is handled in the design, and the run or test that covers it. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The plan of the read circuit was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification added three cases (S1 to S3). A second round on the compact floorplan, the planted fault and the read and supply benches added T1 to T7 (Design review of the architecture, second round). A third round, by one reviewer who had no part in the change and was given the plan, the specification, the netlisted schematic and a proposal of a cascode bias of its own for M8, added U1 to U7. The reviewer ran about 280 schematic runs of its own decks, without parasitic extraction. Each row gives the case as found, how it is handled in the design, and the run or test that covers it. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,38 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - minor
      - M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck), which signoff leaves on. The bench tests and the kit parameter sweeps no longer turn it off, and the schematic study keeps its own netlists and settings as recorded.
      - tests/test_models.py, an operating point of every netlisted schematic at all seven corners under the combined models without ng_nomodcheck, beside a copy with M14 back at 20 um in 4 fingers that must stop with the Pclm message; test_read_on_the_schematic in tests/test_benches.py, the read bench on the schematic at tt
+   * - U1
+     - A second wide-swing bias branch for M8 alone (M30 and M31 like M17 and M18, on PCASC8) slows both MCLK edges at all seven corners, by 0.14 to 0.37 ns on the fall and 0.43 to 0.76 ns on the rise, and in every one of 20 samples at tt (worst fall 8.97 against 8.53 ns on the reviewer's schematic). PCASC8 is held only by a small diode, and M8's gate-drain capacitance moves it (1.427 V against 1.664 V at tt as N1 swings). Added to the extracted worst sample of 9.81 ns, that would be about 10.2 ns.
+     - serious
+     - Not built. The branch of its own was also slower in the project's study (7.09 against 6.16 ns, R_mtj fall to MCLK rise), and PCASC itself is held by a PMOS capacitor of about 100 fF to VDD (M30 in the conveyor) instead.
+     - ``python3 study/m8_bias.py`` and the edited extracted netlists (Read circuit, PCASC capacitor); the read rows on the extracted r2v with M30
+   * - U2
+     - With a large capacitor on a weak bias node, the delay depends on history: with 0.6 pF on PCASC8 the first and second falling edges of one run differed by 0.11 to 0.19 ns, because the node does not settle within 50 ns, so a periodic bench under-reports the worst case.
+     - minor
+     - Covered in part. M30 is 100 fF on PCASC, which already carries about 120 fF of wire and is held by M17. The read bench starts from the operating point in the 500 ohm state, so its first R_mtj rise follows a state held for good. In ``make`` with M30, the first rise gave a delay within 14 ps of the two later ones at tt, ss_hot, ff_hot and tt sample 18. No case holds the 1 kohm state for long before an R_mtj fall.
+     - the per-toggle delays that the read bench prints in its log; the long 1 kohm case is not covered
+   * - U3
+     - The cascode bias follows the R_mtj state, because M22 takes its gate from PGATE: NCASC moves between 1.55 and 1.38 V and PCASC between 1.66 and 1.83 V at tt, and with the conveyor alone PCASC is still 82 mV short of settled 10 ns after the R_mtj rise. Part of the PCASC move is the conveyor's own settling, not M8.
+     - minor
+     - Recorded, not changed. The whole-circuit clamp is within 0.80 mV of the conveyor's own at every corner with M30, so the part that the comparator adds is small.
+     - the per-corner comparison in Read circuit, PCASC capacitor
+   * - U4
+     - The 2.1 fF of wire between N1 and PCASC holds PCASC 14 mV lower at the start of the window and costs 0.10 ns on the fall.
+     - minor
+     - Planned with the compact floorplan, which budgets the N1 wire and keeps VDD or VSS metal between N1 and the bias nets.
+     - planned: the parasitic table of the compact floorplan
+   * - U5
+     - M17 drawn at 6.4 um in 4 fingers, as the four-times-stiffer PCASC variant needs, stops under signoff's models with "Dsub = -0.0809 is negative" at tt, ss, ff, sf and fs.
+     - minor
+     - That variant is not built. The project's study had run it with the model check off, which its table now says. Every netlisted schematic is run with the check on in tests/test_models.py.
+     - tests/test_models.py; Read circuit, PCASC capacitor
+   * - U6
+     - Making NCASC a port on a routed high-impedance node adds load and coupling: 2 fF from N1 to NCASC adds 0.08 ns at tt.
+     - minor
+     - Does not arise, because NCASC stays inside the conveyor with the chosen fix.
+     - none needed
+   * - U7
+     - A separate bias branch for M8 matches the PCASC branch poorly: PCASC8 minus PCASC has a sigma of 11.8 mV and a worst sample of -38 mV over 20 samples at tt.
+     - minor
+     - Does not arise with the chosen fix, which adds no bias branch.
+     - none needed

@@ -433,6 +433,152 @@ The top cell r2v is generated from the netlisted r2v schematic, whose inner nets
 
 The area row of the specification (3000 um2) is not met. The parts of r2v take 3069.3 um2 as boxes with their rings, trunks and lines before any space between them, and the tiers leave most of the comparator's and buffer's small primitives alone in a tier. One NMOS and one PMOS group for the whole block, with the own-well cascodes side by side, are needed (ARETE architecture, Floorplan).
 
+PCASC capacitor
+---------------
+
+PCASC is the gate of the conveyor cascodes M2 and M5 and of the comparator cascode M8, and it is held only by the small diode M17 (1.6 / 1 um) with M18 as its current source. Its settled value follows the R_mtj state by about 0.17 V, because the current of M22 follows PGATE. When N1 swings, M8's gate-drain capacitance and the wire between N1 and PCASC move PCASC, and through M2 and M5 the clamp and the current of M7 with it. M30, a PMOS capacitor of 20 / 2 um in 4 fingers (about 100 fF of gate at tt) with source, drain and body on VDD, now holds PCASC to VDD. It draws no current and keeps PCASC tied to VDD through a supply step.
+
+Four fixes were compared before layout, on the schematic with the kit's models and the wire of the extracted r2v as allowances (28 fF on N1, 2.1 fF from N1 to PCASC and 120 fF on PCASC), at every corner at VDD and VDD +- 0.1 V and over 20 mismatch samples at tt (``python3 study/m8_bias.py``, 287 runs). The table gives the worst value over the 21 corner cases. The clamp gap is the largest difference between a clamp figure of the whole circuit and of the conveyor alone at the same corner and supply.
+
+.. list-table:: Schematic study, worst over the corners at VDD and VDD +- 0.1 V
+   :header-rows: 1
+
+   * - Variant
+     - Lowest V_mtj, 1 kohm (mV)
+     - Highest V_mtj, 500 ohm (mV)
+     - Clamp gap (mV)
+     - R_mtj rise to MCLK fall (ns)
+     - R_mtj fall to MCLK rise (ns)
+     - Power (mW)
+   * - as built
+     - 90.01
+     - 122.71
+     - 0.19
+     - 7.61
+     - 6.16
+     - 1.929
+   * - M8 on a second wide-swing bias branch of its own (M17 and M18 repeated, gate NCASC)
+     - 90.01
+     - 122.69
+     - 0.16
+     - 7.66
+     - 7.09
+     - 1.970
+   * - the same with 40 um2 of PMOS gate on M8's bias
+     - 90.01
+     - 122.69
+     - 0.15
+     - 7.49
+     - 6.29
+     - 1.971
+   * - PCASC four times stiffer (M17 and M18 four times wider)
+     - 90.00
+     - 122.68
+     - 0.15
+     - 7.11
+     - 6.08
+     - 2.063
+   * - PCASC twice as stiff
+     - 90.01
+     - 122.70
+     - 0.17
+     - 7.32
+     - 6.12
+     - 1.968
+   * - PCASC held by 100 fF of PMOS gate to VDD (chosen)
+     - 89.98
+     - 122.72
+     - 0.17
+     - 7.45
+     - 6.09
+     - 1.928
+
+On the schematic the comparator moved the clamp by less than 0.2 mV in every variant and over the 20 samples at tt, so the schematic could not rank the fixes by the clamp. The study's runs keep ngspice's model check off, and M17 drawn at 6.4 um in 4 fingers stops under signoff's models with "Dsub = -0.0809 is negative" (Design review, U5), so the four-times variant could not have been drawn as run. The variants that add devices draw other mismatch values for every later device, so their samples cannot be compared one by one with those of the circuit as built.
+
+The fixes were therefore also tried on the extracted r2v before M30, with the netlist edited and rerun from signoff's decks. The worst sample was tt sample 13.
+
+.. list-table:: Extracted r2v before M30, edited netlists (V_mtj in mV, delays in ns)
+   :header-rows: 1
+
+   * - Netlist
+     - tt sample 13, lowest V_mtj 1 kohm
+     - tt sample 13, R_mtj rise to MCLK fall
+     - ff_hot, R_mtj rise to MCLK fall
+   * - as extracted
+     - 86.05
+     - 9.81
+     - 9.67
+   * - M8's gates on an ideal copy of PCASC
+     - 91.75
+     - 8.48
+     - 8.65
+   * - M17 and M18 four times wider
+     - 91.72
+     - 8.80
+     - 9.16
+   * - M17 and M18 twice as wide
+     - 91.73
+     - 8.83
+     -
+   * - 100 fF from PCASC to VDD
+     - 91.73
+     - 8.96
+     -
+   * - 300 fF from PCASC to VDD
+     - 91.67
+     - 8.86
+     -
+
+Any of them removed the dip of that sample. A bias branch of its own for M8 slows both edges, because its node is held by a small diode alone and M8's gate-drain capacitance moves it (Design review, U1). Stiffer bias branches cost power and widen the L = 5 um bias row. The capacitor costs no power and one row of 4 fingers in the PMOS group, so it was chosen.
+
+With M30 drawn, ``make`` (signoff run signoff/r2v.toml on the extracted cells) gave the clamp of the whole circuit within 0.80 mV of the conveyor's own at every corner. Over the 20 samples at tt the extremes were 98.10, 123.08, 87.00 and 104.91 mV for the whole circuit against 97.41, 121.16, 87.61 and 103.71 mV for the conveyor alone (lowest and highest in the 500 ohm state, lowest and highest in the 1 kohm state), so the gap is 1.92 mV at most. The samples of the two cells are drawn independently, so only their extremes are compared.
+
+.. list-table:: Extracted r2v with M30, clamp of the whole circuit against the 90 to 110 mV design target (``make``)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest and highest V_mtj (mV)
+     - Largest gap to the conveyor alone (mV)
+     - Below 90 mV by (mV)
+     - Above 110 mV by (mV)
+   * - tt
+     - 90.96 to 119.08
+     - 0.74
+     - 0
+     - 9.08
+   * - ss_cold
+     - 91.34 to 116.08
+     - 0.76
+     - 0
+     - 6.08
+   * - ss_hot
+     - 89.91 to 121.96
+     - 0.71
+     - 0.09
+     - 11.96
+   * - ff_cold
+     - 92.11 to 116.60
+     - 0.80
+     - 0
+     - 6.60
+   * - ff_hot
+     - 91.00 to 123.38
+     - 0.75
+     - 0
+     - 13.38
+   * - sf_cold
+     - 91.32 to 115.87
+     - 0.77
+     - 0
+     - 5.87
+   * - fs_cold
+     - 91.71 to 116.34
+     - 0.76
+     - 0
+     - 6.34
+
+Every figure above 110 mV is the highest V_mtj in the 500 ohm state, and it lies in the half of the next R_mtj edge that the window takes in (the window runs to the toggle, the midpoint of the edge). There R_mtj has risen by up to 250 ohm within 0.5 ns, less than the 0.4 to 1.7 ns that the conveyor current takes to settle (Budgets, above), so V_mtj rises with R_mtj at the old current. The conveyor alone shows the same excursion (122.63 mV at ff_hot), and with its windows ending at the start of the edge it stayed within 99.2 to 104.9 mV on the first layout (Current conveyor, Sign-off). The excursion is set by the loop's settling time against the edge rate, not by the comparator. The power at ff_hot is 1.885 mW.
+
 Read bench
 ----------
 
