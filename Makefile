@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v
-BENCHES := tb_conveyor tb_conveyor_startup tb_read
+BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 .PHONY: all build install netlists benches layouts kit sizing ringcheck signoff test characterise clean

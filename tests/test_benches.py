@@ -20,6 +20,7 @@ STARTUP = ("startup_settle_us", "startup_vmtj_min_mv", "startup_vmtj_max_mv")
 READ = ("vmtj_500_min_mv", "vmtj_500_max_mv", "vmtj_1k_min_mv", "vmtj_1k_max_mv", "mclk_rise_ns", "mclk_fall_ns",
         "tp_rise2fall_ns", "tp_fall2rise_ns", "power_mw", "mclk_edge_misses")
 RUN_NS = 350.0
+SUPPLY = ("edge_shift_ns", "mclk_edge_misses")
 NEVER = 1e6
 
 
@@ -55,7 +56,7 @@ def benches(tmp_path_factory):
     assert shutil.which("xschem"), "xschem is not on PATH"
     folder = tmp_path_factory.mktemp("bench")
     decks = {}
-    for name in ("tb_conveyor", "tb_conveyor_startup", "tb_read"):
+    for name in ("tb_conveyor", "tb_conveyor_startup", "tb_read", "tb_supply"):
         done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
                                "-o", str(folder), str(ROOT / "xschem" / f"{name}.sch")],
                               capture_output=True, text=True, timeout=60)
@@ -283,11 +284,96 @@ def test_read_on_the_schematic(benches, tmp_path):
         assert row.get("min", -math.inf) <= value <= row.get("max", math.inf), (row["name"], value)
 
 
+# supply bench
+
+@pytest.mark.parametrize("stand_in, expected", [
+    # the rise moves most, first and second in the two orders
+    ("supply_nominal.spice", {"edge_shift_ns": 0.7, "mclk_edge_misses": 0}),
+    ("supply_swapped.spice", {"edge_shift_ns": 0.7, "mclk_edge_misses": 0}),
+    # only the step down moves the edges, earlier
+    ("supply_down_only.spice", {"edge_shift_ns": 0.5, "mclk_edge_misses": 0}),
+    ("supply_past_limit.spice", {"edge_shift_ns": 1.01, "mclk_edge_misses": 0}),
+    ("supply_within_limit.spice", {"edge_shift_ns": 0.99, "mclk_edge_misses": 0}),
+    # three runs stepped up before 70 ns get an extra rise after their first toggle
+    ("supply_glitch.spice", {"edge_shift_ns": 0.7, "mclk_edge_misses": 3}),
+    # both windows of all 13 runs miss, and a missing edge counts as the run length
+    ("supply_mclk_stuck.spice", {"edge_shift_ns": 130.0, "mclk_edge_misses": 26}),
+])
+def test_supply_by_hand(benches, tmp_path, stand_in, expected):
+    found = run_clean(with_stand_in(benches["tb_supply"], CASES / stand_in), tmp_path, SUPPLY)
+    assert found == pytest.approx(expected, abs=2e-3)
+
+
+def test_supply_limit_lies_between_the_stand_ins():
+    limits = tomllib.loads((ROOT / "signoff" / "r2v.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / "r2v.toml").read_text())
+    rows = {row["figure"]: row for row in limits["spec"] + config["spec"] if row["figure"].startswith("supply.")}
+    assert set(rows) == {f"supply.{name}" for name in SUPPLY}
+    assert 0.99 <= rows["supply.edge_shift_ns"]["max"] < 1.01
+    assert rows["supply.mclk_edge_misses"]["max"] == 0
+
+
+def test_supply_failed_run_prints_nothing(benches, tmp_path):
+    text = run(with_stand_in(benches["tb_supply"], CASES / "supply_unsolvable.spice"), tmp_path)
+    for name in SUPPLY:
+        assert not re.search(rf"^{name} = ", text, re.MULTILINE)
+    assert "only 0 of the 13 supply runs reached their end" in text
+
+
+def crossings(times, values, levels):
+    """Times where values pass levels, linearly interpolated, with +1 for a rise and -1 for a fall."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - levels[index - 1], values[index] - levels[index]
+        if (before <= 0 < after) or (before > 0 >= after):
+            moment = times[index - 1] - before * (times[index] - times[index - 1]) / (after - before)
+            found.append((moment, 1 if after > 0 else -1))
+    return found
+
+
+def test_supply_shift_against_two_copies_in_one_deck(benches, tmp_path):
+    # a second simulation of one case at ss_cold on the schematic: two copies of r2v, one of them on a supply
+    # stepped down 2 ns after the R_mtj fall, their MCLK rises compared in python
+    limits = tomllib.loads((ROOT / "signoff" / "r2v.limits.toml").read_text())
+    corner = next(row for row in limits["corner"] if row["name"] == "ss_cold")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    bench = benches["tb_supply"]
+    title, body = bench.split("\n", 1)
+    header = f"{title}\n.lib {library} {corner['process']}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
+    text = run(header + body, tmp_path / "bench")
+    assert not errors(text), errors(text)
+    shifts = [float(value) for size, start, value in
+              re.findall(r"^step of (\S+) V at (\S+) s moves the MCLK edge by (\S+) s", text, re.MULTILINE)
+              if float(size) < 0 and abs(float(start) - 102e-9) < 1e-12]
+    assert len(shifts) == 1
+
+    subcircuits = "\n".join(re.findall(r"(?ms)^\.subckt r2v\w*\b.*?^\.ends\b[^\n]*$", body))
+    vdd = corner["vdd"]
+    deck = "\n".join([
+        "* two copies of r2v, one stepped", f".lib {library} {corner['process']}", f".temp {corner['temp']}",
+        subcircuits, f"vsteady VDD 0 {vdd}", f"vstepped VDDS 0 pwl(0 {vdd} 102n {vdd} 102.5n {vdd - 0.1})",
+        "vbias VBIAS 0 0.1", "vstate STATE 0 pwl(0 0 49.5n 0 50n 0.5 50.5n 1 99.5n 1 100n 0.5 100.5n 0)",
+        "xsteady VDD 0 VBIAS MTJ ITH MCLK r2v", "xstepped VDDS 0 VBIAS MTJS ITHS MCLKS r2v",
+        "bmtj MTJ 0 i = v(MTJ) / (500 + 500 * v(STATE))", "bmtjs MTJS 0 i = v(MTJS) / (500 + 500 * v(STATE))",
+        "ith VDD ITH 75u", "iths VDDS ITHS 75u", "cload MCLK 0 600f", "cloads MCLKS 0 600f",
+        ".option klu reltol=1e-4", ".control", "set wr_singlescale", "tran 0.2n 130n",
+        "wrdata copies.txt v(mclk) v(vdd) v(mclks) v(vdds)", ".endc", ".end", ""])
+    text = run(deck, tmp_path / "copies")
+    assert not errors(text), errors(text)
+    rows = [[float(field) for field in line.split()] for line in (tmp_path / "copies" / "copies.txt").read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith(("t", "T"))]
+    times = [row[0] for row in rows]
+    steady = [edge for edge in crossings(times, [row[1] for row in rows], [row[2] / 2 for row in rows]) if edge[0] > 100e-9]
+    stepped = [edge for edge in crossings(times, [row[3] for row in rows], [row[4] / 2 for row in rows]) if edge[0] > 100e-9]
+    assert steady[0][1] == stepped[0][1] == 1
+    assert shifts[0] == pytest.approx(stepped[0][0] - steady[0][0], abs=10e-12)
+
+
 # configuration
 
 @pytest.mark.parametrize("bench, cell, names", [("conveyor", "r2v_conveyor", CLAMP),
                                                 ("conveyor_startup", "r2v_conveyor", STARTUP),
-                                                ("read", "r2v", READ)])
+                                                ("read", "r2v", READ), ("supply", "r2v", SUPPLY)])
 def test_rows_name_printed_figures(bench, cell, names):
     config = tomllib.loads((ROOT / "signoff" / "r2v.toml").read_text())
     limits = tomllib.loads((ROOT / "signoff" / "r2v.limits.toml").read_text())
