@@ -31,7 +31,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
      - The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. On the schematic of the whole circuit, a 100 mV step down and up at ss_cold, at the toggle and 2 and 5 ns after it, moved an MCLK edge by 0.262 ns at most, with no extra edge.
-     - The topology study and ``python3 study/r2v_read.py``; planned: the extracted supply row
+     - The topology study and ``python3 study/r2v_read.py``; the locked supply row and the own row supply_edge_misses on the extracted r2v at every corner, 0.477 ns at most (ss_hot, a step down 2 ns after the R_mtj fall) with no edge missed, and reads at 2.9 V at the 3.0 V corners (Read circuit, Supply step)
    * - R5
      - An end dummy that shares the MTJ diffusion cannot have every terminal on VSS, and M3 and M6 share no source or drain net, so they cannot share a strip.
      - serious
@@ -105,8 +105,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - T6
      - A signoff row reads one figure of one bench, so supply cases in separate decks cannot give the locked largest shift.
      - minor
-     - Planned: one supply bench runs all twelve cases and prints the largest shift.
-     - planned: the supply row at every corner
+     - Fixed. tb_supply runs all twelve stepped cases and one unstepped run as 13 transients of one deck and prints the largest shift.
+     - the supply row at every corner, and the stand-in tests of the bench in tests/test_benches.py
    * - T7
      - M14 at 20 um in 4 fingers stops under signoff's model set with "Pclm = -0.576224 is not positive", so any schematic-level run of the read circuit is void.
      - minor

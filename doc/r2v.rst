@@ -579,6 +579,61 @@ With M30 drawn, ``make`` (signoff run signoff/r2v.toml on the extracted cells) g
 
 Every figure above 110 mV is the highest V_mtj in the 500 ohm state, and it lies in the half of the next R_mtj edge that the window takes in (the window runs to the toggle, the midpoint of the edge). There R_mtj has risen by up to 250 ohm within 0.5 ns, less than the 0.4 to 1.7 ns that the conveyor current takes to settle (Budgets, above), so V_mtj rises with R_mtj at the old current. The conveyor alone shows the same excursion (122.63 mV at ff_hot), and with its windows ending at the start of the edge it stayed within 99.2 to 104.9 mV on the first layout (Current conveyor, Sign-off). The excursion is set by the loop's settling time against the edge rate, not by the comparator. The power at ff_hot is 1.885 mW.
 
+Mismatch at the other corners
+-----------------------------
+
+Signoff runs the samples of the locked rows at tt only. With M30 in place, the read bench was run outside CI with 20 samples at each of the six other corners (``signoff sim signoff/r2v.toml read --corner CORNER --samples 20 -j 6``, 120 runs on the extracted r2v). Figures in mV and ns are the worst of the 20 samples, with the number of failing samples in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest V_mtj, 500 ohm / 1 kohm
+     - Highest V_mtj, 500 ohm / 1 kohm
+     - R_mtj rise to MCLK fall
+     - R_mtj fall to MCLK rise
+     - Edge misses
+   * - ss_cold
+     - 97.46 / 88.46
+     - 119.78 / 104.11
+     - 9.52
+     - 6.43
+     - 0
+   * - ss_hot
+     - 97.94 / 86.77
+     - 126.35 (2) / 116.62
+     - 10.63 (6)
+     - 8.22
+     - 0
+   * - ff_cold
+     - 87.11 / 81.71
+     - 122.80 / 104.71
+     - 9.81
+     - 6.33
+     - 3 in one sample
+   * - ff_hot
+     - 99.38 / 87.83
+     - 127.82 (7) / 126.08 (2)
+     - 11.30 (11)
+     - 7.86
+     - 0
+   * - sf_cold
+     - 97.58 / 88.52
+     - 119.44 / 103.88
+     - 9.60
+     - 6.05
+     - 0
+   * - fs_cold
+     - 97.71 / 88.81
+     - 120.16 / 104.60
+     - 9.17
+     - 6.30
+     - 0
+
+Three kinds of failure were found, and each is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml), which stay in signoff/pending with their figures. The R_mtj rise to MCLK fall takes more than 10 ns in 6 samples at ss_hot and 11 at ff_hot. N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and 30.4 fF of wire, and the mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV where the slow MCLK edge comes inside the window (the fall 10.35 ns after the R_mtj rise in ff_hot sample 2) and in the half R_mtj edge at the end of the window. At ff_cold sample 9, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
+
+One mend was tried on the extracted netlists of the failing samples: M15, M16, M9 and M10 at L = 1 um with 5 um fingers, the same W/L with four times the gate area. It removed the oscillation at ff_cold sample 9, brought the highest V_mtj under 125 mV in ff_hot samples 1, 2 and 18 and ss_hot sample 18, and shortened the R_mtj rise to MCLK fall of ff_hot sample 18 from 11.30 to 10.20 ns. It also lengthened the R_mtj fall to MCLK rise without mismatch from 7.23 to 9.39 ns at ss_hot and from 5.99 to 8.16 ns at tt, so it was not taken. The margin of the delay depends on the N1 wire, which the compact floorplan holds to 15 fF (ARETE architecture, Floorplan), and the mirror is to be enlarged together with it.
+
 Read bench
 ----------
 
@@ -727,6 +782,89 @@ Undersized M3 fault
 tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (50 um in 8 fingers) and leaves M6 at 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so M3 is drawn as two strips of 4 fingers against two of 8 for M6.
 
 The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of the same run, the patched extracted r2v gave 51.42 to 57.04 mV for the lowest V_mtj in the 500 ohm state and 51.94 to 57.59 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught. Before the well groups, undersized_m3_1k could not be judged, because its row failed on the clean design.
+
+Supply step
+-----------
+
+The testbench tb_supply holds r2v under the read conditions of tb_read and is the bench ``supply`` of signoff/r2v.toml. Its supply steps by 100 mV down or up in 0.5 ns and holds the new value to the end of the run. One deck runs 13 transients of 130 ns in turn: one without a step, and one for each step direction starting at the R_mtj rise at 50 ns or the R_mtj fall at 100 ns, or 2 or 5 ns after it. Each MCLK crossing is taken where MCLK passes half of the supply of its own moment. The shift of a case is its MCLK edge after the stepped toggle less the same edge of the unstepped run, and supply.edge_shift_ns is the largest magnitude over the 12 cases. A missing edge is taken at 130 ns, and a shift to or from a missing edge counts as 130 ns. The own row supply_edge_misses counts, over all 13 runs, the windows in which MCLK does not cross exactly once in the right direction after each of the two toggles, and any crossing before the first toggle.
+
+Thirteen transients of 130 ns in one deck took 77 s on one core at tt, against 13 separate decks or two copies of the circuit in one deck, which would load the extracted netlist 13 times or double it. The bench is tested with stand-ins whose MCLK edges move with the supply by a known number of nanoseconds per volt (tests/test_benches.py): 0.3 and 0.7 ns in both orders, a shift of one sign only, 1.01 and 0.99 ns around the limit, a glitch in three runs, MCLK stuck low and a circuit that ngspice cannot solve. One case, a step down 2 ns after the R_mtj fall at ss_cold on the schematic, is compared with a deck of two copies of r2v, one of them on the stepped supply, whose MCLK crossings are taken in Python. The two agree within 10 ps.
+
+.. list-table:: Shift of every case at ss_hot, the worst corner, on the extracted r2v (ns, ``signoff sim signoff/r2v.toml supply``)
+   :header-rows: 1
+
+   * - Step
+     - At the R_mtj rise
+     - 2 ns after it
+     - 5 ns after it
+     - At the R_mtj fall
+     - 2 ns after it
+     - 5 ns after it
+   * - 100 mV down
+     - -0.149
+     - -0.236
+     - -0.138
+     - 0.395
+     - 0.477
+     - 0.140
+   * - 100 mV up
+     - 0.147
+     - 0.231
+     - 0.183
+     - -0.384
+     - -0.435
+     - -0.116
+
+.. list-table:: Largest shift at every corner (ns), in every case the step down 2 ns after the R_mtj fall, with 0 edge misses
+   :header-rows: 1
+
+   * - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - fs_cold
+   * - 0.375
+     - 0.424
+     - 0.477
+     - 0.310
+     - 0.365
+     - 0.376
+     - 0.403
+
+The schematic study gave 0.262 ns at most at ss_cold, for the same case (Results, above). The extracted r2v gives 0.424 ns there.
+
+The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns, before the first toggle, and held for the rest of the 350 ns read run (``python3 study/supply_low.py``, on signoff's extracted read decks of ``make``). Every run gave six MCLK edges for six toggles.
+
+.. list-table:: Reads at 2.9 V, V_mtj in mV and delays in ns
+   :header-rows: 1
+
+   * - Corner
+     - V_mtj, 500 ohm
+     - V_mtj, 1 kohm
+     - R_mtj rise to MCLK fall
+     - R_mtj fall to MCLK rise
+   * - ss_cold
+     - 100.42 to 115.98
+     - 91.24 to 100.64
+     - 7.57
+     - 5.63
+   * - ss_hot
+     - 101.38 to 121.82
+     - 89.81 to 101.34
+     - 9.01
+     - 7.27
+   * - sf_cold
+     - 100.47 to 115.77
+     - 91.23 to 100.59
+     - 7.54
+     - 5.23
+   * - fs_cold
+     - 100.72 to 116.23
+     - 91.60 to 100.99
+     - 7.23
+     - 5.45
 
 Sign-off time
 -------------
