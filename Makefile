@@ -5,9 +5,9 @@ CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v
 BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff test characterise clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture test characterise clean
 
-all: build ringcheck signoff
+all: build ringcheck signoff parasitics
 
 build: install kit sizing netlists benches layouts
 
@@ -43,6 +43,14 @@ ringcheck: layouts
 
 signoff:
 	signoff run signoff/r2v.toml
+
+# wire on N1 to N4 of the extracted r2v against the floorplan's budget
+parasitics: layouts
+	signoff extract signoff/r2v.toml r2v
+	$(PYTHON) -m arete.parasitics build/extracted/r2v.spice
+
+picture: layouts
+	$(PYTHON) doc/layout_picture.py build/gds/r2v.gds r2v doc/r2v_layout.svg
 
 test:
 	$(PYTHON) -m pytest -q

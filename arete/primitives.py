@@ -150,23 +150,25 @@ JOIN_GAP = 120
 
 
 class WellGroup(Primitive):
-    """Parts on one body net inside one guard ring, in rows of one or two parts.
+    """Parts on one body net inside one guard ring, in rows of parts side by side.
 
     Rows are stacked bottom to top with a tap strap across the ring between
-    them, and the two parts of a row have a tap strap between them, so every
-    part sits in a compartment of its own. The rows of a matched part stay
-    together in one compartment. A left part's nets are joined by metal 3
-    trunks left of the ring and a right part's by trunks on the right, and
-    a net of a right part reaches the left by a metal 2 line under the ring.
+    them, and neighbouring parts of a row have a tap strap between them, so
+    every part sits in a compartment of its own. The rows of a matched part
+    stay together in one compartment. Nets are joined by metal 3 trunks over
+    the devices, and a net whose tracks share no x, or that leaves the group,
+    also runs on a metal 2 line under the ring.
     """
 
-    def __init__(self, name, rows, exports=None):
+    def __init__(self, name, rows, exports=None, lines_above=False, line_order=()):
         rows = [list(row) if isinstance(row, (list, tuple)) else [row] for row in rows]
         parts = [part for row in rows for part in row]
+        self.lines_above = lines_above
+        self.line_order = list(line_order)
         if not parts:
             raise ParameterError(f"well group {name} has no parts")
-        if any(not 1 <= len(row) <= 2 for row in rows):
-            raise ParameterError(f"well group {name}: a row holds one or two parts")
+        if any(not row for row in rows):
+            raise ParameterError(f"well group {name}: a row holds no part")
         kinds = {part.kind for part in parts}
         bodies = {part.body for part in parts}
         if len(kinds) != 1 or len(bodies) != 1:
@@ -180,7 +182,7 @@ class WellGroup(Primitive):
         self.cell = Cell(name)
         self.tracks = {}
         self.offsets = []
-        sides = {"left": {}, "right": {}}
+        placed = []
 
         boxes = {id(part): ring.inner_box(part.array.cell) for part in parts}
         size = lambda part: _span(boxes[id(part)])
@@ -189,23 +191,27 @@ class WellGroup(Primitive):
         if self.kind == "n":
             needed = (rules.HVNTM_SPACE.value + 2 * rules.HVNTM_GROWTH.value - ring.TAP + 1) // 2
             extra = max(0, needed - rules.DIFF_TAP_SPACE.value)
-        width = max(sum(size(part)[0] for part in row) + (ring.TAP + 2 * extra) * (len(row) - 1) for row in rows)
+        pitch = ring.TAP + 2 * extra
+        width = max(sum(size(part)[0] for part in row) + pitch * (len(row) - 1) for row in rows)
         straps = []
         y = 0
         for number, row in enumerate(rows):
             height = max(size(part)[1] for part in row)
+            x = 0
             for index, part in enumerate(row):
                 x0, y0, x1, y1 = boxes[id(part)]
-                side = "right" if index == 1 else "left"
-                dx = -x0 if side == "left" else width - x1
+                last = index == len(row) - 1
+                dx = width - x1 if last and index else x - x0
                 dy = y - y0
                 self.cell.place(part.array.cell, dx, dy)
                 self.offsets.append((dx, dy))
-                for net, rects in part.array.tracks.items():
-                    sides[side].setdefault(net, []).extend(rect.moved(dx, dy) for rect in rects)
-            if len(row) == 2:
-                x = size(row[0])[0] + extra
-                straps.append((x, y, x + ring.TAP, y + height))
+                tracks = {net: [rect.moved(dx, dy) for rect in rects] for net, rects in part.array.tracks.items()}
+                edge = "left" if index == 0 else ("right" if last else None)
+                placed.append((edge, tracks))
+                if not last:
+                    x += x1 - x0 + extra
+                    straps.append((x, y, x + ring.TAP, y + height))
+                    x += ring.TAP + extra
             y += height
             if number < len(rows) - 1:
                 straps.append((0, y, width, y + ring.TAP))
@@ -213,8 +219,8 @@ class WellGroup(Primitive):
         self.ring_sides = ring.add_ring(self.cell, self.kind, self.body, inner=(0, 0, width, y), label=False,
                                         straps=straps)
         self.straps = straps
-        nets = list(dict.fromkeys(list(sides["left"]) + list(sides["right"])))
-        self._route(sides, nets if exports is None else [net for net in nets if net in exports])
+        nets = list(dict.fromkeys(net for _, tracks in placed for net in tracks))
+        self._route(placed, nets if exports is None else [net for net in nets if net in exports])
         self.groups = [group for part in parts for group in part.groups]
         self.primitive = "well group"
         for net, rects in self.tracks.items():
@@ -223,40 +229,60 @@ class WellGroup(Primitive):
         self.cell.match["members"] = [{"primitive": part.primitive, "groups": part.groups} for part in parts]
         self.cell.match["ring_shared_by"] = [device for group in self.groups for device in group]
 
-    def _route(self, sides, exports):
+    def _route(self, placed, exports):
         """Every net joined by metal 3 trunks over the devices.
 
-        A net of both a left and a right part, and every net that leaves the
-        group, also gets a metal 2 line under the ring across its whole width,
-        which is the one track that the group offers for the net. The body's
-        tracks are also joined to the ring side of their part.
+        A net whose tracks share no x, and every net that leaves the group,
+        also gets a metal 2 line under the ring across its whole width, which
+        is then the one track that the group offers for the net, and a trunk
+        over each part joins the part's tracks to it. The body's tracks are
+        joined to the ring side next to their part, and those of a part with
+        parts on both sides reach the ring through the body's line.
         """
-        bottom, _, left, right = self.ring_sides
-        for side in ("left", "right"):
-            for rect in sides[side].get(self.body, []):
-                ring.strap_track(self.cell, rect, self.ring_sides, ends=(side,))
+        bottom, top, left, right = self.ring_sides
+        middle = []
+        for edge, tracks in placed:
+            for rect in tracks.get(self.body, []):
+                if edge is None:
+                    middle.append(rect)
+                else:
+                    ring.strap_track(self.cell, rect, self.ring_sides, ends=(edge,))
 
         enclosure = rules.NWELL_NTAP_ENCLOSURE.value if self.kind == "p" else 0
         floor = bottom.y0 - ring.EDGE + 6 - enclosure
-        nets = list(dict.fromkeys(list(sides["left"]) + list(sides["right"])))
-        crossing = [net for net in nets if net in sides["left"] and net in sides["right"] and net != self.body]
-        lined = [net for net in nets if net in exports or net in crossing]
+        ceiling = top.y1 + ring.EDGE - 6 + enclosure
+        nets = list(dict.fromkeys(net for _, tracks in placed for net in tracks))
+        margin = routing.TRUNK // 2 + routing.VIA2_M2_END + 4
+
+        def apart(rects):
+            return max(r.x0 for r in rects) + margin > min(r.x1 for r in rects) - margin
+
+        every = {net: [rect for _, tracks in placed for rect in tracks.get(net, [])] for net in nets}
+        lined = [net for net in nets if net in exports or (net == self.body and middle)
+                 or (net != self.body and apart(every[net]))]
+        # the first of line_order lies next to the ring, and the lines of unnamed nets follow
+        lined.sort(key=lambda net: self.line_order.index(net) if net in self.line_order else len(self.line_order))
         lines = {}
         for index, net in enumerate(lined):
-            top = floor - JOIN_GAP - index * TRACK_PITCH
-            lines[net] = self.cell.add("metal2", left.x0, top - TRACK, right.x1, top)
+            if self.lines_above:
+                low = ceiling + JOIN_GAP + index * TRACK_PITCH
+                lines[net] = self.cell.add("metal2", left.x0, low, right.x1, low + TRACK)
+            else:
+                high = floor - JOIN_GAP - index * TRACK_PITCH
+                lines[net] = self.cell.add("metal2", left.x0, high - TRACK, right.x1, high)
 
         wanted = []
         for net in nets:
-            for number, side in enumerate(("left", "right")):
-                tracks = sides[side].get(net, [])
-                if net == self.body and net in lines and number and sides["left"].get(net):
-                    continue
-                if net in lines and tracks:
-                    wanted.append((net, tracks + [lines[net]]))
-                elif len(tracks) > 1 and net != self.body:
-                    wanted.append((net, tracks))
-            self.tracks[net] = [lines[net]] if net in lines else sides["left"].get(net, []) + sides["right"].get(net, [])
+            if net in lines:
+                own = [tracks[net] for edge, tracks in placed if net in tracks]
+                if net == self.body:
+                    own = [own[0]] + [tracks[net] for edge, tracks in placed if net in tracks and edge is None]
+                wanted += [(net, rects + [lines[net]]) for rects in own]
+                self.tracks[net] = [lines[net]]
+            else:
+                if len(every[net]) > 1 and net != self.body:
+                    wanted.append((net, every[net]))
+                self.tracks[net] = every[net]
 
         # the narrowest spans first, so that a net over a short row still finds room
         self.trunks = {}
@@ -275,12 +301,13 @@ def _span(box):
     return box[2] - box[0], box[3] - box[1]
 
 
-def well_group(name, rows, exports=None):
-    """One guard ring around parts that share a body net: rows of one or two parts, with tap straps between.
+def well_group(name, rows, exports=None, lines_above=False, line_order=()):
+    """One guard ring around parts that share a body net: rows of parts, with tap straps between.
 
     exports names the nets that leave the group; by default every net does.
+    Their lines run under the ring, or above it, in line_order from the ring.
     """
-    return WellGroup(name, rows, exports)
+    return WellGroup(name, rows, exports, lines_above, line_order)
 
 
 def _sizes(length_um, finger_width_um):

@@ -26,12 +26,12 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - N1 swings nearly rail to rail with about 60 fF, so at quarter scale its delay alone is about 6.4 ns and the read path exceeds 10 ns at ss_cold.
      - serious
      - The comparator runs at half scale with a first inverter whose threshold lies within 7.4 % of the middle of the N1 swing. N1 carries 28.6 to 30.6 fF of device capacitance at that threshold, plus a 10 fF wire allowance. Both delays stay at 6.63 ns or less at every corner of the schematic study, and at 7.91 ns or less over 20 mismatch samples at ff_hot.
-     - ``python3 study/r2v_read.py`` at every corner; the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v, all met, with 9.81 ns at most (tt sample 13) and 9.67 ns at ff_hot without mismatch (Read circuit, Extracted read figures)
+     - ``python3 study/r2v_read.py`` at every corner; the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v, all met, with 9.79 ns at most (tt sample 12) and 9.90 ns at ff_hot without mismatch; the own rows of mismatch at ss_hot and ff_hot fail and are listed (Read circuit, Extracted read figures)
    * - R4
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
      - The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. On the schematic of the whole circuit, a 100 mV step down and up at ss_cold, at the toggle and 2 and 5 ns after it, moved an MCLK edge by 0.262 ns at most, with no extra edge.
-     - The topology study and ``python3 study/r2v_read.py``; the locked supply row and the own row supply_edge_misses on the extracted r2v at every corner, 0.477 ns at most (ss_hot, a step down 2 ns after the R_mtj fall) with no edge missed, and reads at 2.9 V at the 3.0 V corners (Read circuit, Supply step)
+     - The topology study and ``python3 study/r2v_read.py``; the locked supply row and the own row supply_edge_misses on the extracted r2v at every corner, 0.500 ns at most (ss_hot, a step down 2 ns after the R_mtj fall) with no edge missed, and reads at 2.9 V at the 3.0 V corners (Read circuit, Supply step)
    * - R5
      - An end dummy that shares the MTJ diffusion cannot have every terminal on VSS, and M3 and M6 share no source or drain net, so they cannot share a strip.
      - serious
@@ -41,7 +41,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - M3 at 0.95 times equation (1) still passes at tt, so that fault proves nothing, and a fault build that calls the signoff target would recurse.
      - serious
      - ``make build`` never runs signoff. tests/faults/undersized_m3.patch halves M3 and leaves M6, with a hand calculation of the clamp in its header, in two fault entries, one for each lower clamp row, rebuilt with ``make netlists benches layouts``.
-     - The faults check of ``signoff run``: undersized_m3_500 is caught by vmtj_500_min (51.42 to 57.04 mV over 20 samples on the patched extracted r2v) and undersized_m3_1k by vmtj_1k_min (51.94 to 57.59 mV). The hand calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
+     - The faults check of ``signoff run``: undersized_m3_500 is caught by vmtj_500_min (51.73 to 56.69 mV over 20 samples on the patched extracted r2v) and undersized_m3_1k by vmtj_1k_min (52.26 to 57.24 mV). The hand calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
    * - R7
      - The ring and dummy check passes a cell with no devices, with thin-oxide devices or with a misnamed top cell.
      - minor
@@ -95,7 +95,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - T4
      - On the extracted tiered r2v the read rows are near their limits: 8.17 ns at tt and 9.77 ns at ff_hot from the R_mtj rise to the MCLK fall, and a lowest V_mtj in the 1 kohm window of 80.0 mV at tt and 75.8 mV at ff_hot, because M8's drain pulls PCASC, and with it the conveyor cascodes, when N1 falls.
      - serious
-     - Measured on the first layout (8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt, 76.31 mV at ff_hot and 74.46 mV at tt sample 7, so vmtj_1k_min failed). A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. With the conveyor in well groups and the comparator and buffer kept to one side of r2v, so that N1 to N4 no longer run under the whole block, the same rows gave 89.99 mV at worst over the corners and 86.05 mV over the samples, and 9.81 ns at most. Planned: a cascode bias of its own for M8, and the wire budget of the compact floorplan.
+     - Measured on the first layout (8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt, 76.31 mV at ff_hot and 74.46 mV at tt sample 7, so vmtj_1k_min failed). A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. With the conveyor in well groups and the comparator and buffer kept to one side of r2v, so that N1 to N4 no longer run under the whole block, the same rows gave 89.99 mV at worst over the corners and 86.05 mV over the samples, and 9.81 ns at most. PCASC is held to VDD by the PMOS capacitor M30 (U1 shows why M8 has no bias of its own), and the built floorplan keeps N1 to N4 within the comparator's groups; N1 carries 32.7 fF of wire against the 15 fF budget.
      - the locked read rows over 20 samples and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures)
    * - T5
      - The extracted comparator alone has 15.8 fF of wire on N1, so the budget of 5 fF that the 105 MHz stretch goal needs cannot be met.
@@ -130,8 +130,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - U4
      - The 2.1 fF of wire between N1 and PCASC holds PCASC 14 mV lower at the start of the window and costs 0.10 ns on the fall.
      - minor
-     - Planned with the compact floorplan, which budgets the N1 wire and keeps VDD or VSS metal between N1 and the bias nets.
-     - planned: the parasitic table of the compact floorplan
+     - Open. On the built floorplan N1 couples 3.2 fF to PCASC, and its wire is 32.7 fF against the 15 fF budget.
+     - the parasitic table of ``make`` (python -m arete.parasitics) in Read circuit, Layout
    * - U5
      - M17 drawn at 6.4 um in 4 fingers, as the four-times-stiffer PCASC variant needs, stops under signoff's models with "Dsub = -0.0809 is negative" at tt, ss, ff, sf and fs.
      - minor

@@ -405,33 +405,77 @@ Layout
 
 r2v_comparator and r2v_buffer are generated from their netlisted schematics by ``python -m blocks.r2v.build``, each device group as a primitive with its own guard ring and end dummies. The sink of I_th is one strip of matched cascode stacks, M15 M16 M10 M9 M9 M10 M16 M15, in which M15 meets M16 on N15, M9 meets M10 on N9, and M16 and M10 are interdigitated about VSS (Layout primitives, Arrays and matched devices). Its end dummies sit on ITH. M7 and M8 are finger rows, M8 in an n-well on P7. The buffer is one finger row for each of its eight devices. The blocks join their nets by metal 3 trunks over their parts where the tracks allow.
 
-The top cell r2v is generated from the netlisted r2v schematic, whose inner nets appear in the layout as x1_NET, x2_NET and x3_NET. It places the conveyor's two well groups and its own-well cascodes (Current conveyor, Layout) and the primitives of the comparator and buffer in tiers of two, NMOS below and PMOS above. The comparator and buffer keep to the right side, so that N1 to N4 run in the right channel only. Where N1 was routed in both channels, the metal 2 line that joined them under the block gave N1 58.4 fF of wire, against 30.4 fF with one side, and the delay from the R_mtj rise to the MCLK fall reached 13.6 ns over the samples at tt (``signoff sim signoff/r2v.toml read`` on that layout).
+The top cell r2v is generated from the netlisted r2v schematic, whose inner nets appear in the layout as x1_NET, x2_NET and x3_NET. It is one column, from the bottom: the conveyor's NMOS group, its PMOS group and its own-well cascodes M2 and M5 side by side, as in r2v_conveyor (Current conveyor, Layout); then an NMOS group of the comparator and buffer (the sink stacks, M12, M27, M29 and M14 in one row), M8 in its own well, and a PMOS group of M7, M11, M26, M28 and M13 in one row. The comparator's NMOS group offers its nets on metal 2 lines above its ring and its PMOS group on lines below it, so N1 to N4 and MCLK run from one group to the other across the row of M8 only. N1 lies next to the ring and the VSS or VDD line (Layout primitives, Well groups). The picture doc/r2v_layout.svg, of n-well, diffusion, tap, poly and metal 3, is drawn from the built GDS by ``make picture`` (doc/layout_picture.py).
 
-.. list-table:: Areas from ``signoff run signoff/r2v.toml``, with every cell passing drc, lvs and pex, before and after the well groups
+.. list-table:: Areas from ``make`` (signoff run signoff/r2v.toml), every cell passing drc, lvs and pex
    :header-rows: 1
 
-   * - Cell
-     - Area before (um2)
-     - Area after (um2)
-     - Boxes of the primitives and groups after (um2)
+   * - Cell or part
+     - Area (um2)
    * - r2v_conveyor
-     - 5292.8
-     - 3288.6
-     - 2422.6
+     - 3018.5
    * - r2v_comparator
-     - 726.71
      - 364.55
-     - 308.2
    * - r2v_buffer
-     - 914.07
      - 618.08
-     - 338.5
    * - r2v
-     - 9074.1
-     - 8101.7
-     - 3069.3
+     - 4633.5
+   * - in r2v: the conveyor's NMOS group, PMOS group, M2 and M5
+     - 1386.7, 878.1, 181.9, 181.9
+   * - in r2v: the comparator and buffer NMOS group, M8, PMOS group
+     - 363.0, 112.2, 517.4
 
-The area row of the specification (3000 um2) is not met. The parts of r2v take 3069.3 um2 as boxes with their rings, trunks and lines before any space between them, and the tiers leave most of the comparator's and buffer's small primitives alone in a tier. One NMOS and one PMOS group for the whole block, with the own-well cascodes side by side, are needed (ARETE architecture, Floorplan).
+The area row of the specification (3000 um2) is not met. The parts take 3621 um2 as boxes with their rings, trunks and lines, and the rest is the space between the rows of the column, the 2 um between n-wells and the parts that are narrower than the block. Three floorplans were built, each passing drc, lvs, pex and the ring check.
+
+.. list-table:: Floorplans of r2v (read figures of ``signoff run`` on the extracted r2v; times in ns, V_mtj in mV)
+   :header-rows: 1
+
+   * - Floorplan
+     - Area (um2)
+     - Wire on N1, N2 to N4 (fF)
+     - Slowest delay, 20 samples at tt
+     - Highest V_mtj, 1 kohm, 20 samples at tt
+   * - every primitive in its own ring, in tiers of two with a channel on each side (with M30)
+     - 8447.3
+     - 31.6, 23.1 to 34.3
+     - 9.85
+     - 104.91
+   * - one NMOS group and one PMOS group for the whole block, with M2, M5 and M8 between them
+     - 4102.3
+     - 42.4, 40.2 to 47.0
+     - 12.01
+     - 131.03
+   * - the conveyor's groups, then the comparator and buffer as two groups round M8 (built)
+     - 4633.5
+     - 32.7, 28.9 to 36.8
+     - 9.79
+     - 104.63
+
+In the second floorplan the nets of the comparator and buffer ran on lines across the whole 39.5 um of the groups and on trunks past the cascodes, so the delay and the clamp rows failed (``signoff sim signoff/r2v.toml read`` on that layout). The built floorplan keeps the lines of N1 to N4 to the 30 to 34 um of the comparator's groups.
+
+``python -m arete.parasitics build/extracted/r2v.spice``, which ``make`` runs on ``signoff extract``, reads the parasitics of the budget from the extracted r2v. It sums every capacitor between a piece of the net and another net. Its tests include a hand sum of a small extracted netlist.
+
+.. list-table:: Parasitic budget (``make``)
+   :header-rows: 1
+
+   * - Parasitic
+     - First layout, in tiers
+     - Built floorplan
+     - Budget
+   * - wire on N1
+     - 29.5 fF
+     - 32.7 fF
+     - 15 fF
+   * - wire on each of N2, N3, N4
+     - 52 to 70 fF
+     - 28.9, 31.0, 36.8 fF
+     - 15 fF
+   * - coupling N1 to N2
+     - 7.3 fF
+     - 1.5 fF
+     - 1 fF
+
+All three are over budget. N1's largest parts are 8.8 fF to P7, the drain of M8 and its well in the row between the groups, 8.4 fF to VSS and 6.0 fF to VDD, which come from the lines beside it, and 3.2 fF to PCASC. N2 couples 8.9 fF to N3, and N4 9.4 fF to MCLK, along the lines that run side by side. Holding N1 to 15 fF needs the comparator's drain M9 and the buffer's first stage next to M8, with N1 on a short metal 1 strap, which this library's rows of tracks and lines do not yet draw.
 
 PCASC capacitor
 ---------------
@@ -531,9 +575,9 @@ The fixes were therefore also tried on the extracted r2v before M30, with the ne
 
 Any of them removed the dip of that sample. A bias branch of its own for M8 slows both edges, because its node is held by a small diode alone and M8's gate-drain capacitance moves it (Design review, U1). Stiffer bias branches cost power and widen the L = 5 um bias row. The capacitor costs no power and one row of 4 fingers in the PMOS group, so it was chosen.
 
-With M30 drawn, ``make`` (signoff run signoff/r2v.toml on the extracted cells) gave the clamp of the whole circuit within 0.80 mV of the conveyor's own at every corner. Over the 20 samples at tt the extremes were 98.10, 123.08, 87.00 and 104.91 mV for the whole circuit against 97.41, 121.16, 87.61 and 103.71 mV for the conveyor alone (lowest and highest in the 500 ohm state, lowest and highest in the 1 kohm state), so the gap is 1.92 mV at most. The samples of the two cells are drawn independently, so only their extremes are compared.
+With M30 drawn, on the tiered layout of r2v, ``make`` (signoff run signoff/r2v.toml on the extracted cells) gave the clamp of the whole circuit within 0.80 mV of the conveyor's own at every corner. Over the 20 samples at tt the extremes were 98.10, 123.08, 87.00 and 104.91 mV for the whole circuit against 97.41, 121.16, 87.61 and 103.71 mV for the conveyor alone (lowest and highest in the 500 ohm state, lowest and highest in the 1 kohm state), so the gap is 1.92 mV at most. The samples of the two cells are drawn independently, so only their extremes are compared.
 
-.. list-table:: Extracted r2v with M30, clamp of the whole circuit against the 90 to 110 mV design target (``make``)
+.. list-table:: Extracted tiered r2v with M30, clamp of the whole circuit against the 90 to 110 mV design target (``make``)
    :header-rows: 1
 
    * - Corner
@@ -577,12 +621,12 @@ With M30 drawn, ``make`` (signoff run signoff/r2v.toml on the extracted cells) g
      - 0
      - 6.34
 
-Every figure above 110 mV is the highest V_mtj in the 500 ohm state, and it lies in the half of the next R_mtj edge that the window takes in (the window runs to the toggle, the midpoint of the edge). There R_mtj has risen by up to 250 ohm within 0.5 ns, less than the 0.4 to 1.7 ns that the conveyor current takes to settle (Budgets, above), so V_mtj rises with R_mtj at the old current. The conveyor alone shows the same excursion (122.63 mV at ff_hot), and with its windows ending at the start of the edge it stayed within 99.2 to 104.9 mV on the first layout (Current conveyor, Sign-off). The excursion is set by the loop's settling time against the edge rate, not by the comparator. The power at ff_hot is 1.885 mW.
+Every figure above 110 mV is the highest V_mtj in the 500 ohm state, and it lies in the half of the next R_mtj edge that the window takes in (the window runs to the toggle, the midpoint of the edge). There R_mtj has risen by up to 250 ohm within 0.5 ns, less than the 0.4 to 1.7 ns that the conveyor current takes to settle (Budgets, above), so V_mtj rises with R_mtj at the old current. The conveyor alone shows the same excursion (122.63 mV at ff_hot), and with its windows ending at the start of the edge it stayed within 99.2 to 104.9 mV on the first layout (Current conveyor, Sign-off). The excursion is set by the loop's settling time against the edge rate, not by the comparator. The power at ff_hot is 1.885 mW. On the built floorplan, the same comparison gives 0.84 mV at most over the corners (ff_hot), and 1.29 mV at most between the extremes over the 20 samples at tt (122.43 against 121.14 mV, highest V_mtj in the 500 ohm state).
 
 Mismatch at the other corners
 -----------------------------
 
-Signoff runs the samples of the locked rows at tt only. With M30 in place, the read bench was run outside CI with 20 samples at each of the six other corners (``signoff sim signoff/r2v.toml read --corner CORNER --samples 20 -j 6``, 120 runs on the extracted r2v). Figures in mV and ns are the worst of the 20 samples, with the number of failing samples in parentheses.
+Signoff runs the samples of the locked rows at tt only. With M30 in place, on the tiered layout, the read bench was run outside CI with 20 samples at each of the six other corners (``signoff sim signoff/r2v.toml read --corner CORNER --samples 20 -j 6``, 120 runs on the extracted r2v). Figures in mV and ns are the worst of the 20 samples, with the number of failing samples in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -630,7 +674,7 @@ Signoff runs the samples of the locked rows at tt only. With M30 in place, the r
      - 6.30
      - 0
 
-Three kinds of failure were found, and each is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml), which stay in signoff/pending with their figures. The R_mtj rise to MCLK fall takes more than 10 ns in 6 samples at ss_hot and 11 at ff_hot. N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and 30.4 fF of wire, and the mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV where the slow MCLK edge comes inside the window (the fall 10.35 ns after the R_mtj rise in ff_hot sample 2) and in the half R_mtj edge at the end of the window. At ff_cold sample 9, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
+Three kinds of failure were found, and each is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the 1 kohm maximum at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) pass, and the four others fail and stay in signoff/pending with their figures: the highest V_mtj in the 500 ohm state 125.60 mV at ss_hot (1 sample) and 127.06 mV at ff_hot (4), and the R_mtj rise to MCLK fall 10.60 ns at ss_hot (4) and 11.40 ns at ff_hot (11). The R_mtj rise to MCLK fall takes more than 10 ns in 6 samples at ss_hot and 11 at ff_hot. N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and 30.4 fF of wire, and the mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV where the slow MCLK edge comes inside the window (the fall 10.35 ns after the R_mtj rise in ff_hot sample 2) and in the half R_mtj edge at the end of the window. At ff_cold sample 9, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
 
 One mend was tried on the extracted netlists of the failing samples: M15, M16, M9 and M10 at L = 1 um with 5 um fingers, the same W/L with four times the gate area. It removed the oscillation at ff_cold sample 9, brought the highest V_mtj under 125 mV in ff_hot samples 1, 2 and 18 and ss_hot sample 18, and shortened the R_mtj rise to MCLK fall of ff_hot sample 18 from 11.30 to 10.20 ns. It also lengthened the R_mtj fall to MCLK rise without mismatch from 7.23 to 9.39 ns at ss_hot and from 5.99 to 8.16 ns at tt, so it was not taken. The margin of the delay depends on the N1 wire, which the compact floorplan holds to 15 fF (ARETE architecture, Floorplan), and the mirror is to be enlarged together with it.
 
@@ -664,7 +708,7 @@ With 0.2 ns steps and the default tolerances, the MCLK edges of the first extrac
 Extracted read figures
 ----------------------
 
-The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v in a ``.ci/run`` on a fresh clone, with the well groups of the conveyor and the matched sink stacks of the comparator (Layout, above), beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
+The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v in ``make``, with the built floorplan and M30 (Layout, above), beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
 
 .. list-table:: Extracted r2v at every corner, schematic in parentheses
    :header-rows: 1
@@ -678,61 +722,61 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - MCLK fall
      - Power
    * - tt
-     - 101.38 to 119.06 (101.25 to 118.04)
-     - 90.98 to 101.41 (91.10 to 101.64)
-     - 8.10 (4.66)
-     - 6.06 (4.22)
-     - 0.559 (0.382)
-     - 0.393 (0.287)
-     - 1.672 (1.657)
+     - 100.90 to 118.52 (101.57 to 117.97)
+     - 90.75 to 101.17 (91.09 to 101.50)
+     - 8.38 (4.49)
+     - 6.19 (3.89)
+     - 0.537 (0.382)
+     - 0.420 (0.287)
+     - 1.672 (1.653)
    * - ss_cold
-     - 100.53 to 116.07 (100.39 to 114.87)
-     - 91.35 to 100.74 (91.67 to 101.01)
-     - 7.53 (4.16)
-     - 5.66 (3.93)
-     - 0.571 (0.393)
-     - 0.380 (0.276)
-     - 1.486 (1.474)
+     - 100.06 to 115.55 (100.74 to 114.76)
+     - 91.12 to 100.51 (91.67 to 100.87)
+     - 7.83 (4.03)
+     - 5.83 (3.57)
+     - 0.551 (0.393)
+     - 0.406 (0.276)
+     - 1.486 (1.472)
    * - ss_hot
-     - 101.47 to 121.89 (101.17 to 121.47)
-     - 89.99 to 101.53 (89.79 to 101.78)
-     - 9.14 (5.47)
-     - 7.37 (5.22)
-     - 0.733 (0.533)
-     - 0.532 (0.405)
-     - 1.496 (1.484)
+     - 101.00 to 121.37 (101.70 to 121.45)
+     - 89.74 to 101.27 (89.78 to 101.68)
+     - 9.35 (5.17)
+     - 7.52 (4.68)
+     - 0.719 (0.533)
+     - 0.561 (0.404)
+     - 1.494 (1.480)
    * - ff_cold
-     - 101.46 to 116.60 (101.47 to 115.22)
-     - 92.12 to 101.42 (92.51 to 101.66)
-     - 7.55 (4.22)
-     - 5.31 (3.63)
-     - 0.448 (0.285)
-     - 0.319 (0.226)
-     - 1.872 (1.849)
+     - 100.98 to 116.05 (101.61 to 115.08)
+     - 91.88 to 101.17 (92.51 to 101.48)
+     - 7.92 (4.13)
+     - 5.41 (3.43)
+     - 0.431 (0.285)
+     - 0.342 (0.226)
+     - 1.872 (1.845)
    * - ff_hot
-     - 103.01 to 123.32 (102.69 to 122.66)
-     - 91.02 to 102.66 (90.93 to 102.91)
-     - 9.67 (5.93)
-     - 6.91 (4.80)
-     - 0.583 (0.400)
-     - 0.437 (0.325)
-     - 1.886 (1.869)
+     - 102.51 to 122.76 (103.17 to 122.63)
+     - 90.81 to 103.19 (90.92 to 102.73)
+     - 9.90 (5.59)
+     - 7.01 (4.47)
+     - 0.558 (0.397)
+     - 0.463 (0.325)
+     - 1.886 (1.856)
    * - sf_cold
-     - 100.57 to 115.86 (100.58 to 114.59)
-     - 91.34 to 100.68 (91.73 to 100.88)
-     - 7.51 (4.17)
-     - 5.28 (3.67)
-     - 0.571 (0.391)
-     - 0.353 (0.253)
-     - 1.492 (1.478)
+     - 100.09 to 115.33 (100.77 to 114.48)
+     - 91.10 to 100.44 (91.73 to 100.78)
+     - 7.80 (4.04)
+     - 5.42 (3.36)
+     - 0.547 (0.391)
+     - 0.378 (0.252)
+     - 1.492 (1.476)
    * - fs_cold
-     - 100.84 to 116.33 (100.72 to 115.06)
-     - 91.72 to 101.09 (91.98 to 101.36)
-     - 7.22 (4.05)
-     - 5.47 (3.77)
-     - 0.513 (0.344)
-     - 0.378 (0.275)
-     - 1.497 (1.487)
+     - 100.37 to 115.81 (101.02 to 114.94)
+     - 91.49 to 100.86 (91.99 to 101.16)
+     - 7.50 (3.92)
+     - 5.63 (3.50)
+     - 0.490 (0.344)
+     - 0.405 (0.275)
+     - 1.497 (1.484)
    * - limit
      - 75 to 125
      - 75 to 125
@@ -749,39 +793,39 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - Least
      - Greatest
    * - V_mtj 500 ohm, lowest and highest
-     - 96.45 (97.90)
-     - 124.18 (124.57)
+     - 97.17 (98.48)
+     - 122.43 (124.49)
    * - V_mtj 1 kohm, lowest and highest
-     - 86.05 (88.26)
-     - 105.90 (107.61)
+     - 87.34 (88.25)
+     - 104.63 (107.48)
    * - R_mtj rise to MCLK fall
-     - 6.85 (3.85)
-     - 9.81 (5.65)
+     - 6.86 (4.13)
+     - 9.79 (5.52)
    * - R_mtj fall to MCLK rise
-     - 5.51 (3.68)
-     - 6.98 (4.64)
+     - 5.53 (3.32)
+     - 7.29 (4.28)
    * - MCLK rise
-     - 0.554 (0.381)
-     - 0.560 (0.385)
+     - 0.536 (0.380)
+     - 0.542 (0.383)
    * - MCLK fall
-     - 0.391 (0.286)
-     - 0.394 (0.288)
+     - 0.418 (0.286)
+     - 0.422 (0.288)
    * - power
-     - 1.582 (1.594)
-     - 1.771 (1.768)
+     - 1.611 (1.591)
+     - 1.730 (1.768)
 
-Every read row of the specification passes. The narrowest are the slowest delay, 9.81 ns against 10 ns (R_mtj rise to MCLK fall, tt sample 13), and the highest V_mtj in the 500 ohm state, 124.18 mV against 125 mV (tt sample 10). The latter lies in the half of the next R_mtj edge that the window takes in, as the conveyor alone shows (Current conveyor, Sign-off).
+Every read row of the specification passes at tt, at every corner and over the samples at tt. The narrowest are the slowest delay without mismatch, 9.90 ns against 10 ns (R_mtj rise to MCLK fall, ff_hot), and over the samples 9.79 ns (tt sample 12). The own rows of mismatch at ss_hot and ff_hot fail (Mismatch at the other corners, below).
 
-The first layout of r2v, with every primitive in its own ring in tiers of two, gave 9.85 ns for the slowest delay and 74.46 mV for the lowest V_mtj in the 1 kohm state over the samples at tt (3 of 20 under 75 mV, so that row failed), 76.31 mV at ff_hot and 79.74 mV at tt without mismatch (.ci/run of the read bench before the well groups). There V_mtj dipped at the start of the 1 kohm window as MCLK fell. In a probe run of that layout at tt (the signoff deck with added measures), N1 crossed VDD/2 at 55.8 ns and MCLK at 58.1 ns, 8.1 ns after the R_mtj rise. V_mtj was 100.7 mV at 57 ns, 75.0 mV at 59 ns, 79.7 mV where the window opens at 60 ns and 99.2 mV at 65 ns. NGATE was 56 mV below its settled 1.056 V at 59 ns, PGATE 0.11 V above its settled 2.24 V at 58 ns, and PCASC 1.56 V at 60 ns against 1.85 V settled. The design review traced the dip to the drain of M8 pulling PCASC when N1 falls (Design review, T4). With the present layout, in which N1 and the buffer nets no longer run under the whole block, the lowest V_mtj in the 1 kohm state is 89.99 mV (ss_hot) without mismatch, against 89.80 mV for the conveyor alone at the same corner, so the dip is gone at the corners. Over the samples at tt it is 86.05 mV, against 88.78 mV for the conveyor alone. These runs do not separate M8's coupling from that of the wires.
+The first layout of r2v, with every primitive in its own ring in tiers of two, gave 9.85 ns for the slowest delay and 74.46 mV for the lowest V_mtj in the 1 kohm state over the samples at tt (3 of 20 under 75 mV, so that row failed), 76.31 mV at ff_hot and 79.74 mV at tt without mismatch (.ci/run of the read bench before the well groups). There V_mtj dipped at the start of the 1 kohm window as MCLK fell. In a probe run of that layout at tt (the signoff deck with added measures), N1 crossed VDD/2 at 55.8 ns and MCLK at 58.1 ns, 8.1 ns after the R_mtj rise. V_mtj was 100.7 mV at 57 ns, 75.0 mV at 59 ns, 79.7 mV where the window opens at 60 ns and 99.2 mV at 65 ns. NGATE was 56 mV below its settled 1.056 V at 59 ns, PGATE 0.11 V above its settled 2.24 V at 58 ns, and PCASC 1.56 V at 60 ns against 1.85 V settled. The design review traced the dip to the drain of M8 pulling PCASC when N1 falls (Design review, T4). With N1 and the buffer nets no longer under the whole block, and with PCASC held by M30 (PCASC capacitor, below), the lowest V_mtj in the 1 kohm state is 89.74 mV (ss_hot) without mismatch and 87.34 mV over the samples at tt on the built floorplan.
 
-The delays are 3 to 4 ns longer than on the schematic. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 (30.4 fF at tt, with 8.5 fF to P7 and 6.0 fF to MCLK) and on N2 to N4 (22.0 to 33.0 fF) takes the rest, which the compact floorplan is to hold to its budget (ARETE architecture, Floorplan). The MCLK edges and the power hold with margin, the power at 1.886 mW at ff_hot against 2.5 mW.
+The delays are 3 to 4.4 ns longer than on the schematic. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 (32.7 fF) and on N2 to N4 (28.9 to 36.8 fF) takes the rest (Layout, above). The MCLK edges and the power hold with margin, the power at 1.886 mW at ff_hot against 2.5 mW.
 
 Undersized M3 fault
 -------------------
 
 tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (50 um in 8 fingers) and leaves M6 at 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so M3 is drawn as two strips of 4 fingers against two of 8 for M6.
 
-The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of the same run, the patched extracted r2v gave 51.42 to 57.04 mV for the lowest V_mtj in the 500 ohm state and 51.94 to 57.59 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught. Before the well groups, undersized_m3_1k could not be judged, because its row failed on the clean design.
+The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of ``make`` on the built floorplan, the patched extracted r2v gave 51.73 to 56.69 mV for the lowest V_mtj in the 500 ohm state and 52.26 to 57.24 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught. Before the well groups, undersized_m3_1k could not be judged, because its row failed on the clean design.
 
 Supply step
 -----------
@@ -790,7 +834,7 @@ The testbench tb_supply holds r2v under the read conditions of tb_read and is th
 
 Thirteen transients of 130 ns in one deck took 77 s on one core at tt, against 13 separate decks or two copies of the circuit in one deck, which would load the extracted netlist 13 times or double it. The bench is tested with stand-ins whose MCLK edges move with the supply by a known number of nanoseconds per volt (tests/test_benches.py): 0.3 and 0.7 ns in both orders, a shift of one sign only, 1.01 and 0.99 ns around the limit, a glitch in three runs, MCLK stuck low and a circuit that ngspice cannot solve. One case, a step down 2 ns after the R_mtj fall at ss_cold on the schematic, is compared with a deck of two copies of r2v, one of them on the stepped supply, whose MCLK crossings are taken in Python. The two agree within 10 ps.
 
-.. list-table:: Shift of every case at ss_hot, the worst corner, on the extracted r2v (ns, ``signoff sim signoff/r2v.toml supply``)
+.. list-table:: Shift of every case at ss_hot, the worst corner, on the extracted r2v (ns, ``make``)
    :header-rows: 1
 
    * - Step
@@ -801,21 +845,21 @@ Thirteen transients of 130 ns in one deck took 77 s on one core at tt, against 1
      - 2 ns after it
      - 5 ns after it
    * - 100 mV down
-     - -0.149
-     - -0.236
-     - -0.138
-     - 0.395
-     - 0.477
-     - 0.140
+     - -0.163
+     - -0.263
+     - -0.193
+     - 0.417
+     - 0.500
+     - 0.176
    * - 100 mV up
-     - 0.147
-     - 0.231
-     - 0.183
-     - -0.384
-     - -0.435
-     - -0.116
+     - 0.164
+     - 0.261
+     - 0.253
+     - -0.401
+     - -0.458
+     - -0.145
 
-.. list-table:: Largest shift at every corner (ns), in every case the step down 2 ns after the R_mtj fall, with 0 edge misses
+.. list-table:: Largest shift at every corner (ns, ``make``), with 0 edge misses
    :header-rows: 1
 
    * - tt
@@ -825,17 +869,17 @@ Thirteen transients of 130 ns in one deck took 77 s on one core at tt, against 1
      - ff_hot
      - sf_cold
      - fs_cold
-   * - 0.375
-     - 0.424
-     - 0.477
-     - 0.310
-     - 0.365
-     - 0.376
-     - 0.403
+   * - 0.389
+     - 0.449
+     - 0.500
+     - 0.321
+     - 0.423
+     - 0.394
+     - 0.422
 
-The schematic study gave 0.262 ns at most at ss_cold, for the same case (Results, above). The extracted r2v gives 0.424 ns there.
+The largest shift comes from a step down 2 ns after the R_mtj fall at every corner but ff_hot, where it comes from a step up 5 ns after the R_mtj rise. The schematic study gave 0.262 ns at most at ss_cold, for the same case (Results, above). The extracted r2v gives 0.449 ns there. On the tiered layout the same bench gave 0.477 ns at most (ss_hot, ``signoff sim signoff/r2v.toml supply``).
 
-The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns, before the first toggle, and held for the rest of the 350 ns read run (``python3 study/supply_low.py``, on signoff's extracted read decks of ``make``). Every run gave six MCLK edges for six toggles.
+The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns, before the first toggle, and held for the rest of the 350 ns read run (``python3 study/supply_low.py``, on signoff's extracted read decks of ``make`` with the tiered layout). Every run gave six MCLK edges for six toggles.
 
 .. list-table:: Reads at 2.9 V, V_mtj in mV and delays in ns
    :header-rows: 1

@@ -56,6 +56,19 @@ def test_the_ring_encloses_every_part(devices):
         assert left.x1 < strip.x0 and strip.x1 < right.x0 and bottom.y1 < strip.y0 and strip.y1 < top.y0
 
 
+def test_three_parts_in_a_row(devices):
+    parts = n_rows(devices)
+    group = primitives.well_group("group", [[parts["m3"], parts["m9"], parts["m10"]]], exports=[])
+    vertical = [strap for strap in group.straps if strap[2] - strap[0] == ring.TAP]
+    assert len(vertical) == 2
+    strips = sorted(diffusions(group.cell), key=lambda r: r.x0)
+    for strap, (before, after) in zip(sorted(vertical), zip(strips, strips[1:])):
+        assert before.x1 < strap[0] and strap[2] < after.x0
+    # the middle part's body tracks reach the ring through a line of the body
+    lines = under_the_ring(group)
+    assert group.tracks["VSS"][0] in lines
+
+
 # records
 
 def test_sizes_and_dummies_follow_each_part(devices):
@@ -97,7 +110,7 @@ def test_exported_nets_get_a_line_each(devices):
 
 @pytest.mark.parametrize("rows, message", [
     ([], "has no parts"),
-    ([["m3", "m9", "m10"]], "one or two parts"),
+    ([["m3"], []], "holds no part"),
 ])
 def test_bad_rows_fail(devices, rows, message):
     parts = n_rows(devices)

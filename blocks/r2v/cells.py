@@ -4,7 +4,6 @@ import re
 
 from arete import primitives
 from arete.block import Block
-from arete.tiers import packed
 from arete.devices import Device, ParameterError
 from arete.netlist import flatten, read, read_all
 
@@ -54,12 +53,8 @@ def single_part(schematic, name, cell_name, net=same, prefix=""):
                                       instance.finger_um)
 
 
-def single(schematic, name, cell_name, net=same, prefix=""):
-    return primitives.Primitive.of(single_part(schematic, name, cell_name, net, prefix))
-
-
-def conveyor_parts(schematic, net=same, prefix=""):
-    """The conveyor as one NMOS group on VSS, one PMOS group on VDD and the two own-well cascodes."""
+def conveyor_pieces(schematic, net=same, prefix=""):
+    """The conveyor's rows by name, before any ring, and its two own-well cascodes."""
     get = lambda name: device(schematic.device(name), net, prefix)
     one = lambda name, cell_name: single_part(schematic, name, cell_name, net, prefix)
 
@@ -90,13 +85,20 @@ def conveyor_parts(schematic, net=same, prefix=""):
     bias = primitives.matched_mirror_part("conveyor_nbias", "n", get("M21"), [get("M18")],
                                           {prefix + "M21": count, prefix + "M18": count}, length, finger,
                                           net("VSS"))
+    pieces = {"clamp": clamp, "drain_cascode": drain_cascode, "bias": bias, "mirror": mirror}
+    for name in ("M17", "M22", "M23", "M24", "M25", "M30"):
+        pieces[name] = one(name, f"conveyor_{name.lower()}")
+    return pieces, [cascode_sense, cascode_replica]
 
+
+def conveyor_parts(schematic, net=same, prefix=""):
+    """The conveyor as one NMOS group on VSS, one PMOS group on VDD and the two own-well cascodes side by side."""
+    piece, wells = conveyor_pieces(schematic, net, prefix)
     nmos = primitives.well_group("conveyor_nmos", [
-        [clamp, drain_cascode], [bias, one("M25", "conveyor_m25")], [one("M23", "conveyor_m23")]])
+        [piece["clamp"], piece["drain_cascode"]], [piece["bias"], piece["M25"]], [piece["M23"]]])
     pmos = primitives.well_group("conveyor_pmos", [
-        [mirror, one("M22", "conveyor_m22")], [one("M24", "conveyor_m24")],
-        [one("M30", "conveyor_m30"), one("M17", "conveyor_m17")]])
-    return [nmos], [pmos, (cascode_sense, cascode_replica)]
+        [piece["mirror"], piece["M22"]], [piece["M24"]], [piece["M30"], piece["M17"]]])
+    return [nmos], [pmos, tuple(wells)]
 
 
 def r2v_conveyor(netlists=NETLISTS):
@@ -118,39 +120,50 @@ def instances_of(schematic, device):
     return names
 
 
-def row_of(schematic, device_name, cell_name, net=same, prefix=""):
-    """One device in its own ring: a finger row, or an interdigitated row of its instances."""
+def row_part(schematic, device_name, cell_name, net=same, prefix=""):
+    """One device: a finger row, or an interdigitated row of its instances."""
     names = instances_of(schematic, device_name)
     if len(names) == 1:
-        return single(schematic, names[0], cell_name, net, prefix)
+        return single_part(schematic, names[0], cell_name, net, prefix)
     length, finger, count = same_size(schematic, names)
     first = schematic.device(names[0])
     letters = [letter for letter in "ABCEFGHIJK"][:len(names)]
     devices = {letter: device(schematic.device(name), net, prefix) for letter, name in zip(letters, names)}
-    return primitives.interdigitated_array(cell_name, first.kind, devices, {letter: count for letter in letters},
-                                           length, finger, net(first.b))
+    return primitives.interdigitated_array_part(cell_name, first.kind, devices,
+                                                {letter: count for letter in letters}, length, finger, net(first.b))
 
 
-def comparator_parts(schematic, net=same, prefix=""):
+def comparator_pieces(schematic, net=same, prefix=""):
+    """The comparator's rows by name, before any ring, and M8 in its own well."""
     get = lambda name: device(schematic.device(name), net, prefix)
 
     # sink of I_th: the stacks M16 under M15 and M10 under M9 matched in one strip
     length, finger, count = same_size(schematic, ["M15", "M16", "M9", "M10"])
-    sink = primitives.cascode_stack("comparator_sink", get("M16"), get("M15"), count, length, finger,
-                                    matched=(get("M10"), get("M9")))
-    nmos = [sink]
-    copy = row_of(schematic, "M7", "comparator_m7", net, prefix)
-    cascode = row_of(schematic, "M8", "comparator_m8", net, prefix)
-    return nmos, [copy, cascode]
+    sink = primitives.cascode_stack_part("comparator_sink", get("M16"), get("M15"), count, length, finger,
+                                         matched=(get("M10"), get("M9")))
+    copy = row_part(schematic, "M7", "comparator_m7", net, prefix)
+    cascode = primitives.Primitive.of(row_part(schematic, "M8", "comparator_m8", net, prefix))
+    return {"sink": sink, "M7": copy}, [cascode]
+
+
+def comparator_parts(schematic, net=same, prefix=""):
+    piece, wells = comparator_pieces(schematic, net, prefix)
+    return [primitives.Primitive.of(piece["sink"])], [primitives.Primitive.of(piece["M7"])] + wells
+
+
+def buffer_pieces(schematic, net=same, prefix=""):
+    """Every buffer device as a finger row, before any ring, by instance name."""
+    pieces = {}
+    for name in sorted(schematic.instances, key=lambda name: int(re.sub(r"\D", "", name) or 0)):
+        if not name.startswith("MD"):
+            pieces[name] = single_part(schematic, name, f"buffer_{name.lower()}", net, prefix)
+    return pieces, []
 
 
 def buffer_parts(schematic, net=same, prefix=""):
     nmos, pmos = [], []
-    for name in sorted(schematic.instances, key=lambda name: int(re.sub(r"\D", "", name) or 0)):
-        if name.startswith("MD"):
-            continue
-        part = single(schematic, name, f"buffer_{name.lower()}", net, prefix)
-        (nmos if schematic.device(name).kind == "n" else pmos).append(part)
+    for piece in buffer_pieces(schematic, net, prefix)[0].values():
+        (nmos if piece.kind == "n" else pmos).append(primitives.Primitive.of(piece))
     return nmos, pmos
 
 
@@ -166,35 +179,62 @@ def r2v_buffer(netlists=NETLISTS):
     return Block("r2v_buffer", nmos + pmos, BUFFER_PORTS), schematic
 
 
-PARTS = {"r2v_conveyor": conveyor_parts, "r2v_comparator": comparator_parts, "r2v_buffer": buffer_parts}
-
+PIECES = {"r2v_comparator": comparator_pieces, "r2v_buffer": buffer_pieces}
 
 def flat(entries):
     return [part for entry in entries for part in (entry if isinstance(entry, tuple) else (entry,))]
 
 
+# the comparator and buffer rows of r2v, by the children's piece names
+R2V_NMOS = [[("r2v_comparator", "sink"), ("r2v_buffer", "M12"), ("r2v_buffer", "M27"), ("r2v_buffer", "M29"),
+             ("r2v_buffer", "M14")]]
+R2V_PMOS = [[("r2v_comparator", "M7"), ("r2v_buffer", "M11"), ("r2v_buffer", "M26"), ("r2v_buffer", "M28"),
+             ("r2v_buffer", "M13")]]
+
+# N1 lies next to the ring and the supply line, so that no buffer net runs beside it
+R2V_LINES = ["N1", "VSS", "VDD", "x3_N2", "x3_N3", "x3_N4", "MCLK"]
+
+
 def r2v(netlists=NETLISTS):
-    """The read circuit: the parts of its children in tiers of two, NMOS below and PMOS above."""
+    """The read circuit: the conveyor's groups, then the comparator and buffer as two small groups around M8.
+
+    The comparator's NMOS group offers its nets on lines above its ring and
+    the PMOS group on lines below it, so N1 to N4 cross only the row of M8.
+    """
     cells = read_all(f"{netlists}/r2v.spice")
     if "r2v" not in cells:
         raise ParameterError(f"{netlists}/r2v.spice has no subcircuit r2v")
     top = cells["r2v"]
-    nmos, pmos, right = [], [], []
+    pieces, wells, conveyor = {}, [], None
     for child in top.children.values():
-        if child.cell not in PARTS:
+        if child.cell not in PIECES and child.cell != "r2v_conveyor":
             raise ParameterError(f"r2v: no layout for {child.cell}")
         inner = cells[child.cell]
         nets = dict(zip(inner.ports, child.nets))
         prefix = f"x{child.name}_"
-        low, high = PARTS[child.cell](inner, lambda name, nets=nets, prefix=prefix: nets.get(name, prefix + name),
-                                      prefix)
-        low, high = flat(low), flat(high)
-        nmos += low
-        pmos += high
-        # the comparator and buffer keep to the right channel, so that N1 to N4 need no line under the block
-        if child.cell != "r2v_conveyor":
-            right += low + high
-    return packed("r2v", [nmos, pmos], R2V_PORTS, right), flatten(cells, "r2v")
+        net = lambda name, nets=nets, prefix=prefix: nets.get(name, prefix + name)
+        if child.cell == "r2v_conveyor":
+            conveyor = conveyor_parts(inner, net, prefix)
+            continue
+        found, own = PIECES[child.cell](inner, net, prefix)
+        pieces.update({(child.cell, name): piece for name, piece in found.items()})
+        wells += own
+    placed = {key for row in R2V_NMOS + R2V_PMOS for key in row}
+    if conveyor is None or placed != set(pieces):
+        raise ParameterError(f"r2v: the floorplan places the conveyor and {sorted(placed)}, the schematic has "
+                             f"{sorted(pieces)}")
+
+    rows = lambda plan: [[pieces[key] for key in row] for row in plan]
+    nets = lambda parts: {net for part in parts for net in part.array.tracks}
+    nmos_nets = nets(pieces[key] for row in R2V_NMOS for key in row)
+    pmos_nets = nets(pieces[key] for row in R2V_PMOS for key in row)
+    outside = {net for part in flat(conveyor[0] + conveyor[1]) + wells for net in part.tracks}
+    body = {pieces[key].body for key in pieces}
+    nmos = primitives.well_group("r2v_sense_nmos", rows(R2V_NMOS), exports=nmos_nets & (pmos_nets | outside | body),
+                                 lines_above=True, line_order=R2V_LINES)
+    pmos = primitives.well_group("r2v_sense_pmos", rows(R2V_PMOS), exports=pmos_nets & (nmos_nets | outside | body),
+                                 line_order=R2V_LINES)
+    return Block("r2v", conveyor[0] + conveyor[1] + [nmos] + wells + [pmos], R2V_PORTS), flatten(cells, "r2v")
 
 
 BUILDERS = {
