@@ -451,6 +451,68 @@ The area row of the specification (3000 um2) is not met. The parts take 3621 um2
      - 9.79
      - 104.63
 
+.. list-table:: Before and after the built floorplan, without mismatch: the tiered r2v with M30 (.ci/run before this floorplan) / the built floorplan (``make``); times in ns, V_mtj in mV, power in mW
+   :header-rows: 1
+
+   * - Corner
+     - R_mtj rise to MCLK fall
+     - R_mtj fall to MCLK rise
+     - Lowest V_mtj, 1 kohm
+     - Highest V_mtj, 500 ohm
+     - MCLK rise
+     - Power
+   * - tt
+     - 8.10 / 8.38
+     - 5.99 / 6.19
+     - 90.96 / 90.75
+     - 119.08 / 118.52
+     - 0.560 / 0.537
+     - 1.672 / 1.672
+   * - ss_cold
+     - 7.56 / 7.83
+     - 5.59 / 5.83
+     - 91.34 / 91.12
+     - 116.08 / 115.55
+     - 0.572 / 0.551
+     - 1.487 / 1.486
+   * - ss_hot
+     - 9.05 / 9.35
+     - 7.23 / 7.52
+     - 89.91 / 89.74
+     - 121.96 / 121.37
+     - 0.736 / 0.719
+     - 1.494 / 1.494
+   * - ff_cold
+     - 7.62 / 7.92
+     - 5.27 / 5.41
+     - 92.11 / 91.88
+     - 116.60 / 116.05
+     - 0.447 / 0.431
+     - 1.874 / 1.872
+   * - ff_hot
+     - 9.50 / 9.90
+     - 6.84 / 7.01
+     - 91.00 / 90.81
+     - 123.38 / 122.76
+     - 0.581 / 0.558
+     - 1.885 / 1.886
+   * - sf_cold
+     - 7.55 / 7.80
+     - 5.21 / 5.42
+     - 91.32 / 91.10
+     - 115.87 / 115.33
+     - 0.569 / 0.547
+     - 1.493 / 1.492
+   * - fs_cold
+     - 7.24 / 7.50
+     - 5.41 / 5.63
+     - 91.71 / 91.49
+     - 116.34 / 115.81
+     - 0.514 / 0.490
+     - 1.498 / 1.497
+
+The built floorplan is 0.14 to 0.40 ns slower than the tiered one at every corner, and its clamp lies within 0.6 mV of the tiered one's.
+
 In the second floorplan the nets of the comparator and buffer ran on lines across the whole 39.5 um of the groups and on trunks past the cascodes, so the delay and the clamp rows failed (``signoff sim signoff/r2v.toml read`` on that layout). The built floorplan keeps the lines of N1 to N4 to the 30 to 34 um of the comparator's groups.
 
 ``python -m arete.parasitics build/extracted/r2v.spice``, which ``make`` runs on ``signoff extract``, reads the parasitics of the budget from the extracted r2v. It sums every capacitor between a piece of the net and another net. Its tests include a hand sum of a small extracted netlist.
