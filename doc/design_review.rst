@@ -56,7 +56,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - The CI budget leaves out the supply cases, the stretch benches and the fault.
      - minor
      - Every bench goes into the budget with its run count and time. One short conveyor run on the extracted cell and the whole CI run are timed in the conveyor's landing.
-     - One clamp run on the extracted conveyor takes 12.3 s and one start-up run 16.6 s on one core, so the conveyor rows (27 clamp runs and 7 start-up runs) cost about 450 core-seconds, and .ci/run took 150 s on eight cores (Current conveyor, Sign-off). The read bench adds 27 runs of 12.2 to 13.5 s and the fault 20 more after its rebuild (Read circuit, Sign-off time). planned: the supply bench
+     - One clamp run on the extracted conveyor takes 12.3 s and one start-up run 16.6 s on one core, so the conveyor rows (27 clamp runs and 7 start-up runs) cost about 450 core-seconds, and .ci/run took 150 s on eight cores (Current conveyor, Sign-off). The table in Read circuit, Sign-off time gives every bench with its run count and time per run from the CI run of 23 December 2026 on commit 715b90f: read 87 runs of 13.2 s at tt, supply 7 runs of 73.4 s, the two faults 40 read runs after their rebuilds, 1615 s for the whole .ci/run on two cores. The stretch benches (noise, freq) are not built and not in the budget.
    * - R10
      - A PMOS of 125 um has no model in the kit's ngspice library, and a sizing test of W/L alone would not see it.
      - minor
@@ -110,7 +110,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - T7
      - M14 at 20 um in 4 fingers stops under signoff's model set with "Pclm = -0.576224 is not positive", so any schematic-level run of the read circuit is void.
      - minor
-     - M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck), which signoff leaves on. The bench tests and the kit parameter sweeps no longer turn it off, and the schematic study keeps its own netlists and settings as recorded.
+     - M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck). The .spiceinit that signoff writes for its own runs sets ng_nomodcheck too (seen in the CI run of 23 December 2026 and under ``signoff sim --schematic``), and with it the copy with M14 at 20 um in 4 fingers runs without a message, so the finding's stop under signoff was not reproduced and the model check is the project's own. The bench tests and the kit parameter sweeps no longer turn it off, and the schematic study keeps its own netlists and settings as recorded.
      - tests/test_models.py, an operating point of every netlisted schematic at all seven corners under the combined models without ng_nomodcheck, beside a copy with M14 back at 20 um in 4 fingers that must stop with the Pclm message; test_read_on_the_schematic in tests/test_benches.py, the read bench on the schematic at tt
    * - U1
      - A second wide-swing bias branch for M8 alone (M30 and M31 like M17 and M18, on PCASC8) slows both MCLK edges at all seven corners, by 0.14 to 0.37 ns on the fall and 0.43 to 0.76 ns on the rise, and in every one of 20 samples at tt (worst fall 8.97 against 8.53 ns on the reviewer's schematic). PCASC8 is held only by a small diode, and M8's gate-drain capacitance moves it (1.427 V against 1.664 V at tt as N1 swings). Added to the extracted worst sample of 9.81 ns, that would be about 10.2 ns.
@@ -120,8 +120,8 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - U2
      - With a large capacitor on a weak bias node, the delay depends on history: with 0.6 pF on PCASC8 the first and second falling edges of one run differed by 0.11 to 0.19 ns, because the node does not settle within 50 ns, so a periodic bench under-reports the worst case.
      - minor
-     - Covered in part. M30 is 100 fF on PCASC, which already carries about 120 fF of wire and is held by M17. The read bench starts from the operating point in the 500 ohm state, so its first R_mtj rise follows a state held for good. In ``make`` with M30, the first rise gave a delay within 14 ps of the two later ones at tt, ss_hot, ff_hot and tt sample 18. No case holds the 1 kohm state for long before an R_mtj fall.
-     - the per-toggle delays that the read bench prints in its log; the long 1 kohm case is not covered
+     - Measured, no history found. M30 is 100 fF on PCASC, which already carries about 120 fF of wire and is held by M17. The read bench starts from the operating point in the 500 ohm state, so its first R_mtj rise follows a state held for good. In ``make`` with M30, the first rise gave a delay within 14 ps of the two later ones at tt, ss_hot, ff_hot and tt sample 18. With the R_mtj pattern turned over, so that the first R_mtj fall follows the 1 kohm state held for good, the first MCLK rise came within 5 ps of the two later ones at tt, ss_hot and ff_hot and in the slowest samples tt 12, ss_hot 14 and ff_hot 14 on the built floorplan.
+     - the per-toggle delays that the read bench prints in its log; ``python3 study/long_hold.py`` on signoff's read decks of the CI run of 23 December 2026 (Read circuit, Long 1 kohm hold); its measurement is tested in tests/test_study.py against MCLK crossings known by construction. It is a study outside CI, not a gate
    * - U3
      - The cascode bias follows the R_mtj state, because M22 takes its gate from PGATE: NCASC moves between 1.55 and 1.38 V and PCASC between 1.66 and 1.83 V at tt, and with the conveyor alone PCASC is still 82 mV short of settled 10 ns after the R_mtj rise. Part of the PCASC move is the conveyor's own settling, not M8.
      - minor
@@ -135,7 +135,7 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - U5
      - M17 drawn at 6.4 um in 4 fingers, as the four-times-stiffer PCASC variant needs, stops under signoff's models with "Dsub = -0.0809 is negative" at tt, ss, ff, sf and fs.
      - minor
-     - That variant is not built. The project's study had run it with the model check off, which its table now says. Every netlisted schematic is run with the check on in tests/test_models.py.
+     - That variant is not built. The project's study had run it with the model check off, which its table now says. Every netlisted schematic is run with the check on in tests/test_models.py. Signoff's own runs set ng_nomodcheck, so the stop is seen with the check on, not under signoff as such.
      - tests/test_models.py; Read circuit, PCASC capacitor
    * - U6
      - Making NCASC a port on a routed high-impedance node adds load and coupling: 2 fF from N1 to NCASC adds 0.08 ns at tt.

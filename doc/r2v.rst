@@ -47,7 +47,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the study netlists study/r2v/r2v_comparator.spice and study/r2v/r2v_buffer.spice, except M14. The study drew M14 at 20 um in 4 fingers, which the kit's combined models refuse at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters, as it does under signoff. Its run had that check turned off. M14 is therefore 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the study netlists study/r2v/r2v_comparator.spice and study/r2v/r2v_buffer.spice, except M14. The study drew M14 at 20 um in 4 fingers, which the kit's combined models refuse at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters. Its run had that check turned off, and so do signoff's own runs: the .spiceinit that ``signoff run`` and ``signoff sim`` write (build/signoff/r2v/spice/.spiceinit in the CI run of this page, and the same under ``--schematic``) sets ng_nomodcheck, and with that setting an operating point of the buffer with M14 at 20 um in 4 fingers runs without a message at tt. The model check is therefore the project's own: tests/test_models.py runs every netlisted schematic with it on. M14 is therefore 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
 
 .. list-table::
    :header-rows: 1
@@ -539,6 +539,8 @@ In the second floorplan the nets of the comparator and buffer ran on lines acros
 
 All three are over budget. N1's largest parts are 8.8 fF to P7, the drain of M8 and its well in the row between the groups, 8.4 fF to VSS and 6.0 fF to VDD, which come from the lines beside it, and 3.2 fF to PCASC. N2 couples 8.9 fF to N3, and N4 9.4 fF to MCLK, along the lines that run side by side. Holding N1 to 15 fF needs the comparator's drain M9 and the buffer's first stage next to M8, with N1 on a short metal 1 strap, which this library's rows of tracks and lines do not yet draw.
 
+MCLK leaves the buffer in the comparator's groups at the top of the column, and MTJ, VBIAS and NGATE lie in the conveyor's NMOS group at the bottom. Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, 0.003 fF to NGATE (x1_ngate) and 0.000 fF to VBIAS, against 28.08 fF of wire in all, of which 0.71 fF is to N1 and 0.19 fF to PCASC. Whether VSS or VDD metal lies between MCLK and each of those nets was not checked on the layout, and the equal length and via count of matched nets on both sides of their group's centre line (ARETE architecture, Floorplan) were not measured.
+
 PCASC capacitor
 ---------------
 
@@ -599,7 +601,7 @@ Four fixes were compared before layout, on the schematic with the kit's models a
      - 6.09
      - 1.928
 
-On the schematic the comparator moved the clamp by less than 0.2 mV in every variant and over the 20 samples at tt, so the schematic could not rank the fixes by the clamp. The study's runs keep ngspice's model check off, and M17 drawn at 6.4 um in 4 fingers stops under signoff's models with "Dsub = -0.0809 is negative" (Design review, U5), so the four-times variant could not have been drawn as run. The variants that add devices draw other mismatch values for every later device, so their samples cannot be compared one by one with those of the circuit as built.
+On the schematic the comparator moved the clamp by less than 0.2 mV in every variant and over the 20 samples at tt, so the schematic could not rank the fixes by the clamp. The study's runs keep ngspice's model check off, and M17 drawn at 6.4 um in 4 fingers stops under the kit's models with the model check on with "Dsub = -0.0809 is negative" (Design review, U5), so the four-times variant could not have been drawn as run. The variants that add devices draw other mismatch values for every later device, so their samples cannot be compared one by one with those of the circuit as built.
 
 The fixes were therefore also tried on the extracted r2v before M30, with the netlist edited and rerun from signoff's decks. The worst sample was tt sample 13.
 
@@ -739,6 +741,42 @@ Signoff runs the samples of the locked rows at tt only. With M30 in place, on th
 Three kinds of failure were found, and each is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the 1 kohm maximum at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) pass, and the four others fail and stay in signoff/pending with their figures: the highest V_mtj in the 500 ohm state 125.60 mV at ss_hot (1 sample) and 127.06 mV at ff_hot (4), and the R_mtj rise to MCLK fall 10.60 ns at ss_hot (4) and 11.40 ns at ff_hot (11). The R_mtj rise to MCLK fall takes more than 10 ns in 6 samples at ss_hot and 11 at ff_hot. N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and 30.4 fF of wire, and the mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV where the slow MCLK edge comes inside the window (the fall 10.35 ns after the R_mtj rise in ff_hot sample 2) and in the half R_mtj edge at the end of the window. At ff_cold sample 9, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
 
 One mend was tried on the extracted netlists of the failing samples: M15, M16, M9 and M10 at L = 1 um with 5 um fingers, the same W/L with four times the gate area. It removed the oscillation at ff_cold sample 9, brought the highest V_mtj under 125 mV in ff_hot samples 1, 2 and 18 and ss_hot sample 18, and shortened the R_mtj rise to MCLK fall of ff_hot sample 18 from 11.30 to 10.20 ns. It also lengthened the R_mtj fall to MCLK rise without mismatch from 7.23 to 9.39 ns at ss_hot and from 5.99 to 8.16 ns at tt, so it was not taken. The margin of the delay depends on the N1 wire, which the compact floorplan holds to 15 fF (ARETE architecture, Floorplan), and the mirror is to be enlarged together with it.
+
+On the built floorplan the three cold corners whose samples are not own rows were run again outside CI (``signoff sim signoff/r2v.toml read --corner CORNER --samples 20 -j 2 --out DIR`` for ss_cold, sf_cold and fs_cold, 60 runs on the extracted r2v). Every sample meets every read row there, with six MCLK edges for six toggles. Figures are the worst of the 20 samples, in mV, ns and mW.
+
+.. list-table:: The built floorplan, 20 samples at each of three corners
+   :header-rows: 1
+
+   * - Corner
+     - Lowest V_mtj, 500 ohm / 1 kohm
+     - Highest V_mtj, 500 ohm / 1 kohm
+     - R_mtj rise to MCLK fall
+     - R_mtj fall to MCLK rise
+     - Power
+     - Edge misses
+   * - ss_cold
+     - 96.52 / 87.83
+     - 119.18 / 103.82
+     - 9.41
+     - 6.87
+     - 1.539
+     - 0
+   * - sf_cold
+     - 96.57 / 87.81
+     - 118.93 / 103.73
+     - 9.49
+     - 6.42
+     - 1.545
+     - 0
+   * - fs_cold
+     - 96.78 / 88.17
+     - 119.47 / 104.18
+     - 9.07
+     - 6.70
+     - 1.552
+     - 0
+
+The slowest R_mtj rise to MCLK fall is sample 12 at all three corners, as at tt, with 0.5 to 0.9 ns left to the 10 ns limit.
 
 Read bench
 ----------
@@ -972,33 +1010,69 @@ The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns,
      - 7.23
      - 5.45
 
+Long 1 kohm hold
+----------------
+
+The read bench starts from the operating point in the 500 ohm state, so no toggle of it follows the 1 kohm state held for long, and a bias node that settles slowly could make the first R_mtj fall after such a hold slower than the periodic ones (Design review, U2). ``python3 study/long_hold.py --runs DIR --corners ...`` takes signoff's read decks on the extracted r2v, turns the R_mtj pattern over (STATE becomes 1 - STATE, so the operating point is in the 1 kohm state and toggles 1, 3 and 5 are R_mtj falls), and takes the time of each MCLK crossing of VDD/2 with ngspice's own meas. It was run on the decks of the CI run of 23 December 2026 (commit 715b90f), at the three corners of the slowest delays and on the slowest mismatch sample at each. Delays are in ns, for toggles 1, 3 and 5 and for toggles 2, 4 and 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - R_mtj fall to MCLK rise (first after the hold, then two later)
+     - R_mtj rise to MCLK fall
+   * - tt
+     - 6.192, 6.192, 6.192
+     - 8.377, 8.377, 8.377
+   * - ss_hot
+     - 7.516, 7.520, 7.520
+     - 9.349, 9.349, 9.349
+   * - ff_hot
+     - 7.002, 7.005, 7.005
+     - 9.899, 9.899, 9.899
+   * - tt sample 12
+     - 5.819, 5.819, 5.819
+     - 9.790, 9.790, 9.790
+   * - ss_hot sample 14
+     - 6.818, 6.821, 6.821
+     - 10.598, 10.598, 10.598
+   * - ff_hot sample 14
+     - 6.274, 6.276, 6.276
+     - 11.399, 11.400, 11.399
+
+The first delay after the hold is within 5 ps of the later ones, and 3 to 5 ps shorter, so the periodic bench does not under-report the worst case here. The R_mtj rise to MCLK fall of the same runs agrees within 6 ps with the bench's own figures of the CI run (8.38 ns at tt, 10.60 ns at ss_hot sample 14, 11.40 ns at ff_hot sample 14), which take their crossings by their own interpolation. The measurement is tested in tests/test_study.py: MCLK crossings known by construction, a crossing just outside its period on either side, a missing crossing, both orders of the later delays, and a garbled R_mtj pattern or a deck without a control block, which must fail.
+
 Sign-off time
 -------------
 
-Each run of a bench is one ngspice process on one core. The times per run are single runs of the decks that signoff wrote, timed with ngspice -b on one core of an otherwise idle machine.
+Each run of a bench is one ngspice process on one core. The times per run are single runs at tt of the decks that signoff wrote in the CI run below, timed with ngspice -b, four at once on four otherwise idle cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or check
      - Runs in a signoff run
-     - Time per run (s)
+     - Time per run at tt (s)
      - Core time (s)
-   * - conveyor (r2v_conveyor, 7 corners and 20 samples)
+   * - conveyor (r2v_conveyor, 7 corners and 20 samples at tt)
      - 27
-     - 12.3
-     - 332
+     - 8.0
+     - about 220
    * - conveyor_startup (r2v_conveyor, 7 corners)
      - 7
-     - 16.6
-     - 116
-   * - read (r2v, 7 corners and 20 samples)
-     - 27
-     - 20.5 (tt)
-     - about 550
+     - 13.8
+     - about 100
+   * - read (r2v, 7 corners, 20 samples at tt and 20 samples at each of ss_hot, ff_hot and ff_cold for the rows ending in _mc)
+     - 87
+     - 13.2
+     - about 1150
+   * - supply (r2v, 7 corners, 13 transients of 130 ns in one deck)
+     - 7
+     - 73.4
+     - about 510
    * - faults undersized_m3_500 and undersized_m3_1k (a rebuild of the patched copy each, then 20 read runs)
      - 40
-     - 20.5 (tt)
-     - about 820
+     - 13.2
+     - about 530
 
-The read run took 12.2 to 13.5 s on the first layout of r2v and 20.5 s at tt on the present one. A ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with taskset, took 743 s: 187 s of unit tests, 292 s of specification runs and 226 s of faults, the rest in building, DRC, LVS and extraction.
+The supply bench runs its thirteen transients in one deck, one after another, so that one run prints the largest shift of the locked row (Design review, T6); two copies of r2v in one deck would double the netlist of every transient. A ``.ci/run`` on a fresh clone of commit 715b90f with an empty HOME, held to two cores with taskset, took 1615 s: 200 s of unit tests (814 tests), 1157 s of specification runs and 215 s of faults, the rest in installing, building, DRC, LVS and extraction. Before the rows ending in _mc and the supply bench it took 743 s.

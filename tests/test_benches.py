@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-# no ng_nomodcheck, so that a size the models refuse stops the run as it does under signoff
+# no ng_nomodcheck, so that a size the models refuse stops the run (signoff's own runs set ng_nomodcheck)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector"
                    r"|warning from checkvalid", re.IGNORECASE | re.MULTILINE)

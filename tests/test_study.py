@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "study"))
 
 import conveyor_topology  # noqa: E402
 import kit_provisional  # noqa: E402
+import long_hold  # noqa: E402
 import ngspice_jobs  # noqa: E402
 
 HALF = conveyor_topology.TOGGLE_PERIOD / 2
@@ -162,3 +165,84 @@ def test_size_just_under_the_margin_fails():
         conveyor_topology.check_sizes(instances, rows)
     rows = [("tt", 3.3, 1.0, 10.0, need * 0.999)]
     conveyor_topology.check_sizes(instances, rows)
+
+
+# the long 1 kohm hold (study/long_hold.py)
+
+READ_DECK = """* a read deck cut short
+Vstate STATE GND pwl(0 0 49.5n 0 50n 0.5 50.5n 1 60n 1)
+Cload MCLK GND 600f m=1
+.control
+tran 0.2n 350n
+meas tran x find v(mtj) at=60n
+.endc
+.end
+"""
+
+
+def test_turned_over_starts_in_the_1k_state():
+    deck = long_hold.turned_over(READ_DECK)
+    assert "Vstate STATE GND pwl(0 1 49.5n 1 50n 0.5 50.5n 0 60n 0)" in deck
+    assert "Cload MCLK GND 600f m=1" in deck
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "no single"),
+    ("Vstate STATE GND pwl(0 0 49.5n)", "odd number"),
+    ("Vstate STATE GND pwl(0 0 49.5n x)", "not a number"),
+])
+def test_turned_over_refuses_a_garbled_pattern(line, message):
+    deck = READ_DECK.replace("Vstate STATE GND pwl(0 0 49.5n 0 50n 0.5 50.5n 1 60n 1)", line)
+    with pytest.raises(ngspice_jobs.SimulationError, match=message):
+        long_hold.turned_over(deck)
+
+
+def test_control_block_is_replaced_once():
+    deck = long_hold.with_control(READ_DECK, 3.3)
+    assert "meas tran cross_6 when v(mclk)=1.65 cross=6" in deck and "find v(mtj)" not in deck
+    with pytest.raises(ngspice_jobs.SimulationError, match="control"):
+        long_hold.with_control(READ_DECK.replace(".control", "*"), 3.3)
+
+
+def test_delays_by_toggle():
+    crossings = [50e-9 + 6e-9, 100e-9 + 8e-9, 150e-9 + 6.1e-9, 200e-9 + 8e-9, 250e-9 + 6e-9, 300e-9 + 8e-9]
+    assert long_hold.delays(crossings) == pytest.approx([6e-9, 8e-9, 6.1e-9, 8e-9, 6e-9, 8e-9])
+
+
+@pytest.mark.parametrize("when", [100e-9, 50e-9 - 1e-12])
+def test_crossing_just_outside_its_period_fails(when):
+    crossings = [when, 108e-9, 156e-9, 208e-9, 256e-9, 308e-9]
+    with pytest.raises(ngspice_jobs.SimulationError, match="outside the period of toggle 1"):
+        long_hold.delays(crossings)
+
+
+def test_missing_crossing_fails():
+    with pytest.raises(ngspice_jobs.SimulationError, match="5 MCLK crossings"):
+        long_hold.delays([56e-9, 108e-9, 156e-9, 208e-9, 256e-9])
+
+
+@pytest.mark.parametrize("later", [(6.0e-9, 6.2e-9), (6.2e-9, 6.0e-9)])
+def test_first_delay_against_the_slower_later_one_in_both_orders(later):
+    found = [6.1e-9, 8e-9, later[0], 8e-9, later[1], 8e-9]
+    assert "-0.100 ns against the later ones" in long_hold.report("tt", found)
+
+
+def test_crossings_against_a_hand_calculation(tmp_path):
+    # MCLK ramps through 1.65 V at known times: 0 to 3.3 V over 55 to 56 ns crosses at 55.5 ns, and so on
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    edges = [55e-9, 108e-9, 156.2e-9, 207e-9, 255e-9, 309e-9]
+    points, level = ["0 0"], 0.0
+    for start in edges:
+        points.append(f"{start * 1e9:g}n {level:g}")
+        level = 3.3 - level
+        points.append(f"{(start + 1e-9) * 1e9:g}n {level:g}")
+    deck = "\n".join(["* MCLK of known crossings", f"vmclk MCLK 0 pwl({' '.join(points)})",
+                       "rload MCLK 0 1k", long_hold.control(3.3), ".end", ""])
+    (tmp_path / "deck.spice").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    names = [f"cross_{k}" for k in range(1, 7)]
+    found = ngspice_jobs.values(done.stdout, names, "deck")
+    assert long_hold.delays([found[name] for name in names]) == pytest.approx(
+        [5.5e-9, 8.5e-9, 6.7e-9, 7.5e-9, 5.5e-9, 9.5e-9], abs=1e-12)
