@@ -979,9 +979,9 @@ Thirteen transients of 130 ns in one deck took 77 s on one core at tt, against 1
 
 The largest shift comes from a step down 2 ns after the R_mtj fall at every corner but ff_hot, where it comes from a step up 5 ns after the R_mtj rise. The schematic study gave 0.262 ns at most at ss_cold, for the same case (Results, above). The extracted r2v gives 0.449 ns there. On the tiered layout the same bench gave 0.477 ns at most (ss_hot, ``signoff sim signoff/r2v.toml supply``).
 
-The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns, before the first toggle, and held for the rest of the 350 ns read run (``python3 study/supply_low.py``, on signoff's extracted read decks of ``make`` with the tiered layout). Every run gave six MCLK edges for six toggles.
+The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns, before the first toggle, and held for the rest of the 350 ns read run (``python3 study/supply_low.py``), on signoff's extracted read decks of the CI run of 23 December 2026 (commit 715b90f, the built floorplan) and, before it, of ``make`` with the tiered layout. Every run gave six MCLK edges for six toggles.
 
-.. list-table:: Reads at 2.9 V, V_mtj in mV and delays in ns
+.. list-table:: Reads at 2.9 V, built floorplan / tiered layout, V_mtj in mV and delays in ns
    :header-rows: 1
 
    * - Corner
@@ -990,25 +990,25 @@ The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns,
      - R_mtj rise to MCLK fall
      - R_mtj fall to MCLK rise
    * - ss_cold
-     - 100.42 to 115.98
-     - 91.24 to 100.64
-     - 7.57
-     - 5.63
+     - 99.94 to 115.45 / 100.42 to 115.98
+     - 91.02 to 100.41 / 91.24 to 100.64
+     - 7.84 / 7.57
+     - 5.88 / 5.63
    * - ss_hot
-     - 101.38 to 121.82
-     - 89.81 to 101.34
-     - 9.01
-     - 7.27
+     - 100.86 to 121.22 / 101.38 to 121.82
+     - 89.65 to 101.17 / 89.81 to 101.34
+     - 9.32 / 9.01
+     - 7.57 / 7.27
    * - sf_cold
-     - 100.47 to 115.77
-     - 91.23 to 100.59
-     - 7.54
-     - 5.23
+     - 99.98 to 115.24 / 100.47 to 115.77
+     - 91.01 to 100.35 / 91.23 to 100.59
+     - 7.79 / 7.54
+     - 5.44 / 5.23
    * - fs_cold
-     - 100.72 to 116.23
-     - 91.60 to 100.99
-     - 7.23
-     - 5.45
+     - 100.24 to 115.70 / 100.72 to 116.23
+     - 91.39 to 100.76 / 91.60 to 100.99
+     - 7.49 / 7.23
+     - 5.67 / 5.45
 
 Long 1 kohm hold
 ----------------

@@ -102,10 +102,7 @@ def main(argv=None):
     for corner in arguments.corners:
         if corner.split("_sample_")[0] not in supplies:
             raise SystemExit(f"{corner} names no corner of the specification")
-        folder = runs / corner
-        if not (folder / "run.sp").is_file() or not (folder / "cells.spice").is_file():
-            raise SystemExit(f"{folder} has no run.sp and cells.spice; run make first")
-        deck = (folder / "run.sp").read_text().replace(".include cells.spice", f".include {folder.resolve()}/cells.spice")
+        deck = ngspice_jobs.signoff_deck(runs, corner)
         decks[corner] = with_control(turned_over(deck), supplies[corner.split("_sample_")[0]])
     logs = ngspice_jobs.run_decks(decks, GROUP)
     names = [f"cross_{k}" for k in range(1, TOGGLES + 1)]
@@ -113,9 +110,7 @@ def main(argv=None):
     for corner in arguments.corners:
         found = ngspice_jobs.values(logs[corner], names, corner)
         lines.append(report(corner, delays([found[name] for name in names])))
-    text = "\n".join(lines) + "\n"
-    (ngspice_jobs.BUILD / GROUP / "report.txt").write_text(text)
-    print(text, end="")
+    ngspice_jobs.write_report(GROUP, lines)
     return 0
 
 

@@ -138,9 +138,7 @@ def main(argv=None):
         for name in ("tp_rise2fall_ns", "tp_fall2rise_ns"):
             lines.append(f"  {name} over {len(SEEDS)} samples at tt = {max(sample[name] for sample in samples):.3f}")
         report.append("\n".join(lines))
-    text = "\n".join(report) + "\n"
-    (ngspice_jobs.BUILD / GROUP / "report.txt").write_text(text)
-    print(text, end="")
+    ngspice_jobs.write_report(GROUP, report)
     return 0
 
 

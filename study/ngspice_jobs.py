@@ -84,6 +84,22 @@ def run_decks(decks, group, timeout=900):
     return logs
 
 
+def signoff_deck(runs, name):
+    """The deck of one of signoff's runs (run.sp beside its cells.spice), with the include made absolute."""
+    folder = pathlib.Path(runs) / name
+    if not (folder / "run.sp").is_file() or not (folder / "cells.spice").is_file():
+        raise SystemExit(f"{folder} has no run.sp and cells.spice; run make first")
+    return (folder / "run.sp").read_text().replace(".include cells.spice", f".include {folder.resolve()}/cells.spice")
+
+
+def write_report(group, lines):
+    """Write the lines to build/study/<group>/report.txt and print them."""
+    text = "\n".join(lines) + "\n"
+    (BUILD / group).mkdir(parents=True, exist_ok=True)
+    (BUILD / group / "report.txt").write_text(text)
+    print(text, end="")
+
+
 def values(text, names, where):
     found = {}
     for name, value in VALUE_LINE.findall(text):

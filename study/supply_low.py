@@ -35,10 +35,7 @@ def main(argv=None):
     supplies = {name: vdd for name, _, vdd, _ in ngspice_jobs.corners()}
     decks = {}
     for corner in CORNERS:
-        folder = runs / corner
-        if not (folder / "run.sp").is_file() or not (folder / "cells.spice").is_file():
-            raise SystemExit(f"{folder} has no run.sp and cells.spice; run make first")
-        deck = (folder / "run.sp").read_text().replace(".include cells.spice", f".include {folder.resolve()}/cells.spice")
+        deck = ngspice_jobs.signoff_deck(runs, corner)
         decks[corner] = stepped(deck, supplies[corner])
     logs = ngspice_jobs.run_decks(decks, GROUP)
     lines = []
@@ -46,9 +43,7 @@ def main(argv=None):
         found = ngspice_jobs.values(logs[corner], FIGURES, corner)
         lines.append(f"{corner} at {supplies[corner] - STEP:.1f} V: " + ", ".join(f"{name} = {found[name]:.3f}"
                                                                            for name in FIGURES))
-    text = "\n".join(lines) + "\n"
-    (ngspice_jobs.BUILD / GROUP / "report.txt").write_text(text)
-    print(text, end="")
+    ngspice_jobs.write_report(GROUP, lines)
     return 0
 
 

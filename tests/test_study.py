@@ -246,3 +246,18 @@ def test_crossings_against_a_hand_calculation(tmp_path):
     found = ngspice_jobs.values(done.stdout, names, "deck")
     assert long_hold.delays([found[name] for name in names]) == pytest.approx(
         [5.5e-9, 8.5e-9, 6.7e-9, 7.5e-9, 5.5e-9, 9.5e-9], abs=1e-12)
+
+
+def test_signoff_deck_makes_its_include_absolute(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "run.sp").write_text("* deck\n.include cells.spice\n.end\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    assert f".include {folder.resolve()}/cells.spice" in ngspice_jobs.signoff_deck(tmp_path, "tt")
+
+
+def test_signoff_deck_without_its_cells_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "run.sp").write_text("* deck\n")
+    with pytest.raises(SystemExit, match="run make first"):
+        ngspice_jobs.signoff_deck(tmp_path, "tt")
