@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the read circuit was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification added three cases (S1 to S3). A second round on the compact floorplan, the planted fault and the read and supply benches added T1 to T7 (Design review of the architecture, second round). A third round, by one reviewer who had no part in the change and was given the plan, the specification, the netlisted schematic and a proposal of a cascode bias of its own for M8, added U1 to U7. The reviewer ran about 280 schematic runs of its own decks, without parasitic extraction. Each row gives the case as found, how it is handled in the design, and the run or test that covers it. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The plan of the read circuit was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification added three cases (S1 to S3). A second round on the compact floorplan, the planted fault and the read and supply benches added T1 to T7 (Design review of the architecture, second round). A third round, by one reviewer who had no part in the change and was given the plan, the specification, the netlisted schematic and a proposal of a cascode bias of its own for M8, added U1 to U7. The reviewer ran about 280 schematic runs of its own decks, without parasitic extraction. A fourth round, by another reviewer who had no part in the change, was given the plan, the specification, the floorplan requirement and a description of the built r2v floorplan (two sense groups round M8 instead of one NMOS and one PMOS group for the whole block), with the built GDS and signoff's extracted read decks, and added V1 to V8. It ran copies of the extracted decks with scaled wire (about 170 runs) and measured the GDS with its own scripts. It edited and extracted no layout. Each row gives the case as found, how it is handled in the design, and the run or test that covers it. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,43 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - minor
      - Does not arise with the chosen fix, which adds no bias branch.
      - none needed
+   * - V1
+     - The area row cannot be met by arranging the same parts. The outer boxes of the seven guard rings add up to 2900.5 um2 and the part boxes to 3621.2 um2, against 3000 um2. The block is 39.98 by 115.90 um (aspect ratio 2.90, where the plan asks for about 1), 1733 um2 of it lies outside every ring, and the band of M8 (814 um2) holds a ring of 98.6 um2.
+     - serious
+     - Open. r2v:spec:area stays in signoff/pending with 4633.5 um2. The groups themselves must shrink (the NMOS rings take 1433.9 um2 and the PMOS rings 1039.7 um2), so a new arrangement alone is not tried again.
+     - the area row of ``signoff run`` (4633.5 um2) and the part areas of ``make`` (Read circuit, Layout); the ring boxes are the review's own measurement of the GDS, which the project does not run
+   * - V2
+     - The buffer is not one compact chain. The NMOS and PMOS halves of every stage lie in two groups 20.4 um apart, and N1 to N4 and MCLK each run on a metal 2 line along each group and a metal 3 riser between them. N2, N3, N4 and MCLK lie on neighbouring lines with nothing between them (N2 to N3 8.87 fF, N3 to N4 8.36 fF, N4 to MCLK 9.38 fF), and about half of the 314 um of these lines runs past the last via. Against the buffer cell alone, N2 to N4 gain 9.6 to 13.3 fF.
+     - serious
+     - Open, with the parasitic budget over (Read circuit, Layout). The mend is a floorplan that places the buffer as one chain beside the comparator with lines cut to their last via.
+     - the parasitic table of ``make`` (python -m arete.parasitics, N2 28.86, N3 30.97, N4 36.81 fF); the line lengths are the review's own measurement of the GDS
+   * - V3
+     - The failing delay rows come from the floorplan's wire, and N1 alone at its budget is not enough. With N1 scaled to 15 fF, 4 of 20 samples at ff_hot still take more than 10 ns (10.35 ns at sample 14), and only with N1 to N4 each at 15 fF do all 40 hot samples pass (9.97 ns, 35 ps left). The delay grows by 0.06 to 0.07 ns for each fF on N1.
+     - serious
+     - Reproduced in the project, 80 runs with the same figures as the review's. The reasons of the pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc now name this, in place of a shorter N1 alone.
+     - ``python3 study/wire_scaling.py`` on the hot samples of the CI run of 23 December 2026 (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; the own rows ending in _mc in ``signoff run``
+   * - V4
+     - The failing V_mtj rows at the hot corners do not depend on the floorplan. In every wire variant of V3 the highest V_mtj in the 500 ohm state moved by 0.002 mV at most (127.06 mV at ff_hot sample 20, 125.60 mV at ss_hot sample 20). The netlisted schematic in the same decks also failed, 130.06 mV with 5 of 20 samples at ff_hot and 128.76 mV with 3 of 20 at ss_hot. The nominal tt figure of 118.52 mV lies outside the 90 to 110 mV design target.
+     - serious
+     - Open. The pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc now give the conveyor's loop settling as the cause, in place of the delay. The schematic runs are the review's and were not repeated in the project.
+     - ``python3 study/wire_scaling.py`` (127.06 mV in every variant); the own rows ending in _mc in ``signoff run``
+   * - V5
+     - N1 carries 16.5 fF more wire than the comparator cell alone (32.65 against 16.15 fF). In the cell, 8.95 fF goes to P7 from M8's straps, 60 % of the 15 fF budget before any route. In r2v the VSS and VDD lines beside N1's 62.8 um of metal 2 add 8.43 and 5.96 fF, where the vias on those lines span 19.4 um.
+     - serious
+     - Open, with the parasitic budget over. The mend cuts N1's lines to their vias and moves M9 and the first buffer stage next to M8 (Read circuit, Layout).
+     - the parasitic table of ``make`` (python -m arete.parasitics); the line spans are the review's own measurement
+   * - V6
+     - N1 to N2 coupling is 1.49 fF against 1 fF, although VSS and VDD metal 2 lines lie between their parallel runs. The rest comes from metal 3 risers of N1 and N2 that cross the other net's metal 2 lines (0.686 um2 of overlap) and from N2's metal 3 over N1's metal 1 (0.250 um2).
+     - minor
+     - Open, with the parasitic budget over.
+     - the parasitic table of ``make`` (1.49 fF); the overlaps are the review's own measurement
+   * - V7
+     - MCLK is not on the far side of the block from NGATE. NGATE runs up to y 73.3 um in M5's well and MCLK's metal 3 starts 3.2 um above it, with only 0.076 um2 of VSS metal 1 and no VSS or VDD metal 2 or metal 3 between them. MTJ and VBIAS have no metal within 30 um of MCLK. The extracted coupling of MCLK to NGATE is 0.003 fF.
+     - minor
+     - Open. Recorded in Read circuit, Layout.
+     - ``arete.parasitics.wire`` on the extracted r2v of ``make parasitics`` (MCLK to MTJ 0.000, to NGATE 0.003, to VBIAS 0.000 fF); the distance is the review's own measurement
+   * - V8
+     - Some matched nets are not symmetric about their group's centre line. N3 and N6 each have 102 contacts and 6 vias on the left against 204 and 12 on the right. P1 is even (76 and 76 contacts, 4 and 4 vias) and its partner P4 is not (95 and 57, 5 and 3). In the sink strip N15 has 1.80 um2 of metal 3 and 2 vias on the left only, and N9 none. The extracted wire is 8.91 fF on N15 against 4.27 fF on N9, and 85.13 fF on P1 against 83.17 fF on P4.
+     - minor
+     - Open. The matched pairs are equal in their devices, and their routes are not yet drawn to match.
+     - ``arete.parasitics.wire`` on the extracted r2v for the wire; the contact and via counts are the review's own measurement

@@ -539,7 +539,7 @@ In the second floorplan the nets of the comparator and buffer ran on lines acros
 
 All three are over budget. N1's largest parts are 8.8 fF to P7, the drain of M8 and its well in the row between the groups, 8.4 fF to VSS and 6.0 fF to VDD, which come from the lines beside it, and 3.2 fF to PCASC. N2 couples 8.9 fF to N3, and N4 9.4 fF to MCLK, along the lines that run side by side. Holding N1 to 15 fF needs the comparator's drain M9 and the buffer's first stage next to M8, with N1 on a short metal 1 strap, which this library's rows of tracks and lines do not yet draw.
 
-MCLK leaves the buffer in the comparator's groups at the top of the column, and MTJ, VBIAS and NGATE lie in the conveyor's NMOS group at the bottom. Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, 0.003 fF to NGATE (x1_ngate) and 0.000 fF to VBIAS, against 28.08 fF of wire in all, of which 0.71 fF is to N1 and 0.19 fF to PCASC. Whether VSS or VDD metal lies between MCLK and each of those nets was not checked on the layout, and the equal length and via count of matched nets on both sides of their group's centre line (ARETE architecture, Floorplan) were not measured.
+MCLK leaves the buffer in the comparator's groups in the upper part of the column, and MTJ and VBIAS lie in the conveyor's NMOS group at the bottom. NGATE runs up to M5's well (y 73.3 um), 3.2 um below the start of MCLK's metal 3 (y 76.5 um), with no VSS or VDD metal 2 or metal 3 between them, so the floorplan's rule of keeping MCLK on the far side from NGATE is not met (Design review, V7). Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, 0.003 fF to NGATE (x1_ngate) and 0.000 fF to VBIAS, against 28.08 fF of wire in all, of which 0.71 fF is to N1 and 0.19 fF to PCASC. The equal length and via count of matched nets on both sides of their group's centre line (ARETE architecture, Floorplan) are not met for every pair (Design review, V8).
 
 PCASC capacitor
 ---------------
@@ -738,7 +738,7 @@ Signoff runs the samples of the locked rows at tt only. With M30 in place, on th
      - 6.30
      - 0
 
-Three kinds of failure were found, and each is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the 1 kohm maximum at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) pass, and the four others fail and stay in signoff/pending with their figures: the highest V_mtj in the 500 ohm state 125.60 mV at ss_hot (1 sample) and 127.06 mV at ff_hot (4), and the R_mtj rise to MCLK fall 10.60 ns at ss_hot (4) and 11.40 ns at ff_hot (11). The R_mtj rise to MCLK fall takes more than 10 ns in 6 samples at ss_hot and 11 at ff_hot. N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and 30.4 fF of wire, and the mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV where the slow MCLK edge comes inside the window (the fall 10.35 ns after the R_mtj rise in ff_hot sample 2) and in the half R_mtj edge at the end of the window. At ff_cold sample 9, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
+Three kinds of failure were found, and each is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the 1 kohm maximum at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) pass, and the four others fail and stay in signoff/pending with their figures: the highest V_mtj in the 500 ohm state 125.60 mV at ss_hot (1 sample) and 127.06 mV at ff_hot (4), and the R_mtj rise to MCLK fall 10.60 ns at ss_hot (4) and 11.40 ns at ff_hot (11). The R_mtj rise to MCLK fall takes more than 10 ns in 6 samples at ss_hot and 11 at ff_hot. N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and 30.4 fF of wire, and the mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV in the half R_mtj edge at the end of the window, where the conveyor current has not yet followed R_mtj. It does not follow the comparator's wire (Wire of the comparator and buffer, below), so it is the conveyor's own excursion with mismatch at the hot corners. At ff_cold sample 9, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
 
 One mend was tried on the extracted netlists of the failing samples: M15, M16, M9 and M10 at L = 1 um with 5 um fingers, the same W/L with four times the gate area. It removed the oscillation at ff_cold sample 9, brought the highest V_mtj under 125 mV in ff_hot samples 1, 2 and 18 and ss_hot sample 18, and shortened the R_mtj rise to MCLK fall of ff_hot sample 18 from 11.30 to 10.20 ns. It also lengthened the R_mtj fall to MCLK rise without mismatch from 7.23 to 9.39 ns at ss_hot and from 5.99 to 8.16 ns at tt, so it was not taken. The margin of the delay depends on the N1 wire, which the compact floorplan holds to 15 fF (ARETE architecture, Floorplan), and the mirror is to be enlarged together with it.
 
@@ -777,6 +777,33 @@ On the built floorplan the three cold corners whose samples are not own rows wer
      - 0
 
 The slowest R_mtj rise to MCLK fall is sample 12 at all three corners, as at tt, with 0.5 to 0.9 ns left to the 10 ns limit.
+
+Wire of the comparator and buffer
+---------------------------------
+
+The delay rows of the hot samples depend on the wire of N1 to N4, which the built floorplan carries over its budget (Layout, above). ``python3 study/wire_scaling.py`` scales every capacitor of the extracted r2v between a chosen net and another net so that the net's wire comes to a target, leaves resistors and devices alone, and runs signoff's read decks with the scaled netlist. It was run on the 40 decks of ss_hot and ff_hot samples of the CI run of 23 December 2026 (commit 715b90f), 80 runs. Times are in ns, V_mtj in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Slowest R_mtj rise to MCLK fall (sample)
+     - Samples above 10 ns, of 40
+     - Highest V_mtj, 500 ohm
+   * - as built (N1 32.65 fF, N2 to N4 28.86 to 36.81 fF)
+     - 11.40 (ff_hot 14)
+     - 15
+     - 127.06
+   * - N1 at 15 fF
+     - 10.35 (ff_hot 14)
+     - 4
+     - 127.06
+   * - N1, N2, N3 and N4 each at 15 fF
+     - 9.97 (ff_hot 14)
+     - 0
+     - 127.06
+
+N1 alone at its budget does not bring the hot samples under 10 ns. With all four nets at their budget every sample passes, with 35 ps left at ff_hot sample 14. The highest V_mtj moves by less than 0.01 mV in every variant. A variant stands in for a shorter route, not for a redrawn one, because the wire resistance is kept. The scaling is tested in tests/test_study.py against a hand sum of the small extracted netlist of tests/cases.
 
 Read bench
 ----------

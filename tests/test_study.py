@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "study"))
 import conveyor_topology  # noqa: E402
 import kit_provisional  # noqa: E402
 import long_hold  # noqa: E402
+import wire_scaling  # noqa: E402
 import ngspice_jobs  # noqa: E402
 
 HALF = conveyor_topology.TOGGLE_PERIOD / 2
@@ -261,3 +262,63 @@ def test_signoff_deck_without_its_cells_fails(tmp_path):
     (tmp_path / "tt" / "run.sp").write_text("* deck\n")
     with pytest.raises(SystemExit, match="run make first"):
         ngspice_jobs.signoff_deck(tmp_path, "tt")
+
+
+# wire scaling (study/wire_scaling.py)
+
+SMALL = Path(__file__).resolve().parent / "cases" / "parasitics_small.spice"
+
+
+def wire_after(text, net, tmp_path):
+    path = tmp_path / "scaled.spice"
+    path.write_text(text)
+    return wire_scaling.parasitics.wire(wire_scaling.parasitics.capacitors(path, "r2v"), net)
+
+
+def test_n1_scaled_to_half_its_wire_by_hand(tmp_path):
+    # N1 has 13.112 fF to other nets in the small case, so 6.556 fF is a factor of one half
+    text = SMALL.read_text()
+    scale = wire_scaling.factors(text, {"n1": 6.556})
+    assert scale["n1"] == pytest.approx(0.5)
+    result = wire_scaling.scaled(text, scale)
+    assert wire_after(result, "n1", tmp_path) == pytest.approx(6.556)
+    assert "Cw2 n1__label9xn1 n1__label9xn2 5e-15" in result
+    assert wire_after(result, "x3_n2", tmp_path) == pytest.approx(7.0 + 0.3)
+
+
+def test_capacitor_between_two_chosen_nets_takes_the_smaller_factor(tmp_path):
+    for scale in ({"n1": 0.5, "x3_n2": 0.25}, {"n1": 0.25, "x3_n2": 0.5}):
+        result = wire_scaling.scaled(SMALL.read_text(), scale)
+        line = next(line for line in result.splitlines() if line.startswith("Cw1 "))
+        assert float(line.split()[3]) == pytest.approx(0.6e-15 * 0.25)
+
+
+def test_net_without_capacitors_fails():
+    with pytest.raises(wire_scaling.parasitics.ParasiticError, match="net x9_absent"):
+        wire_scaling.factors(SMALL.read_text(), {"x9_absent": 10.0})
+    with pytest.raises(ngspice_jobs.SimulationError, match="no capacitor"):
+        wire_scaling.scaled(SMALL.read_text(), {"x9_absent": 0.5})
+
+
+def test_garbled_capacitor_fails():
+    text = SMALL.read_text().replace("Cw0 n1__label9xn1 VSS 1e-14", "Cw0 n1__label9xn1 VSS 1e-14x")
+    with pytest.raises(wire_scaling.parasitics.ParasiticError, match="not a number"):
+        wire_scaling.scaled(text, {"n1": 0.5})
+    with pytest.raises(wire_scaling.parasitics.ParasiticError, match="cut short"):
+        wire_scaling.scaled(SMALL.read_text().replace("Cw0 n1__label9xn1 VSS 1e-14", "Cw0 n1__label9xn1"),
+                            {"n1": 0.5})
+
+
+@pytest.mark.parametrize("first, second", [(10.2, 9.8), (9.8, 10.2)])
+def test_worst_deck_in_both_orders(first, second):
+    results = {"a": {"tp_rise2fall_ns": first}, "b": {"tp_rise2fall_ns": second}}
+    assert wire_scaling.worst(results, "tp_rise2fall_ns") == ("a" if first > second else "b", 10.2)
+    assert wire_scaling.worst(results, "tp_rise2fall_ns", greatest=False) == ("b" if first > second else "a", 9.8)
+
+
+def test_garbled_variant_fails():
+    assert wire_scaling.parse_variant(["n1_15", "N1=15"]) == ("n1_15", {"n1": 15.0})
+    with pytest.raises(SystemExit, match="not NET=FF"):
+        wire_scaling.parse_variant(["n1_15", "n1"])
+    with pytest.raises(SystemExit, match="at least one"):
+        wire_scaling.parse_variant(["n1_15"])
