@@ -40,8 +40,12 @@ def capacitors(path, cell):
     path = Path(path)
     if not path.is_file():
         raise ParasiticError(f"cannot read {path}: no such file")
+    return capacitors_of_text(path.read_text(errors="replace"), cell, path)
+
+
+def capacitors_of_text(text, cell, path="netlist"):
     found, inside, seen = [], False, False
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -12,9 +12,8 @@ python3 study/wire_scaling.py --runs build/signoff/r2v/spec/read --decks ff_hot_
 
 import argparse
 import pathlib
-import re
 import sys
-import tempfile
+import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
@@ -26,15 +25,17 @@ from arete import parasitics  # noqa: E402
 GROUP = "wire_scaling"
 CELL = "r2v"
 FIGURES = ("tp_rise2fall_ns", "tp_fall2rise_ns", "vmtj_500_max_mv", "vmtj_1k_min_mv", "mclk_edge_misses")
-INCLUDE = re.compile(r"^\.include cells\.spice[ \t]*$", re.MULTILINE)
+
+
+def delay_limit():
+    """The specification's bound on the R_mtj rise to MCLK fall, in ns."""
+    rows = tomllib.loads(ngspice_jobs.LIMITS.read_text())["spec"]
+    return next(row["max"] for row in rows if row["figure"] == "read.tp_rise2fall_ns")
 
 
 def factors(cells_text, targets):
     """Scale factor of each chosen net, from its wire in the cells file and its target in fF."""
-    with tempfile.TemporaryDirectory() as folder:
-        path = pathlib.Path(folder) / "cells.spice"
-        path.write_text(cells_text)
-        caps = parasitics.capacitors(path, CELL)
+    caps = parasitics.capacitors_of_text(cells_text, CELL)
     result = {}
     for net, target in targets.items():
         wire = parasitics.wire(caps, net)
@@ -98,18 +99,19 @@ def main(argv=None):
 
     decks = {}
     for deck_name in arguments.decks:
-        deck = (pathlib.Path(arguments.runs) / deck_name / "run.sp").read_text() \
-            if (pathlib.Path(arguments.runs) / deck_name / "run.sp").is_file() else None
-        if deck is None or len(INCLUDE.findall(deck)) != 1:
-            raise SystemExit(f"{arguments.runs}/{deck_name} has no run.sp with one cells.spice include")
-        cells_text = (pathlib.Path(arguments.runs) / deck_name / "cells.spice").read_text()
+        deck = ngspice_jobs.signoff_deck(arguments.runs, deck_name)
+        original = (pathlib.Path(arguments.runs) / deck_name).resolve() / "cells.spice"
+        if deck.count(f".include {original}") != 1:
+            raise SystemExit(f"{arguments.runs}/{deck_name}/run.sp does not include its cells.spice once")
+        cells_text = original.read_text()
         for variant, targets in variants.items():
             cells = ngspice_jobs.BUILD / GROUP / "cells" / f"{deck_name}__{variant}.spice"
             cells.parent.mkdir(parents=True, exist_ok=True)
             cells.write_text(scaled(cells_text, factors(cells_text, targets)))
-            decks[f"{deck_name}__{variant}"] = INCLUDE.sub(lambda _: f".include {cells}", deck, count=1)
+            decks[f"{deck_name}__{variant}"] = deck.replace(f".include {original}", f".include {cells}")
 
     logs = ngspice_jobs.run_decks(decks, GROUP)
+    limit = delay_limit()
     lines = []
     for variant, targets in variants.items():
         results = {deck_name: ngspice_jobs.values(logs[f"{deck_name}__{variant}"], FIGURES, deck_name)
@@ -119,7 +121,7 @@ def main(argv=None):
         low_deck, low = worst(results, "vmtj_1k_min_mv", greatest=False)
         wires = ", ".join(f"{net} {value:g} fF" for net, value in targets.items())
         lines.append(f"{variant} ({wires}): slowest R_mtj rise to MCLK fall {slow:.3f} ns ({slow_deck}), "
-                     f"{sum(r['tp_rise2fall_ns'] > 10 for r in results.values())} of {len(results)} above 10 ns; "
+                     f"{sum(r['tp_rise2fall_ns'] > limit for r in results.values())} of {len(results)} above {limit:g} ns; "
                      f"highest V_mtj 500 ohm {high:.3f} mV ({high_deck}); lowest V_mtj 1 kohm {low:.3f} mV "
                      f"({low_deck}); edge misses {sum(r['mclk_edge_misses'] for r in results.values()):g}")
     ngspice_jobs.write_report(GROUP, lines)

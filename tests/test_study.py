@@ -322,3 +322,7 @@ def test_garbled_variant_fails():
         wire_scaling.parse_variant(["n1_15", "n1"])
     with pytest.raises(SystemExit, match="at least one"):
         wire_scaling.parse_variant(["n1_15"])
+
+
+def test_delay_limit_is_the_specifications():
+    assert wire_scaling.delay_limit() == 10
