@@ -1,18 +1,37 @@
-PYTHON ?= python3
+VENV := build/venv
+
+# the project's own environment, unless PYTHON is given on the command line
+ifneq ($(origin PYTHON),command line)
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/installed
+endif
+
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v
 BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture test characterise clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture test clean
 
-all: build ringcheck signoff parasitics
+# the signoff verdict is the last line
+all: build ringcheck parasitics
+	$(MAKE) --no-print-directory signoff
 
 build: install kit sizing netlists benches layouts
 
+ifdef SETUP
+install: $(SETUP)
+else
 install:
-	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps -e .
+	$(PYTHON) -m pip install --quiet --no-deps -e .
+endif
+
+# the pins are those of pyproject.toml
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -52,7 +71,7 @@ parasitics: layouts
 picture: layouts
 	$(PYTHON) doc/layout_picture.py build/gds/r2v.gds r2v doc/r2v_layout.svg
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q
 	$(MAKE) all
 

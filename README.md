@@ -4,7 +4,7 @@ ARETE is a Python library that writes Magic layouts of matched analog primitives
 
 ## Set-up
 
-The machine must have Magic, Netgen, xschem, ngspice, KLayout and the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not provide.
+The machine must have Magic, Netgen, xschem, ngspice, KLayout, python3 with its venv module, and the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not provide. Both commands below create build/venv with the Python packages pinned in pyproject.toml when it is missing, and use it unless `PYTHON=...` is given on the command line.
 
 ```
 make        # build every netlist, bench and layout, then run signoff run signoff/r2v.toml
@@ -25,4 +25,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2v.toml` is signed
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | primitives and the ring and dummy check, kit parameters, conveyor, read circuit, design review |
 
-Built views go to build/ and are never committed. `make build` writes the netlists, decks and layouts without running signoff, and `make` then runs the ring and dummy check (`python -m arete.ringcheck`, which needs the klayout Python module from PyPI) before signoff, and after it reads the wire of N1 to N4 of the extracted r2v against the floorplan's budget (`python -m arete.parasitics`). `make picture` redraws doc/r2v_layout.svg from the built GDS. `.ci/run` installs the Python packages into build/venv and any missing Debian package, and runs `make test`.
+Built views go to build/ and are never committed. `make build` writes the netlists, decks and layouts without running signoff. `make` then runs the ring and dummy check (`python -m arete.ringcheck`, which needs the klayout Python module from PyPI), reads the wire of N1 to N4 of the extracted r2v against the floorplan's budget (`python -m arete.parasitics`), and runs signoff last, so that its verdict is the last line. `make picture` redraws doc/r2v_layout.svg from the built GDS. `.ci/run` installs any missing Debian package and runs `make test`.
