@@ -34,7 +34,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes of M1 to M6 are written by the coded sizing (Sizing, below), those of M17 to M25 come from the topology study, and M30 was added after the whole circuit was laid out.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes of M1 to M6 are written by the coded sizing (Sizing, below), those of M17 to M25 come from the topology study, and M30 comes from the PCASC study of the read circuit (Read circuit, PCASC capacitor).
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1,
 Topology study
 --------------
 
-The study netlists each candidate, runs the operating point at every corner of the specification with VDD at its corner value and 0.1 V below and above it, for R_mtj of 500 ohm and 1 kohm, and a 10 MHz toggle transient at tt and ss_cold. The table was made by ``python3 study/conveyor_topology.py`` (259 ngspice runs, 356 s on four cores), whose full report is committed as study/conveyor/topology.txt. Each candidate was run with M3 and M6 at L = 0.5 um and at L = 1 um, at the same W/L. V_mtj is in mV; the window columns are the lowest and highest V_mtj from 10 ns after each toggle to the next one, at tt and ss_cold.
+The study netlists each candidate, runs the operating point at every corner of the specification with VDD at its corner value and 0.1 V below and above it, for R_mtj of 500 ohm and 1 kohm, and a 10 MHz toggle transient at tt and ss_cold. The table was made by ``python3 study/conveyor_topology.py`` (259 ngspice runs, 356 s on four cores), whose full report is committed as study/conveyor/topology.txt. The design target of the clamp is V_mtj within 90 to 110 mV at every corner, supply and mismatch sample, inside the 75 to 125 mV of the specification. Each candidate was run with M3 and M6 at L = 0.5 um and at L = 1 um, at the same W/L. V_mtj is in mV; the window columns are the lowest and highest V_mtj from 10 ns after each toggle to the next one, at tt and ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ The study netlists each candidate, runs the operating point at every corner of t
      - 98.5
      - 100.2
 
-With the cascodes in the supply well (a), the body effect takes M2 out of saturation at the 3.0 V corners and V_mtj falls to 58 mV. Own wells (b) recover the low corners, but at L = 0.5 um the drain voltage difference of M3 and M6 at ff_hot lifts V_mtj to 132 mV. The wide-swing bias (c) gives the most headroom but leaves M3 and M6 with unequal drains. Candidate d, which equalises the drains with M19 and M20, has the smallest spread at both lengths, and d at L = 1 um is the chosen topology. It keeps V_mtj between 100.6 and 103.3 mV at every corner and supply, and moves it by less than 0.3 mV over the 0.2 V supply range at any corner, which is the clamp movement that the supply-step case of the design review asks to keep under about 7 mV.
+With the cascodes in the supply well (a), the body effect takes M2 out of saturation at the 3.0 V corners and V_mtj falls to 58 mV. Own wells (b) recover the low corners, but at L = 0.5 um the drain voltage difference of M3 and M6 at ff_hot lifts V_mtj to 132 mV. The wide-swing bias (c) gives the most headroom but leaves M3 and M6 with unequal drains. Candidate d, which equalises the drains with M19 and M20, has the smallest spread at both lengths, and d at L = 1 um is the chosen topology. It keeps V_mtj between 100.6 and 103.3 mV at every corner and supply, and moves it by less than 0.3 mV over the 0.2 V supply range at any corner, against the 7 mV or so that the 1 ns edge-shift limit allows at about 0.13 ns per millivolt (Read circuit, Budgets).
 
 Chosen topology
 ---------------
@@ -230,7 +230,7 @@ Chosen topology
 
 In the 10 MHz toggle run, V_mtj settles to within 1 mV of its final value 8.9 ns after a toggle at tt and 7.6 ns at ss_cold, and to within 5 mV in 1.9 ns. With 20 mismatch samples at tt (tt_mm, seeds 1 to 20) V_mtj lies between 98.38 and 107.81 mV over both states and all three supplies.
 
-The supply current is about 440 uA in the 500 ohm state, because the replica branch carries the full I_mtj into VBIAS. The plan budgeted a half-scale replica. A half-scale M4 to M6 would save about 100 uA in this state, but would give up the equal current densities of M3 and M6 that the clamp relies on, so the power budget is rechecked with the comparator.
+The supply current is about 440 uA in the 500 ohm state, because the replica branch carries the full I_mtj into VBIAS. A half-scale M4 to M6, as the power budget assumed, would save about 100 uA in this state, but would give up the equal current densities of M3 and M6 that the clamp relies on. The whole read circuit takes 1.886 mW at ff_hot against the 2.5 mW limit (Read circuit, Budgets and Extracted read figures).
 
 Start-up
 --------
@@ -330,12 +330,12 @@ The layout is generated from the netlisted schematic by ``python -m blocks.r2v.b
      - M5A and M5B interdigitated, 16 fingers
      - 181.9
 
-Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measured 5292.8 um2 when every part had its own ring in one column with a trunk channel on the left (``signoff run signoff/r2v.toml --only drc,lvs,pex`` before the groups), and 3288.6 um2 with the groups in one column (the same command after them), 37.9 % less. With M30 and with M2 and M5 side by side it measures 3018.5 um2 (``make``), 43.0 % less than the first layout. The wire capacitance that signoff reports for the cell rose from 510.3 fF on the first layout to 576.9 fF with the groups and 609.8 fF with M30, because trunks now cross the rows.
+Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measures 3018.5 um2 and carries 609.8 fF of wire capacitance as signoff reports it (``make``). The first layout, with every part in its own ring in one column and a trunk channel on the left, measured 5292.8 um2 with 510.3 fF (``signoff run signoff/r2v.toml --only drc,lvs,pex`` on that layout). The groups take 43.0 % less area, and more wire because trunks cross the rows.
 
 Sign-off
 --------
 
-r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge. The PWL of STATE has a time point at every window start as well as at every toggle, so that both ends of a window are simulated points. Before the start points were added, a V_mtj that rises through the start of a window read up to one time step late (82 mV against 80 mV in the stand-in test of a ramp). The figures of the first layout did not change with them.
+r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge. The PWL of STATE has a time point at every window start as well as at every toggle, so that both ends of a window are simulated points, which the stand-in conveyor_window_start.spice (a ramp through a window start) checks in tests/test_benches.py.
 
 .. list-table:: Extracted r2v_conveyor with its well groups, V_mtj in mV (.ci/run on a fresh clone, signoff run signoff/r2v.toml)
    :header-rows: 1
@@ -367,4 +367,4 @@ Mismatch at the other corners is not part of CI. On the first layout, twenty sam
 
 The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.029 us (ss_hot), and V_mtj ended between 100.04 and 102.55 mV.
 
-One clamp run on the extracted first layout took 12.3 s on one core with KLU, and one start-up run (eight cases) 16.6 s, both at tt, timed with the decks of its CI run under ngspice -b. A .ci/run on a fresh clone with all five cells took 150 s on an eight-core machine, 67 s of it in the specification runs.
+The run counts and times of both benches in a signoff run are given in Read circuit, Sign-off time.

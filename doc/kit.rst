@@ -186,7 +186,7 @@ The square root of the drain current is not a straight line. Below the steepest 
      - 1.0437
      - -0.2 to +19.2
 
-The design review of the plan (finding R1 and the budgets behind it) gave readings of V_TP at ss_cold from 1.05 to 1.16 V. The three readings here put it at 1.079, 1.070 and 1.044 V, and K_P falls by 19 % from the tangent to the higher fit, so the lower end of that range is what a line over the upper part of the curve gives. None of the readings here reaches 1.16 V. A threshold of another definition, such as the gate voltage at a fixed current, is not the intercept of a square law and does not belong in D. The topology study read 1.071 V with the same tangent on a sweep device with 5 um fingers (Current conveyor, Sizing).
+The headroom estimates made before design work took V_TP at ss_cold as 1.05 to 1.16 V, depending on how V_T is extracted. The three readings here put it at 1.079, 1.070 and 1.044 V, and K_P falls by 19 % from the tangent to the higher fit, so the lower end of that range is what a line over the upper part of the curve gives. None of the readings here reaches 1.16 V. A threshold of another definition, such as the gate voltage at a fixed current, is not the intercept of a square law and does not belong in D. The topology study read 1.071 V with the same tangent on a sweep device with 5 um fingers (Current conveyor, Sizing).
 
 The tangent is used, for these reasons:
 

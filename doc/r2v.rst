@@ -338,7 +338,7 @@ The smaller first two stages of the chosen buffer gave 5.9 MHz more than the sec
 Budgets
 -------
 
-The table sets the budgets of the architecture for the half-scale comparator (ARETE architecture, Budgets), with the rest levels of the design review (Design review of the architecture, R3), beside the simulated values, all from ``python3 study/r2v_read.py``.
+The table gives the project's budgets for the half-scale comparator, which are its design targets, beside the simulated values from ``python3 study/r2v_read.py``.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +356,7 @@ The table sets the budgets of the architecture for the half-scale comparator (AR
      - not budgeted
      - 30.0 to 31.3 fF of devices
    * - N1 rest levels, tt
-     - 0.33 and 3.0 V
+     - not budgeted, estimated at 0.33 and 3.0 V before design
      - 0.304 and 3.122 V
    * - first-stage threshold
      - middle of the N1 swing
@@ -515,31 +515,27 @@ The built floorplan is 0.14 to 0.40 ns slower than the tiered one at every corne
 
 In the second floorplan the nets of the comparator and buffer ran on lines across the whole 39.5 um of the groups and on trunks past the cascodes, so the delay and the clamp rows failed (``signoff sim signoff/r2v.toml read`` on that layout). The built floorplan keeps the lines of N1 to N4 to the 30 to 34 um of the comparator's groups.
 
-``python -m arete.parasitics build/extracted/r2v.spice``, which ``make`` runs on ``signoff extract``, reads the parasitics of the budget from the extracted r2v. It sums every capacitor between a piece of the net and another net. Its tests include a hand sum of a small extracted netlist.
+The floorplan holds the wire of the comparator and buffer to a parasitic budget, which is a design target of the project. ``python -m arete.parasitics build/extracted/r2v.spice``, which ``make`` runs after ``signoff extract``, reads these figures from the extracted r2v. It sums every capacitor between a piece of the net and another net. Its tests compare the sums with those worked out for a small extracted netlist (tests/cases/parasitics_small.spice). It prints the figures and exits 0 whether or not they keep the budget.
 
-.. list-table:: Parasitic budget (``make``)
+.. list-table:: Parasitic budget, built floorplan (``make``)
    :header-rows: 1
 
    * - Parasitic
-     - First layout, in tiers
-     - Built floorplan
+     - Extracted
      - Budget
    * - wire on N1
-     - 29.5 fF
      - 32.7 fF
      - 15 fF
    * - wire on each of N2, N3, N4
-     - 52 to 70 fF
      - 28.9, 31.0, 36.8 fF
      - 15 fF
    * - coupling N1 to N2
-     - 7.3 fF
      - 1.5 fF
      - 1 fF
 
 All three are over budget. N1's largest parts are 8.8 fF to P7, the drain of M8 and its well in the row between the groups, 8.4 fF to VSS and 6.0 fF to VDD, which come from the lines beside it, and 3.2 fF to PCASC. N2 couples 8.9 fF to N3, and N4 9.4 fF to MCLK, along the lines that run side by side. Holding N1 to 15 fF needs the comparator's drain M9 and the buffer's first stage next to M8, with N1 on a short metal 1 strap, which this library's rows of tracks and lines do not yet draw.
 
-MCLK leaves the buffer in the comparator's groups in the upper part of the column, and MTJ and VBIAS lie in the conveyor's NMOS group at the bottom. NGATE runs up to M5's well (y 73.3 um), 3.2 um below the start of MCLK's metal 3 (y 76.5 um), with no VSS or VDD metal 2 or metal 3 between them, so the floorplan's rule of keeping MCLK on the far side from NGATE is not met (Design review, V7). Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, 0.003 fF to NGATE (x1_ngate) and 0.000 fF to VBIAS, against 28.08 fF of wire in all, of which 0.71 fF is to N1 and 0.19 fF to PCASC. The equal length and via count of matched nets on both sides of their group's centre line (ARETE architecture, Floorplan) are not met for every pair (Design review, V8).
+Three more rules of the floorplan are design targets of the project. The block has an aspect ratio of about 1, MCLK is kept on the far side of the block from MTJ, NGATE and VBIAS, with VSS or VDD metal between them, and the matched nets of a group are drawn with equal length and equal via counts on both sides of its centre line. None is met in full. The block measures 39.98 by 115.90 um (Design review, V1). MCLK leaves the buffer in the comparator's groups in the upper part of the column, and MTJ and VBIAS lie in the conveyor's NMOS group at the bottom. NGATE runs up to M5's well (y 73.3 um), 3.2 um below the start of MCLK's metal 3 (y 76.5 um), with no VSS or VDD metal 2 or metal 3 between them (Design review, V7). Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, 0.003 fF to NGATE (x1_ngate) and 0.000 fF to VBIAS, against 28.08 fF of wire in all, of which 0.71 fF is to N1 and 0.19 fF to PCASC. Some matched pairs differ in their contacts, vias and extracted wire (Design review, V8).
 
 PCASC capacitor
 ---------------
@@ -738,9 +734,30 @@ Signoff runs the samples of the locked rows at tt only. With M30 in place, on th
      - 6.30
      - 0
 
-Three kinds of failure were found, and each is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the 1 kohm maximum at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) pass, and the four others fail and stay in signoff/pending with their figures: the highest V_mtj in the 500 ohm state 125.60 mV at ss_hot (1 sample) and 127.06 mV at ff_hot (4), and the R_mtj rise to MCLK fall 10.60 ns at ss_hot (4) and 11.40 ns at ff_hot (11). The R_mtj rise to MCLK fall takes more than 10 ns in 6 samples at ss_hot and 11 at ff_hot. N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and 30.4 fF of wire, and the mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV in the half R_mtj edge at the end of the window, where the conveyor current has not yet followed R_mtj. It does not follow the comparator's wire (Wire of the comparator and buffer, below), so it is the conveyor's own excursion with mismatch at the hot corners. At ff_cold sample 9, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
+Each of the three kinds of failure in the table is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the highest V_mtj in the 1 kohm state at ff_hot (106.55 mV, ``make``) and of the edge misses at ff_cold (none) pass. The four others fail in the CI run of commit 7ad24a6 and stand in signoff/pending with their figures.
 
-One mend was tried on the extracted netlists of the failing samples: M15, M16, M9 and M10 at L = 1 um with 5 um fingers, the same W/L with four times the gate area. It removed the oscillation at ff_cold sample 9, brought the highest V_mtj under 125 mV in ff_hot samples 1, 2 and 18 and ss_hot sample 18, and shortened the R_mtj rise to MCLK fall of ff_hot sample 18 from 11.30 to 10.20 ns. It also lengthened the R_mtj fall to MCLK rise without mismatch from 7.23 to 9.39 ns at ss_hot and from 5.99 to 8.16 ns at tt, so it was not taken. The margin of the delay depends on the N1 wire, which the compact floorplan holds to 15 fF (ARETE architecture, Floorplan), and the mirror is to be enlarged together with it.
+.. list-table:: Failing rows on the built floorplan, 20 samples each (CI run of commit 7ad24a6)
+   :header-rows: 1
+
+   * - Row
+     - Worst sample
+     - Samples past the limit
+   * - read_vmtj_500_max_ss_hot_mc
+     - 125.60 mV (sample 20)
+     - 1
+   * - read_vmtj_500_max_ff_hot_mc
+     - 127.06 mV (sample 20)
+     - 4
+   * - read_tp_rise2fall_ss_hot_mc
+     - 10.60 ns (sample 14)
+     - 4
+   * - read_tp_rise2fall_ff_hot_mc
+     - 11.40 ns (sample 14)
+     - 11
+
+N1 falls with the difference between the copy of I_th and the copy of I_mtj, 25 uA nominally, into about 60 fF of devices and, on the built floorplan, 32.7 fF of wire. The mirror M16, M10 of I_th (5 / 0.5 um each) moves that difference by several uA with mismatch. The highest V_mtj exceeds 125 mV in the half R_mtj edge at the end of the window, where the conveyor current has not yet followed R_mtj. It does not follow the comparator's wire (Wire of the comparator and buffer, below), so it is the conveyor's own excursion with mismatch at the hot corners. At ff_cold sample 9 of the tiered layout, MCLK toggles 17 times after each R_mtj fall and V_mtj falls to 87.1 mV, because the copy of I_th comes close to the copy of I_mtj in that sample.
+
+One mend was tried on the extracted netlists of the tiered layout's failing samples: M15, M16, M9 and M10 at L = 1 um with 5 um fingers, the same W/L with four times the gate area. It removed the oscillation at ff_cold sample 9, brought the highest V_mtj under 125 mV in ff_hot samples 1, 2 and 18 and ss_hot sample 18, and shortened the R_mtj rise to MCLK fall of ff_hot sample 18 from 11.30 to 10.20 ns. It also lengthened the R_mtj fall to MCLK rise without mismatch from 7.23 to 9.39 ns at ss_hot and from 5.99 to 8.16 ns at tt, so it was not taken. The margin of the delay depends on the wire of N1 to N4, which the built floorplan carries over its 15 fF budget (Wire of the comparator and buffer, below), and the mirror is to be enlarged together with a shorter N1.
 
 On the built floorplan the three cold corners whose samples are not own rows were run again outside CI (``signoff sim signoff/r2v.toml read --corner CORNER --samples 20 -j 2 --out DIR`` for ss_cold, sf_cold and fs_cold, 60 runs on the extracted r2v). Every sample meets every read row there, with six MCLK edges for six toggles. Figures are the worst of the 20 samples, in mV, ns and mW.
 
@@ -781,7 +798,7 @@ The slowest R_mtj rise to MCLK fall is sample 12 at all three corners, as at tt,
 Wire of the comparator and buffer
 ---------------------------------
 
-The delay rows of the hot samples depend on the wire of N1 to N4, which the built floorplan carries over its budget (Layout, above). ``python3 study/wire_scaling.py`` scales every capacitor of the extracted r2v between a chosen net and another net so that the net's wire comes to a target, leaves resistors and devices alone, and runs signoff's read decks with the scaled netlist. It was run on the 40 decks of ss_hot and ff_hot samples of the CI run of 23 December 2026 (commit 715b90f), 80 runs. Times are in ns, V_mtj in mV.
+The delay rows of the hot samples depend on the wire of N1 to N4, which the built floorplan carries over its budget (Layout, above). ``python3 study/wire_scaling.py --runs DIR --decks DECK ... --variant NAME NET=FF ...`` scales every capacitor of the extracted r2v between a chosen net and another net so that the net's wire comes to a target, leaves resistors and devices alone, and runs signoff's read decks with the scaled netlist. It was run on the 40 decks of ss_hot and ff_hot samples of the CI run of 23 December 2026 (commit 715b90f), 80 runs. Times are in ns, V_mtj in mV.
 
 .. list-table::
    :header-rows: 1
@@ -803,7 +820,7 @@ The delay rows of the hot samples depend on the wire of N1 to N4, which the buil
      - 0
      - 127.06
 
-N1 alone at its budget does not bring the hot samples under 10 ns. With all four nets at their budget every sample passes, with 35 ps left at ff_hot sample 14. The highest V_mtj moves by less than 0.01 mV in every variant. A variant stands in for a shorter route, not for a redrawn one, because the wire resistance is kept. The scaling is tested in tests/test_study.py against a hand sum of the small extracted netlist of tests/cases.
+N1 alone at its budget does not bring the hot samples under 10 ns. With all four nets at their budget every sample passes, with 35 ps left at ff_hot sample 14. The highest V_mtj moves by less than 0.01 mV in every variant. A variant stands in for a shorter route, not for a redrawn one, because the wire resistance is kept. The scaling is tested in tests/test_study.py against sums worked out for the small extracted netlist of tests/cases.
 
 Read bench
 ----------
@@ -941,18 +958,18 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - 1.611 (1.591)
      - 1.730 (1.768)
 
-Every read row of the specification passes at tt, at every corner and over the samples at tt. The narrowest are the slowest delay without mismatch, 9.90 ns against 10 ns (R_mtj rise to MCLK fall, ff_hot), and over the samples 9.79 ns (tt sample 12). The own rows of mismatch at ss_hot and ff_hot fail (Mismatch at the other corners, below).
+Every read row of the specification passes at tt, at every corner and over the samples at tt. The narrowest are the slowest delay without mismatch, 9.90 ns against 10 ns (R_mtj rise to MCLK fall, ff_hot), and over the samples 9.79 ns (tt sample 12). The own rows of mismatch at ss_hot and ff_hot fail (Mismatch at the other corners, above).
 
-The first layout of r2v, with every primitive in its own ring in tiers of two, gave 9.85 ns for the slowest delay and 74.46 mV for the lowest V_mtj in the 1 kohm state over the samples at tt (3 of 20 under 75 mV, so that row failed), 76.31 mV at ff_hot and 79.74 mV at tt without mismatch (.ci/run of the read bench before the well groups). There V_mtj dipped at the start of the 1 kohm window as MCLK fell. In a probe run of that layout at tt (the signoff deck with added measures), N1 crossed VDD/2 at 55.8 ns and MCLK at 58.1 ns, 8.1 ns after the R_mtj rise. V_mtj was 100.7 mV at 57 ns, 75.0 mV at 59 ns, 79.7 mV where the window opens at 60 ns and 99.2 mV at 65 ns. NGATE was 56 mV below its settled 1.056 V at 59 ns, PGATE 0.11 V above its settled 2.24 V at 58 ns, and PCASC 1.56 V at 60 ns against 1.85 V settled. The design review traced the dip to the drain of M8 pulling PCASC when N1 falls (Design review, T4). With N1 and the buffer nets no longer under the whole block, and with PCASC held by M30 (PCASC capacitor, below), the lowest V_mtj in the 1 kohm state is 89.74 mV (ss_hot) without mismatch and 87.34 mV over the samples at tt on the built floorplan.
+The lowest V_mtj in the 1 kohm state is 89.74 mV (ss_hot) without mismatch and 87.34 mV over the samples at tt. When N1 falls, the drain of M8 pulls PCASC, and with it the conveyor cascodes, which took V_mtj down to 74.46 mV at the start of the 1 kohm window on the first layout (tt sample 7, Design review, T4). N1 and the buffer nets no longer run under the whole block, and PCASC is held by M30 (PCASC capacitor, above).
 
-The delays are 3 to 4.4 ns longer than on the schematic. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 (32.7 fF) and on N2 to N4 (28.9 to 36.8 fF) takes the rest (Layout, above). The MCLK edges and the power hold with margin, the power at 1.886 mW at ff_hot against 2.5 mW.
+The R_mtj rise to MCLK fall is 3.6 to 4.3 ns longer than on the schematic at every corner, and the R_mtj fall to MCLK rise 2.0 to 2.8 ns longer. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 (32.7 fF) and on N2 to N4 (28.9 to 36.8 fF) takes the rest (Layout, above). The MCLK edges and the power hold with margin, the power at 1.886 mW at ff_hot against 2.5 mW.
 
 Undersized M3 fault
 -------------------
 
 tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (50 um in 8 fingers) and leaves M6 at 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so M3 is drawn as two strips of 4 fingers against two of 8 for M6.
 
-The hand calculation in the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm) by the square law. The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of ``make`` on the built floorplan, the patched extracted r2v gave 51.73 to 56.69 mV for the lowest V_mtj in the 500 ohm state and 52.26 to 57.24 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught. Before the well groups, undersized_m3_1k could not be judged, because its row failed on the clean design.
+The square-law calculation in the header of the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm). The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of ``make`` on the built floorplan, the patched extracted r2v gave 51.73 to 56.69 mV for the lowest V_mtj in the 500 ohm state and 52.26 to 57.24 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught.
 
 Supply step
 -----------
