@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the read circuit was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification added three cases (S1 to S3). A second round on the compact floorplan, the planted fault and the read and supply benches added T1 to T7 (Design review of the architecture, second round). A third round, by one reviewer who had no part in the change and was given the plan, the specification, the netlisted schematic and a proposal of a cascode bias of its own for M8, added U1 to U7. The reviewer ran about 280 schematic runs of its own decks, without parasitic extraction. A fourth round, by another reviewer who had no part in the change, was given the plan, the specification, the floorplan requirement and a description of the built r2v floorplan (two sense groups round M8 instead of one NMOS and one PMOS group for the whole block), with the built GDS and signoff's extracted read decks, and added V1 to V8. It ran copies of the extracted decks with scaled wire (about 170 runs) and measured the GDS with its own scripts. It edited and extracted no layout. Each row gives the case as found, how it is handled in the design, and the run or test that covers it. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -10,103 +10,103 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - ID
      - Failing case
      - Severity
-     - Fix or reason for none
+     - Fix, and what holds now
      - Covered by
    * - R1
      - With the paper's sizes, V_mtj falls below 75 mV at ss_cold (3.0 V) and rises above 125 mV at ff_hot (3.6 V), the first from M2's body effect and M3 near triode, the second from the unequal drain voltages of M3 and M6 at L = 0.5 um.
      - serious
-     - Fixed on the schematic. The conveyor has M3 and M6 at L = 1 um, cascodes M2 and M5 in wells of their own, a wide-swing bias of their gates and NMOS drain cascodes M19 and M20. The study kept V_mtj between 100.6 and 103.3 mV at every corner at VDD and VDD +- 0.1 V, and between 98.4 and 107.8 mV over 20 mismatch samples at tt.
-     - The topology study (``python3 study/conveyor_topology.py``), the coded sizing (``python -m arete.sizing``, checked by ``make build``), and the own conveyor clamp rows on the extracted r2v_conveyor at every corner and over 20 samples at tt. The locked read rows on the whole circuit are planned.
+     - Fixed on the schematic, and held on the extracted cells at every corner and over 20 samples at tt. The conveyor has M3 and M6 at L = 1 um, cascodes M2 and M5 in wells of their own, a wide-swing bias of their gates and NMOS drain cascodes M19 and M20. The topology study kept V_mtj between 100.6 and 103.3 mV at every corner at VDD and VDD +- 0.1 V, and between 98.4 and 107.8 mV over 20 mismatch samples at tt. On the extracted r2v V_mtj stays within 75 to 125 mV at every corner and over the samples at tt, and leaves the 90 to 110 mV design target only in the half R_mtj edge that each window takes in. Over mismatch at ss_hot and ff_hot the highest V_mtj in the 500 ohm state exceeds 125 mV (125.60 and 127.06 mV), which stays open (V4).
+     - The topology study (``python3 study/conveyor_topology.py``, study/conveyor/topology.txt), the coded sizing (``python -m arete.sizing``, checked by ``make build``), the conveyor clamp rows on the extracted r2v_conveyor and the read clamp rows on the extracted r2v at every corner and over 20 samples at tt (Current conveyor, Sign-off; Read circuit, Extracted read figures); the pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc
    * - R2
      - A clamp at 74 mV in the 500 ohm state gives I_mtj below I_th, so N1 never rises and MCLK stays low, and every delay and edge row fails with it.
      - serious
-     - R1's fix leaves I_mtj at 201 uA or more in the 500 ohm state at every corner of the study. The schematic read transient of the whole circuit counted one MCLK edge for every R_mtj toggle (5 of 5) at every corner and in 20 mismatch samples at tt.
-     - ``python3 study/r2v_read.py`` (Read circuit, Results); the own rows read_edge_misses at every corner and read_edge_misses_samples over 20 samples at tt, which count every toggle without exactly one MCLK edge of the right direction on the extracted r2v. Both gave 0 misses in .ci/run (Read circuit, Extracted read figures).
+     - Fixed. R1's fix leaves I_mtj at 201 uA or more in the 500 ohm state at every corner of the topology study. The schematic read transient of the whole circuit counted one MCLK edge for every R_mtj toggle (5 of 5) at every corner and in 20 mismatch samples at tt, and the extracted r2v gives six edges for six toggles at every corner, in every sample at tt and in every sample at ff_cold.
+     - ``python3 study/r2v_read.py`` (Read circuit, Results); the own rows read_edge_misses at every corner, read_edge_misses_samples over 20 samples at tt and read_edge_misses_ff_cold_mc over 20 samples at ff_cold, which count every toggle without exactly one MCLK edge of the right direction on the extracted r2v (Read circuit, Extracted read figures and Mismatch at the other corners)
    * - R3
      - N1 swings nearly rail to rail with about 60 fF, so at quarter scale its delay alone is about 6.4 ns and the read path exceeds 10 ns at ss_cold.
      - serious
-     - The comparator runs at half scale with a first inverter whose threshold lies within 7.4 % of the middle of the N1 swing. N1 carries 28.6 to 30.6 fF of device capacitance at that threshold, plus a 10 fF wire allowance. Both delays stay at 6.63 ns or less at every corner of the schematic study, and at 7.91 ns or less over 20 mismatch samples at ff_hot.
-     - ``python3 study/r2v_read.py`` at every corner; the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v, all met, with 9.79 ns at most (tt sample 12) and 9.90 ns at ff_hot without mismatch; the own rows of mismatch at ss_hot and ff_hot fail and are listed (Read circuit, Extracted read figures)
+     - Held at every corner and over the samples at tt, open over mismatch at ss_hot and ff_hot. The comparator runs at half scale with a first inverter whose threshold lies within 7.4 % of the middle of the N1 swing, and N1 carries 28.6 to 30.6 fF of device capacitance at that threshold. With a 10 fF wire allowance both delays stay at 6.63 ns or less at every corner of the schematic study, and at 7.91 ns or less over 20 mismatch samples at ff_hot. The built floorplan puts 32.7 fF of wire on N1 against its 15 fF budget. The extracted r2v takes 9.90 ns at ff_hot and 9.79 ns at most over the samples at tt, and 4 of 20 samples at ss_hot (10.60 ns) and 11 of 20 at ff_hot (11.40 ns) exceed 10 ns (V3).
+     - ``python3 study/r2v_read.py`` at every corner (Read circuit, Results); the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v (Read circuit, Extracted read figures); the pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc (Read circuit, Mismatch at the other corners)
    * - R4
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
-     - The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. On the schematic of the whole circuit, a 100 mV step down and up at ss_cold, at the toggle and 2 and 5 ns after it, moved an MCLK edge by 0.262 ns at most, with no extra edge.
-     - The topology study and ``python3 study/r2v_read.py``; the locked supply row and the own row supply_edge_misses on the extracted r2v at every corner, 0.500 ns at most (ss_hot, a step down 2 ns after the R_mtj fall) with no edge missed, and reads at 2.9 V at the 3.0 V corners (Read circuit, Supply step)
+     - Held. The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the topology study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. On the schematic of the whole circuit, a 100 mV step at ss_cold moved an MCLK edge by 0.262 ns at most. On the extracted r2v the largest shift is 0.500 ns (ss_hot, a step down 2 ns after the R_mtj fall) with no edge missed, and reads at 2.9 V at the 3.0 V corners give six edges for six toggles.
+     - The topology study and ``python3 study/r2v_read.py``; the locked supply row and the own row supply_edge_misses on the extracted r2v at every corner (Read circuit, Supply step); ``python3 study/supply_low.py`` on the read decks of the CI run of commit 715b90f
    * - R5
      - An end dummy that shares the MTJ diffusion cannot have every terminal on VSS, and M3 and M6 share no source or drain net, so they cannot share a strip.
      - serious
-     - A dummy has its gate on the off rail and source and drain on the net that it shares. lvs_dummy_pair showed that signoff's LVS does not drop such dummies, so every dummy group is an explicit schematic instance (MD1 and on). M3 and M6, and M19 and M20, are on separate strips in common centroid with even finger counts.
-     - lvs_dummy_pair and every cell of the read circuit passing drc, lvs and pex in CI; the unit tests of the dummy instances; the ring and dummy check on every signed-off cell, with its planted cases for the M3 and M6 pair and a differential-pair row (both must pass) and for missing or misconnected dummies (which must fail)
+     - Fixed. A dummy has its gate on the off rail and source and drain on the net that it shares. lvs_dummy_pair showed that signoff's LVS does not drop such dummies, so every dummy group is an explicit schematic instance (MD1 and on). M3 and M6, and M19 and M20, are on separate strips in common centroid with even finger counts.
+     - lvs_dummy_pair and every cell of the read circuit passing drc, lvs and pex in CI; the unit tests of the dummy instances; the ring and dummy check on every cell of signoff/r2v.toml, with its planted cases in tests/cases/ringcheck/ for the M3 and M6 pair and a differential-pair row (both must pass) and for missing or misconnected dummies (which must fail)
    * - R6
      - M3 at 0.95 times equation (1) still passes at tt, so that fault proves nothing, and a fault build that calls the signoff target would recurse.
      - serious
-     - ``make build`` never runs signoff. tests/faults/undersized_m3.patch halves M3 and leaves M6, with a hand calculation of the clamp in its header, in two fault entries, one for each lower clamp row, rebuilt with ``make netlists benches layouts``.
-     - The faults check of ``signoff run``: undersized_m3_500 is caught by vmtj_500_min (51.73 to 56.69 mV over 20 samples on the patched extracted r2v) and undersized_m3_1k by vmtj_1k_min (52.26 to 57.24 mV). The hand calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
+     - Fixed. ``make build`` never runs signoff. tests/faults/undersized_m3.patch halves M3 and leaves M6, with a square-law calculation of the clamp in its header, in two fault entries, one for each lower clamp row, rebuilt with ``make netlists benches layouts``.
+     - The faults check of ``signoff run`` on the built floorplan: undersized_m3_500 is caught by vmtj_500_min (51.73 to 56.69 mV over 20 samples on the patched extracted r2v) and undersized_m3_1k by vmtj_1k_min (52.26 to 57.24 mV). The calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
    * - R7
      - The ring and dummy check passes a cell with no devices, with thin-oxide devices or with a misnamed top cell.
      - minor
-     - The check fails on zero devices, on an active device count unlike the netlisted schematic's, on a device outside the thick-oxide marker and on a missing top cell, as well as on a missing, empty or unreadable file.
-     - the planted cases of the ring and dummy check (no devices, thin-oxide device, misnamed top cell, counts one short and one long, truncated, empty and missing files)
+     - Fixed. The check fails on zero devices, on an active device count unlike the netlisted schematic's, on a device outside the thick-oxide marker and on a missing top cell, as well as on a missing, empty or unreadable file.
+     - the planted cases of the ring and dummy check in tests/cases/ringcheck/ (no_devices_diff, no_devices_poly, thin_oxide_device, top_cell_misnamed, active_count_schematic_short and active_count_schematic_long, gds_truncated, gds_garbled, gds_empty and gds_missing)
    * - R8
      - A .noise run that includes the buffer reads low or void, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise.
      - minor
-     - Planned: .noise on the conveyor and comparator with N1 as output and the buffer replaced by its input capacitance.
-     - planned: the noise bench
+     - Planned. .noise on the conveyor and comparator with N1 as output and the buffer replaced by its input capacitance.
+     - planned: the noise bench, with the pending row arete:bench:noise
    * - R9
      - The CI budget leaves out the supply cases, the stretch benches and the fault.
      - minor
-     - Every bench goes into the budget with its run count and time. One short conveyor run on the extracted cell and the whole CI run are timed in the conveyor's landing.
-     - One clamp run on the extracted conveyor takes 12.3 s and one start-up run 16.6 s on one core, so the conveyor rows (27 clamp runs and 7 start-up runs) cost about 450 core-seconds, and .ci/run took 150 s on eight cores (Current conveyor, Sign-off). The table in Read circuit, Sign-off time gives every bench with its run count and time per run from the CI run of 23 December 2026 on commit 715b90f: read 87 runs of 13.2 s at tt, supply 7 runs of 73.4 s, the two faults 40 read runs after their rebuilds, 1615 s for the whole .ci/run on two cores. The stretch benches (noise, freq) are not built and not in the budget.
+     - Fixed for the benches that are built. Every bench of signoff/r2v.toml is counted with its run count and time per run. On the first layout one clamp run of the extracted conveyor took 12.3 s and one start-up run 16.6 s on one core at tt, and .ci/run took 150 s on eight cores. The stretch benches (noise, freq) are not built and not in the budget.
+     - The table in Read circuit, Sign-off time, with every bench, its run count and its time per run at tt on one core, from the decks of the CI run of commit 715b90f: conveyor 27 runs of 8.0 s, conveyor_startup 7 of 13.8 s, read 87 of 13.2 s, supply 7 of 73.4 s and the two faults 40 read runs after their rebuilds, and 1615 s for the whole .ci/run on two cores. The stretch benches stand in the pending rows arete:bench:noise and arete:bench:freq.
    * - R10
      - A PMOS of 125 um has no model in the kit's ngspice library, and a sizing test of W/L alone would not see it.
      - minor
-     - Every primitive and the sizing refuse an instance over 100 um (tested just past the limit), and M1, M2, M4 and M5 are two instances of 57 um each. The limit belongs to the kit's ngspice model library (libs.tech/ngspice), where a pfet_g5v0d10v5 of W = 101 um at L = 0.5 um finds no model. The combined library (libs.tech/combined) simulated 125 um and 200 um without complaint, so a bench on that library alone would not show the fault.
-     - the parameter tests of the primitives and of the sizing; a test that netlists the sized schematic and runs an operating point with the ngspice library, beside a copy with M1A at 114 um that must fail there
+     - Fixed. Every primitive and the sizing refuse an instance over 100 um (tested just past the limit), and M1, M2, M4 and M5 are two instances of 57 um each. The limit belongs to the kit's ngspice model library (libs.tech/ngspice), where a pfet_g5v0d10v5 of W = 101 um at L = 0.5 um finds no model. The combined library (libs.tech/combined) simulated 125 um and 200 um without complaint, so a bench on that library alone would not show the fault.
+     - the parameter tests of the primitives and of the sizing; a test in tests/test_sizing.py that netlists the sized schematic and runs an operating point with the ngspice library, beside a copy with M1A at 114 um that must fail there
    * - S1
      - The self-biased conveyor has no start-up device and can rest with every transistor off, and the start-up row fixes no ramp, corner or order of VDD and VBIAS.
      - serious
      - Held. Without a start-up branch the study's conveyor stayed off at the four cold corners for both ramps. M23 to M25 start it within 0.03 us of a 10 ns ramp at every corner, and with slow ramps and VBIAS before or after VDD.
-     - The topology study's start-up table, and the own start-up row on the extracted r2v_conveyor at every corner, from discharged nodes, with fast and slow ramps and both orders
+     - The topology study's start-up table (Current conveyor, Start-up), and the own start-up rows on the extracted r2v_conveyor at every corner, from discharged nodes, with fast and slow ramps and both orders (Current conveyor, Sign-off)
    * - S2
-     - A half-scale comparator cannot reach the 105 MHz 3 dB frequency, and a full-scale one does not fit the area budget, and the plan first simulates f3db after the r2v layout.
+     - A half-scale comparator cannot reach the 105 MHz 3 dB frequency, and a full-scale one does not fit the area budget, and f3db was first to be simulated after the r2v layout.
      - serious
-     - Held in part. The schematic study simulated f3db at tt for both scales before the comparator sizes were fixed: half scale reaches 98.1 MHz and full scale 85.2 MHz with 10 fF of N1 wire, because full scale doubles the drain capacitance of M8 on N1 as well as the current. Half scale was chosen, and its primitives take 326.5 um2. The 105 MHz stretch goal is missed by 6.9 MHz with the allowance and met (112.1 MHz) without it.
-     - ``python3 study/r2v_read.py`` (Read circuit, 3 dB frequency); the miss stands in the pending row of the frequency bench
+     - Held in part. The schematic study simulated f3db at tt for both scales before the comparator sizes were fixed. Half scale reaches 98.1 MHz and full scale 85.2 MHz with 10 fF of N1 wire, because full scale doubles the drain capacitance of M8 on N1 as well as the current. Half scale was chosen, and r2v_comparator measures 364.55 um2. The 105 MHz stretch goal is missed by 6.9 MHz with the allowance and met (112.1 MHz) without it, and the built floorplan puts 32.7 fF of wire on N1 (T5).
+     - ``python3 study/r2v_read.py`` (Read circuit, 3 dB frequency); the area of ``make`` (Read circuit, Layout); the miss stands in the pending row arete:bench:freq
    * - S3
      - A .noise run at a rest state, with N1 near a rail, sizes the trnoise sources far too low, so both jitter rows can pass while the real jitter exceeds 10 ps.
      - serious
-     - Not built yet. The .noise run is to hold N1 at the first-stage threshold with M7 to M10 saturated, and the trnoise sources are to be sized from the device current noise there, conveyor included.
-     - planned: the noise bench
+     - Planned. The .noise run is to hold N1 at the first-stage threshold with M7 to M10 saturated, and the trnoise sources are to be sized from the device current noise there, conveyor included.
+     - planned: the noise bench, with the pending row arete:bench:noise
    * - T1
      - A group ring with a tap strap between rows is one tap polygon with two holes, and the ring check reads only the first hole, so two strapped rows in one ring fail as if they had no ring and no dummies.
      - serious
      - Fixed. Every hole of a tap polygon is a ring of its own, and the contacts of each side are counted on the tap out to the outer edge or to the next hole, so a strap counts for both compartments. A gap in a strap joins two compartments and leaves their rows in a closed ring, so it is not reported.
-     - the planted cases group_strapped_ring (pass), group_outer_gap_beside_compartment, group_strap_no_contact, group_row_no_right_dummy and group_unlike_tap_type (all fail) in tests/cases/ringcheck/, and the ring check of r2v_conveyor, whose two groups hold eleven compartments, in every ``make``
+     - the planted cases group_strapped_ring (pass), group_outer_gap_beside_compartment, group_strap_no_contact, group_row_no_right_dummy and group_unlike_tap_type (all fail) in tests/cases/ringcheck/, and the ring check of every cell of signoff/r2v.toml in every ``make``, r2v_conveyor and r2v among them
    * - T2
      - The fault cannot build. With M3 at 50 um in 8 fingers the sizing check exits 1, and past it the cell builder refused M3 and M6 of unlike size.
      - serious
-     - The sizing check stays in ``make build`` unchanged. The fault entries build with ``make netlists benches layouts``, and the common-centroid pair takes a finger count for each device, so M3 of 8 fingers is drawn against M6 of 16.
-     - the fault entries of signoff/r2v.toml (the patched copy builds, passes LVS and is simulated in undersized_m3_500); the unit tests of an 8 over 16 and a 16 over 8 pair in tests/test_patterns.py, which check the patterns, the end nets, the finger counts and the common centroid, and refuse counts that are not multiples of four
+     - Fixed. The sizing check stays in ``make build`` unchanged. The fault entries build with ``make netlists benches layouts``, and the common-centroid pair takes a finger count for each device, so M3 of 8 fingers is drawn against M6 of 16.
+     - the fault entries of signoff/r2v.toml (the patched copy builds, passes LVS and is simulated in undersized_m3_500 and undersized_m3_1k); test_common_centroid_pair_of_unequal_counts and test_common_centroid_pair_of_unequal_counts_needs_fours in tests/test_patterns.py, with an 8 over 16 and a 16 over 8 pair, which check the patterns, the end nets, the finger counts and the common centroid, and refuse counts that are not multiples of four
    * - T3
      - With the fault, MCLK stops, so a bench whose figures are built from MCLK crossings voids the run, the clamp figures never print and the fault is not caught.
      - serious
-     - The clamp figures of tb_read come from v(mtj) over fixed windows alone. A missing edge gives 350 ns, the run length, for its delay and transition time, and counts as a miss, so no measure fails.
+     - Fixed. The clamp figures of tb_read come from v(mtj) over fixed windows alone. A missing edge gives 350 ns, the run length, for its delay and transition time, and counts as a miss, so no measure fails.
      - the stand-ins read_mclk_stuck.spice and read_inverted.spice in tests/test_benches.py (six misses, every delay and edge 350 ns, every clamp figure printed); in the faults check the patched extracted r2v printed every clamp figure with six misses in every sample
    * - T4
      - On the extracted tiered r2v the read rows are near their limits: 8.17 ns at tt and 9.77 ns at ff_hot from the R_mtj rise to the MCLK fall, and a lowest V_mtj in the 1 kohm window of 80.0 mV at tt and 75.8 mV at ff_hot, because M8's drain pulls PCASC, and with it the conveyor cascodes, when N1 falls.
      - serious
-     - Measured on the first layout (8.13 ns at tt and 9.74 ns at ff_hot, 79.74 mV at tt, 76.31 mV at ff_hot and 74.46 mV at tt sample 7, so vmtj_1k_min failed). A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low. With the conveyor in well groups and the comparator and buffer kept to one side of r2v, so that N1 to N4 no longer run under the whole block, the same rows gave 89.99 mV at worst over the corners and 86.05 mV over the samples, and 9.81 ns at most. PCASC is held to VDD by the PMOS capacitor M30 (U1 shows why M8 has no bias of its own), and the built floorplan keeps N1 to N4 within the comparator's groups; N1 carries 32.7 fF of wire against the 15 fF budget.
-     - the locked read rows over 20 samples and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures)
+     - Fixed for the clamp, and open for the delay over mismatch at ss_hot and ff_hot (R3, V3). The first layout gave 8.13 ns at tt and 9.74 ns at ff_hot, and 79.74 mV at tt, 76.31 mV at ff_hot and 74.46 mV at tt sample 7, so vmtj_1k_min failed. Its N1 carried 29.5 fF of wire, N2 to N4 52 to 70 fF each and N1 to N2 7.3 fF of coupling, as read in this round. A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low and PCASC at 1.56 V against 1.85 V settled where the window opens. PCASC is now held to VDD by the PMOS capacitor M30 (U1 shows why M8 has no bias of its own), and the built floorplan keeps N1 to N4 within the comparator's groups, with 32.7 fF of wire on N1 against the 15 fF budget. The extracted r2v gives a lowest V_mtj in the 1 kohm state of 89.74 mV at the corners (ss_hot) and 87.34 mV over the samples at tt, and an R_mtj rise to MCLK fall of 9.90 ns at ff_hot and 9.79 ns at most over the samples at tt.
+     - the locked read rows over 20 samples at tt and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures); the pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc
    * - T5
      - The extracted comparator alone has 15.8 fF of wire on N1, so the budget of 5 fF that the 105 MHz stretch goal needs cannot be met.
      - minor
-     - Planned: the floorplan budgets N1 at 15 fF, and the stretch goal is expected to stay a recorded miss.
-     - planned: the frequency bench on the extracted r2v
+     - Open. The floorplan budgets N1 at 15 fF, and the built floorplan puts 32.7 fF on it. The stretch goal is expected to stay a recorded miss.
+     - the wire of N1 read by ``python -m arete.parasitics`` in ``make`` (Read circuit, Layout); planned: the frequency bench on the extracted r2v, with the pending row arete:bench:freq
    * - T6
      - A signoff row reads one figure of one bench, so supply cases in separate decks cannot give the locked largest shift.
      - minor
      - Fixed. tb_supply runs all twelve stepped cases and one unstepped run as 13 transients of one deck and prints the largest shift.
-     - the supply row at every corner, and the stand-in tests of the bench in tests/test_benches.py
+     - the supply row at every corner on the extracted r2v (Read circuit, Supply step), and the stand-in tests of the bench in tests/test_benches.py
    * - T7
      - M14 at 20 um in 4 fingers stops under signoff's model set with "Pclm = -0.576224 is not positive", so any schematic-level run of the read circuit is void.
      - minor
@@ -120,18 +120,18 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - U2
      - With a large capacitor on a weak bias node, the delay depends on history: with 0.6 pF on PCASC8 the first and second falling edges of one run differed by 0.11 to 0.19 ns, because the node does not settle within 50 ns, so a periodic bench under-reports the worst case.
      - minor
-     - Measured, no history found. M30 is 100 fF on PCASC, which already carries about 120 fF of wire and is held by M17. The read bench starts from the operating point in the 500 ohm state, so its first R_mtj rise follows a state held for good. In ``make`` with M30, the first rise gave a delay within 14 ps of the two later ones at tt, ss_hot, ff_hot and tt sample 18. With the R_mtj pattern turned over, so that the first R_mtj fall follows the 1 kohm state held for good, the first MCLK rise came within 5 ps of the two later ones at tt, ss_hot and ff_hot and in the slowest samples tt 12, ss_hot 14 and ff_hot 14 on the built floorplan.
-     - the per-toggle delays that the read bench prints in its log; ``python3 study/long_hold.py`` on signoff's read decks of the CI run of 23 December 2026 (Read circuit, Long 1 kohm hold); its measurement is tested in tests/test_study.py against MCLK crossings known by construction. It is a study outside CI, not a gate
+     - Measured, no history found. M30 is 100 fF on PCASC, which already carries about 120 fF of wire and is held by M17. The read bench starts from the operating point in the 500 ohm state, so its first R_mtj rise follows a state held for good. On the tiered layout with M30 (``make``), the first rise gave a delay within 14 ps of the two later ones at tt, ss_hot, ff_hot and tt sample 18. With the R_mtj pattern turned over, so that the first R_mtj fall follows the 1 kohm state held for good, the first MCLK rise came within 5 ps of the two later ones at tt, ss_hot and ff_hot and in the slowest samples tt 12, ss_hot 14 and ff_hot 14 on the built floorplan.
+     - the per-toggle delays that the read bench prints in its log; ``python3 study/long_hold.py`` on signoff's read decks of the CI run of commit 715b90f (Read circuit, Long 1 kohm hold), whose measurement is tested in tests/test_study.py against MCLK crossings known by construction. It is a study outside CI, not a gate.
    * - U3
      - The cascode bias follows the R_mtj state, because M22 takes its gate from PGATE: NCASC moves between 1.55 and 1.38 V and PCASC between 1.66 and 1.83 V at tt, and with the conveyor alone PCASC is still 82 mV short of settled 10 ns after the R_mtj rise. Part of the PCASC move is the conveyor's own settling, not M8.
      - minor
-     - Recorded, not changed. The whole-circuit clamp is within 0.80 mV of the conveyor's own at every corner with M30, so the part that the comparator adds is small.
+     - Recorded, not changed. The whole-circuit clamp is within 0.84 mV of the conveyor's own at every corner on the built floorplan (0.80 mV on the tiered layout with M30), so the part that the comparator adds is small.
      - the per-corner comparison in Read circuit, PCASC capacitor
    * - U4
      - The 2.1 fF of wire between N1 and PCASC holds PCASC 14 mV lower at the start of the window and costs 0.10 ns on the fall.
      - minor
      - Open. On the built floorplan N1 couples 3.2 fF to PCASC, and its wire is 32.7 fF against the 15 fF budget.
-     - the parasitic table of ``make`` (python -m arete.parasitics) in Read circuit, Layout
+     - ``arete.parasitics.wire`` and the parasitic table of ``make`` (python -m arete.parasitics) on the extracted r2v, in Read circuit, Layout
    * - U5
      - M17 drawn at 6.4 um in 4 fingers, as the four-times-stiffer PCASC variant needs, stops under signoff's models with "Dsub = -0.0809 is negative" at tt, ss, ff, sf and fs.
      - minor
@@ -148,10 +148,10 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
      - Does not arise with the chosen fix, which adds no bias branch.
      - none needed
    * - V1
-     - The area row cannot be met by arranging the same parts. The outer boxes of the seven guard rings add up to 2900.5 um2 and the part boxes to 3621.2 um2, against 3000 um2. The block is 39.98 by 115.90 um (aspect ratio 2.90, where the plan asks for about 1), 1733 um2 of it lies outside every ring, and the band of M8 (814 um2) holds a ring of 98.6 um2.
+     - The area row cannot be met by arranging the same parts. The outer boxes of the seven guard rings add up to 2900.5 um2 and the part boxes to 3621.2 um2, against 3000 um2. The block is 39.98 by 115.90 um (aspect ratio 2.90, against the floorplan's target of about 1), 1733 um2 of it lies outside every ring, and the band of M8 (814 um2) holds a ring of 98.6 um2.
      - serious
      - Open. r2v:spec:area stays in signoff/pending with 4633.5 um2. The groups themselves must shrink (the NMOS rings take 1433.9 um2 and the PMOS rings 1039.7 um2), so a new arrangement alone is not tried again.
-     - the area row of ``signoff run`` (4633.5 um2) and the part areas of ``make`` (Read circuit, Layout); the ring boxes are the review's own measurement of the GDS, which the project does not run
+     - the area row of ``signoff run`` (4633.5 um2 in the CI run of commit 7ad24a6) and the part areas of ``make`` (Read circuit, Layout); the ring boxes are the review's own measurement of the GDS, which the project does not run
    * - V2
      - The buffer is not one compact chain. The NMOS and PMOS halves of every stage lie in two groups 20.4 um apart, and N1 to N4 and MCLK each run on a metal 2 line along each group and a metal 3 riser between them. N2, N3, N4 and MCLK lie on neighbouring lines with nothing between them (N2 to N3 8.87 fF, N3 to N4 8.36 fF, N4 to MCLK 9.38 fF), and about half of the 314 um of these lines runs past the last via. Against the buffer cell alone, N2 to N4 gain 9.6 to 13.3 fF.
      - serious
@@ -160,12 +160,12 @@ The plan of the read circuit was reviewed once before design work (findings R1 t
    * - V3
      - The failing delay rows come from the floorplan's wire, and N1 alone at its budget is not enough. With N1 scaled to 15 fF, 4 of 20 samples at ff_hot still take more than 10 ns (10.35 ns at sample 14), and only with N1 to N4 each at 15 fF do all 40 hot samples pass (9.97 ns, 35 ps left). The delay grows by 0.06 to 0.07 ns for each fF on N1.
      - serious
-     - Reproduced in the project, 80 runs with the same figures as the review's. The reasons of the pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc now name this, in place of a shorter N1 alone.
-     - ``python3 study/wire_scaling.py`` on the hot samples of the CI run of 23 December 2026 (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; the own rows ending in _mc in ``signoff run``
+     - Reproduced in the project, 80 runs with the same figures as the review's. The pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc give this as their cause.
+     - ``python3 study/wire_scaling.py`` on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; the own rows ending in _mc in ``signoff run``
    * - V4
      - The failing V_mtj rows at the hot corners do not depend on the floorplan. In every wire variant of V3 the highest V_mtj in the 500 ohm state moved by 0.002 mV at most (127.06 mV at ff_hot sample 20, 125.60 mV at ss_hot sample 20). The netlisted schematic in the same decks also failed, 130.06 mV with 5 of 20 samples at ff_hot and 128.76 mV with 3 of 20 at ss_hot. The nominal tt figure of 118.52 mV lies outside the 90 to 110 mV design target.
      - serious
-     - Open. The pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc now give the conveyor's loop settling as the cause, in place of the delay. The schematic runs are the review's and were not repeated in the project.
+     - Open. The pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc give the conveyor's loop settling as the cause. The schematic runs are the review's and were not repeated in the project.
      - ``python3 study/wire_scaling.py`` (127.06 mV in every variant); the own rows ending in _mc in ``signoff run``
    * - V5
      - N1 carries 16.5 fF more wire than the comparator cell alone (32.65 against 16.15 fF). In the cell, 8.95 fF goes to P7 from M8's straps, 60 % of the 15 fF budget before any route. In r2v the VSS and VDD lines beside N1's 62.8 um of metal 2 add 8.43 and 5.96 fF, where the vias on those lines span 19.4 um.
