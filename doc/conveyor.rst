@@ -330,14 +330,14 @@ The layout is generated from the netlisted schematic by ``python -m blocks.r2v.b
      - M5A and M5B interdigitated, 16 fingers
      - 181.9
 
-Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measures 3018.5 um2 and carries 609.8 fF of wire capacitance as signoff reports it (``make``). The first layout, with every part in its own ring in one column and a trunk channel on the left, measured 5292.8 um2 with 510.3 fF (``signoff run signoff/r2v.toml --only drc,lvs,pex`` on that layout). The groups take 43.0 % less area, and more wire because trunks cross the rows.
+Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measures 3018.5 um2 and carries 612.3 fF of wire capacitance as signoff reports it (CI run of commit d97a405). The first layout, with every part in its own ring in one column and a trunk channel on the left, measured 5292.8 um2 with 510.3 fF (``signoff run signoff/r2v.toml --only drc,lvs,pex`` on that layout). The groups take 43.0 % less area, and more wire because trunks cross the rows.
 
 Sign-off
 --------
 
 r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge. The PWL of STATE has a time point at every window start as well as at every toggle, so that both ends of a window are simulated points, which the stand-in conveyor_window_start.spice (a ramp through a window start) checks in tests/test_benches.py.
 
-.. list-table:: Extracted r2v_conveyor with its well groups, V_mtj in mV (.ci/run on a fresh clone, signoff run signoff/r2v.toml)
+.. list-table:: Extracted r2v_conveyor, V_mtj in mV (signoff run signoff/r2v.toml in the CI run of commit d97a405)
    :header-rows: 1
 
    * - Row
@@ -345,26 +345,26 @@ r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (para
      - Worst corner
      - 20 samples at tt
    * - lowest, 500 ohm
-     - 100.07 to 102.53
+     - 99.99 to 102.44
      - ss_cold
-     - 98.68 to 105.03
+     - 97.36 to 103.37
    * - highest, 500 ohm
-     - 115.09 to 122.62
+     - 115.08 to 122.59
      - ff_hot
-     - 115.88 to 122.83
+     - 114.51 to 121.14
    * - lowest, 1 kohm
-     - 89.80 to 91.95
+     - 89.73 to 91.87
      - ss_hot
-     - 88.78 to 94.53
+     - 87.59 to 93.10
    * - highest, 1 kohm
-     - 100.45 to 102.41
+     - 100.41 to 102.36
      - ff_hot
-     - 99.02 to 105.16
+     - 97.77 to 103.69
 
-Every row meets the specification window, but the highest V_mtj in the 500 ohm state and the lowest in the 1 kohm state fall outside the 90 to 110 mV design target. Both extremes lie in the first half of the following R_mtj edge, where R_mtj has already moved by up to 250 ohm and the loop has not yet changed the current. With the first layout (every part in its own ring, 5292.8 um2) the same rows gave 100.40 to 122.95 mV at the corners and 89.25 to 121.07 mV over the samples, and with the decks of that layout ending each window at the start of the edge instead (the tt, ss_hot and ff_hot decks of its CI run with only the window ends moved), V_mtj stayed between 99.2 and 104.9 mV. The design target is therefore met while R_mtj holds its state, and missed in the half edge that the window takes in, by up to 12.83 mV above it (500 ohm, tt sample 6) and 1.22 mV below it (1 kohm, tt sample 18) with the well groups.
+Every row meets the specification window, but the highest V_mtj in the 500 ohm state and the lowest in the 1 kohm state fall outside the 90 to 110 mV design target. Both extremes lie in the first half of the following R_mtj edge, where R_mtj has already moved by up to 250 ohm and the loop has not yet changed the current. With the first layout (every part in its own ring, 5292.8 um2) the same rows gave 100.40 to 122.95 mV at the corners and 89.25 to 121.07 mV over the samples, and with the decks of that layout ending each window at the start of the edge instead (the tt, ss_hot and ff_hot decks of its CI run with only the window ends moved), V_mtj stayed between 99.2 and 104.9 mV. The design target is therefore met while R_mtj holds its state, and missed in the half edge that the window takes in, by up to 12.59 mV above it (500 ohm, ff_hot) and 2.41 mV below it (1 kohm, tt sample 2).
 
 Mismatch at the other corners is not part of CI. On the first layout, twenty samples at each of the six other corners (``signoff sim signoff/r2v.toml conveyor --corner CORNER`` with 20 samples, 120 runs) met three of the four rows, and the highest V_mtj in the 500 ohm state exceeded 125 mV in 3 of the 120 samples, by up to 0.72 mV (125.72 mV, ff_hot sample 11). These runs have not been repeated on the well groups.
 
-The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.029 us (ss_hot), and V_mtj ended between 100.04 and 102.55 mV.
+The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.029 us (ss_hot), and V_mtj ended between 99.92 and 102.45 mV.
 
 The run counts and times of both benches in a signoff run are given in Read circuit, Sign-off time.

@@ -66,7 +66,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - The self-biased conveyor has no start-up device and can rest with every transistor off, and the start-up row fixes no ramp, corner or order of VDD and VBIAS.
      - serious
      - Held. Without a start-up branch the study's conveyor stayed off at the four cold corners for both ramps. M23 to M25 start it within 0.03 us of a 10 ns ramp at every corner, and with slow ramps and VBIAS before or after VDD.
-     - The topology study's start-up table (Current conveyor, Start-up), and the own start-up rows on the extracted r2v_conveyor at every corner, from discharged nodes, with fast and slow ramps and both orders (Current conveyor, Sign-off)
+     - The topology study's start-up table (Current conveyor, Start-up), and the own start-up rows on the extracted r2v_conveyor at every corner, from discharged nodes, with fast and slow ramps and both orders, 0.029 us at most in the CI run of commit d97a405 (Current conveyor, Sign-off)
    * - S2
      - A half-scale comparator cannot reach the 105 MHz 3 dB frequency, and a full-scale one does not fit the area budget, and f3db was first to be simulated after the r2v layout.
      - serious
