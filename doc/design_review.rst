@@ -110,7 +110,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - T7
      - M14 at 20 um in 4 fingers stops under signoff's model set with "Pclm = -0.576224 is not positive", so any schematic-level run of the read circuit is void.
      - minor
-     - M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck). The .spiceinit that signoff writes for its own runs sets ng_nomodcheck too (seen in the CI run of 23 December 2026 and under ``signoff sim --schematic``), and with it the copy with M14 at 20 um in 4 fingers runs without a message, so the finding's stop under signoff was not reproduced and the model check is the project's own. The bench tests and the kit parameter sweeps no longer turn it off, and the schematic study keeps its own netlists and settings as recorded.
+     - Fixed. M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck). The .spiceinit that signoff writes for its own runs sets ng_nomodcheck too (seen in the CI run of 23 December 2026 and under ``signoff sim --schematic``), and with it the copy with M14 at 20 um in 4 fingers runs without a message, so the finding's stop under signoff was not reproduced and the model check is the project's own. The bench tests and the kit parameter sweeps no longer turn it off, and the schematic study keeps its own netlists and settings as recorded.
      - tests/test_models.py, an operating point of every netlisted schematic at all seven corners under the combined models without ng_nomodcheck, beside a copy with M14 back at 20 um in 4 fingers that must stop with the Pclm message; test_read_on_the_schematic in tests/test_benches.py, the read bench on the schematic at tt
    * - U1
      - A second wide-swing bias branch for M8 alone (M30 and M31 like M17 and M18, on PCASC8) slows both MCLK edges at all seven corners, by 0.14 to 0.37 ns on the fall and 0.43 to 0.76 ns on the rise, and in every one of 20 samples at tt (worst fall 8.97 against 8.53 ns on the reviewer's schematic). PCASC8 is held only by a small diode, and M8's gate-drain capacitance moves it (1.427 V against 1.664 V at tt as N1 swings). Added to the extracted worst sample of 9.81 ns, that would be about 10.2 ns.
@@ -161,12 +161,12 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - The failing delay rows come from the floorplan's wire, and N1 alone at its budget is not enough. With N1 scaled to 15 fF, 4 of 20 samples at ff_hot still take more than 10 ns (10.35 ns at sample 14), and only with N1 to N4 each at 15 fF do all 40 hot samples pass (9.97 ns, 35 ps left). The delay grows by 0.06 to 0.07 ns for each fF on N1.
      - serious
      - Reproduced in the project, 80 runs with the same figures as the review's. The pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc give this as their cause.
-     - ``python3 study/wire_scaling.py`` on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; the own rows ending in _mc in ``signoff run``
+     - study/wire_scaling.py on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; the own rows ending in _mc in ``signoff run``
    * - V4
      - The failing V_mtj rows at the hot corners do not depend on the floorplan. In every wire variant of V3 the highest V_mtj in the 500 ohm state moved by 0.002 mV at most (127.06 mV at ff_hot sample 20, 125.60 mV at ss_hot sample 20). The netlisted schematic in the same decks also failed, 130.06 mV with 5 of 20 samples at ff_hot and 128.76 mV with 3 of 20 at ss_hot. The nominal tt figure of 118.52 mV lies outside the 90 to 110 mV design target.
      - serious
      - Open. The pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc give the conveyor's loop settling as the cause. The schematic runs are the review's and were not repeated in the project.
-     - ``python3 study/wire_scaling.py`` (127.06 mV in every variant); the own rows ending in _mc in ``signoff run``
+     - study/wire_scaling.py (Read circuit, Wire of the comparator and buffer, 127.06 mV in every variant); the own rows ending in _mc in ``signoff run``
    * - V5
      - N1 carries 16.5 fF more wire than the comparator cell alone (32.65 against 16.15 fF). In the cell, 8.95 fF goes to P7 from M8's straps, 60 % of the 15 fF budget before any route. In r2v the VSS and VDD lines beside N1's 62.8 um of metal 2 add 8.43 and 5.96 fF, where the vias on those lines span 19.4 um.
      - serious
