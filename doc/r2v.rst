@@ -734,9 +734,9 @@ Signoff runs the samples of the locked rows at tt only. With M30 in place, on th
      - 6.30
      - 0
 
-Each of the three kinds of failure in the table is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the highest V_mtj in the 1 kohm state at ff_hot (106.55 mV, ``make``) and of the edge misses at ff_cold (none) pass. The four others fail in the CI run of commit 7ad24a6 and stand in signoff/pending with their figures.
+Each of the three kinds of failure in the table is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the highest V_mtj in the 1 kohm state at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) pass. The four others fail and stand in signoff/pending with their figures. The CI runs of commits 7ad24a6 and d97a405 gave the same figures.
 
-.. list-table:: Failing rows on the built floorplan, 20 samples each (CI run of commit 7ad24a6)
+.. list-table:: Failing rows on the built floorplan, 20 samples each (CI runs of commits 7ad24a6 and d97a405)
    :header-rows: 1
 
    * - Row
