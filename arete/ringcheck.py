@@ -43,16 +43,39 @@ class Finger:
 
 
 @dataclass
+class Side:
+    side: str
+    edge: object
+    contacts: int
+
+    def where(self, dbu):
+        start, end = self.edge.p1, self.edge.p2
+        if self.side in ("bottom", "top"):
+            return f"x {start.x * dbu:.3f} to {end.x * dbu:.3f} um at y {start.y * dbu:.3f} um"
+        if self.side in ("left", "right"):
+            return f"y {start.y * dbu:.3f} to {end.y * dbu:.3f} um at x {start.x * dbu:.3f} um"
+        return f"({start.x * dbu:.3f}, {start.y * dbu:.3f}) to ({end.x * dbu:.3f}, {end.y * dbu:.3f}) um"
+
+
+@dataclass
 class Ring:
     kind: str
     net: str
     outer: object
     hole: object
-    contacts: dict
+    sides: list
+    dbu: float
 
     def describe(self):
-        counts = ", ".join(f"{side} {self.contacts[side]}" for side in SIDES)
-        return f"{RING_NAME[self.kind]} ring on {self.net}, contacts {counts}"
+        box = self.hole.bbox()
+        counts = []
+        for side in SIDES:
+            found = [str(item.contacts) for item in self.sides if item.side == side]
+            if found:
+                counts.append(f"{side} {'+'.join(found)}")
+        return (f"{RING_NAME[self.kind]} ring on {self.net} around ({box.left * self.dbu:.3f}, "
+                f"{box.bottom * self.dbu:.3f}) to ({box.right * self.dbu:.3f}, {box.top * self.dbu:.3f}) um, "
+                f"contacts {', '.join(counts)}")
 
 
 @dataclass
@@ -204,53 +227,189 @@ class Extraction:
         return found
 
     def rings(self):
-        """A ring for every hole of every tap polygon, so that each compartment of a strapped ring is one."""
+        """A ring for every compartment of every tap polygon.
+
+        A compartment is a hole of the polygon, or, where a cut strap joins two
+        holes into one, the part of that hole on either side of the cut.
+        """
         db = self.db
         result = []
         for kind, tap in self.taps.items():
             contacts = self.layer["licon"] & tap
             # minimum coherence, so that sides touching only at a corner stay apart and leave no hole
-            for polygon in tap.merged(True, 0).each():
+            polygons = list(tap.merged(True, 0).each())
+            loose = db.Region([polygon for polygon in polygons if polygon.holes() == 0])
+            for polygon in polygons:
+                if polygon.holes() == 0:
+                    continue
                 outer = polygon.bbox()
-                holes = [db.Polygon(list(polygon.each_point_hole(index))).bbox() for index in range(polygon.holes())]
-                for hole in holes:
-                    regions = _sides(hole, outer, [other for other in holes if other != hole], db)
-                    counts = {side: (contacts & db.Region(region)).merged().count()
-                              for side, region in regions.items()}
-                    bottom = regions["bottom"]
-                    probe = db.DPoint((bottom.left + bottom.right) / 2 * self.dbu,
-                                      (bottom.bottom + bottom.top) / 2 * self.dbu)
-                    net = self.l2n.probe_net(tap, probe)
-                    result.append(Ring(kind, self.net_name(net), outer, hole, counts))
+                body = db.Region(polygon)
+                net = self.net_name(self.l2n.probe_net(tap, _inside(body).to_dtype(self.dbu)))
+                holes = [_hole(polygon, index, db) for index in range(polygon.holes())]
+                # tap inside a hole, as left by a strap cut at both ends
+                islands = loose.inside(db.Region(holes))
+                ring_tap = body + islands
+                closed = (ring_tap + _closures(holes, islands, ring_tap, outer, db)).merged(True, 0)
+                for piece in closed.each():
+                    for index in range(piece.holes()):
+                        compartment = _hole(piece, index, db)
+                        sides = []
+                        for side, edge, _ in _edges(compartment, db):
+                            count = 0
+                            if side in SIDES:
+                                count = (contacts & db.Region(_beside(edge, side, closed, outer, db))).merged().count()
+                            sides.append(Side(side, edge, count))
+                        result.append(Ring(kind, net, outer, compartment, sides, self.dbu))
         return result
 
     def strips(self, kind):
         return list(self.diffusions[kind].merged().each())
 
 
-def _sides(hole, outer, others, db):
-    """The tap beside each edge of a hole, out to the outer edge or to the nearest other hole.
+def _hole(polygon, index, db):
+    return db.Polygon(list(polygon.each_point_hole(index)))
 
-    A strap between two compartments is the top side of the one below and the
-    bottom side of the one above, so its contacts count for both.
+
+def _inside(region):
+    """A point inside the first polygon of a region."""
+    piece = next(region.decompose_trapezoids_to_region().each())
+    return piece.bbox().center()
+
+
+def _edges(space, db):
+    """Each edge around the space of a hole as (side, edge, end).
+
+    The space is a hole, and its own holes are tap inside it. The side is the side
+    of the space that the tap behind the edge forms, and the edge runs from its
+    left or lower point. End is true when both corners of the edge turn into the
+    space, as at the end of a piece of tap that reaches into it. An edge that is
+    neither horizontal nor vertical has the side "slanted".
     """
-    def overlaps(low, high, other_low, other_high):
-        return other_low < high and other_high > low
+    found = _contour(list(space.each_point_hull()), True, db)
+    for index in range(space.holes()):
+        found += _contour(list(space.each_point_hole(index)), False, db)
+    return found
 
-    below = [other.top for other in others if other.top <= hole.bottom and overlaps(hole.left, hole.right, other.left, other.right)]
-    above = [other.bottom for other in others if other.bottom >= hole.top and overlaps(hole.left, hole.right, other.left, other.right)]
-    left = [other.right for other in others if other.right <= hole.left and overlaps(hole.bottom, hole.top, other.bottom, other.top)]
-    right = [other.left for other in others if other.left >= hole.right and overlaps(hole.bottom, hole.top, other.bottom, other.top)]
+
+def _contour(points, around, db):
+    count = len(points)
+    area = sum(a.x * b.y - b.x * a.y for a, b in zip(points, points[1:] + points[:1]))
+    # turn is 1 when the space lies left of each edge as the points run
+    turn = 1 if (area > 0) == around else -1
+    reflex = []
+    for index, here in enumerate(points):
+        before, after = points[index - 1], points[(index + 1) % count]
+        cross = (here.x - before.x) * (after.y - here.y) - (here.y - before.y) * (after.x - here.x)
+        reflex.append(cross * turn < 0)
+
+    found = []
+    for index in range(count):
+        start, end = points[index], points[(index + 1) % count]
+        dx, dy = end.x - start.x, end.y - start.y
+        if dx and dy:
+            side = "slanted"
+        elif dx:
+            side = "bottom" if dx * turn > 0 else "top"
+        else:
+            side = "right" if dy * turn > 0 else "left"
+        low, high = sorted((start, end), key=lambda point: (point.x, point.y))
+        found.append((side, db.Edge(low, high), reflex[index] and reflex[(index + 1) % count]))
+    return found
+
+
+def _strip(edge, side, frame, db):
+    """The box from a hole's edge out to the frame on that side of the hole."""
+    left, bottom, right, top = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
     return {
-        "bottom": db.Box(hole.left, max([outer.bottom] + below), hole.right, hole.bottom),
-        "top": db.Box(hole.left, hole.top, hole.right, min([outer.top] + above)),
-        "left": db.Box(max([outer.left] + left), hole.bottom, hole.left, hole.top),
-        "right": db.Box(hole.right, hole.bottom, min([outer.right] + right), hole.top),
-    }
+        "bottom": db.Box(left, frame.bottom, right, bottom),
+        "top": db.Box(left, top, right, frame.top),
+        "left": db.Box(frame.left, bottom, left, top),
+        "right": db.Box(right, bottom, frame.right, top),
+    }[side]
 
 
-def _enclosing(box, rings, kind):
-    inside = [ring for ring in rings if ring.kind == kind and ring.hole.contains(box.p1) and ring.hole.contains(box.p2)]
+def _beside(edge, side, through, frame, db):
+    """The box beside a hole's edge on that side, as deep as the region reaches everywhere along the edge.
+
+    Beside the bottom edge of a hole, through the tap, this is the tap below the
+    edge down to the next hole or the outer edge. Where a strap meets that tap
+    from below, the box still ends at the first hole, so that the contacts of the
+    strap do not count for the side.
+    """
+    strip = _strip(edge, side, frame, db)
+    limit = {"bottom": strip.bottom, "top": strip.top, "left": strip.left, "right": strip.right}[side]
+    for block in (db.Region(strip) - through).each():
+        box = block.bbox()
+        limit = {"bottom": max(limit, box.top), "top": min(limit, box.bottom),
+                 "left": max(limit, box.right), "right": min(limit, box.left)}[side]
+    left, bottom, right, top = strip.left, strip.bottom, strip.right, strip.top
+    if side == "bottom":
+        bottom = limit
+    elif side == "top":
+        top = limit
+    elif side == "left":
+        left = limit
+    else:
+        right = limit
+    return db.Box(left, bottom, right, top)
+
+
+def _reach(edge, side, through, frame, db):
+    """The part of a region reached from a hole's edge by going straight out on that side."""
+    strip = _strip(edge, side, frame, db)
+    shadows = db.Region()
+    for block in (db.Region(strip) - through).decompose_trapezoids_to_region().each():
+        box = block.bbox()
+        shadows.insert({
+            "bottom": db.Box(box.left, frame.bottom, box.right, box.top),
+            "top": db.Box(box.left, box.bottom, box.right, frame.top),
+            "left": db.Box(frame.left, box.bottom, box.right, box.top),
+            "right": db.Box(box.left, box.bottom, frame.right, box.top),
+        }[side])
+    return db.Region(strip) - shadows
+
+
+OPPOSITE = {"bottom": "top", "top": "bottom", "left": "right", "right": "left"}
+
+
+def _closures(holes, islands, tap, frame, db):
+    """The tap missing from cut straps: each end of a strap piece carried on across its hole to the next tap.
+
+    An end is an edge whose both corners turn into the hole and whose tap reaches
+    further back than the edge is long, as a strap piece does and a ring side does not.
+    """
+    ends = []
+    for hole in holes:
+        for space in (db.Region(hole) - islands).each():
+            for side, edge, end in _edges(space, db):
+                if not end or side not in SIDES:
+                    continue
+                behind = _beside(edge, side, tap, frame, db)
+                if _depth(behind, side) > edge.length():
+                    across = _depth(_beside(edge, OPPOSITE[side], db.Region(space), frame, db), side)
+                    ends.append((across, side, edge, db.Region(space)))
+
+    # shortest first, so that where a strap is cut at a junction, the strap ending
+    # in the gap stops at the closed gap instead of running on across the next hole
+    found = db.Region()
+    for _, side, edge, space in sorted(ends, key=lambda end: end[0]):
+        found += _reach(edge, OPPOSITE[side], space - found, frame, db)
+    return found
+
+
+def _depth(box, side):
+    return box.height() if side in ("bottom", "top") else box.width()
+
+
+def _encloses(hole, box, db):
+    outline = hole.bbox()
+    if not (outline.contains(box.p1) and outline.contains(box.p2) and hole.inside(box.center())):
+        return False
+    return (db.Region(box) - db.Region(hole)).is_empty()
+
+
+def _enclosing(box, rings, kind, db):
+    inside = [ring for ring in rings if ring.kind == kind and _encloses(ring.hole, box, db)]
     return min(inside, key=lambda ring: ring.hole.area()) if inside else None
 
 
@@ -285,7 +444,7 @@ def check_cell(layout, name, schematic=None, match=None):
         return result
 
     for finger in fingers:
-        finger.ring = _enclosing(finger.box, rings, finger.kind)
+        finger.ring = _enclosing(finger.box, rings, finger.kind, extraction.db)
         finger.dummy = (finger.ring is not None and finger.gate == finger.ring.net
                         and finger.source == finger.drain)
         candidates = names.get((finger.kind, finger.gate, frozenset((finger.source, finger.drain))), [])
@@ -297,13 +456,17 @@ def check_cell(layout, name, schematic=None, match=None):
     # rings
     for finger in fingers:
         if finger.ring is None:
-            other = _enclosing(finger.box, rings, "p" if finger.kind == "n" else "n")
+            other = _enclosing(finger.box, rings, "p" if finger.kind == "n" else "n", extraction.db)
             extra = f"; it lies in a {RING_NAME[other.kind]} ring" if other else ""
             result.problems.append(f"{name}: {where(finger)} has no closed {RING_NAME[finger.kind]} ring{extra}")
     for ring in {id(f.ring): f.ring for f in fingers if f.ring is not None}.values():
-        for side in SIDES:
-            if ring.contacts[side] == 0:
-                result.problems.append(f"{name}: the {side} side has no contact in the {ring.describe()}")
+        for side in ring.sides:
+            if side.side not in SIDES:
+                result.problems.append(f"{name}: the {ring.describe()} has a slanted edge from "
+                                       f"{side.where(extraction.dbu)}, which the check cannot judge")
+            elif side.contacts == 0:
+                result.problems.append(f"{name}: the {side.side} side has no contact along "
+                                       f"{side.where(extraction.dbu)} in the {ring.describe()}")
 
     # thick oxide
     for finger in fingers:

@@ -78,9 +78,11 @@ The check extracts the cell with KLayout's netlist extraction (the klayout Pytho
    * - A cell fails when
      - Found by
    * - a device has no closed ring of the right tap around it
-     - a merged tap polygon of the device's ring type with a hole that contains the gate; a gap of one grid step leaves no hole. Every hole of a strapped ring is a ring of its own.
-   * - a side of a ring has no contact
-     - contacts on the tap beside each of the four edges of the hole, out to the outer edge or to the next hole, so that a strap counts for the compartments on both of its sides
+     - a merged tap polygon of the device's ring type with a compartment that contains the gate; a gap of one grid step leaves no hole. Every compartment of a strapped ring is a ring of its own.
+   * - a side of a compartment has no contact
+     - contacts on the tap beside each edge of the compartment, as deep as the tap reaches along the whole edge, so that a strap counts for the compartments on both of its sides and a strap that meets it from behind does not
+   * - an edge of a compartment is neither horizontal nor vertical
+     - the edges of each compartment, beside which no contacts can be counted
    * - a row does not end in a dummy at both sides
      - each merged diffusion strip, with its fingers in order along it; the first and the last must be dummies
    * - the cell has no device, or a device lies outside the thick-oxide marker
@@ -90,6 +92,26 @@ The check extracts the cell with KLayout's netlist extraction (the klayout Pytho
    * - the top cell is missing, or the file is missing, empty or unreadable
      - the file and its cells
 
-A dummy is a finger whose gate is on the net of the ring around it and whose source and drain are on one net. A dummy whose gate was moved to a signal net is therefore reported as a missing dummy at its end of the row, and counted as an active device. The report gives for each cell the devices, the active ones and the dummies, each row as a pattern of D (dummy) and A (active) with the names of its devices, and each ring with its tap, its net and its contacts per side. The names come from the match record and serve the report only.
+A dummy is a finger whose gate is on the net of the ring around it and whose source and drain are on one net. A dummy whose gate was moved to a signal net is therefore reported as a missing dummy at its end of the row, and counted as an active device. The report gives for each cell the devices, the active ones and the dummies, each row as a pattern of D (dummy) and A (active) with the names of its devices, and each compartment with its tap, its net, its bounding box and the contacts on each side. A side with more than one edge, in a compartment that is not a rectangle, gives a count for each edge, joined by +. The names come from the match record and serve the report only.
 
-The check does not judge spacing, enclosure or the sizes of devices, which DRC and LVS judge, and it does not judge matching: a row with its devices in the wrong order passes. It takes every hole as a rectangle, so the contacts of a compartment of another shape are counted against the bounding box of its hole, and a device inside several rings is judged by the innermost ring of its type. A gap in a strap joins two compartments into one hole, and the rows in it are still inside a closed ring, so such a gap is not reported.
+A compartment is a hole of the tap polygon, bounded by the ring and its straps. A cut strap joins the two compartments beside it into one hole, and the check divides that hole again before it counts contacts. An edge of the hole whose two corners both turn into the hole, and whose tap reaches back further than the edge is long, is the end of a strap piece. Each such end is carried on straight across the hole to the next tap, the shortest first, so that where a strap is cut at the point where another strap meets it, the gap is closed first and the strap that ends in the gap stops there. Tap that lies loose inside a hole, as a strap cut at both ends leaves it, counts as a strap piece. Each compartment is then judged as if its straps were whole. A side made of several strap pieces needs one contact on any of them, as a ring side needs one anywhere along it, and the ring side beside each compartment is judged apart from the one beside its neighbour.
+
+.. list-table:: Strap faults
+   :header-rows: 1
+
+   * - Fault
+     - Reported
+   * - a strap without contacts, whole or cut (in its middle, at the ring, where another strap meets it, or at both ends)
+     - yes, as a side without contact in each compartment beside it
+   * - a ring side without contacts beside one compartment, whether or not the strap of that compartment is cut
+     - yes, as a side without contact
+   * - a gap in a strap, every compartment keeping a contact on each side
+     - no
+   * - a piece of a cut strap without contacts, while another piece on the same side of the compartment has one
+     - no
+   * - a strap removed over its whole length
+     - no, so a side without contact beside one of the two rows is missed (the listed case group_ring_side_no_contact_strap_removed)
+
+A gap in a strap, or a piece of strap without contacts, leaves every row inside a closed ring whose compartments have a contact on every side, and the check does not judge how far a device lies from a contact, so neither is reported. A strap removed over its whole length leaves nothing in the tap to show where it was, so the rows share one compartment and are judged as one. A piece of tap that reaches into a compartment from its side is taken as a cut strap in the same way, and it divides the compartment for the count.
+
+The check does not judge spacing, enclosure or the sizes of devices, which DRC and LVS judge, and it does not judge matching: a row with its devices in the wrong order passes. A device inside several rings is judged by the smallest compartment of its type that contains its gate.

@@ -16,7 +16,11 @@ CASE_DIR = Path(__file__).resolve().parent / "cases" / "ringcheck"
 CASES = sorted(path.stem for path in CASE_DIR.glob("*.json"))
 
 # strict, so that a miss the check no longer makes fails until it is taken off the list
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "group_ring_side_no_contact_strap_removed":
+        "with the whole strap gone, nothing in the tap shows where it was, so the two rows share one compartment "
+        "whose left side carries the contacts beside M3",
+}
 
 EDGES = ("left", "bottom", "right", "top")
 ANCHORS = ("left", "bottom", "right", "top", "centre_x", "centre_y")
@@ -46,6 +50,11 @@ def base_primitives(devices):
         primitives.cascode_stack("stack_m1_m2", m["M1"], m["M2"], 1, 0.5, 1.0),
         primitives.well_group("group_m3_m9", [primitives.finger_row_part("group_row_m3", m["M3"], 2, 1.0, 1.0),
                                               primitives.finger_row_part("group_row_m9", m["M9"], 2, 1.0, 1.0)]),
+        # two parts side by side under a third, as in test_wellgroup
+        primitives.well_group("group_m3_m9_m10", [
+            [primitives.finger_row_part("pair_row_m3", m["M3"], 2, 1.0, 1.0),
+             primitives.finger_row_part("pair_row_m9", m["M9"], 2, 0.5, 1.0)],
+            [primitives.finger_row_part("pair_row_m10", m["M10"], 2, 0.5, 1.0)]]),
     ]
     return {primitive.cell.name: primitive for primitive in made}
 
@@ -120,15 +129,22 @@ def features(layout, cell):
     for side, box in sides.items():
         contacts_in(f"ring.{side}", box, side in ("left", "right"))
 
-    # compartments of a strapped ring, bottom to top, and the straps between them
+    # compartments of a strapped ring, bottom to top and left to right, and the straps between them
     if len(holes) > 1:
+        body = kdb.Region(rings[0])
+        beside = {}
         for number, hole in enumerate(holes):
             found[f"compartment[{number}]"] = hole
-            others = [other for other in holes if other != hole]
-            for side, box in ringcheck._sides(hole, outer, others, kdb).items():
+            for side, edge, _ in ringcheck._edges(kdb.Polygon(hole), kdb):
+                box = ringcheck._beside(edge, side, body, outer, kdb)
+                beside[number, side] = box
                 contacts_in(f"compartment[{number}].{side}", box, side in ("left", "right"))
-        for number, (low, high) in enumerate(zip(holes, holes[1:])):
-            found[f"strap[{number}]"] = kdb.Box(low.left, low.top, low.right, high.bottom)
+        straps = []
+        for (number, side), box in beside.items():
+            for (other, other_side), other_box in beside.items():
+                if other > number and other_side == ringcheck.OPPOSITE[side] and box.overlaps(other_box):
+                    straps.append(box & other_box)
+        indexed(found, "strap", sorted(straps, key=lambda b: (b.bottom, b.left)))
 
     poly = layer_region(layout, cell, LAYER_POLY).merged()
     via1 = layer_region(layout, cell, LAYER_VIA1)
@@ -434,7 +450,7 @@ def test_case(name, bases, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["row_m3", "mirror_m1_m4", "pair_m3_m6", "diffpair_m7_m8", "stack_m1_m2",
-                                  "group_m3_m9"])
+                                  "group_m3_m9", "group_m3_m9_m10"])
 def test_base_passes_as_magic_wrote_it(name, bases):
     base = bases[name]
     report = ringcheck.check(base.gds, [name], schematic_dir=base.folder, match_dir=base.folder)
@@ -444,13 +460,30 @@ def test_base_passes_as_magic_wrote_it(name, bases):
     assert (cell.active, cell.dummies) == (active, base.primitive.cell.match["dummies"])
 
 
-def test_strapped_ring_has_a_ring_for_each_compartment(bases):
-    base = bases["group_m3_m9"]
-    report = ringcheck.check(base.gds, ["group_m3_m9"], schematic_dir=base.folder, match_dir=base.folder)
+@pytest.mark.parametrize("name, compartments", [("group_m3_m9", 2), ("group_m3_m9_m10", 3)])
+def test_strapped_ring_has_a_ring_for_each_compartment(bases, name, compartments):
+    base = bases[name]
+    report = ringcheck.check(base.gds, [name], schematic_dir=base.folder, match_dir=base.folder)
     rings = report.cells[0].rings
-    assert len(rings) == 2 and all(ring.net == "VSS" for ring in rings), report.text()
+    assert len(rings) == compartments and all(ring.net == "VSS" for ring in rings), report.text()
     for ring in rings:
-        assert all(count >= 1 for count in ring.contacts.values()), ring.describe()
+        assert sorted(side.side for side in ring.sides) == sorted(ringcheck.SIDES), ring.describe()
+        assert all(side.contacts >= 1 for side in ring.sides), ring.describe()
+
+
+def test_slanted_hole_edge_fails(bases, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(bases["row_m3"].gds))
+    cell = layout.cell("row_m3")
+    corner = features(layout, cell)["ring.hole"].p1
+    step = round(0.2 / layout.dbu)
+    triangle = kdb.Polygon([corner, kdb.Point(corner.x + step, corner.y), kdb.Point(corner.x, corner.y + step)])
+    cell.shapes(layout.layer(*LAYER_TAP)).insert(triangle)
+    gds = tmp_path / "row_m3.gds"
+    layout.write(str(gds))
+    report = ringcheck.check(gds, ["row_m3"], schematic_dir=bases["row_m3"].folder)
+    assert not report.ok
+    assert any("slanted edge" in problem for problem in report.cells[0].problems), report.text()
 
 
 def test_row_ends_at_the_contact_enclosure(bases):
@@ -461,6 +494,80 @@ def test_row_ends_at_the_contact_enclosure(bases):
     strip = found["strip[0]"]
     assert strip.left == found["strip[0].column[0]"].left - enclosure
     assert strip.right == found["strip[0].column[-1]"].right + enclosure
+
+
+# geometry of holes and straps, in nm
+
+def region(*boxes):
+    return kdb.Region([kdb.Box(*box) for box in boxes])
+
+
+def strapped_ring(*cuts):
+    """A ring of 290 nm tap around 10 x 8 um, with a strap across at y 4 um and an upright one under it at x 5 um."""
+    tap = region((0, 0, 10000, 8000)) - region((290, 290, 9710, 7710))
+    tap += region((290, 3855, 9710, 4145), (4855, 290, 5145, 3855))
+    return (tap - region(*cuts)).merged(True, 0)
+
+
+def closures_of(tap):
+    polygon = next(polygon for polygon in tap.each() if polygon.holes())
+    holes = [ringcheck._hole(polygon, index, kdb) for index in range(polygon.holes())]
+    return ringcheck._closures(holes, kdb.Region(), kdb.Region(polygon), polygon.bbox(), kdb)
+
+
+@pytest.mark.parametrize("points", [[(0, 0), (1000, 0), (1000, 500), (0, 500)],
+                                    [(0, 0), (0, 500), (1000, 500), (1000, 0)]])
+def test_edges_name_the_side_of_the_tap(points):
+    edges = ringcheck._edges(kdb.Polygon([kdb.Point(*point) for point in points]), kdb)
+    assert not any(end for _, _, end in edges)
+    found = {side: (edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y) for side, edge, _ in edges}
+    assert found == {"bottom": (0, 0, 1000, 0), "top": (0, 500, 1000, 500),
+                     "left": (0, 0, 0, 500), "right": (1000, 0, 1000, 500)}
+
+
+@pytest.mark.parametrize("cut, faces", [((1000, 3855, 3000, 4145), {("left", 1000), ("right", 3000)}),
+                                        ((7000, 3855, 9000, 4145), {("left", 7000), ("right", 9000)}),
+                                        ((290, 3855, 2000, 4145), {("right", 2000)}),
+                                        ((), set())])
+def test_only_the_end_of_a_strap_piece_is_an_end(cut, faces):
+    polygon = next(strapped_ring(*[cut] if cut else []).each())
+    ends = {(side, edge.p1.x) for index in range(polygon.holes())
+            for side, edge, end in ringcheck._edges(ringcheck._hole(polygon, index, kdb), kdb) if end}
+    assert ends == faces
+
+
+@pytest.mark.parametrize("cut", [(1000, 3855, 3000, 4145), (290, 3855, 2000, 4145), (8000, 3855, 9710, 4145),
+                                 (4855, 1000, 5145, 1500), (4855, 3855, 5145, 4145)])
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_closure_fills_only_the_cut(cut, mirrored):
+    tap, gap = strapped_ring(cut), region(cut)
+    if mirrored:
+        tap, gap = tap.transformed(kdb.Trans(kdb.Trans.M0)), gap.transformed(kdb.Trans(kdb.Trans.M0))
+    assert (closures_of(tap) ^ gap).is_empty()
+
+
+def test_whole_strap_needs_no_closure():
+    assert closures_of(strapped_ring()).is_empty()
+
+
+@pytest.mark.parametrize("deep, shallow", [((0, -500, 500, 0), (500, -300, 1000, 0)),
+                                           ((500, -500, 1000, 0), (0, -300, 500, 0))])
+def test_tap_beside_an_edge_is_as_deep_as_its_shallowest_part(deep, shallow):
+    edge = kdb.Edge(kdb.Point(0, 0), kdb.Point(1000, 0))
+    box = ringcheck._beside(edge, "bottom", region(deep, shallow), kdb.Box(-1000, -1000, 2000, 1000), kdb)
+    assert box == kdb.Box(0, -300, 1000, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_in_nested_rings_takes_the_smallest(order):
+    def ring(box):
+        return ringcheck.Ring("n", "VSS", kdb.Box(*box), kdb.Polygon(kdb.Box(*box)), [], 0.001)
+
+    outer, inner = ring((0, 0, 10000, 10000)), ring((2000, 2000, 8000, 8000))
+    found = ringcheck._enclosing(kdb.Box(4000, 4000, 5000, 5000), [outer, inner][::order], "n", kdb)
+    assert found is inner
+    assert ringcheck._enclosing(kdb.Box(1000, 1000, 1500, 1500), [outer, inner][::order], "n", kdb) is outer
+    assert ringcheck._enclosing(kdb.Box(1000, 1000, 1500, 1500), [outer, inner][::order], "p", kdb) is None
 
 
 # the command
