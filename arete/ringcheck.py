@@ -1,7 +1,7 @@
 """Ring and dummy check of the GDS that Magic wrote.
 
-python -m arete.ringcheck [--schematics DIR] [--matches DIR] GDS [CELL ...]
-python -m arete.ringcheck --config signoff/r2v.toml --gds build/gds --schematics DIR [--matches DIR]
+python -m arete.ringcheck --schematics DIR [--matches DIR] GDS [CELL ...]
+python -m arete.ringcheck --config TOML [--gds-dir DIR] --schematics DIR [--matches DIR]
 """
 
 import argparse
@@ -553,14 +553,26 @@ def config_cells(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m arete.ringcheck")
-    parser.add_argument("gds", nargs="?", help="GDS file written by Magic")
-    parser.add_argument("cells", nargs="*", help="top cells to check (default: every top cell)")
-    parser.add_argument("--config", help="signoff configuration whose cells are checked, each in GDS/CELL.gds")
-    parser.add_argument("--gds-dir", default="build/gds")
-    parser.add_argument("--schematics", required=True, help="folder of CELL.spice netlists")
-    parser.add_argument("--matches", help="folder of CELL.match.json records, for names in the report")
+    parser = argparse.ArgumentParser(
+        prog="python -m arete.ringcheck",
+        usage="%(prog)s --schematics DIR [--matches DIR] GDS [CELL ...]\n"
+              "       %(prog)s --config TOML [--gds-dir DIR] --schematics DIR [--matches DIR]",
+        description="Ring and dummy check of the GDS that Magic wrote. The exit code is 0 when every cell "
+                    "passes, 1 when a cell fails or a file cannot be read, and 2 when the arguments or the "
+                    "configuration are wrong.")
+    parser.add_argument("gds", nargs="?", metavar="GDS", help="GDS file written by Magic")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="top cells of GDS to check (default: every top cell)")
+    parser.add_argument("--config", metavar="TOML",
+                        help="signoff configuration whose laid-out cells are checked, each in CELL.gds of --gds-dir")
+    parser.add_argument("--gds-dir", metavar="DIR", help="folder of the GDS files for --config (default: build/gds)")
+    parser.add_argument("--schematics", metavar="DIR", required=True,
+                        help="folder of CELL.spice netlists, for the count of active devices")
+    parser.add_argument("--matches", metavar="DIR", help="folder of CELL.match.json records, for names in the report")
     arguments = parser.parse_args(argv)
+    if arguments.config and arguments.gds:
+        parser.error("give either a GDS file or --config, not both")
+    if arguments.gds_dir and not arguments.config:
+        parser.error("--gds-dir is read only with --config")
 
     reports = []
     if arguments.config:
@@ -570,7 +582,7 @@ def main(argv=None):
             print(f"ring and dummy check: cannot read the configuration: {error}", file=sys.stderr)
             return 2
         for name in names:
-            reports.append(check(Path(arguments.gds_dir) / f"{name}.gds", [name], arguments.schematics,
+            reports.append(check(Path(arguments.gds_dir or "build/gds") / f"{name}.gds", [name], arguments.schematics,
                                  arguments.matches, require_schematic=True))
     elif arguments.gds:
         reports.append(check(arguments.gds, arguments.cells, arguments.schematics, arguments.matches,

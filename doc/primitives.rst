@@ -68,7 +68,7 @@ Every primitive stops with ``arete.devices.ParameterError`` and a message that n
 Ring and dummy check
 --------------------
 
-LVS cannot show that the rings and dummies are present, because a missing dummy changes only the dummy instance and a ring is a wire. ``python -m arete.ringcheck`` therefore reads the GDS that Magic wrote and judges it by itself. ``make`` runs it on every cell that signoff/r2v.toml lists, before signoff, as ``python -m arete.ringcheck --config signoff/r2v.toml --schematics build/netlist --matches build/match``, and a failure stops the build.
+LVS cannot show that the rings and dummies are present, because a missing dummy changes only the dummy instance and a ring is a wire. ``python -m arete.ringcheck`` therefore reads the GDS that Magic wrote and judges it by itself. ``make`` runs it on every cell that signoff/r2v.toml lists, before signoff, as ``python -m arete.ringcheck --config signoff/r2v.toml --gds-dir build/gds --schematics build/netlist --matches build/match``, and a failure stops the build. A single file is checked with ``python -m arete.ringcheck --schematics DIR [--matches DIR] GDS [CELL ...]``, which judges every top cell of the file unless cells are named.
 
 The check extracts the cell with KLayout's netlist extraction (the klayout Python module). Diffusion under nsdm outside the n-well gives NMOS, diffusion under psdm inside the n-well gives PMOS, and every finger is a device of its own. Tap under psdm outside the n-well is p tap, and tap under nsdm inside the n-well is n tap. Contacts, local interconnect, metal 1 to metal 3 and their vias join the nets, and the labels on metal name them.
 

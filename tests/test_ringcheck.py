@@ -595,6 +595,24 @@ def test_cli_needs_schematics(bases):
     assert result.returncode != 0
 
 
+def test_cli_help_gives_the_usage_of_the_module():
+    result = run_cli("--help")
+    assert result.returncode == 0
+    usage = [line for line in (ringcheck.__doc__ or "").splitlines() if line.startswith("python -m arete.ringcheck")]
+    assert len(usage) == 2
+    for line in usage:
+        assert line in result.stdout, result.stdout
+    for option in ("--schematics DIR", "--matches DIR", "--config TOML", "--gds-dir DIR"):
+        assert option in result.stdout
+
+
+@pytest.mark.parametrize("arguments", [["--config", "signoff/r2v.toml", "x.gds"], ["--gds-dir", "build/gds", "x.gds"],
+                                       []])
+def test_cli_refuses_arguments_that_do_not_go_together(tmp_path, arguments):
+    result = run_cli("--schematics", tmp_path, *arguments)
+    assert result.returncode == 2, result.stdout + result.stderr
+
+
 def test_cli_fails_a_missing_file(bases, tmp_path):
     result = run_cli("--schematics", bases["row_m3"].folder, tmp_path / "absent.gds")
     assert result.returncode != 0
