@@ -47,10 +47,10 @@ build/bench/%.spice: xschem/%.sch $(SOURCES)
 	$(XSCHEM) -o $(@D) $< > build/bench/$*.xschem.out 2>&1 || { cat build/bench/$*.xschem.out; exit 1; }
 	@test -s $@
 
-layouts: netlists
+layouts: install netlists
 	$(PYTHON) -m blocks.r2v.build
 
-kit:
+kit: install
 	$(PYTHON) -m arete.kit --out build/kit/parameters.csv
 
 # the schematic must hold the sizes that the committed parameter table gives
