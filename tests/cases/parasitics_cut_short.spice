@@ -1,0 +1,7 @@
+* an extracted r2v whose writing stopped inside the subcircuit
+.subckt r2v VDD VSS VBIAS MTJ ITH MCLK
+Cw0 n1__label9xn1 VSS 1e-14
+Cw1 n1__label9xn2 x3_n2__label12xn1 6e-16
+Cw5 x3_n2__label12xn1 VSS 7e-15
+Cw6 x3_n3 VSS 9e-15
+Cw7 x3_n4__label3xn1 VSS 11.25f
