@@ -55,7 +55,10 @@ def value_of(text):
     match = VALUE.match(text)
     if not match or match.group(2).lower() not in UNITS:
         raise ParasiticError(f"capacitance {text!r} is not a number with a unit prefix")
-    return float(match.group(1)) * UNITS[match.group(2).lower()]
+    farads = float(match.group(1)) * UNITS[match.group(2).lower()]
+    if farads < 0:
+        raise ParasiticError(f"capacitance {text!r} is negative")
+    return farads
 
 
 def base(node):

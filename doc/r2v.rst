@@ -515,7 +515,7 @@ The built floorplan is 0.14 to 0.40 ns slower than the tiered one at every corne
 
 In the second floorplan the nets of the comparator and buffer ran on lines across the whole 39.5 um of the groups and on trunks past the cascodes, so the delay and the clamp rows failed (``signoff sim signoff/r2v.toml read`` on that layout). The built floorplan keeps the lines of N1 to N4 to the 30 to 34 um of the comparator's groups.
 
-The floorplan holds the wire of the comparator and buffer to a parasitic budget, which is a design target of the project. ``python -m arete.parasitics build/extracted/r2v.spice``, which ``make`` runs after ``signoff extract``, reads these figures from the extracted r2v. It sums every capacitor between a piece of the net and another net. Its tests compare the sums with those worked out for a small extracted netlist (tests/cases/parasitics_small.spice). It prints the figures and exits 0 whether or not they keep the budget.
+The floorplan holds the wire of the comparator and buffer to a parasitic budget, which is a design target of the project. ``python -m arete.parasitics build/extracted/r2v.spice``, which ``make`` runs after ``signoff extract``, reads these figures from the extracted r2v. It sums every capacitor between a piece of the net and another net. Its tests compare the sums with those worked out for a small extracted netlist (tests/cases/parasitics_small.spice). N1, N2, N3, N4 and the coupling of N1 to N2 are judged each on its own. A figure over its budget fails ``make`` unless signoff/pending holds a row arete:parasitics:NET for it (NET is N1, N2, N3, N4 or N1_N2) with its figure and cause, and a listed row whose figure keeps its budget fails too, so that the list holds exactly the excess. A missing, empty or garbled netlist or pending list, a missing cell and a negative capacitance stop the reading with exit 2.
 
 .. list-table:: Parasitic budget, built floorplan (``make``)
    :header-rows: 1

@@ -247,7 +247,7 @@ def test_missing_net_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [("C0 n1 VSS 1.2q", "not a number"), ("C0 n1 VSS", "cut short"),
-                                           ("C0 n1 VSS abc", "not a number")])
+                                           ("C0 n1 VSS abc", "not a number"), ("C0 n1 VSS -5f", "negative")])
 def test_garbled_capacitor_fails(tmp_path, line, message):
     with pytest.raises(ParasiticError, match=message):
         parasitics.capacitors(netlist(tmp_path, [line]), "r2v")
