@@ -80,8 +80,8 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - T1
      - A group ring with a tap strap between rows is one tap polygon with two holes, and the ring check reads only the first hole, so two strapped rows in one ring fail as if they had no ring and no dummies.
      - serious
-     - Fixed. Every hole of a tap polygon is a ring of its own, and the contacts of each side are counted on the tap out to the outer edge or to the next hole, so a strap counts for both compartments. A gap in a strap joins two compartments and leaves their rows in a closed ring, so it is not reported.
-     - the planted cases group_strapped_ring (pass), group_outer_gap_beside_compartment, group_strap_no_contact, group_row_no_right_dummy and group_unlike_tap_type (all fail) in tests/cases/ringcheck/, and the ring check of every cell of signoff/r2v.toml in every ``make``, r2v_conveyor and r2v among them
+     - Fixed. Every hole of a tap polygon is a ring of its own, and the contacts of each edge are counted on the tap beside it, so a strap counts for both compartments. A cut strap first joined two compartments, so that a strap without contacts passed on the contacts of the neighbour; the check now closes each cut across the hole before it counts, and a compartment with a side of tap without contacts fails whether or not its strap is cut. A strap removed along its whole length leaves no trace of the compartment, so a ring side without contacts beside one of its rows still passes (Primitives, Strap faults).
+     - the planted cases group_strapped_ring (pass), group_outer_gap_beside_compartment, group_strap_no_contact, group_strap_no_contact_cut, group_row_no_right_dummy and group_unlike_tap_type (fail), the cut-strap cases group_strap_*, group_side_by_side_strap_* and group_ring_side_no_contact_strap_cut* in tests/cases/ringcheck/, the listed miss group_ring_side_no_contact_strap_removed, and the ring check of every cell of signoff/r2v.toml in every ``make``
    * - T2
      - The fault cannot build. With M3 at 50 um in 8 fingers the sizing check exits 1, and past it the cell builder refused M3 and M6 of unlike size.
      - serious
