@@ -67,12 +67,13 @@ def _run_one(folder, deck, timeout):
     return text
 
 
-def run_decks(decks, group, timeout=900):
-    """Run every deck in its own folder under build/study/<group>/, at most MAX_PROCESSES at once."""
+def run_decks(decks, group, timeout=900, processes=None):
+    """Run every deck in its own folder under build/study/<group>/, at most MAX_PROCESSES at once unless
+    processes is given."""
     base = BUILD / group
     base.mkdir(parents=True, exist_ok=True)
     logs = {}
-    with concurrent.futures.ThreadPoolExecutor(MAX_PROCESSES) as pool:
+    with concurrent.futures.ThreadPoolExecutor(processes or MAX_PROCESSES) as pool:
         futures = {pool.submit(_run_one, base / name, deck, timeout): name
                    for name, deck in decks.items()}
         try:
