@@ -683,6 +683,127 @@ With M30 drawn, on the tiered layout of r2v, ``make`` (signoff run signoff/r2v.t
 
 Every figure above 110 mV is the highest V_mtj in the 500 ohm state, and it lies in the half of the next R_mtj edge that the window takes in (the window runs to the toggle, the midpoint of the edge). There R_mtj has risen by up to 250 ohm within 0.5 ns, less than the 0.4 to 1.7 ns that the conveyor current takes to settle (Budgets, above), so V_mtj rises with R_mtj at the old current. The conveyor alone shows the same excursion (122.63 mV at ff_hot), and with its windows ending at the start of the edge it stayed within 99.2 to 104.9 mV on the first layout (Current conveyor, Sign-off). The excursion is set by the loop's settling time against the edge rate, not by the comparator. The power at ff_hot is 1.885 mW. On the built floorplan, the same comparison gives 0.84 mV at most over the corners (ff_hot), and 1.29 mV at most between the extremes over the 20 samples at tt (122.43 against 121.14 mV, highest V_mtj in the 500 ohm state).
 
+Clamp at the hot corners
+------------------------
+
+The highest V_mtj of a 500 ohm window lies at its end, the midpoint of the next R_mtj edge, where R_mtj has risen by 250 ohm in 0.5 ns. The PGATE and NGATE nodes have time constants of 164 and 245 ps at ff_hot (AC runs with the other node held), but the loop takes nanoseconds to settle (19.6 ns to within 1 mV after a whole R_mtj step at ff_hot), so within the half edge M3 works as a source follower with its gate held. ``python3 study/margins_clamp.py --extracted build/extracted/r2v.spice`` compares ways of stiffening the MTJ node on the netlisted schematic of commit d852259. It takes signoff's own decks of the read, conveyor_startup and supply benches (``signoff sim signoff/r2v.toml BENCH --schematic``) with their seeds, edits their cells and reruns them. Every deck carries the wire of the extracted r2v of a CI build of main as capacitors to VSS (N1 32.65, N2 28.86, N3 30.97, N4 36.81 and MTJ 41.19 fF). Added devices are placed after the buffer in r2v, so every other device keeps its mismatch draw. The run made 666 ngspice runs in 410 s, two at once, and its report is study/margins_clamp/report.txt.
+
+.. list-table:: Candidates on the schematic with the extracted wire (V_mtj in mV, delays in ns, power in mW, ``python3 study/margins_clamp.py``)
+   :header-rows: 1
+
+   * - Candidate
+     - Excursion, ff_hot / ss_cold
+     - Steady V_mtj, ff_hot / ss_cold
+     - Highest V_mtj 500 ohm, 20 samples at ff_hot / ss_hot
+     - Lowest V_mtj 1 kohm, 20 samples at ff_hot / ss_hot
+     - Slowest R_mtj rise to MCLK fall, samples at ff_hot / ss_hot
+     - Power at ff_hot
+     - V_mtj at ss_cold and 2.9 V
+     - Added area (um2)
+   * - a: as drawn
+     - 19.13 / 13.92
+     - 103.17 / 100.74
+     - 129.74 (4 past 125) / 128.41 (2)
+     - 88.37 / 87.30
+     - 9.70 / 9.04
+     - 1.880
+     - 91.80 to 114.57
+     - 0
+   * - b2: M3 and M6 each 2 x 100 / 1 um, M25 8 / 1 um
+     - 16.34 / 11.87
+     - 102.47 / 100.56
+     - 123.15 / 122.06
+     - 90.11 / 89.23
+     - 9.56 / 9.00
+     - 1.872
+     - 93.04 to 112.37
+     - 388
+   * - b4: M3 and M6 each 4 x 100 / 1 um, M25 8 / 1 um
+     - 13.68 / 10.23
+     - 102.09 / 100.46
+     - 120.30 / 119.27
+     - 91.57 / 90.81
+     - 9.70 / 9.23
+     - 1.867
+     - 94.36 to 110.64
+     - 1098
+   * - b4 with M25 at 2 / 1 um
+     - 13.86 / 10.24
+     - 104.51 / 100.46
+     - 121.71 / 119.29
+     - 111.89 / 91.71
+     - MCLK stopped in every sample / 9.22
+     - 2.091
+     - 94.35 to 110.65
+     - 1098
+   * - c0.5: 0.5 pF, MTJ to VSS
+     - 14.05 / 11.53
+     - 103.17 / 100.74
+     - 124.69 / 123.10
+     - 92.70 / 91.71
+     - 9.57 / 8.90
+     - 1.880
+     - 94.65 to 112.16
+     - ideal
+   * - c1: 1 pF, MTJ to VSS
+     - 10.50 / 9.09
+     - 103.17 / 100.74
+     - 121.02 / 119.36
+     - 94.76 / 93.78
+     - 9.45 / 8.75
+     - 1.879
+     - 96.33 to 109.72
+     - ideal
+   * - c2: 2 pF, MTJ to VSS
+     - 6.87 / 6.23
+     - 103.17 / 100.74
+     - 117.22 / 115.54
+     - 96.56 / 94.99
+     - 9.18 / 8.48
+     - 1.878
+     - 97.93 to 106.85
+     - ideal
+   * - cn: nfet 2 x 80 / 4 um, 16 fingers, gate on MTJ (1.05 pF at ff_hot)
+     - 10.19 / 9.70
+     - 103.17 / 100.74
+     - 120.65 / 119.29
+     - 94.87 / 93.74
+     - 9.43 / 8.75
+     - 1.879
+     - 95.89 to 110.33
+     - 1029
+   * - cp: pfet 2 x 96 / 4 um, 16 fingers, gate on MTJ, well on VSS (0.95 pF)
+     - 10.82 / 7.29
+     - 103.17 / 100.74
+     - 121.33 / 119.35
+     - 94.51 / 93.68
+     - 9.46 / 8.75
+     - 1.879
+     - 97.26 to 107.92
+     - 1255
+   * - cn2: nfet 4 x 80 / 4 um, 32 fingers, gate on MTJ (2.11 pF)
+     - 6.62 / 6.89
+     - 103.17 / 100.74
+     - 116.93 / 115.51
+     - 96.64 / 94.98
+     - 9.15 / 8.48
+     - 1.878
+     - 97.55 to 107.52
+     - 1823
+   * - b2cn: b2 and cn together
+     - 9.17 / 8.49
+     - 102.47 / 100.56
+     - 115.94 / 114.90
+     - 95.25 / 94.28
+     - 9.34 / 8.76
+     - 1.871
+     - 96.23 to 108.98
+     - 1417
+
+The excursion is the highest V_mtj of the 500 ohm window less V_mtj at the start of the next R_mtj edge, without mismatch. Every run but the one marked gave six MCLK edges for six toggles, the R_mtj fall to MCLK rise stays at 8.25 ns or less, and the clamp at 2.9 V stays within 75 to 125 mV. The area is that of the added device rows by the rules (finger pitch L + 0.29 um, finger width + 0.9 um, two dummies a row) with a ring of their own, and for cp its well. Wider M3 and M6 lower NGATE, and M25 at 2 / 1 um then no longer holds NSTART low at ff_hot, so M23 carries 52 uA in the 1 kohm state and stops MCLK. M25 at 8 / 1 um keeps M23 under 1 nA at ff_hot, ss_cold and 2.9 V. At 0.1 V neither capacitor device has a channel. The nfet gives 862 fF at ss_cold and 1054 fF at ff_hot and sits in the NMOS group on VSS, and the pfet gives 948 to 1570 fF and needs a well of its own. The capacitor goes to VSS, the far end of the MTJ, because a 100 mV supply step in 0.5 ns would drive C dV/dt = 200 uA per pF into MTJ from a capacitor on VDD, as much as the read current.
+
+The follower gives V_mtj a rise of I dR / (1 + (gm + gmbs) R). For the circuit as drawn at ff_hot, M3 carries 206.3 uA with gm = 1.569 mS and gmbs = 0.568 mS, so 206.3 uA x 250 ohm / (1 + 2.137 mS x 750 ohm) = 19.82 mV against 19.13 mV simulated (with gm alone 23.70 mV, so the body effect is part of the follower's stiffness). A capacitor C on MTJ adds a first-order lag to the R_mtj ramp with tau = C (R || 1 / (gm + gmbs)), and the ramp reaches (t - tau (1 - e^(-t / tau))) / t of its value at t = 0.5 ns. For b2cn, tau = 1.054 pF x (750 ohm || 357 ohm) = 255 ps gives 0.562 of the follower's 16.52 mV, or 9.29 mV against 9.17 mV simulated. Every candidate agrees with its calculation within 6 % (report, Calculation). The recommended candidate is b2cn, with M3 and M6 each drawn as two instances of 100 / 1 um, M25 at 8 / 1 um and an nfet capacitor of 2 x 80 / 4 um from MTJ to VSS. It halves the excursion at ff_hot, narrows the spread of the steady V_mtj over the samples (99.77 to 106.51 mV at ff_hot against 99.73 to 109.95 mV), and keeps the highest V_mtj over the samples at 115.94 mV at ff_hot and 114.90 mV at ss_hot, the lowest of all candidates, for 1417 um2. The 2 pF nfet alone takes 1823 um2 for 116.93 mV, and b4 leaves 120.30 mV and M20 with 70 mV of saturation margin at ff_hot. With b2cn the start-up bench settles within 0.019 us and the supply bench shifts an edge by 0.210 ns at most, with no miss, at every corner (0.016 us and 0.209 ns as drawn). A step of R_mtj at ff_hot overshoots PGATE by 23.5 % and NGATE by 8.3 % (21.3 and 6.7 % as drawn), with one crossing of a 2 % band and no ringing. A local loop around M3 was not taken, because a flipped or super source follower sends the change of I_mtj through a shunt device, so the current mirrored to the comparator is no longer I_mtj, and an amplifier on the gate of M3 parts the gates of M3 and M6 and sets the clamp by its own offset. The figures are those of the schematic, on which the circuit as drawn gives 129.74 mV at ff_hot against 127.06 mV on the extracted r2v (below).
+
 Mismatch at the other corners
 -----------------------------
 
