@@ -431,6 +431,16 @@ def test_excursion_that_does_not_rise_fails():
         study.excursion_response(rows)
 
 
+@pytest.mark.parametrize("peak, rises", [(study.RISE_MIN * 1.1, True), (study.RISE_MIN * 0.9, False)])
+def test_excursion_just_either_side_of_the_smallest_rise(peak, rises):
+    rows = excursion_rows(peak=peak)
+    if rises:
+        assert study.excursion_response(rows)["peak_mv"] == pytest.approx(peak * 1e3, rel=1e-3)
+    else:
+        with pytest.raises(study.StudyError, match="does not rise"):
+            study.excursion_response(rows)
+
+
 def test_band_crossings_need_the_whole_band():
     assert study.band_crossings([1.0, 0.5, 1.5, 0.5, 1.0], 1.0, 0.2) == 2
     assert study.band_crossings([1.0, 0.9, 1.1, 0.9, 1.0], 1.0, 0.2) == 0
