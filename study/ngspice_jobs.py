@@ -1,4 +1,5 @@
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -108,6 +109,8 @@ def values(text, names, where):
             found[name] = float(value)
         except ValueError:
             raise SimulationError(f"{where}: cannot read {name} = {value}") from None
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"{where}: {name} = {value} is not a finite number")
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"{where}: missing {', '.join(missing)}")

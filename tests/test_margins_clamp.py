@@ -14,11 +14,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 CELLS = (CASES / "margins_clamp_cells.spice").read_text()
 READ_DECK = (CASES / "margins_clamp_read.sp").read_text()
 # strict, so that a miss that is mended fails until it is taken off the list
-LISTED_MISSES = {
-    "shared_reader_nan": "ngspice_jobs.values takes 'nan' as a number, so the studies that read logs with it alone "
-                         "(wire_scaling, long_hold, supply_low) would judge a NaN figure; margins_clamp reads "
-                         "through read_figures, which refuses it",
-}
 LIMITS = {"vmtj_max": 125.0, "vmtj_min": 75.0, "delay": 10.0, "power": 2.5}
 WIRES = {"n1": 32.6, "x3_n2": 28.9, "x3_n3": 31.0, "x3_n4": 36.8, "mtj": 41.2}
 
@@ -291,7 +286,6 @@ def test_log_with_nan_fails():
         study.read_figures(text, "case")
 
 
-@pytest.mark.xfail(reason=LISTED_MISSES["shared_reader_nan"], strict=True)
 def test_shared_reader_refuses_nan():
     text = (CASES / "margins_clamp_read_log.txt").read_text().replace("1.3006040000e+02", "nan")
     with pytest.raises(ngspice_jobs.SimulationError):
