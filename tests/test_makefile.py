@@ -10,7 +10,9 @@ def dry_run(tmp_path, *arguments):
     for name in ("Makefile", "pyproject.toml"):
         shutil.copy(ROOT / name, tmp_path / name)
     shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
-    environment = {key: value for key, value in os.environ.items() if key not in ("PYTHON", "MAKEFLAGS", "MFLAGS")}
+    # pytest may itself run under make test, whose variables would reach this make
+    environment = {key: value for key, value in os.environ.items()
+                   if key != "PYTHON" and not key.startswith(("MAKE", "MFLAGS"))}
     done = subprocess.run(["make", "-n", *arguments], cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return done.stdout
