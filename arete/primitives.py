@@ -146,7 +146,10 @@ class Primitive:
         (folder / f"{self.cell.name}.spice").write_text(self.subcircuit())
 
 
-JOIN_GAP = 120
+# the lines stay 0.46 um further out than met2.2 asks, because the N1 line next to the comparator's
+# NMOS ring gains 1 fF of extracted wire at met2.2 alone
+LINE_CLEARANCE = 92
+JOIN_GAP = rules.M2_SPACE.value + LINE_CLEARANCE
 
 
 class WellGroup(Primitive):

@@ -39,7 +39,7 @@ NDIFF_NWELL_SPACE = _r(340, "difftap.9", "n diffusion to n-well")
 PTAP_NWELL_SPACE = _r(130, "difftap.11", "p tap to n-well")
 NWELL_PDIFF_ENCLOSURE = _r(330, "difftap.17", "n-well around thick-oxide p diffusion")
 NWELL_NTAP_ENCLOSURE = _r(330, "difftap.19", "n-well around thick-oxide n tap")
-PDIFF_PTAP_SPACE = _r(760, "difftap.20", "p diffusion in n-well to p tap")
+PDIFF_PTAP_SPACE = _r(760, "difftap.20 + difftap.17", "p diffusion in n-well to p tap")
 
 # high-voltage n tip implant, which Magic grows around thick-oxide n diffusion and cuts back from p tap
 HVNTM_SPACE = _r(700, "hvntm.2", "hvntm spacing")
@@ -48,6 +48,7 @@ HVNTM_GROWTH = _r(185, "hvntm.3", "hvntm around thick-oxide n diffusion, which M
 # wells
 NWELL_WIDTH = _r(840, "nwell.1", "n-well width")
 NWELL_SPACE_HV = _r(2000, "nwell.8", "thick-oxide n-well to n-well at another potential")
+NWELL_PTAP_SPACE_HV = _r(430, "difftap.20", "thick-oxide n-well to p tap")
 
 # poly
 POLY_SPACE = _r(210, "poly.2", "poly spacing")

@@ -100,6 +100,36 @@ def test_a_net_of_two_parts_gets_one_line(devices):
     assert group.tracks["NB"] == [lines[0]]
 
 
+def across_the_ring(group, where):
+    _, _, left, right = group.ring_sides
+    return [r for r in group.cell.rects if r.layer == "metal2" and where(r) and r.x0 <= left.x0 and r.x1 >= right.x1]
+
+
+def outer_edge(group, side):
+    """The ring's tap edge, or its n-well edge around PMOS, on the bottom or the top."""
+    taps = [r for r in group.cell.rects if r.layer in ("mvpsd", "mvnsd")]
+    wells = [r for r in group.cell.rects if r.layer == "nwell"]
+    box = bbox(wells or taps)
+    return box[1] if side == "bottom" else box[3]
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_the_first_line_keeps_its_clearance_below_the_ring(devices, kind):
+    body = "VSS" if kind == "n" else "VDD"
+    part = primitives.finger_row_part("row", Device("M1", kind, "D", "G", body, body), 2, 0.5, 1.0)
+    group = primitives.well_group("group", [[part]], exports=["D", "G"])
+    lines = across_the_ring(group, lambda r: r.y1 < outer_edge(group, "bottom"))
+    assert outer_edge(group, "bottom") - max(r.y1 for r in lines) == primitives.JOIN_GAP
+    assert primitives.JOIN_GAP == rules.M2_SPACE.value + primitives.LINE_CLEARANCE
+
+
+def test_the_first_line_keeps_its_clearance_above_the_ring(devices):
+    part = primitives.finger_row_part("row", Device("M1", "n", "D", "G", "VSS", "VSS"), 2, 0.5, 1.0)
+    group = primitives.well_group("group", [[part]], exports=["D", "G"], lines_above=True)
+    lines = across_the_ring(group, lambda r: r.y0 > outer_edge(group, "top"))
+    assert min(r.y0 for r in lines) - outer_edge(group, "top") == primitives.JOIN_GAP
+
+
 def test_exported_nets_get_a_line_each(devices):
     parts = n_rows(devices)
     group = primitives.well_group("group", [[parts["m9"]]], exports=["P", "NB"])
