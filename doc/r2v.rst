@@ -47,7 +47,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the study netlists study/r2v/r2v_comparator.spice and study/r2v/r2v_buffer.spice, except M14. The study drew M14 at 20 um in 4 fingers, which the kit's combined models refuse at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters. Its run had that check turned off, and so do signoff's own runs: the .spiceinit that ``signoff run`` and ``signoff sim`` write (build/signoff/r2v/spice/.spiceinit in the CI run of this page, and the same under ``--schematic``) sets ng_nomodcheck, and with that setting an operating point of the buffer with M14 at 20 um in 4 fingers runs without a message at tt. The model check is therefore the project's own: tests/test_models.py runs every netlisted schematic with it on. M14 is therefore 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the schematics xschem/r2v_comparator.sch and xschem/r2v_buffer.sch, which the schematic study reads from their netlists. M14 is 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. At 20 um in 4 fingers the kit's combined models refuse it at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters. The study's runs have that check turned off, and so do signoff's own runs: the .spiceinit that ``signoff run`` and ``signoff sim`` write (build/signoff/r2v/spice/.spiceinit in the CI run of this page, and the same under ``--schematic``) sets ng_nomodcheck, and with that setting an operating point of the buffer with M14 at 20 um in 4 fingers runs without a message at tt. The model check is therefore the project's own: tests/test_models.py runs every netlisted schematic with it on. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
 
 .. list-table::
    :header-rows: 1
@@ -101,11 +101,11 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L
 Schematic study
 ---------------
 
-``python3 study/r2v_read.py`` joins the conveyor, as netlisted by ``make netlists`` into build/netlist/r2v_conveyor.spice, with both cells and runs every figure below. It made 153 ngspice runs in 429 s, at most three at once, and writes its report to build/study/r2v/report.txt.
+``python3 study/r2v_read.py`` reads the conveyor, the comparator and the buffer as ``make netlists`` writes them to build/netlist/, joins them and runs every figure below. It stops and asks for ``make netlists`` where a netlist is missing. The figures come from ``python3 study/r2v_read.py --jobs 2``, which made 153 ngspice runs in 599 s, at most two at once, and wrote its report to build/study/r2v/report.txt.
 
 The read transient toggles R_mtj between 500 ohm and 1 kohm at 10 MHz with 1 ns linear edges (a B source driven by a PULSE), with V_bias at 0.1 V, I_th from an ideal source on VDD and 600 fF on MCLK. It starts from the operating point in the 500 ohm state and runs 290 ns, which holds five toggles. A toggle is the midpoint of the R_mtj edge.
 
-Two additions make the schematic closer to the layout. The kit's device subcircuits default the drain and source areas to zero, so the study gives every comparator and buffer instance the areas and perimeters of a finger row with 0.29 um diffusion columns between gates. The conveyor is included as netlisted, without them. The study also places 10 fF on N1 as an allowance for its wire.
+Two additions make the schematic closer to the layout. The kit's device subcircuits default the drain and source areas to zero, so the study gives every comparator and buffer instance the areas and perimeters of a finger row with 0.29 um diffusion columns between gates. The conveyor is included as netlisted, without them. The study leaves out the dummy instances of the comparator and buffer (MD1 and on), and it places 10 fF on N1 as an allowance for its wire.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ Two additions make the schematic closer to the layout. The kit's device subcircu
 Results
 -------
 
-The comparator and buffer meet the edge, delay and power limits at every corner of the specification (from ``python3 study/r2v_read.py``). Times are in ns and power in mW.
+The comparator and buffer meet the edge, delay and power limits at every corner of the specification (from ``python3 study/r2v_read.py --jobs 2``). Times are in ns and power in mW.
 
 .. list-table::
    :header-rows: 1
@@ -146,53 +146,53 @@ The comparator and buffer meet the edge, delay and power limits at every corner 
      - Power
    * - tt
      - 5 / 5
-     - 5.32
-     - 4.65
-     - 0.38
-     - 0.31
-     - 1.658
+     - 5.19
+     - 4.41
+     - 0.39
+     - 0.29
+     - 1.655
    * - ss_cold
      - 5 / 5
-     - 4.79
-     - 4.29
+     - 4.69
+     - 4.02
      - 0.39
-     - 0.30
-     - 1.474
+     - 0.28
+     - 1.473
    * - ss_hot
      - 5 / 5
-     - 6.12
-     - 5.69
+     - 5.85
+     - 5.23
      - 0.54
-     - 0.44
-     - 1.485
+     - 0.41
+     - 1.481
    * - ff_cold
      - 5 / 5
-     - 4.88
-     - 4.08
+     - 4.83
+     - 3.96
      - 0.29
-     - 0.25
+     - 0.23
      - 1.849
    * - ff_hot
      - 5 / 5
-     - 6.63
-     - 5.30
+     - 6.32
+     - 5.07
      - 0.40
-     - 0.35
-     - 1.869
+     - 0.33
+     - 1.859
    * - sf_cold
      - 5 / 5
-     - 4.82
-     - 4.02
+     - 4.73
+     - 3.78
      - 0.39
-     - 0.27
-     - 1.478
+     - 0.25
+     - 1.477
    * - fs_cold
      - 5 / 5
-     - 4.61
-     - 4.15
+     - 4.51
+     - 3.96
      - 0.34
-     - 0.30
-     - 1.487
+     - 0.28
+     - 1.486
    * - limit
      - 5 / 5
      - 10
@@ -271,24 +271,24 @@ The comparator and buffer meet the edge, delay and power limits at every corner 
 
 The slowest delay is R_mtj rise to MCLK fall at ff_hot, where N1 leaves its high rest. There M7 and M8 are in triode and N1 carries 67.3 fF of device capacitance, against 29.5 fF at the threshold. At the threshold the drain of M8 holds 22.4 to 24.4 fF of it, M9 2.1 to 3.0 fF and the first stage about 4 fF. The rising slew current is the larger, partly because V_mtj sits 1 to 3 mV above V_bias (Current conveyor, Chosen topology).
 
-With 20 mismatch samples at tt (tt_mm, seeds 1 to 20), every sample gave 5 edges for 5 toggles, and the delays were 4.42 to 6.45 ns (R_mtj rise to MCLK fall) and 4.10 to 5.09 ns (R_mtj fall to MCLK rise). The same 20 seeds at ff_hot (ff_mm) gave 5.58 to 7.91 ns and 4.61 to 5.80 ns, with every edge present. At half scale each millivolt of V_mtj in the 500 ohm state moves the copy of I_mtj by 1 uA, and the conveyor's clamp moves by up to about 8 mV over mismatch (Current conveyor, Chosen topology).
+With 20 mismatch samples at tt (tt_mm, seeds 1 to 20), every sample gave 5 edges for 5 toggles, and the delays were 4.77 to 6.41 ns (R_mtj rise to MCLK fall) and 3.77 to 4.87 ns (R_mtj fall to MCLK rise). The same 20 seeds at ff_hot (ff_mm) gave 5.84 to 7.58 ns and 4.34 to 5.62 ns, with every edge present. At half scale each millivolt of V_mtj in the 500 ohm state moves the copy of I_mtj by 1 uA, and the conveyor's clamp moves by up to about 8 mV over mismatch (Current conveyor, Chosen topology).
 
-The supply bench steps the supply of one copy of the whole circuit by 100 mV down or up in 0.5 ns at ss_cold, at the R_mtj toggle and 2 and 5 ns after it, for a rising and a falling toggle, and compares each MCLK edge through half its own supply with the same edge of an unstepped copy in the same deck. The largest shift of the 12 cases was 0.262 ns (step down, 2 ns after an R_mtj fall), against 1 ns, and both copies gave 5 edges for 5 toggles in every case.
+The supply bench steps the supply of one copy of the whole circuit by 100 mV down or up in 0.5 ns at ss_cold, at the R_mtj toggle and 2 and 5 ns after it, for a rising and a falling toggle, and compares each MCLK edge through half its own supply with the same edge of an unstepped copy in the same deck. The largest shift of the 12 cases was 0.171 ns (step down, 2 ns after an R_mtj fall), against 1 ns, and both copies gave 5 edges for 5 toggles in every case.
 
 Scale
 -----
 
-The comparator runs at half scale. Doubling M7 and M8 doubles the slew current, but it also doubles the drain of M8, which holds most of the N1 capacitance, so N1 slews no faster. The full-scale comparator was run with the same buffer, its NMOS devices doubled to 4 fingers and I_th at 150 uA. Its N1 part of the delay grew (5.43 against 4.82 ns at ff_hot), because the capacitance at the high rest doubled (130.1 against 66.5 fF at tt), and its conveyor part grew (0.97 against 0.72 ns) with a second M7 instance on PGATE.
+The comparator runs at half scale. Doubling M7 and M8 doubles the slew current, but it also doubles the drain of M8, which holds most of the N1 capacitance, so N1 slews no faster. The full-scale comparator was run with the same buffer, its NMOS devices doubled to 4 fingers and I_th at 150 uA. Its N1 part of the delay grew (4.91 against 4.54 ns at ff_hot), because the capacitance at the high rest doubled (130.1 against 66.5 fF at tt), and its conveyor part grew (0.94 against 0.69 ns) with a second M7 instance on PGATE.
 
-.. list-table:: Half and full scale (``python3 study/r2v_read.py``)
+.. list-table:: Half and full scale (``python3 study/r2v_read.py --jobs 2``)
    :header-rows: 1
 
    * - Figure
      - Half scale
      - Full scale
    * - slowest delay, tt, ss_cold, sf_cold and ff_hot (ns)
-     - 6.63 (ff_hot)
-     - 7.51 (ff_hot)
+     - 6.32 (ff_hot)
+     - 6.94 (ff_hot)
    * - N1 capacitance at the threshold, tt, with the wire allowance (fF)
      - 39.6
      - 65.1
@@ -296,18 +296,18 @@ The comparator runs at half scale. Doubling M7 and M8 doubles the slew current, 
      - 27.8, 23.3
      - 55.6, 46.7
    * - power, ff_hot (mW)
-     - 1.869
-     - 2.399
+     - 1.859
+     - 2.387
    * - 3 dB frequency, tt (MHz)
-     - 98.1
-     - 85.2
+     - 106.2
+     - 106.8
 
-Half scale is faster, uses 22 % less power at ff_hot and needs one PMOS instance less for each of M7 and M8. Full scale would leave 0.1 mW of margin on the power limit.
+Half scale is faster, uses 22 % less power at ff_hot and needs one PMOS instance less for each of M7 and M8. The two scales reach 3 dB frequencies within 0.6 MHz of each other. Full scale would leave 0.1 mW of margin on the power limit.
 
 3 dB frequency
 --------------
 
-The frequency bench sweeps the R_mtj toggle frequency at tt, keeping the 1 ns edges, and takes the N1 swing as the peak-to-peak value over the last three periods after at least 100 ns. The 3 dB frequency is where the swing first falls below its 10 MHz value divided by the square root of 2, interpolated on a log frequency scale between sweep points. The sweep runs from 10 to 200 MHz and is refined twice around the crossing. The stretch goal of 105 MHz was not met with the wire allowance in three attempts (``python3 study/r2v_read.py``).
+The frequency bench sweeps the R_mtj toggle frequency at tt, keeping the 1 ns edges, and takes the N1 swing as the peak-to-peak value over the last three periods after at least 100 ns. The 3 dB frequency is where the swing first falls below its 10 MHz value divided by the square root of 2, interpolated on a log frequency scale between sweep points. The sweep runs from 10 to 200 MHz and is refined twice around the crossing. With the wire allowance the chosen circuit reaches 106.2 MHz, above the stretch goal of 105 MHz (``python3 study/r2v_read.py --jobs 2``).
 
 .. list-table::
    :header-rows: 1
@@ -318,27 +318,27 @@ The frequency bench sweeps the R_mtj toggle frequency at tt, keeping the 1 ns ed
      - 3 dB frequency (MHz)
    * - full scale
      - 10
-     - 2.974
-     - 85.2
+     - 2.915
+     - 106.8
    * - half scale, first two stages at M11 5 um / 2, M12 1 um / 2, M26 8 um / 2, M27 3 um / 2
      - 10
-     - 2.887
-     - 92.2
+     - 2.865
+     - 97.8
    * - half scale, as chosen
      - 10
-     - 2.900
-     - 98.1
+     - 2.869
+     - 106.2
    * - half scale, as chosen
      - 0
-     - 2.924
-     - 112.1
+     - 2.878
+     - 127.2
 
-The smaller first two stages of the chosen buffer gave 5.9 MHz more than the second attempt. Without the allowance the chosen circuit reaches 112.1 MHz, so the goal depends on the N1 wire of the layout. By linear interpolation between the last two rows, it is met with up to about 5 fF of wire.
+The smaller first two stages of the chosen buffer gave 8.4 MHz more than the second attempt. Without the allowance the chosen circuit reaches 127.2 MHz, so the goal depends on the N1 wire of the layout. By linear interpolation between the last two rows, it is met with up to about 10.6 fF of wire.
 
 Budgets
 -------
 
-The table sets the budgets of the architecture for the half-scale comparator (ARETE architecture, Budgets), with the rest levels of the design review (Design review of the architecture, R3), beside the simulated values, all from ``python3 study/r2v_read.py``.
+The table sets the budgets of the architecture for the half-scale comparator (ARETE architecture, Budgets), with the rest levels of the design review (Design review of the architecture, R3), beside the simulated values, all from ``python3 study/r2v_read.py --jobs 2``.
 
 .. list-table::
    :header-rows: 1
@@ -366,19 +366,19 @@ The table sets the budgets of the architecture for the half-scale comparator (AR
      - 26.9 to 29.7 uA rising, 22.8 to 23.5 uA falling
    * - delay, conveyor current settles
      - 1.5 ns
-     - 0.44 to 0.72 ns for an R_mtj rise, 0.89 to 1.67 ns for a fall
+     - 0.43 to 0.70 ns for an R_mtj rise, 0.83 to 1.52 ns for a fall
    * - delay, N1 to the first-stage threshold
      - 5.2 ns
-     - 3.14 to 4.82 ns for an R_mtj rise, 2.03 to 2.76 ns for a fall
+     - 3.06 to 4.54 ns for an R_mtj rise, 1.88 to 2.66 ns for a fall
    * - delay, buffer stages
      - 2 ns
-     - 0.80 to 1.38 ns
+     - 0.81 to 1.34 ns
    * - delay, total at the slow corners
      - 8.7 ns
-     - 6.63 ns at most, at ff_hot
+     - 6.32 ns at most, at ff_hot
    * - supply step, edge shift
      - about 0.13 ns per mV of clamp movement
-     - 0.262 ns at most
+     - 0.171 ns at most
    * - power of the conveyor sense branch, ff_hot
      - 150 uA, 0.54 mW
      - 0.556 mW
@@ -396,9 +396,9 @@ The table sets the budgets of the architecture for the half-scale comparator (AR
      - 0.125 mW in all, of which about 0.1 uW is static current of the first stage
    * - total power, ff_hot
      - 1.35 mW static and 0.08 mW switching
-     - 1.869 mW
+     - 1.859 mW
 
-The delay parts are measured on the slowest toggle of each direction at every corner. The conveyor part runs from the toggle until the conveyor's supply current crosses the middle of its two rest values, the N1 part from there until N1 crosses the first-stage threshold, and the buffer part from there until MCLK crosses VDD/2. N1 needs less time than the budget because its capacitance at the threshold is lower and the clamp error is about 1 to 3 mV, not 10 mV. The power exceeds the budget mainly by the conveyor's full replica branch (0.30 mW more) and its bias and start-up devices (0.10 mW), both choices of the conveyor (Current conveyor, Chosen topology), and still leaves 0.63 mW of margin at ff_hot.
+The delay parts are measured on the slowest toggle of each direction at every corner. The conveyor part runs from the toggle until the conveyor's supply current crosses the middle of its two rest values, the N1 part from there until N1 crosses the first-stage threshold, and the buffer part from there until MCLK crosses VDD/2. N1 needs less time than the budget because its capacitance at the threshold is lower and the clamp error is about 1 to 3 mV, not 10 mV. The power exceeds the budget mainly by the conveyor's full replica branch (0.30 mW more) and its bias and start-up devices (0.10 mW), both choices of the conveyor (Current conveyor, Chosen topology), and still leaves 0.64 mW of margin at ff_hot.
 
 Layout
 ------
@@ -1004,7 +1004,7 @@ Thirteen transients of 130 ns in one deck took 77 s on one core at tt, against 1
      - 0.394
      - 0.422
 
-The largest shift comes from a step down 2 ns after the R_mtj fall at every corner but ff_hot, where it comes from a step up 5 ns after the R_mtj rise. The schematic study gave 0.262 ns at most at ss_cold, for the same case (Results, above). The extracted r2v gives 0.449 ns there. On the tiered layout the same bench gave 0.477 ns at most (ss_hot, ``signoff sim signoff/r2v.toml supply``).
+The largest shift comes from a step down 2 ns after the R_mtj fall at every corner but ff_hot, where it comes from a step up 5 ns after the R_mtj rise. The schematic study gave 0.171 ns at most at ss_cold, for the same case (Results, above). The extracted r2v gives 0.449 ns there. On the tiered layout the same bench gave 0.477 ns at most (ss_hot, ``signoff sim signoff/r2v.toml supply``).
 
 The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns, before the first toggle, and held for the rest of the 350 ns read run (``python3 study/supply_low.py``), on signoff's extracted read decks of the CI run of 23 December 2026 (commit 715b90f, the built floorplan) and, before it, of ``make`` with the tiered layout. Every run gave six MCLK edges for six toggles.
 

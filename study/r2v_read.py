@@ -4,6 +4,7 @@ import concurrent.futures
 import dataclasses
 import math
 import pathlib
+import re
 import sys
 import time
 import tomllib
@@ -15,9 +16,10 @@ import ngspice_jobs  # noqa: E402
 from arete import netlist  # noqa: E402
 from arete.devices import ParameterError  # noqa: E402
 
-CONVEYOR = ngspice_jobs.REPOSITORY / "build" / "netlist" / "r2v_conveyor.spice"
-COMPARATOR = HERE / "r2v" / "r2v_comparator.spice"
-BUFFER = HERE / "r2v" / "r2v_buffer.spice"
+NETLISTS = ngspice_jobs.REPOSITORY / "build" / "netlist"
+CONVEYOR = NETLISTS / "r2v_conveyor.spice"
+COMPARATOR = NETLISTS / "r2v_comparator.spice"
+BUFFER = NETLISTS / "r2v_buffer.spice"
 GROUP = "r2v"
 OUTPUT = ngspice_jobs.BUILD / GROUP
 JOBS = 3
@@ -28,6 +30,7 @@ PORTS = {"r2v_comparator": ["VDD", "VSS", "PGATE", "PCASC", "ITH", "N1"],
 COMPARATOR_DEVICES = ("M7", "M8", "M9", "M10", "M15", "M16")
 BUFFER_DEVICES = ("M11", "M12", "M13", "M14")
 FIRST_ADDED_STAGE = 26
+DUMMY = re.compile(r"MD\d+")
 LENGTH_MIN = 0.5
 FINGER_MIN = 0.42
 INSTANCE_WIDTH_MAX = 100.0
@@ -350,6 +353,9 @@ def grouped(subcircuit):
 
 
 def read_subcircuit(path, name):
+    """The devices of a netlisted cell, without its dummy instances (MD1 and on)."""
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing; run make netlists first")
     try:
         found = netlist.read_all(path)
     except ParameterError as error:
@@ -359,10 +365,10 @@ def read_subcircuit(path, name):
     subcircuit = found[name]
     if subcircuit.ports != PORTS[name]:
         raise SystemExit(f"{path}: {name} has ports {' '.join(subcircuit.ports)}, not {' '.join(PORTS[name])}")
-    for line in path.read_text().splitlines():
-        if any(word.lower().startswith("m=") for word in line.split()):
-            raise SystemExit(f"{path}: m= on {line.split()[0]}; repeat the instance instead")
-    return subcircuit
+    if subcircuit.children:
+        raise SystemExit(f"{path}: {name} holds subcircuits {', '.join(subcircuit.children)}")
+    devices = {key: item for key, item in subcircuit.instances.items() if not DUMMY.fullmatch(key)}
+    return netlist.Subcircuit(subcircuit.name, subcircuit.ports, devices)
 
 
 def check_rules(subcircuit, conveyor):
@@ -912,12 +918,17 @@ def mismatch_report(samples, name, process):
 
 
 def main():
+    global JOBS
     parser = argparse.ArgumentParser()
     parser.add_argument("--only", choices=("read", "step", "sweep", "mismatch"), action="append",
                         help="run only these parts (repeatable)")
     parser.add_argument("--comparator", type=pathlib.Path, default=COMPARATOR, help="comparator subcircuit file")
     parser.add_argument("--buffer", type=pathlib.Path, default=BUFFER, help="buffer subcircuit file")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("--jobs needs at least one run")
+    JOBS = arguments.jobs
     parts = set(arguments.only or ("read", "step", "sweep", "mismatch"))
 
     started = time.monotonic()

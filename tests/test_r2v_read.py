@@ -1,4 +1,7 @@
 import math
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +13,7 @@ import ngspice_jobs  # noqa: E402
 import r2v_read  # noqa: E402
 from arete import netlist  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
 VDD = 3.3
 
@@ -509,11 +513,12 @@ def test_comparator_rule_breaks_fail(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("text, message", [
-    (COMPARATOR.replace("W=57 nf=8\nXM8", "W=57 nf=8 m=1\nXM8"), "m="),
+    (COMPARATOR.replace("W=57 nf=8\nXM8", "W=57 nf=8 m=2\nXM8"), "m=2"),
     (COMPARATOR.replace("ITH N1\n", "N1 ITH\n", 1), "ports"),
     (COMPARATOR.replace("r2v_comparator", "comparator"), "no subcircuit"),
     (COMPARATOR.replace("sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=2\nXM16", "nokit L=0.5 W=5 nf=2\nXM16"),
      "unknown device"),
+    (COMPARATOR.replace(".ends", "xinner VDD VSS inner\n.ends") + ".subckt inner A B\n.ends\n", "holds subcircuits"),
 ])
 def test_garbled_subcircuit_file_fails(tmp_path, text, message):
     with pytest.raises(SystemExit, match=message):
@@ -521,8 +526,22 @@ def test_garbled_subcircuit_file_fails(tmp_path, text, message):
 
 
 def test_missing_subcircuit_file_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no netlist"):
+    with pytest.raises(SystemExit, match="absent.spice is missing; run make netlists first"):
         r2v_read.read_subcircuit(tmp_path / "absent.spice", "r2v_comparator")
+
+
+def test_missing_netlists_ask_for_make(tmp_path, monkeypatch):
+    monkeypatch.setattr(r2v_read, "CONVEYOR", tmp_path / "r2v_conveyor.spice")
+    with pytest.raises(SystemExit, match="run make netlists first"):
+        r2v_read.load_design(comparator_file(tmp_path), tmp_path / "r2v_buffer.spice")
+
+
+def test_netlisted_instances_with_m_of_one_and_dummies_are_read(tmp_path):
+    text = COMPARATOR.replace("nf=2\n", "nf=2 m=1\n").replace(
+        ".ends", "XMD1 ITH VSS ITH VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=2 m=1\n.ends")
+    comparator = r2v_read.read_subcircuit(comparator_file(tmp_path, text), "r2v_comparator")
+    assert sorted(comparator.instances) == ["M10", "M15", "M16", "M7", "M8", "M9"]
+    r2v_read.check_rules(comparator, CONVEYOR)
 
 
 def test_buffer_needs_the_paper_devices_and_n2(tmp_path):
@@ -544,9 +563,34 @@ XM14 MCLK N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=4
         r2v_read.check_rules(r2v_read.read_subcircuit(path, "r2v_buffer"), CONVEYOR)
 
 
-def test_chosen_files_pass_the_rules():
-    comparator = r2v_read.read_subcircuit(r2v_read.COMPARATOR, "r2v_comparator")
-    buffer = r2v_read.read_subcircuit(r2v_read.BUFFER, "r2v_buffer")
+@pytest.fixture(scope="module")
+def schematics(tmp_path_factory):
+    """The comparator and buffer as make netlists writes them."""
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    folder = tmp_path_factory.mktemp("netlist")
+    found = {}
+    for cell in ("r2v_comparator", "r2v_buffer"):
+        done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+                               "-o", str(folder), str(ROOT / "xschem" / f"{cell}.sch")], capture_output=True,
+                              text=True, timeout=60, env=dict(os.environ, ARETE_NETLIST="cell"))
+        found[cell] = folder / f"{cell}.spice"
+        assert done.returncode == 0 and found[cell].is_file(), done.stdout + done.stderr
+    return found
+
+
+def test_the_study_reads_the_netlisted_schematics():
+    assert r2v_read.COMPARATOR == ROOT / "build" / "netlist" / "r2v_comparator.spice"
+    assert r2v_read.BUFFER == ROOT / "build" / "netlist" / "r2v_buffer.spice"
+    assert r2v_read.CONVEYOR.parent == r2v_read.COMPARATOR.parent
+
+
+def test_schematics_pass_the_rules(schematics):
+    comparator = r2v_read.read_subcircuit(schematics["r2v_comparator"], "r2v_comparator")
+    buffer = r2v_read.read_subcircuit(schematics["r2v_buffer"], "r2v_buffer")
+    for subcircuit in (comparator, buffer):
+        netlisted = netlist.read(schematics[subcircuit.name], subcircuit.name).instances
+        assert all(netlisted[name] == item for name, item in subcircuit.instances.items())
+        assert all(name.startswith("MD") for name in set(netlisted) - set(subcircuit.instances))
     r2v_read.check_rules(comparator, CONVEYOR)
     r2v_read.check_rules(buffer, CONVEYOR)
     r2v_read.check_rules(r2v_read.resized(buffer, r2v_read.WIDE_INPUT), CONVEYOR)
@@ -559,10 +603,10 @@ def test_toggle_source_and_threshold_current():
     assert r2v_read.THRESHOLD_CURRENT == pytest.approx(150e-6)
 
 
-def test_step_deck_steps_only_its_own_copy(tmp_path, monkeypatch):
+def test_step_deck_steps_only_its_own_copy(tmp_path, monkeypatch, schematics):
     monkeypatch.setattr(ngspice_jobs, "model_library", lambda: tmp_path / "models.spice")
     comparator = r2v_read.read_subcircuit(comparator_file(tmp_path), "r2v_comparator")
-    buffer = r2v_read.read_subcircuit(r2v_read.BUFFER, "r2v_buffer")
+    buffer = r2v_read.read_subcircuit(schematics["r2v_buffer"], "r2v_buffer")
     design = r2v_read.Design(0.5, comparator, buffer)
     deck = r2v_read.step_deck("step", ("ss_cold", "ss", 3.0, -40), design, 150e-9, -1).splitlines()
     assert "vdds VDDS 0 pwl(0 3.0 1.5e-07 3.0 1.505e-07 2.9)" in deck
