@@ -61,7 +61,7 @@ WIDE_INPUT = {"M11": (5.0, 2), "M12": (1.0, 2), "M26": (8.0, 2), "M27": (3.0, 2)
 SWEEP_SETTLE = 100e-9
 SWEEP_PERIODS = 3
 
-PLAN_N1 = 60e-15
+BUDGET_N1 = 60e-15
 UNITS = {"ns": 1e-9, "mW": 1e-3, "MHz": 1e6}
 FIGURES = ("read.tp_rise2fall_ns", "read.tp_fall2rise_ns", "read.mclk_rise_ns", "read.mclk_fall_ns",
            "read.power_mw", "supply.edge_shift_ns", "freq.f3db_mhz")
@@ -842,7 +842,7 @@ def parts_report(reads, corners):
 def capacitance_report(operating, corners, design):
     devices = list(node_capacitance(design, "N1"))
     lines = ["N1 capacitance from the operating point (own devices, fF), free at each rest and held at the "
-             f"first-stage threshold, against the plan's {PLAN_N1 * 1e15:g} fF (wire allowance of "
+             f"first-stage threshold, against the budget of {BUDGET_N1 * 1e15:g} fF (wire allowance of "
              f"{WIRE_N1 * 1e15:g} fF not included), and by device when held in the 500 ohm state",
              f"{'corner':8} {'500 free':>8} {'500 held':>8} {'1k free':>8} {'1k held':>8}  "
              + " ".join(f"{device:>5}" for device in devices)]
