@@ -70,7 +70,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - S2
      - A half-scale comparator cannot reach the 105 MHz 3 dB frequency, and a full-scale one does not fit the area budget, and f3db was first to be simulated after the r2v layout.
      - serious
-     - Held in part. The schematic study simulated f3db at tt for both scales before the comparator sizes were fixed. Half scale reaches 98.1 MHz and full scale 85.2 MHz with 10 fF of N1 wire, because full scale doubles the drain capacitance of M8 on N1 as well as the current. Half scale was chosen, and r2v_comparator measures 364.55 um2. The 105 MHz stretch goal is missed by 6.9 MHz with the allowance and met (112.1 MHz) without it, and the built floorplan puts 32.7 fF of wire on N1 (T5).
+     - Held in part. The schematic study simulated f3db at tt for both scales before the comparator sizes were fixed. Half scale was chosen, and r2v_comparator measures 364.55 um2. In the study's rerun on today's netlisted conveyor, comparator and buffer (``python3 study/r2v_read.py --jobs 2``), half scale reaches 106.2 MHz and full scale 106.8 MHz with 10 fF of N1 wire, and half scale 127.2 MHz without it, so the 105 MHz stretch goal holds on the schematic with up to about 10.6 fF of N1 wire. The built floorplan puts 32.7 fF of wire on N1 (T5).
      - ``python3 study/r2v_read.py`` (Read circuit, 3 dB frequency); the area of ``make`` (Read circuit, Layout); the miss stands in the pending row arete:bench:freq
    * - S3
      - A .noise run at a rest state, with N1 near a rail, sizes the trnoise sources far too low, so both jitter rows can pass while the real jitter exceeds 10 ps.
@@ -110,7 +110,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - T7
      - M14 at 20 um in 4 fingers stops under signoff's model set with "Pclm = -0.576224 is not positive", so any schematic-level run of the read circuit is void.
      - minor
-     - Fixed. M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck). The .spiceinit that signoff writes for its own runs sets ng_nomodcheck too (seen in the CI run of 23 December 2026 and under ``signoff sim --schematic``), and with it the copy with M14 at 20 um in 4 fingers runs without a message, so the finding's stop under signoff was not reproduced and the model check is the project's own. The bench tests and the kit parameter sweeps no longer turn it off, and the schematic study keeps its own netlists and settings as recorded.
+     - Fixed. M14 is 22 um in 4 fingers of 5.5 um. The earlier runs had passed because their .spiceinit turned off ngspice's model check (ng_nomodcheck). The .spiceinit that signoff writes for its own runs sets ng_nomodcheck too (seen in the CI run of 23 December 2026 and under ``signoff sim --schematic``), and with it the copy with M14 at 20 um in 4 fingers runs without a message, so the finding's stop under signoff was not reproduced and the model check is the project's own. The bench tests and the kit parameter sweeps no longer turn it off. The schematic study (study/r2v_read.py) reads the netlisted comparator and buffer and still sets ng_nomodcheck.
      - tests/test_models.py, an operating point of every netlisted schematic at all seven corners under the combined models without ng_nomodcheck, beside a copy with M14 back at 20 um in 4 fingers that must stop with the Pclm message; test_read_on_the_schematic in tests/test_benches.py, the read bench on the schematic at tt
    * - U1
      - A second wide-swing bias branch for M8 alone (M30 and M31 like M17 and M18, on PCASC8) slows both MCLK edges at all seven corners, by 0.14 to 0.37 ns on the fall and 0.43 to 0.76 ns on the rise, and in every one of 20 samples at tt (worst fall 8.97 against 8.53 ns on the reviewer's schematic). PCASC8 is held only by a small diode, and M8's gate-drain capacitance moves it (1.427 V against 1.664 V at tt as N1 swings). Added to the extracted worst sample of 9.81 ns, that would be about 10.2 ns.
