@@ -46,13 +46,13 @@ def corners():
     return result
 
 
-def _run_one(folder, deck, timeout):
+def _run_one(folder, deck, timeout, spiceinit=SPICEINIT):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / "deck.spice").write_text(deck)
     with open(folder / "log.txt", "w") as log:
         completed = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
@@ -67,13 +67,13 @@ def _run_one(folder, deck, timeout):
     return text
 
 
-def run_decks(decks, group, timeout=900):
-    """Run every deck in its own folder under build/study/<group>/, at most MAX_PROCESSES at once."""
+def run_decks(decks, group, timeout=900, processes=None, spiceinit=SPICEINIT):
+    """Run every deck in its own folder under build/study/<group>/, at most MAX_PROCESSES (or processes) at once."""
     base = BUILD / group
     base.mkdir(parents=True, exist_ok=True)
     logs = {}
-    with concurrent.futures.ThreadPoolExecutor(MAX_PROCESSES) as pool:
-        futures = {pool.submit(_run_one, base / name, deck, timeout): name
+    with concurrent.futures.ThreadPoolExecutor(processes or MAX_PROCESSES) as pool:
+        futures = {pool.submit(_run_one, base / name, deck, timeout, spiceinit): name
                    for name, deck in decks.items()}
         try:
             for future in concurrent.futures.as_completed(futures):
