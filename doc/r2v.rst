@@ -795,6 +795,183 @@ On the built floorplan the three cold corners whose samples are not own rows wer
 
 The slowest R_mtj rise to MCLK fall is sample 12 at all three corners, as at tt, with 0.5 to 0.9 ns left to the 10 ns limit.
 
+N1 edge at the hot corners
+--------------------------
+
+The slower delay at the hot corners is the R_mtj rise to MCLK fall, in which N1 falls from its high rest with the copy of I_th less the copy of I_mtj, about 25 uA. At the high rest M7 and M8 are in triode, so P7 follows N1 down, and the gate-drain capacitance of M8 pulls PCASC and with it P7 further down. The charge that P7 gives up passes through M8 into N1 and slows the edge. The design target of the project is 9 ns for both delays at every corner and over 20 mismatch samples at tt, ss_hot and ff_hot, inside the 10 ns of the specification.
+
+``python3 study/margins_edge.py --decks --extracted build/extracted/r2v.spice --extracted-runs build/signoff/r2v/spec/read`` compares changes of the comparator and the first stage on signoff's read decks of the netlisted schematic (``signoff sim signoff/r2v.toml read --schematic``, with 20 samples at ss_hot and ff_hot, every corner, and ss_cold at 2.9 V, and for a, c2, f1 and g2 also 20 samples at each of the other five corners). Every transistor is given the junction areas of its symbol, and the extracted wire of N1, N2, N3, N4 and MTJ is added as capacitors to VSS (32.65, 28.86, 30.97, 36.81 and 41.19 fF, summed as ``python -m arete.parasitics`` sums them). A candidate edits the cells file, and for a new scale the I_th source, and each deck is run again with ngspice under its own seed and with the model check on. The figures come from the extracted r2v and the extracted read decks of the CI run of commit d97a405, and the run made 2022 ngspice runs in 2345 s, two at once. Its report is study/margins_edge/report.txt, and its deck edits and measurements are tested in tests/test_margins_edge.py with cut-down cells and extracted netlists in tests/cases and waveforms known by construction. Delays are in ns, as the worst of 20 samples with the number of samples above 9 ns in parentheses. The device rows are counted with a finger pitch of L + 0.29 um, the finger width plus 0.9 um and two dummies a row. Every added device joins an existing group, so no candidate needs a ring of its own. Every run gave one MCLK edge for every toggle.
+
+.. list-table:: Candidates on the schematic with the extracted wire (``python3 study/margins_edge.py``)
+   :header-rows: 1
+
+   * - Candidate
+     - R_mtj rise to MCLK fall, ss_hot / ff_hot
+     - R_mtj fall to MCLK rise, ss_hot / ff_hot
+     - Slowest at the corners without mismatch, both delays
+     - Both delays, ss_cold at 2.9 V
+     - Power, ff_hot (mW)
+     - Device rows (um2)
+   * - a, as drawn
+     - 9.22 (2) / 9.85 (8)
+     - 7.84 (0) / 7.58 (0)
+     - 8.29 / 7.19
+     - 6.68 / 5.80
+     - 1.882
+     - 0
+   * - b1, M10 and M16 at 10 / 1 um in 2 fingers
+     - 8.97 (0) / 9.74 (8)
+     - 8.81 (0) / 8.49 (0)
+     - 8.39 / 7.95
+     - 6.64 / 6.72
+     - 1.881
+     - +39.4
+   * - b2, M10 and M16 at 20 / 2 um in 4 fingers
+     - 9.04 (1) / 9.85 (6)
+     - 9.47 (2) / 9.17 (1)
+     - 8.40 / 8.44
+     - 6.66 / 7.31
+     - 1.882
+     - +140.6
+   * - b3, M9 and M15 at 10 / 1 um in 2 fingers
+     - 9.52 (6) / 10.13 (8)
+     - 9.21 (1) / 8.84 (0)
+     - 8.56 / 8.37
+     - 7.11 / 7.11
+     - 1.883
+     - +39.4
+   * - b4, M9 and M15 at 20 / 2 um in 4 fingers
+     - 10.35 (9) / 10.58 (9)
+     - 15.06 (20) / 13.91 (20)
+     - 8.94 / 13.13
+     - 8.24 / 12.68
+     - 1.895
+     - +140.6
+   * - c1, M11 at 1.5 / 0.5 um, threshold at the middle of the swing at ff_hot
+     - 9.87 (8) / 10.54 (9)
+     - 7.65 (0) / 7.24 (0)
+     - 8.87 / 7.02
+     - 7.13 / 5.69
+     - 1.881
+     - -2.4
+   * - c2, M11 at 7.5 / 0.5 um in 3 fingers, delays balanced at ff_hot
+     - 8.31 (0) / 8.66 (0)
+     - 8.52 (0) / 8.67 (0)
+     - 7.31 / 7.80
+     - 6.14 / 6.24
+     - 1.888
+     - +5.4
+   * - d1, M8 at 42.75 um in 6 fingers
+     - 8.43 (0) / 8.84 (0)
+     - 8.06 (0) / 7.62 (0)
+     - 7.49 / 7.38
+     - 6.18 / 5.90
+     - 1.878
+     - -12.7
+   * - d2, M8 at 28.5 um in 4 fingers
+     - 7.56 (0) / 7.77 (0)
+     - 8.72 (0) / 7.85 (0)
+     - 6.64 / 7.97
+     - 5.62 / 6.23
+     - 1.874
+     - -25.4
+   * - d3, M8 at 14.25 um in 2 fingers
+     - 6.42 (0) / 6.49 (0)
+     - 13.61 (20) / 9.26 (3)
+     - 5.64 / 11.66
+     - 4.89 / 8.28
+     - 1.870
+     - -38.0
+   * - e1, 3/4 scale: M31 and M32 repeat M7 and M8 at 28.5 um, M9, M10, M15 and M16 at 7.5 um in 3 fingers, I_th 112.5 uA
+     - 8.66 (0) / 9.46 (4)
+     - 7.64 (0) / 7.22 (0)
+     - 8.14 / 7.01
+     - 6.24 / 5.57
+     - 2.140
+     - +86.8
+   * - e2, full scale: M31 and M32 at 57 um, the I_th mirror at 10 um in 4 fingers, I_th 150 uA
+     - 8.77 (0) / 9.74 (6)
+     - 7.73 (0) / 7.15 (0)
+     - 8.30 / 7.10
+     - 6.11 / 5.61
+     - 2.406
+     - +148.3
+   * - f1, high clamp M31: PMOS of 7.125 / 0.5 um, source N1, gate PCASC, drain VSS
+     - 7.93 (0) / 8.10 (0)
+     - 8.03 (0) / 7.82 (0)
+     - 6.84 / 7.36
+     - 6.00 / 5.95
+     - 1.913
+     - +19.0
+   * - f2, low clamp M32: NMOS of 1 / 0.5 um, source N1, gate ITH, drain VDD
+     - 9.35 (3) / 9.88 (8)
+     - 6.35 (0) / 6.38 (0)
+     - 8.34 / 5.86
+     - 7.04 / 4.32
+     - 1.932
+     - +4.5
+   * - f3, both clamps
+     - 8.07 (0) / 8.17 (0)
+     - 6.53 (0) / 6.60 (0)
+     - 6.95 / 5.96
+     - 6.34 / 4.39
+     - 1.965
+     - +23.5
+   * - g1, both clamps and M11 at 5 / 0.5 um in 2 fingers
+     - 7.26 (0) / 7.22 (0)
+     - 6.90 (0) / 7.20 (0)
+     - 6.24 / 6.46
+     - 5.66 / 4.59
+     - 1.968
+     - +26.2
+   * - g2, g1 and M8 at 42.75 um in 6 fingers
+     - 6.80 (0) / 6.68 (0)
+     - 7.11 (0) / 7.28 (0)
+     - 5.88 / 6.51
+     - 5.36 / 4.67
+     - 1.965
+     - +13.5
+   * - g3, c2 and b1
+     - 8.09 (0) / 8.59 (0)
+     - 9.56 (2) / 9.65 (3)
+     - 7.41 / 8.58
+     - 6.12 / 7.24
+     - 1.888
+     - +44.8
+
+The schematic decks read 1.61 ns under the extracted r2v for the R_mtj rise to MCLK fall at ff_hot (8.29 against 9.90 ns) and within 0.33 ns for the other delay. The wire of P7 (47.33 fF in the extracted r2v, to VSS, N1, VDD, PCASC and PGATE) takes 0.88 ns of the gap, as a run with it added to VSS shows (9.17 ns). With N1 to N4 at their 15 fF budget instead, the slowest hot sample takes 8.31 ns as drawn, 7.54 ns with c2, 6.80 ns with f1 and 6.14 ns with g2. The same study therefore ran its candidates c2, f1 and g2 on signoff's extracted read decks of that CI run, with each finger of a changed device scaled to the new size and the added devices placed at the end of r2v, so that the other devices keep their mismatch draws (the V_mtj extremes stay within 0.01 mV of the decks' own logs). Three of those decks, run unchanged under the study's runner, gave the figures of their own logs to the picosecond. The wire of the added devices is not in these figures.
+
+.. list-table:: The extracted r2v of the CI run of commit d97a405 with the candidates' changes (``python3 study/margins_edge.py``), worst of 20 samples with the number above 10 ns in parentheses
+   :header-rows: 1
+
+   * - Netlist
+     - R_mtj rise to MCLK fall, ss_hot / ff_hot
+     - R_mtj fall to MCLK rise, ss_hot / ff_hot
+     - Slowest at the corners without mismatch, both delays
+     - Power, ff_hot (mW)
+   * - as extracted
+     - 10.60 (4) / 11.40 (11)
+     - 8.63 (0) / 8.17 (0)
+     - 9.90 / 7.52
+     - 1.886
+   * - c2
+     - 9.75 (0) / 10.27 (3)
+     - 9.29 (0) / 9.17 (0)
+     - 8.92 / 8.09
+     - 1.890
+   * - f1
+     - 8.82 (0) / 9.06 (0)
+     - 8.83 (0) / 8.39 (0)
+     - 7.97 / 7.70
+     - 1.922
+   * - g2
+     - 7.69 (0) / 7.60 (0)
+     - 7.92 (0) / 7.91 (0)
+     - 6.93 / 6.77
+     - 1.970
+
+The N1 part of the slow edge follows from the charge that it moves. From 50 mV off its high rest to the first-stage threshold, t = (C_N1 dV + C_P7 dV_P7 + C_N9 dV_N9) / I_slew, with the device capacitances of operating points with N1 held at six levels over that span, the 32.65 fF of wire on N1, the moves of P7 and N9 up to the crossing in the transient, and I_slew the copy of I_mtj in M7 less the copy of I_th in M9. As drawn at ff_hot, 72.0 fF over 1.340 V on N1 and 76.0 fF over 0.660 V on P7 at 25.22 uA give 5.83 ns against 5.71 ns in the transient. With g2 the high clamp holds N1 at 3.09 V and the wider M11 raises the threshold to 2.25 V, so 66.4 fF over 0.794 V and 65.0 fF over 0.339 V at 24.64 uA give 3.04 ns against 3.40 ns. At ss_hot the two agree within 10.4 %. For the rising N1 the calculation reads 16 to 28 % short, because after an R_mtj fall the copy of I_mtj in M7 needs 3.0 to 3.4 ns at the hot corners to go 90 % of the way to its highest value, while the operating points take the settled copy. The study recommends g2. Of the three candidates run on the extracted r2v it is the only one that holds both delays under 9 ns, with 1.08 ns to spare over the 40 hot samples, 7.17 ns at most over the samples at tt (9.79 ns as extracted) and 6.95 ns over those at ff_cold, at a cost of 0.08 mW and 13.5 um2 of device rows, and its clamps take their levels from PCASC and ITH, so no bias is added. The larger I_th mirror raises N15 (by 56 mV at ss_hot with b1), lowers the low rest of N1 (from 0.330 to 0.248 V) and slows the other edge, and it leaves the slowest ff_hot sample within 0.11 ns of the drawn one, so the mirror is not the main cause of the spread there. The larger scales cost 0.26 and 0.52 mW and take at most 0.56 ns off the slowest hot sample. On the extracted r2v the wider M11 alone leaves 3 of the 20 ff_hot samples above 10 ns, and the high clamp alone 2 above 9 ns. With g2 the low rest of N1 rises to 1.0 to 1.2 V, and the first-stage threshold lies 0.47 V above it at ss_cold, the narrowest corner. The supply bench, the long 1 kohm hold and the 3 dB frequency were not run with g2, and the clamps are not drawn. M10 and M16 at another length than M9 and M15 would need a stack of two lengths, which cascode_stack_part does not draw.
+
 Wire of the comparator and buffer
 ---------------------------------
 
