@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +160,13 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - V3
      - The failing delay rows come from the floorplan's wire, and N1 alone at its budget is not enough. With N1 scaled to 15 fF, 4 of 20 samples at ff_hot still take more than 10 ns (10.35 ns at sample 14), and only with N1 to N4 each at 15 fF do all 40 hot samples pass (9.97 ns, 35 ps left). The delay grows by 0.06 to 0.07 ns for each fF on N1.
      - serious
-     - Reproduced in the project, 80 runs with the same figures as the review's. The pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc give this as their cause.
-     - study/wire_scaling.py on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; the own rows ending in _mc in ``signoff run``
+     - Open, with a mend chosen by study and not yet built. Reproduced in the project, 80 runs with the same figures as the review's. The edge study (study/margins_edge.py) shows that the wire is not the only lever: two swing limiters on N1 (M31, M32), M11 at 5 / 0.5 um and M8 at 42.75 / 0.5 um, edited into signoff's extracted read decks, gave 7.69 ns at ss_hot and 7.60 ns at ff_hot over the 20 samples, against 10.60 and 11.40 ns as built. Adding devices on N1 changes the architecture, so the change went to review before it is built (W1 to W7).
+     - study/wire_scaling.py on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; study/margins_edge.py (Read circuit, N1 edge at the hot corners), tested in tests/test_margins_edge.py; the own rows ending in _mc in ``signoff run``
    * - V4
      - The failing V_mtj rows at the hot corners do not depend on the floorplan. In every wire variant of V3 the highest V_mtj in the 500 ohm state moved by 0.002 mV at most (127.06 mV at ff_hot sample 20, 125.60 mV at ss_hot sample 20). The netlisted schematic in the same decks also failed, 130.06 mV with 5 of 20 samples at ff_hot and 128.76 mV with 3 of 20 at ss_hot. The nominal tt figure of 118.52 mV lies outside the 90 to 110 mV design target.
      - serious
-     - Open. The pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc give the conveyor's loop settling as the cause. The schematic runs are the review's and were not repeated in the project.
-     - study/wire_scaling.py (Read circuit, Wire of the comparator and buffer, 127.06 mV in every variant); the own rows ending in _mc in ``signoff run``
+     - Open, with a mend chosen by study and not yet built. The clamp study (study/margins_clamp.py) places the peak at M3's stiffness as a follower: I dR / (1 + (gm3 + gmbs3) R) gives 19.82 mV against 19.13 mV simulated at ff_hot, and the body effect must be counted. M3 and M6 twice as wide, with M25 at 8 / 1 um, gave 123.15 mV at ff_hot and 122.06 mV at ss_hot over 20 schematic samples with the extracted wire lumped, against 129.74 and 128.41 mV as drawn, and an nfet capacitor of about 1 pF from MTJ to VSS brought them to 115.94 and 114.90 mV. The pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc name the follower as the cause.
+     - study/wire_scaling.py (Read circuit, Wire of the comparator and buffer, 127.06 mV in every variant); study/margins_clamp.py (Read circuit, Clamp at the hot corners), tested in tests/test_margins_clamp.py; the own rows ending in _mc in ``signoff run``
    * - V5
      - N1 carries 16.5 fF more wire than the comparator cell alone (32.65 against 16.15 fF). In the cell, 8.95 fF goes to P7 from M8's straps, 60 % of the 15 fF budget before any route. In r2v the VSS and VDD lines beside N1's 62.8 um of metal 2 add 8.43 and 5.96 fF, where the vias on those lines span 19.4 um.
      - serious
@@ -187,3 +187,38 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - minor
      - Open. The matched pairs are equal in their devices, and their routes are not yet drawn to match.
      - ``arete.parasitics.wire`` on the extracted r2v for the wire; the contact and via counts are the review's own measurement
+   * - W1
+     - With the proposed margins change (M3 and M6 twice as wide, M25 at 8 / 1 um, swing limiters M31 and M32 on N1, M11 at 5 / 0.5 um, M8 at 42.75 / 0.5 um), R_mtj fall to MCLK rise becomes the slow edge at the hot corners: 9.27 ns at ff_hot seed 7 and 8.91 ns at ss_hot seed 7 over 20 samples, past the 9 ns design target. The first stage's threshold is not centred in the limited swing (N1 trips at 2.22 V in 0.98 to 3.22 V at ff_hot, 1.47 V in 0.98 to 2.71 V at sf_cold), because the low limiter follows ITH from ground while the high limiter and the threshold follow VDD. The N1 to N2 coupling adds 0.85 ns, which a study with the wire lumped to VSS cannot show. No own row judges this edge over samples at the hot corners.
+     - serious
+     - Open. Before the change is built, own rows read_tp_fall2rise_ss_hot_mc and read_tp_fall2rise_ff_hot_mc come with it, and the low limiter is to track VDD as the high one does, or the threshold is to be set from a node that does.
+     - planned: the read bench over 20 samples at ss_hot and ff_hot, both delays, on the extracted r2v
+   * - W2
+     - Without the MTJ capacitor, the highest V_mtj in the 500 ohm state with the proposed change is 123.03 mV at ff_hot seed 1 and 121.95 mV at ss_hot seed 1, inside the 125 mV limit but past the 120 mV design target. With the capacitor it is 115.96 and 114.92 mV.
+     - serious
+     - Open. The capacitor is needed for the target as proposed, and W3 rules out its area, so a smaller capacitor or a faster loop must be shown with its own figures before the change is built.
+     - the pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc; study/margins_clamp.py (Read circuit, Clamp at the hot corners)
+   * - W3
+     - The proposed nfet capacitor (2 x 80 / 4 um in 4 fingers) takes about 1076 um2 of rows before its ring, and M3B and M6B about 332 um2 more, so with the capacitor the device rows alone come to about 3026 um2, over the 3000 um2 area limit before any ring or route. Without it the rows take about 1950 um2 (calculated by the row rule, not laid out).
+     - serious
+     - Open. The capacitor is not taken as proposed, and the doubled M3 and M6 go into the dense floorplan's written row table before they are adopted.
+     - the area row on the dense floorplan, with the row sum written beside it
+   * - W4
+     - M3 as two instances no longer matches the planted fault's patch, which edits one XM3 line, so the fault build would fail, and a crash is no catch. With both halves at 50 / 1 um in 8 fingers and M6 unchanged, the fault is still caught: lowest V_mtj 58.85 mV (500 ohm) and 57.46 mV (1 kohm) at tt, at most 66.18 mV at the other corners (ff_cold).
+     - minor
+     - Open. The patch is rewritten for both M3 instances in the same change, and the common-centroid pair must build 8 + 8 fingers against 16 + 16.
+     - tests/test_faults.py (every patch applies without offset or fuzz) and both [[fault]] entries of signoff/r2v.toml in CI
+   * - W5
+     - The body of the high limiter M31 is not named. On N1 it needs an n-well and ring of its own, whose capacitance on N1 was not counted. On VDD the rise to fall delay is 6.88 ns against 6.48 ns at ss_hot and 6.64 against 6.19 ns at ff_hot without mismatch, and both pass.
+     - minor
+     - Open. The schematic names the body, and an own well adds its area and its N1 capacitance to the budgets.
+     - planned: extracted read runs at ss_hot and ff_hot
+   * - W6
+     - I_th away from 75 uA, outside the bench's conditions: at ff_hot without mismatch 90 uA gives 11.09 ns fall to rise with the proposed change against 10.54 ns today, and 60 uA gives 10.03 ns rise to fall against 17.17 ns today. Neither design leaves room for an I_th error.
+     - minor
+     - Open. The datasheet is to state a tolerance of I_th, and the read bench is to run at its limits.
+     - planned: the read bench with I_th at its tolerance limits (arete:doc:datasheet)
+   * - W7
+     - MCLK pulses at start-up. With 1 kohm and a 10 ns VDD ramp, MCLK crosses VDD/2 twice after the ramp (high, then low) at ss_cold, ss_hot, ff_cold and ff_hot, with and without the capacitor. Today's circuit was not run for comparison, and no row covers it.
+     - minor
+     - Open. The datasheet is to define MCLK during start-up, and a start-up bench of the whole r2v is to count MCLK edges.
+     - planned: a start-up bench of r2v that counts MCLK edges
