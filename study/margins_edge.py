@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import ngspice_jobs  # noqa: E402
+from r2v_read import MeasurementError, crossings, value_at  # noqa: E402
 from arete import devices, parasitics, rules  # noqa: E402
 
 GROUP = "margins_edge"
@@ -75,9 +76,6 @@ KINDS = {model: kind for kind, model in devices.MODELS.items()}
 class DeckError(ValueError):
     pass
 
-
-class MeasurementError(RuntimeError):
-    pass
 
 
 def spec_limit(figure, path=None):
@@ -435,43 +433,6 @@ def extracted_cells(text, schematic_text, candidate):
 
 
 # waveforms
-
-def check_waveform(times, values):
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasurementError(f"{len(times)} time points against {len(values)} values")
-    for value in list(times) + list(values):
-        if not math.isfinite(value):
-            raise MeasurementError(f"non-finite sample {value}")
-    for earlier, later in zip(times, times[1:]):
-        if later <= earlier:
-            raise MeasurementError(f"time does not increase at {later:g} s")
-
-
-def crossings(times, values, level):
-    """(time, +1 or -1) wherever the waveform passes level, linearly interpolated."""
-    check_waveform(times, values)
-    found = []
-    above = values[0] > level
-    for index in range(1, len(values)):
-        now = values[index] > level
-        if now != above:
-            before, after = values[index - 1], values[index]
-            moment = times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
-            found.append((moment, 1 if now else -1))
-            above = now
-    return found
-
-
-def value_at(times, values, moment):
-    check_waveform(times, values)
-    if not times[0] <= moment <= times[-1]:
-        raise MeasurementError(f"{moment:g} s is outside the run")
-    for index in range(1, len(times)):
-        if times[index] >= moment:
-            fraction = (moment - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return values[-1]
-
 
 def toggles_of(times, state):
     """The R_mtj toggles, which must alternate and start with a rise (500 ohm to 1 kohm)."""
