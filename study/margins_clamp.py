@@ -43,13 +43,7 @@ RING = 0.37 + 0.29
 WELL_ENCLOSURE = 0.33
 
 # extracted net, then the subcircuit and node that stand for it in the schematic decks
-WIRE_NODES = {
-    "n1": ("r2v", "N1"),
-    "x3_n2": ("r2v_buffer", "N2"),
-    "x3_n3": ("r2v_buffer", "N3"),
-    "x3_n4": ("r2v_buffer", "N4"),
-    "mtj": ("r2v", "MTJ"),
-}
+WIRE_NODES = {net: place for net, place in ngspice_jobs.WIRE_NETS.items() if net != "x2_p7"}
 CONVEYOR_WIRE = {"mtj": ("r2v_conveyor", "MTJ")}
 
 # conveyor nodes brought out to r2v, so that devices added after x3 keep the mismatch draws of the others
@@ -88,8 +82,7 @@ CAPACITANCE_FREQUENCY = 1e6
 BIAS = 0.1
 
 
-class StudyError(RuntimeError):
-    pass
+StudyError = ngspice_jobs.DeckError
 
 
 # limits of the specification
@@ -120,24 +113,7 @@ def wire_values(netlist, nets=tuple(WIRE_NODES)):
 
 # editing signoff's cells.spice
 
-def subcircuit_span(lines, cell):
-    """Indices of the .subckt and .ends lines of the cell."""
-    start = end = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            if start is not None:
-                raise StudyError(f"subcircuit {cell} is defined twice")
-            start = index
-        elif words[0].lower() == ".ends" and start is not None and end is None and index > start:
-            end = index
-    if start is None:
-        raise StudyError(f"no subcircuit {cell}")
-    if end is None:
-        raise StudyError(f"subcircuit {cell} has no .ends")
-    return start, end
+subcircuit_span = ngspice_jobs.subcircuit_span
 
 
 def add_to(cells_text, cell, new_lines):
@@ -148,14 +124,7 @@ def add_to(cells_text, cell, new_lines):
 
 
 def with_wire(cells_text, wires, nodes=WIRE_NODES):
-    for net, farads_ff in wires.items():
-        if net not in nodes:
-            raise StudyError(f"no node of the schematic stands for the extracted net {net}")
-        if not farads_ff > 0:
-            raise StudyError(f"wire of {net} is {farads_ff} fF")
-        cell, node = nodes[net]
-        cells_text = add_to(cells_text, cell, [f"Cwire_{net} {node} VSS {farads_ff:.4f}f"])
-    return cells_text
+    return ngspice_jobs.with_wire(cells_text, wires, nodes)
 
 
 def exposed(cells_text, nodes=EXPOSED):

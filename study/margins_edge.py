@@ -39,15 +39,7 @@ OTHERS = ("tt", "ss_cold", "ff_cold", "sf_cold", "fs_cold")
 SAMPLES = range(1, 21)
 LOW = "ss_cold_vdd_2.9"
 
-# where each extracted net lies in the schematic's cells
-WIRE_NETS = {
-    "n1": ("r2v", "N1"),
-    "x3_n2": ("r2v_buffer", "N2"),
-    "x3_n3": ("r2v_buffer", "N3"),
-    "x3_n4": ("r2v_buffer", "N4"),
-    "mtj": ("r2v", "MTJ"),
-    "x2_p7": ("r2v_comparator", "P7"),
-}
+WIRE_NETS = ngspice_jobs.WIRE_NETS
 STUDY_NETS = ("n1", "x3_n2", "x3_n3", "x3_n4", "mtj")
 BUDGET_NETS = ("n1", "x3_n2", "x3_n3", "x3_n4")
 BUDGET = 15.0
@@ -73,8 +65,7 @@ ROW_DUMMIES = 2
 KINDS = {model: kind for kind, model in devices.MODELS.items()}
 
 
-class DeckError(ValueError):
-    pass
+DeckError = ngspice_jobs.DeckError
 
 
 
@@ -150,34 +141,14 @@ def parse_transistor(line):
     return Transistor(words[0], words[1:5], words[5], parameters)
 
 
-def subcircuit_span(lines, name):
-    """Indices of the .subckt line of the named subcircuit and of its .ends."""
-    starts = [index for index, line in enumerate(lines)
-              if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == name]
-    if len(starts) != 1:
-        raise DeckError(f"{len(starts)} subcircuits {name} in the cells file")
-    for index in range(starts[0] + 1, len(lines)):
-        words = lines[index].split()
-        if words and words[0].lower() == ".ends":
-            return starts[0], index
-        if words and words[0].lower() == ".subckt":
-            break
-    raise DeckError(f"subcircuit {name} has no .ends")
+subcircuit_span = ngspice_jobs.subcircuit_span
+nets_of = ngspice_jobs.nets_of
 
 
 def transistors(text, subcircuit):
     lines = text.splitlines()
     start, end = subcircuit_span(lines, subcircuit)
     return [parse_transistor(line) for line in lines[start + 1:end] if is_transistor(line)]
-
-
-def nets_of(lines, start, end):
-    nets = set(lines[start].split()[2:])
-    for line in lines[start + 1:end]:
-        words = line.split()
-        if words and not words[0].startswith("*"):
-            nets.update(word for word in words[1:] if "=" not in word)
-    return nets
 
 
 def with_lines(text, subcircuit, added):
@@ -193,20 +164,7 @@ def with_lines(text, subcircuit, added):
     return "\n".join(lines[:end] + list(added) + lines[end:]) + "\n"
 
 
-def with_wire(text, wire):
-    """A capacitor to VSS on every net of wire (fF by extracted net name), in the subcircuit that holds it."""
-    lines = text.splitlines()
-    for net, femtofarads in wire.items():
-        if net not in WIRE_NETS:
-            raise DeckError(f"no place for the wire of {net}")
-        if not femtofarads > 0 or not math.isfinite(femtofarads):
-            raise DeckError(f"wire of {net} is {femtofarads!r} fF")
-        subcircuit, node = WIRE_NETS[net]
-        start, end = subcircuit_span(lines, subcircuit)
-        if node not in nets_of(lines, start, end):
-            raise DeckError(f"subcircuit {subcircuit} has no net {node}")
-        lines.insert(end, f"Cwire_{net} {node} VSS {femtofarads:.4f}f")
-    return "\n".join(lines) + "\n"
+with_wire = ngspice_jobs.with_wire
 
 
 def junctions(width, fingers):

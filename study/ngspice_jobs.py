@@ -27,6 +27,63 @@ class SimulationError(RuntimeError):
     pass
 
 
+class DeckError(SimulationError):
+    pass
+
+
+# where each net of the extracted r2v lies in the schematic's cells
+WIRE_NETS = {
+    "n1": ("r2v", "N1"),
+    "x3_n2": ("r2v_buffer", "N2"),
+    "x3_n3": ("r2v_buffer", "N3"),
+    "x3_n4": ("r2v_buffer", "N4"),
+    "mtj": ("r2v", "MTJ"),
+    "x2_p7": ("r2v_comparator", "P7"),
+}
+
+
+def subcircuit_span(lines, name):
+    """Indices of the .subckt line of the named subcircuit and of its .ends."""
+    starts = [index for index, line in enumerate(lines)
+              if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == name]
+    if not starts:
+        raise DeckError(f"no subcircuit {name}")
+    if len(starts) > 1:
+        raise DeckError(f"subcircuit {name} is defined {len(starts)} times")
+    for index in range(starts[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".ends":
+            return starts[0], index
+        if words and words[0].lower() == ".subckt":
+            break
+    raise DeckError(f"subcircuit {name} has no .ends")
+
+
+def nets_of(lines, start, end):
+    nets = set(lines[start].split()[2:])
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and not words[0].startswith("*"):
+            nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
+def with_wire(text, wire, places=WIRE_NETS):
+    """A capacitor to VSS on every net of wire (fF by extracted net name), in the subcircuit that holds it."""
+    lines = text.splitlines()
+    for net, femtofarads in wire.items():
+        if net not in places:
+            raise DeckError(f"no place for the wire of {net}")
+        if not femtofarads > 0 or not math.isfinite(femtofarads):
+            raise DeckError(f"wire of {net} is {femtofarads!r} fF")
+        subcircuit, node = places[net]
+        start, end = subcircuit_span(lines, subcircuit)
+        if node not in nets_of(lines, start, end):
+            raise DeckError(f"subcircuit {subcircuit} has no net {node}")
+        lines.insert(end, f"Cwire_{net} {node} VSS {femtofarads:.4f}f")
+    return "\n".join(lines) + "\n"
+
+
 def model_library():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -102,7 +102,7 @@ def test_subcircuit_without_ends_fails():
 
 
 def test_subcircuit_defined_twice_fails():
-    with pytest.raises(study.StudyError, match="twice"):
+    with pytest.raises(study.StudyError, match="defined 2 times"):
         study.subcircuit_span((CELLS + CELLS).splitlines(), "r2v")
 
 

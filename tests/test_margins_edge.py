@@ -70,8 +70,8 @@ def test_garbled_size_fails(value):
 
 
 @pytest.mark.parametrize("text, message", [
-    (CELLS.replace(".subckt r2v_buffer", ".subckt r2v_other"), "0 subcircuits r2v_buffer"),
-    (CELLS + CELLS[CELLS.index(".subckt r2v_buffer"):], "2 subcircuits r2v_buffer"),
+    (CELLS.replace(".subckt r2v_buffer", ".subckt r2v_other"), "no subcircuit r2v_buffer"),
+    (CELLS + CELLS[CELLS.index(".subckt r2v_buffer"):], "r2v_buffer is defined 2 times"),
     (CELLS.replace(".ends r2v_buffer", "* no end"), "has no .ends"),
 ])
 def test_garbled_subcircuits_fail(text, message):

@@ -14,6 +14,8 @@ XM7 P7 PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=57 nf=8 m=1
 
 .subckt r2v_buffer VDD VSS N1 MCLK
 XM11 N2 N1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2.5 nf=1 m=1
+XM27 N3 N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=2 m=1
+XM29 N4 N3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=8 nf=4 m=1
 .ends r2v_buffer
 
 .subckt r2v VDD VSS VBIAS MTJ ITH MCLK
