@@ -509,27 +509,46 @@ def cascode_stack_part(name, lower, upper, fingers, length_um, finger_width_um, 
 def common_centroid_pair_part(name, kind, first, second, fingers, length_um, finger_width_um, body):
     """Two devices that share no source or drain, on separate strips in a 2 x 2 common centroid.
 
-    fingers is one count for both devices, or a count for each by device
-    name, so that a ratioed pair such as 8 over 16 can be drawn. Each device
-    has two strips of half its fingers, which must be even so that every
-    strip ends on its source.
+    first and second are each one Device, drawn as two strips of half its
+    fingers (A B over B A), or a pair of Devices that are two instances of one
+    device, each drawn as two strips of half its fingers in four rows, A1 B1,
+    B2 A2, A2 B2 and B1 A1 from the top, so that the block keeps the width of
+    the one-device pair. fingers is one count for every instance, or a count
+    for each by instance name, so that a ratioed pair such as 8 over 16 can be
+    drawn. Every strip holds an even count so that it ends on its source, and
+    the two instances of a device hold one count.
     """
     length, width = _sizes(length_um, finger_width_um)
-    counts = fingers if isinstance(fingers, dict) else {first.name: fingers, second.name: fingers}
-    if set(counts) != {first.name, second.name}:
-        raise ParameterError(f"finger counts name {sorted(counts)}, the pair is {first.name} and {second.name}")
-    for device in (first, second):
-        count = check_fingers(device.name, counts[device.name])
-        if count % 4:
-            raise ParameterError(
-                f"device {device.name}: {count} fingers cannot be split into two strips of an even count each")
-        if device.kind != kind or device.b != body:
-            raise ParameterError(f"device {device.name} does not belong in a {kind}-type pair on {body}")
-    a = Strip(_with_dummies("A" * (counts[first.name] // 2)), {"A": first})
-    b = Strip(_with_dummies("A" * (counts[second.name] // 2)), {"A": second})
-    rows = [[a, b], [b, a]]
+    sides = [tuple(side) if isinstance(side, (tuple, list)) else (side,) for side in (first, second)]
+    if any(len(side) not in (1, 2) for side in sides) or len(sides[0]) != len(sides[1]):
+        shown = " and ".join("+".join(device.name for device in side) for side in sides)
+        raise ParameterError(f"pair {shown}: each side must be one device, or both two instances")
+    names = [device.name for side in sides for device in side]
+    if len(set(names)) != len(names):
+        raise ParameterError(f"pair {', '.join(names)}: an instance is named twice")
+    counts = fingers if isinstance(fingers, dict) else {device_name: fingers for device_name in names}
+    if set(counts) != set(names):
+        raise ParameterError(f"finger counts name {sorted(counts)}, the pair is {', '.join(names)}")
+    for side in sides:
+        for device in side:
+            count = check_fingers(device.name, counts[device.name])
+            if count % 4:
+                raise ParameterError(
+                    f"device {device.name}: {count} fingers cannot be split into two strips of an even count each")
+            if device.kind != kind or device.b != body:
+                raise ParameterError(f"device {device.name} does not belong in a {kind}-type pair on {body}")
+        if len({counts[device.name] for device in side}) != 1:
+            raise ParameterError(f"instances {' and '.join(device.name for device in side)} of one device have "
+                                 f"{' and '.join(str(counts[device.name]) for device in side)} fingers")
+    strip = lambda device: Strip(_with_dummies("A" * (counts[device.name] // 2)), {"A": device})
+    if len(sides[0]) == 1:
+        a, b = strip(first), strip(second)
+        rows = [[a, b], [b, a]]
+    else:
+        (a1, a2), (b1, b2) = [[strip(device) for device in side] for side in sides]
+        rows = [[a1, b1], [b2, a2], [a2, b2], [b1, a1]]
     array = Array(name, kind, length, width, rows, body)
-    return Part(array, kind, body, [[first.name, second.name]], "common-centroid pair")
+    return Part(array, kind, body, [names], "common-centroid pair")
 
 
 # the primitives, each with its own ring

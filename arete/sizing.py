@@ -19,6 +19,10 @@ VBIAS = 0.1
 RESISTANCE_MIN = 500.0
 MARGIN = 1.25
 SUPPLY_STEP = 0.1
+# M3 follows the next R_mtj edge as a source follower with its gate held, so the clamp's excursion at the
+# end of a window is I dR / (1 + (gm3 + gmbs3) R), and equation (1) is only a lower bound: M3 and M6 are
+# drawn at twice the width that the bound and the margin ask (Read circuit, Clamp at the hot corners)
+FOLLOWER_STIFFNESS = 2.0
 
 
 class SizingError(ValueError):
@@ -36,12 +40,13 @@ class Group:
     instances: int
     step: int
     dummies: tuple = ()
+    stiffness: float = 1.0
 
 
-# M3 and M6 sit on two strips each in common centroid, so their fingers come in fours;
+# M3 and M6 are two instances each, each on two strips in common centroid, so their fingers come in fours;
 # the PMOS devices are two instances each, interdigitated, so each instance takes an even count
 GROUPS = (
-    Group(("M3", "M6"), "nfet", 1, 1.0, 6.25, 1, 4, ("MD1", "MD2")),
+    Group(("M3", "M6"), "nfet", 1, 1.0, 6.25, 2, 4, ("MD1", "MD2"), FOLLOWER_STIFFNESS),
     Group(("M1", "M2", "M4", "M5"), "pfet", 2, 0.5, 7.125, 2, 2, ("MD16", "MD17", "MD18")),
 )
 
@@ -63,6 +68,7 @@ class Size:
     width_um: float
     fingers: int
     needed: float
+    stiffness: float = 1.0
 
     @property
     def aspect(self):
@@ -112,7 +118,7 @@ def worst(points, equation):
 def size_group(group, needed):
     """Whole fingers of the group's width, at least the margin over the equation, in equal instances."""
     grid(group.finger_um)
-    target = MARGIN * needed * group.length_um
+    target = MARGIN * group.stiffness * needed * group.length_um
     per_instance = math.ceil(target / group.instances / group.finger_um - 1e-9)
     per_instance = group.step * math.ceil(per_instance / group.step)
     width = per_instance * group.finger_um
@@ -124,7 +130,7 @@ def size_group(group, needed):
     for device in group.devices:
         names = (device,) if group.instances == 1 else tuple(
             device + chr(ord("A") + index) for index in range(group.instances))
-        sizes.append(Size(device, names, group.length_um, round(width, 6), per_instance, needed))
+        sizes.append(Size(device, names, group.length_um, round(width, 6), per_instance, needed, group.stiffness))
     return sizes
 
 
@@ -190,9 +196,10 @@ def report(points, device_sizes):
     for point in points:
         lines.append(f"{point.corner:8} {point.vdd:5.2f} {point.headroom:6.3f} {point.nmos:8.1f} {point.pmos:8.1f}")
     for size in device_sizes:
+        factors = f" x {MARGIN}" + (f" x {size.stiffness:g}" if size.stiffness != 1 else "")
         lines.append(f"{size.device}: {len(size.instances)} x W={size.width_um:g} L={size.length_um:g} "
-                     f"nf={size.fingers}, W/L {size.aspect:.1f} for {size.needed:.1f} x {MARGIN} = "
-                     f"{size.needed * MARGIN:.1f}")
+                     f"nf={size.fingers}, W/L {size.aspect:.1f} for {size.needed:.1f}{factors} = "
+                     f"{size.needed * MARGIN * size.stiffness:.1f}")
     return "\n".join(lines)
 
 

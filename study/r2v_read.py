@@ -28,6 +28,8 @@ MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v
 PORTS = {"r2v_comparator": ["VDD", "VSS", "PGATE", "PCASC", "ITH", "N1"],
          "r2v_buffer": ["VDD", "VSS", "N1", "MCLK"]}
 COMPARATOR_DEVICES = ("M7", "M8", "M9", "M10", "M15", "M16")
+# added to the paper's comparator: the swing limiters of N1 (Read circuit, N1 edge at the hot corners)
+COMPARATOR_LIMITERS = ("M31", "M32")
 BUFFER_DEVICES = ("M11", "M12", "M13", "M14")
 FIRST_ADDED_STAGE = 26
 DUMMY = re.compile(r"MD\d+")
@@ -381,7 +383,7 @@ def check_rules(subcircuit, conveyor):
     devices = grouped(subcircuit)
     if subcircuit.name == "r2v_comparator":
         missing = [name for name in COMPARATOR_DEVICES if name not in devices]
-        extra = [name for name in devices if name not in COMPARATOR_DEVICES]
+        extra = [name for name in devices if name not in COMPARATOR_DEVICES + COMPARATOR_LIMITERS]
         pmos_finger = grouped(conveyor)["M1"][0].finger_um
         fingers = {round(item.finger_um, 4) for name in ("M7", "M8") for item in devices.get(name, [])}
         if fingers != {round(pmos_finger, 4)}:

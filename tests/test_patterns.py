@@ -191,6 +191,68 @@ def test_common_centroid_pair_of_unequal_counts_needs_fours(devices, counts, mes
         primitives.common_centroid_pair("pair", "n", devices["M3"], devices["M6"], counts, 1.0, 1.0, "VSS")
 
 
+# a pair whose devices are two instances each, two strips apiece in four rows: A1 B1, B2 A2, A2 B2, B1 A1
+
+def instances(devices, name):
+    from dataclasses import replace
+    return tuple(replace(devices[name], name=name + letter) for letter in "AB")
+
+
+@pytest.mark.parametrize("first, second", [(8, 16), (16, 8), (16, 16)])
+def test_common_centroid_pair_of_instances(devices, first, second):
+    m3, m6 = instances(devices, "M3"), instances(devices, "M6")
+    counts = {"M3A": first, "M3B": first, "M6A": second, "M6B": second}
+    pair = primitives.common_centroid_pair("pair", "n", m3, m6, counts, 1.0, 1.0, "VSS")
+    rows = pair.cell.match["rows"]
+    a, b = DUMMY + "A" * (first // 2) + DUMMY, DUMMY + "A" * (second // 2) + DUMMY
+    assert [row["patterns"] for row in rows] == [[a, b], [b, a], [a, b], [b, a]]
+    ends = [[(columns[1], columns[-2]) for columns in row["columns"]] for row in rows]
+    assert ends == [[("MTJ", "MTJ"), ("VBIAS", "VBIAS")], [("VBIAS", "VBIAS"), ("MTJ", "MTJ")]] * 2
+    assert {device["name"]: device["fingers"] for device in pair.devices()} == counts
+    assert pair.cell.match["groups"] == [["M3A", "M3B", "M6A", "M6B"]]
+
+    # every instance has one strip in an upper and one in a lower row, on opposite sides, so that the
+    # centre of each instance, and of each device, is the centre of the pair
+    spans = [row["x"] for row in pair.array.rows]
+    assert len(spans) == 4
+    places = {"M3A": ((0, 0), (3, 1)), "M6A": ((0, 1), (3, 0)), "M6B": ((1, 0), (2, 1)), "M3B": ((1, 1), (2, 0))}
+    centre_x = (spans[0][0][0] + spans[0][-1][1]) / 2
+    for name, ((row_1, side_1), (row_2, side_2)) in places.items():
+        middle = (sum(spans[row_1][side_1]) + sum(spans[row_2][side_2])) / 4
+        assert middle == pytest.approx(centre_x), name
+        assert (row_1 + row_2) / 2 == pytest.approx(1.5), name
+        strips = [rows[row_1]["patterns"][side_1], rows[row_2]["patterns"][side_2]]
+        assert strips[0] == strips[1], name
+
+
+@pytest.mark.parametrize("counts, message", [
+    ({"M3A": 8, "M3B": 8, "M6A": 6, "M6B": 6}, "M6A: 6 fingers cannot be split into two strips"),
+    ({"M3A": 10, "M3B": 10, "M6A": 8, "M6B": 8}, "M3A: 10 fingers cannot be split into two strips"),
+    ({"M3A": 8, "M3B": 12, "M6A": 8, "M6B": 8}, "M3A and M3B of one device have 8 and 12"),
+    ({"M3A": 12, "M3B": 8, "M6A": 8, "M6B": 8}, "M3A and M3B of one device have 12 and 8"),
+    ({"M3A": 8, "M3B": 8, "M6A": 8}, "finger counts name"),
+])
+def test_common_centroid_pair_of_instances_that_cannot_be_drawn(devices, counts, message):
+    with pytest.raises(ParameterError, match=message):
+        primitives.common_centroid_pair("pair", "n", instances(devices, "M3"), instances(devices, "M6"), counts,
+                                        1.0, 1.0, "VSS")
+
+
+@pytest.mark.parametrize("order", ["one first", "two first"])
+def test_common_centroid_pair_of_one_device_and_two_instances_fails(devices, order):
+    sides = [devices["M3"], instances(devices, "M6")]
+    if order == "two first":
+        sides.reverse()
+    with pytest.raises(ParameterError, match="each side must be one device, or both two instances"):
+        primitives.common_centroid_pair("pair", "n", *sides, 8, 1.0, 1.0, "VSS")
+
+
+def test_common_centroid_pair_of_one_instance_twice_fails(devices):
+    m3 = instances(devices, "M3")
+    with pytest.raises(ParameterError, match="named twice"):
+        primitives.common_centroid_pair("pair", "n", m3, (m3[0], m3[0]), 8, 1.0, 1.0, "VSS")
+
+
 # patterns that cannot be drawn
 
 @pytest.mark.parametrize("first, second", [(1, 1), (3, 1), (1, 3)])

@@ -503,6 +503,9 @@ def test_render_adds_finger_row_junctions(tmp_path):
     ("XM10 N9 N15 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=2",
      "XM10 N9 N15 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6 nf=2", "M9, M10, M15, M16"),
     ("XM16 N15 N15 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=2\n", "", "lacks M16"),
+    ("XM16 N15 N15 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=2\n",
+     "XM16 N15 N15 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=2\n"
+     "XM33 VDD ITH N1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1\n", "M33 outside the paper's"),
 ])
 def test_comparator_rule_breaks_fail(tmp_path, old, new, message):
     assert old in COMPARATOR
@@ -523,6 +526,15 @@ def test_comparator_rule_breaks_fail(tmp_path, old, new, message):
 def test_garbled_subcircuit_file_fails(tmp_path, text, message):
     with pytest.raises(SystemExit, match=message):
         r2v_read.read_subcircuit(comparator_file(tmp_path, text), "r2v_comparator")
+
+
+def test_comparator_swing_limiters_are_named_additions(tmp_path):
+    limiters = ("XM31 VSS PCASC N1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=7.125 nf=1\n"
+                "XM32 VDD ITH N1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1\n.ends")
+    comparator = r2v_read.read_subcircuit(comparator_file(tmp_path, COMPARATOR.replace(".ends", limiters)),
+                                          "r2v_comparator")
+    assert {"M31", "M32"} <= set(comparator.instances)
+    r2v_read.check_rules(comparator, CONVEYOR)
 
 
 def test_missing_subcircuit_file_fails(tmp_path):

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import shutil
@@ -72,7 +73,7 @@ PMOS = sizing.GROUPS[1]
 
 
 def need_for(fingers_per_instance, group=PMOS):
-    return fingers_per_instance * group.instances * group.finger_um / group.length_um / sizing.MARGIN
+    return fingers_per_instance * group.instances * group.finger_um / group.length_um / sizing.MARGIN / group.stiffness
 
 
 def test_aspect_just_under_the_bound_is_raised():
@@ -92,7 +93,26 @@ def test_clamp_fingers_come_in_fours():
     group = sizing.GROUPS[0]
     sizes = sizing.size_group(group, need_for(13, group))
     assert sizes[0].fingers == 16
-    assert sizes[0].instances == ("M3",)
+    assert sizes[0].instances == ("M3A", "M3B")
+    assert [size.instances for size in sizes[1:]] == [("M6A", "M6B")]
+
+
+def test_clamp_is_twice_the_bound_of_equation_1():
+    # 76.9 x 1.25 x 2 = 192.3 by hand: two instances of 16 fingers of 6.25 um at L = 1 um, W/L 200
+    group = sizing.GROUPS[0]
+    assert group.stiffness == sizing.FOLLOWER_STIFFNESS == 2
+    sizes = sizing.size_group(group, 76.9)
+    assert (sizes[0].fingers, sizes[0].width_um, sizes[0].aspect) == (16, 100.0, 200.0)
+    alone = sizing.size_group(dataclasses.replace(group, stiffness=1.0), 76.9)
+    assert alone[0].fingers == 8 and alone[0].aspect == 100.0
+
+
+def test_clamp_just_past_its_stiffened_bound_is_raised():
+    group = sizing.GROUPS[0]
+    assert sizing.size_group(group, need_for(12, group) * 1.001)[0].fingers == 16
+    # 20 fingers of 6.25 um are 125 um, over the model bins' 100 um per instance
+    with pytest.raises(sizing.SizingError, match="over 100"):
+        sizing.size_group(group, need_for(16, group) * 1.001)
 
 
 def test_instance_over_100um_fails():
@@ -114,10 +134,11 @@ def test_apply_sets_every_instance():
         assert block.split("}", 1)[0].count("\nW=71.25\n") == 1, name
     block = text[text.index("name=MD16\n"):]
     assert "\nW=14.25\n" in block.split("}", 1)[0]
-    block = text[text.index("name=M3\n"):]
-    assert "\nW=75\n" in block.split("}", 1)[0]
+    for name in ("M3A", "M3B", "M6A", "M6B"):
+        block = text[text.index(f"name={name}\n"):]
+        assert "\nW=75\n" in block.split("}", 1)[0], name
     block = text[text.index("name=MD1\n"):]
-    assert "\nW=25\n" in block.split("}", 1)[0]
+    assert "\nW=50\n" in block.split("}", 1)[0]  # 8 end dummies of 6.25 um on MTJ
 
 
 def test_schematic_without_an_instance_fails():

@@ -8,8 +8,8 @@ T {r2v output buffer: four inverters from N1 to MCLK, the last (M13, M14) drivin
 MD1 and on are the end dummies of the layout rows.} -40 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M11
 L=0.5
-W=2.5
-nf=1
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -242,8 +242,8 @@ C {lab_pin.sym} -20 320 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 320 2 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 320 0 0 {name=MD6
 L=0.5
-W=2.5
-nf=1
+W=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,24 +258,6 @@ C {lab_pin.sym} 240 290 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 350 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 320 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 320 2 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 320 0 0 {name=MD7
-L=0.5
-W=2.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 460 290 0 0 {name=l57 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 460 350 0 0 {name=l58 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 420 320 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 320 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 320 0 0 {name=MD8
 L=0.5
 W=10

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {r2v current conveyor: PMOS cascode mirror M1, M2, M4, M5 with each cascode in its own well,
-NMOS clamp pair M3, M6 with drain cascodes M19, M20, wide-swing cascode bias M17, M18, M21, M22
+NMOS clamp pair M3, M6 (each two instances, A and B, of 100 um) with drain cascodes M19, M20, wide-swing cascode bias M17, M18, M21, M22
 and start-up M23 to M25. M30 is a PMOS capacitor that holds PCASC to VDD.
 M1, M2, M4 and M5 are each two instances (A and B) of 57 um.
-MD1 to MD19 are the end dummies of the layout rows, with source and drain on the net of
+MD1 to MD8 and MD10 to MD19 are the end dummies of the layout rows, with source and drain on the net of
 the diffusion that they share and gate on the off rail.} -40 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1A
 L=0.5
@@ -154,7 +154,7 @@ C {lab_pin.sym} 240 130 0 0 {name=l29 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 240 190 0 0 {name=l30 sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} 200 160 0 0 {name=l31 sig_type=std_logic lab=PCASC}
 C {lab_pin.sym} 240 160 2 0 {name=l32 sig_type=std_logic lab=P4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 160 0 0 {name=M3
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 160 0 0 {name=M3A
 L=1
 W=100
 nf=16
@@ -172,7 +172,7 @@ C {lab_pin.sym} 460 130 0 0 {name=l33 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 460 190 0 0 {name=l34 sig_type=std_logic lab=MTJ}
 C {lab_pin.sym} 420 160 0 0 {name=l35 sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} 460 160 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 160 0 0 {name=M6
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 160 0 0 {name=M6A
 L=1
 W=100
 nf=16
@@ -336,8 +336,8 @@ C {lab_pin.sym} 1080 320 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 320 2 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=M25
 L=1
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -354,8 +354,8 @@ C {lab_pin.sym} -20 480 0 0 {name=l75 sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} 20 480 2 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 480 0 0 {name=MD1
 L=1
-W=25
-nf=4
+W=50
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -372,8 +372,8 @@ C {lab_pin.sym} 200 480 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 480 2 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 480 0 0 {name=MD2
 L=1
-W=25
-nf=4
+W=50
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -480,8 +480,8 @@ C {lab_pin.sym} 200 640 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 640 2 0 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 640 0 0 {name=MD8
 L=1
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -496,24 +496,6 @@ C {lab_pin.sym} 460 610 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 670 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 640 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 640 2 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 640 0 0 {name=MD9
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 680 610 0 0 {name=l109 sig_type=std_logic lab=NSTART}
-C {lab_pin.sym} 680 670 0 0 {name=l110 sig_type=std_logic lab=NSTART}
-C {lab_pin.sym} 640 640 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 640 2 0 {name=l112 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 640 0 0 {name=MD10
 L=8
 W=0.42
@@ -718,3 +700,39 @@ C {ipin.sym} -200 -320 0 0 {name=p3 lab=VBIAS}
 C {iopin.sym} -200 -280 0 0 {name=p4 lab=MTJ}
 C {iopin.sym} -200 -240 0 0 {name=p5 lab=PGATE}
 C {iopin.sym} -200 -200 0 0 {name=p6 lab=PCASC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1120 0 0 {name=M3B
+L=1
+W=100
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1090 0 0 {name=l900 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 20 1150 0 0 {name=l901 sig_type=std_logic lab=MTJ}
+C {lab_pin.sym} -20 1120 0 0 {name=l902 sig_type=std_logic lab=NGATE}
+C {lab_pin.sym} 20 1120 2 0 {name=l903 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1120 0 0 {name=M6B
+L=1
+W=100
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 240 1090 0 0 {name=l904 sig_type=std_logic lab=N6}
+C {lab_pin.sym} 240 1150 0 0 {name=l905 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 200 1120 0 0 {name=l906 sig_type=std_logic lab=NGATE}
+C {lab_pin.sym} 240 1120 2 0 {name=l907 sig_type=std_logic lab=VSS}

@@ -72,8 +72,12 @@ def conveyor_pieces(schematic, net=same, prefix=""):
 
     # nmos clamp pair and its drain cascodes, each pair on separate strips in common centroid;
     # M3 and M19 differ in length, so they cannot share a diffusion as a cascode stack
-    length, finger, counts = same_fingers(schematic, ["M3", "M6"])
-    clamp = primitives.common_centroid_pair_part("conveyor_m3m6", "n", get("M3"), get("M6"),
+    # M3 and M6 are one instance each, or two (A and B) in four rows of the common centroid
+    clamp_names = instances_of(schematic, "M3"), instances_of(schematic, "M6")
+    length, finger, counts = same_fingers(schematic, clamp_names[0] + clamp_names[1])
+    first, second = (tuple(get(name) for name in names) if len(names) > 1 else get(names[0])
+                     for names in clamp_names)
+    clamp = primitives.common_centroid_pair_part("conveyor_m3m6", "n", first, second,
                                                  {prefix + name: count for name, count in counts.items()},
                                                  length, finger, net("VSS"))
     length, finger, count = same_size(schematic, ["M19", "M20"])
@@ -143,12 +147,17 @@ def comparator_pieces(schematic, net=same, prefix=""):
                                          matched=(get("M10"), get("M9")))
     copy = row_part(schematic, "M7", "comparator_m7", net, prefix)
     cascode = primitives.Primitive.of(row_part(schematic, "M8", "comparator_m8", net, prefix))
-    return {"sink": sink, "M7": copy}, [cascode]
+    # the swing limiters of N1: M31 holds it under PCASC + |V_TP| and M32 over PCASC - V_TN
+    limiters = {name: single_part(schematic, name, f"comparator_{name.lower()}", net, prefix)
+                for name in ("M31", "M32")}
+    return {"sink": sink, "M7": copy, **limiters}, [cascode]
 
 
 def comparator_parts(schematic, net=same, prefix=""):
     piece, wells = comparator_pieces(schematic, net, prefix)
-    return [primitives.Primitive.of(piece["sink"])], [primitives.Primitive.of(piece["M7"])] + wells
+    nmos = [primitives.Primitive.of(piece[name]) for name in ("sink", "M32")]
+    pmos = [primitives.Primitive.of(piece[name]) for name in ("M7", "M31")]
+    return nmos, pmos + wells
 
 
 def buffer_pieces(schematic, net=same, prefix=""):
@@ -186,9 +195,9 @@ def flat(entries):
 
 
 # the comparator and buffer rows of r2v, by the children's piece names
-R2V_NMOS = [[("r2v_comparator", "sink"), ("r2v_buffer", "M12"), ("r2v_buffer", "M27"), ("r2v_buffer", "M29"),
+R2V_NMOS = [[("r2v_comparator", "sink"), ("r2v_comparator", "M32"), ("r2v_buffer", "M12"), ("r2v_buffer", "M27"), ("r2v_buffer", "M29"),
              ("r2v_buffer", "M14")]]
-R2V_PMOS = [[("r2v_comparator", "M7"), ("r2v_buffer", "M11"), ("r2v_buffer", "M26"), ("r2v_buffer", "M28"),
+R2V_PMOS = [[("r2v_comparator", "M7"), ("r2v_comparator", "M31"), ("r2v_buffer", "M11"), ("r2v_buffer", "M26"), ("r2v_buffer", "M28"),
              ("r2v_buffer", "M13")]]
 
 # N1 lies next to the ring and the supply line, so that no buffer net runs beside it
