@@ -34,7 +34,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), because the kit's model bins stop at 100 um. The sizes of M1 to M6 are written by the coded sizing (Sizing, below), those of M17 to M25 come from the topology study, and M30 comes from the PCASC study of the read circuit (Read circuit, PCASC capacitor).
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1, M2, M4 and M5 are each drawn as two instances of 57 um (for example M1A and M1B), and M3 and M6 as two instances of 100 um (M3A, M3B, M6A and M6B), because the kit's model bins stop at 100 um. The sizes of M1 to M6 are written by the coded sizing (Sizing, below), those of M17 to M25 come from the topology study, and M30 comes from the PCASC study of the read circuit (Read circuit, PCASC capacitor).
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +56,8 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1,
      - cascodes, each in a well on its own source (P1, P4)
    * - M3, M6
      - n
-     - 100 / 1
-     - 16
+     - 2 x 100 / 1
+     - 2 x 16
      - clamp pair, MTJ and VBIAS at their sources
    * - M19, M20
      - n
@@ -81,8 +81,8 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1,
      - start-up pull-down of PGATE
    * - M24, M25
      - p, n
-     - 0.42 / 8, 2 / 1
-     - 1, 1
+     - 0.42 / 8, 8 / 1
+     - 1, 2
      - start-up detector: M24 pulls NSTART up, M25 pulls it down once NGATE rises
    * - M30
      - p
@@ -258,9 +258,9 @@ Once running, M24 and M25 draw 2.2 to 6.9 uA, M23 carries under 0.5 nA, and the 
 Sizing
 ------
 
-M3 and M6 are sized by equation (1) and M1, M2, M4 and M5 by equation (2) of the reference paper, by ``python -m arete.sizing``. It reads K and V_T of both devices at every corner from the kit parameter table (doc/kit_parameters.csv, written by ``python -m arete.kit``), evaluates both equations at each corner's own VDD and at VDD_min - 0.1 V and VDD_max + 0.1 V (2.9 V and 3.7 V), takes the largest aspect ratio of each, and applies a margin of 1.25. It then rounds up to whole fingers of a fixed width (6.25 um for M3 and M6 at L = 1 um, 7.125 um for the PMOS devices at L = 0.5 um), to a multiple of four fingers for M3 and M6, which sit on two strips each, and to an even count in each of the two instances of every PMOS device. It writes W, L and nf into xschem/r2v_conveyor.sch by instance name, together with the dummies of those rows. ``make build`` runs it without ``--write`` and stops when the schematic differs from its sizes. The drain cascodes M19 and M20 and the bias and start-up devices keep the sizes of the topology study, because the equations do not cover them.
+M3 and M6 are sized by equation (1) and M1, M2, M4 and M5 by equation (2) of the reference paper, by ``python -m arete.sizing``. It reads K and V_T of both devices at every corner from the kit parameter table (doc/kit_parameters.csv, written by ``python -m arete.kit``), evaluates both equations at each corner's own VDD and at VDD_min - 0.1 V and VDD_max + 0.1 V (2.9 V and 3.7 V), takes the largest aspect ratio of each, and applies a margin of 1.25. Equation (1) is a lower bound, and M3 and M6 are drawn at twice it (FOLLOWER_STIFFNESS in arete/sizing.py), because within half an R_mtj edge M3 follows MTJ as a source follower with its gate held, and the excursion I dR / (1 + (gm3 + gmbs3) R) at the end of each 500 ohm window falls with gm3 (Read circuit, Clamp at the hot corners). It then rounds up to whole fingers of a fixed width (6.25 um for M3 and M6 at L = 1 um, 7.125 um for the PMOS devices at L = 0.5 um), in two equal instances of every device, with a multiple of four fingers in each instance of M3 and M6, which sit on two strips each, and an even count in each instance of a PMOS device. It writes W, L and nf into xschem/r2v_conveyor.sch by instance name, together with the dummies of those rows. ``make build`` runs it without ``--write`` and stops when the schematic differs from its sizes. The drain cascodes M19 and M20 and the bias and start-up devices keep the sizes of the topology study, because the equations do not cover them.
 
-With the committed table, the largest aspect ratios come from sf_cold at 2.9 V, where D is 0.558 V: 76.9 for M3 and M6 and 178.6 for the PMOS devices, or 96.1 and 223.2 with the margin (``python -m arete.sizing``). The drawn 100 and 228 are the sizes that the topology study chose provisionally from its own extraction (76.8 and 179.3 at the same corner), so the coded sizing changed no device, and the clamp figures above stand for the coded sizes.
+With the committed table, the largest aspect ratios come from sf_cold at 2.9 V, where D is 0.558 V: 76.9 for M3 and M6 and 178.6 for the PMOS devices, or 192.3 (with the margin and the factor of two) and 223.2 (``python -m arete.sizing``). That gives M3 and M6 two instances of 16 fingers each, W/L = 200, and the PMOS devices two instances of 8 fingers, W/L = 228. The topology study above ran with M3 and M6 at W/L = 100, the size that equation (1) and the margin alone give, and its clamp figures stand for that size. The read circuit's sign-off figures are those of the drawn W/L = 200 (Read circuit, Margins as built).
 
 .. list-table:: Kit parameters read by the study (K in uA/V2, V_T in V)
    :header-rows: 1
@@ -318,8 +318,8 @@ The layout is generated from the netlisted schematic by ``python -m blocks.r2v.b
      - Contents, in compartment rows from the bottom
      - Area (um2)
    * - NMOS group on VSS, one p tap ring
-     - M3 and M6 as a common-centroid pair (AB over BA, strips of 8 fingers) beside M19 and M20 in the same arrangement; the bias mirror M21, M18 beside M25; M23
-     - 1386.7 (39.49 x 35.12 um)
+     - M3 and M6 as a common-centroid pair of two instances each in four rows of strips of 8 fingers (M3A M6A, M6B M3B, M3B M6B, M6A M3A), beside M19 and M20 as a pair (AB over BA); the bias mirror M21, M18 beside M25; M23
+     - 2305.8 (39.93 x 57.74 um)
    * - PMOS group on VDD, one n-well and n tap ring
      - the mirror M1A, M1B, M4A and M4B in one interdigitated row of 32 fingers beside M22; M24; the capacitor M30 beside M17
      - 878.1 (32.82 x 26.75 um)
@@ -330,14 +330,14 @@ The layout is generated from the netlisted schematic by ``python -m blocks.r2v.b
      - M5A and M5B interdigitated, 16 fingers
      - 181.9
 
-Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measures 3018.5 um2 and carries 612.3 fF of wire capacitance as signoff reports it (CI run of commit d97a405). The first layout, with every part in its own ring in one column and a trunk channel on the left, measured 5292.8 um2 with 510.3 fF (``signoff run signoff/r2v.toml --only drc,lvs,pex`` on that layout). The groups take 43.0 % less area, and more wire because trunks cross the rows.
+Every part sits in a compartment of its own, between the ring and tap straps (Layout primitives, Well groups), and every row ends in dummies. The nets are joined by metal 3 trunks over the devices, and nets that leave a group run on metal 2 lines under its ring. The cell measures 3966.4 um2 (40.42 x 98.13 um, signoff run in make on commit d58bf6d).
 
 Sign-off
 --------
 
 r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (parasitics = "rc"). Its own rows in signoff/r2v.toml hold V_mtj in each state between 75 and 125 mV on the extracted cell, at every corner without mismatch and over 20 mismatch samples at tt, which is where signoff runs the samples of a row. The testbench tb_conveyor toggles R_mtj between 500 ohm and 1 kohm every 50 ns with 1 ns edges and measures three windows in each state. A window runs from 10 ns after a toggle to the next toggle, a toggle being the midpoint of the R_mtj edge, so each window takes in the first half of the following edge. The PWL of STATE has a time point at every window start as well as at every toggle, so that both ends of a window are simulated points, which the stand-in conveyor_window_start.spice (a ramp through a window start) checks in tests/test_benches.py.
 
-.. list-table:: Extracted r2v_conveyor, V_mtj in mV (signoff run signoff/r2v.toml in the CI run of commit d97a405)
+.. list-table:: Extracted r2v_conveyor, V_mtj in mV (signoff run signoff/r2v.toml in make on commit d58bf6d)
    :header-rows: 1
 
    * - Row
@@ -345,26 +345,26 @@ r2v_conveyor is signed off on DRC, LVS and extraction with wire resistance (para
      - Worst corner
      - 20 samples at tt
    * - lowest, 500 ohm
-     - 99.99 to 102.44
+     - 99.91 to 101.84
      - ss_cold
-     - 97.36 to 103.37
+     - 97.59 to 102.84
    * - highest, 500 ohm
-     - 115.08 to 122.59
+     - 112.70 to 118.44
      - ff_hot
-     - 114.51 to 121.14
+     - 111.92 to 117.60
    * - lowest, 1 kohm
-     - 89.73 to 91.87
+     - 91.92 to 93.28
      - ss_hot
-     - 87.59 to 93.10
+     - 89.62 to 94.72
    * - highest, 1 kohm
-     - 100.41 to 102.36
+     - 100.31 to 101.93
      - ff_hot
-     - 97.77 to 103.69
+     - 97.81 to 103.21
 
-Every row meets the specification window, but the highest V_mtj in the 500 ohm state and the lowest in the 1 kohm state fall outside the 90 to 110 mV design target. Both extremes lie in the first half of the following R_mtj edge, where R_mtj has already moved by up to 250 ohm and the loop has not yet changed the current. With the first layout (every part in its own ring, 5292.8 um2) the same rows gave 100.40 to 122.95 mV at the corners and 89.25 to 121.07 mV over the samples, and with the decks of that layout ending each window at the start of the edge instead (the tt, ss_hot and ff_hot decks of its CI run with only the window ends moved), V_mtj stayed between 99.2 and 104.9 mV. The design target is therefore met while R_mtj holds its state, and missed in the half edge that the window takes in, by up to 12.59 mV above it (500 ohm, ff_hot) and 2.41 mV below it (1 kohm, tt sample 2).
+Every row meets the specification window, but the highest V_mtj in the 500 ohm state falls outside the 90 to 110 mV design target, and over the samples so does the lowest in the 1 kohm state. Both extremes lie in the first half of the following R_mtj edge, where R_mtj has already moved by up to 250 ohm and the loop has not yet changed the current, so M3 follows MTJ as a source follower (Read circuit, Clamp at the hot corners). With the decks of the first layout ending each window at the start of the edge instead (the tt, ss_hot and ff_hot decks of its CI run with only the window ends moved), V_mtj stayed between 99.2 and 104.9 mV. The design target is therefore met while R_mtj holds its state, and missed in the half edge that the window takes in, by up to 8.44 mV above it (500 ohm, ff_hot) and 0.38 mV below it (1 kohm, tt sample 12).
 
 Mismatch at the other corners is not part of CI. On the first layout, twenty samples at each of the six other corners (``signoff sim signoff/r2v.toml conveyor --corner CORNER`` with 20 samples, 120 runs) met three of the four rows, and the highest V_mtj in the 500 ohm state exceeded 125 mV in 3 of the 120 samples, by up to 0.72 mV (125.72 mV, ff_hot sample 11). These runs have not been repeated on the well groups.
 
-The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same CI run the longest time was 0.029 us (ss_hot), and V_mtj ended between 99.92 and 102.45 mV.
+The start-up testbench tb_conveyor_startup starts from discharged nodes (transient with uic), with R_mtj at 500 ohm and 1 kohm, VDD ramped in 10 ns and in 10 us, and VBIAS either present before VDD rises or ramped after it. Its row allows 1 us from the end of the later ramp until V_mtj stays within 75 to 125 mV. In the same run the longest time was 0.041 us (ss_cold), and V_mtj ended between 99.83 and 101.95 mV.
 
 The run counts and times of both benches in a signoff run are given in Read circuit, Sign-off time.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X4 came from building that change, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +160,13 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - V3
      - The failing delay rows come from the floorplan's wire, and N1 alone at its budget is not enough. With N1 scaled to 15 fF, 4 of 20 samples at ff_hot still take more than 10 ns (10.35 ns at sample 14), and only with N1 to N4 each at 15 fF do all 40 hot samples pass (9.97 ns, 35 ps left). The delay grows by 0.06 to 0.07 ns for each fF on N1.
      - serious
-     - Open, with a mend chosen by study and not yet built. Reproduced in the project, 80 runs with the same figures as the review's. The edge study (study/margins_edge.py) shows that the wire is not the only lever: two swing limiters on N1 (M31, M32), M11 at 5 / 0.5 um and M8 at 42.75 / 0.5 um, edited into signoff's extracted read decks, gave 7.69 ns at ss_hot and 7.60 ns at ff_hot over the 20 samples, against 10.60 and 11.40 ns as built. Adding devices on N1 changes the architecture, so the change went to review before it is built (W1 to W7).
-     - study/wire_scaling.py on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; study/margins_edge.py (Read circuit, N1 edge at the hot corners), tested in tests/test_margins_edge.py; the own rows ending in _mc in ``signoff run``
+     - Fixed for the delay rows, with the wire still over its budget. Reproduced in the project, 80 runs with the same figures as the review's. The edge study (study/margins_edge.py) showed that the wire is not the only lever, and the built comparator has the swing limiters M31 and M32 on N1, M11 at 5 / 0.5 um, M8 at 42.75 / 0.5 um and the I_th sink at 10 / 1 um (X1). On the extracted r2v the slowest of the 20 samples takes 8.61 ns at ss_hot (R_mtj rise to MCLK fall) and 8.62 ns at ff_hot (R_mtj fall to MCLK rise), against 10.60 and 11.40 ns before, with 42.6 fF of wire on N1. A second draw of 20 samples at tt, ss_hot and ff_hot (seed 1000) gave 8.77 ns at most. The wire budget stands open in signoff/pending.
+     - study/wire_scaling.py on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; study/margins_edge.py (Read circuit, N1 edge at the hot corners), tested in tests/test_margins_edge.py; the own rows ending in _mc in ``signoff run`` (Read circuit, Margins as built)
    * - V4
      - The failing V_mtj rows at the hot corners do not depend on the floorplan. In every wire variant of V3 the highest V_mtj in the 500 ohm state moved by 0.002 mV at most (127.06 mV at ff_hot sample 20, 125.60 mV at ss_hot sample 20). The netlisted schematic in the same decks also failed, 130.06 mV with 5 of 20 samples at ff_hot and 128.76 mV with 3 of 20 at ss_hot. The nominal tt figure of 118.52 mV lies outside the 90 to 110 mV design target.
      - serious
-     - Open, with a mend chosen by study and not yet built. The clamp study (study/margins_clamp.py) places the peak at M3's stiffness as a follower: I dR / (1 + (gm3 + gmbs3) R) gives 19.82 mV against 19.13 mV simulated at ff_hot, and the body effect must be counted. M3 and M6 twice as wide, with M25 at 8 / 1 um, gave 123.15 mV at ff_hot and 122.06 mV at ss_hot over 20 schematic samples with the extracted wire lumped, against 129.74 and 128.41 mV as drawn, and an nfet capacitor of about 1 pF from MTJ to VSS brought them to 115.94 and 114.90 mV. The pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc name the follower as the cause.
-     - study/wire_scaling.py (Read circuit, Wire of the comparator and buffer, 127.06 mV in every variant); study/margins_clamp.py (Read circuit, Clamp at the hot corners), tested in tests/test_margins_clamp.py; the own rows ending in _mc in ``signoff run``
+     - Fixed for the rows, with the 120 mV design target missed by up to 1.34 mV. The clamp study (study/margins_clamp.py) places the peak at M3's stiffness as a follower: I dR / (1 + (gm3 + gmbs3) R) gives 19.82 mV against 19.13 mV simulated at ff_hot, and the body effect must be counted. The built conveyor has M3 and M6 at twice the bound of equation (1) with its margin, two instances of 100 / 1 um each, and M25 at 8 / 1 um, without the capacitor (W2, W3). On the extracted r2v the highest V_mtj in the 500 ohm state is 118.54 mV at ff_hot without mismatch, and 119.30 mV at ss_hot and 120.48 mV at ff_hot over the 20 samples, against 125.60 and 127.06 mV before. The second draw (seed 1000) gave 121.34 mV at most (ff_hot).
+     - study/wire_scaling.py (Read circuit, Wire of the comparator and buffer, 127.06 mV in every variant); study/margins_clamp.py (Read circuit, Clamp at the hot corners), tested in tests/test_margins_clamp.py; the own rows ending in _mc in ``signoff run`` (Read circuit, Margins as built)
    * - V5
      - N1 carries 16.5 fF more wire than the comparator cell alone (32.65 against 16.15 fF). In the cell, 8.95 fF goes to P7 from M8's straps, 60 % of the 15 fF budget before any route. In r2v the VSS and VDD lines beside N1's 62.8 um of metal 2 add 8.43 and 5.96 fF, where the vias on those lines span 19.4 um.
      - serious
@@ -190,28 +190,28 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - W1
      - With the proposed margins change (M3 and M6 twice as wide, M25 at 8 / 1 um, swing limiters M31 and M32 on N1, M11 at 5 / 0.5 um, M8 at 42.75 / 0.5 um), R_mtj fall to MCLK rise becomes the slow edge at the hot corners: 9.27 ns at ff_hot seed 7 and 8.91 ns at ss_hot seed 7 over 20 samples, past the 9 ns design target. The first stage's threshold is not centred in the limited swing (N1 trips at 2.22 V in 0.98 to 3.22 V at ff_hot, 1.47 V in 0.98 to 2.71 V at sf_cold), because the low limiter follows ITH from ground while the high limiter and the threshold follow VDD. The N1 to N2 coupling adds 0.85 ns, which a study with the wire lumped to VSS cannot show. No own row judges this edge over samples at the hot corners.
      - serious
-     - Open. Before the change is built, own rows read_tp_fall2rise_ss_hot_mc and read_tp_fall2rise_ff_hot_mc come with it, and the low limiter is to track VDD as the high one does, or the threshold is to be set from a node that does.
-     - planned: the read bench over 20 samples at ss_hot and ff_hot, both delays, on the extracted r2v
+     - Held. The own rows read_tp_fall2rise_ss_hot_mc and read_tp_fall2rise_ff_hot_mc came with the change, and on the extracted r2v the slowest R_mtj fall to MCLK rise over the 20 samples is 8.57 ns at ss_hot and 8.62 ns at ff_hot. A low limiter that tracks VDD was built and dropped: with M32's gate on PCASC the low limit sits at PCASC - V_TN, which at the 3.0 V corners lies further below the threshold than V(ITH) - V_TN, and the R_mtj fall to MCLK rise at ss_hot grew from 7.40 to 8.72 ns without mismatch and from 8.77 to 10.28 ns at ss_hot sample 4 (X2). M32's gate stays on ITH.
+     - the own rows read_tp_fall2rise_ss_hot_mc and read_tp_fall2rise_ff_hot_mc in ``signoff run``
    * - W2
      - Without the MTJ capacitor, the highest V_mtj in the 500 ohm state with the proposed change is 123.03 mV at ff_hot seed 1 and 121.95 mV at ss_hot seed 1, inside the 125 mV limit but past the 120 mV design target. With the capacitor it is 115.96 and 114.92 mV.
      - serious
-     - Open. The capacitor is needed for the target as proposed, and W3 rules out its area, so a smaller capacitor or a faster loop must be shown with its own figures before the change is built.
-     - the pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc; study/margins_clamp.py (Read circuit, Clamp at the hot corners)
+     - Open for the design target, fixed for the rows. The change is built without the capacitor. On the extracted r2v the highest V_mtj in the 500 ohm state over the 20 samples is 119.30 mV at ss_hot and 120.48 mV at ff_hot, and 121.34 mV in the second draw, inside the 125 mV limit and up to 1.34 mV past the 120 mV target. The schematic with lumped wire read 2.7 mV above the extracted r2v before the change, which the built figures bear out. No smaller capacitor or faster loop was tried.
+     - the own rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc in ``signoff run`` (Read circuit, Margins as built)
    * - W3
      - The proposed nfet capacitor (2 x 80 / 4 um in 4 fingers) takes about 1076 um2 of rows before its ring, and M3B and M6B about 332 um2 more, so with the capacitor the device rows alone come to about 3026 um2, over the 3000 um2 area limit before any ring or route. Without it the rows take about 1950 um2 (calculated by the row rule, not laid out).
      - serious
-     - Open. The capacitor is not taken as proposed, and the doubled M3 and M6 go into the dense floorplan's written row table before they are adopted.
-     - the area row on the dense floorplan, with the row sum written beside it
+     - Open for the area row. The capacitor is not built. The doubled M3 and M6 are built as four rows of a common centroid (two instances of 16 fingers each), which made the conveyor's NMOS group 22.6 um taller, and r2v measures 5740.7 um2 on the present floorplan. The dense floorplan is to take them into its written row table.
+     - the area row of ``signoff run`` (pending r2v:spec:area); the dense floorplan's row table, planned
    * - W4
      - M3 as two instances no longer matches the planted fault's patch, which edits one XM3 line, so the fault build would fail, and a crash is no catch. With both halves at 50 / 1 um in 8 fingers and M6 unchanged, the fault is still caught: lowest V_mtj 58.85 mV (500 ohm) and 57.46 mV (1 kohm) at tt, at most 66.18 mV at the other corners (ff_cold).
      - minor
-     - Open. The patch is rewritten for both M3 instances in the same change, and the common-centroid pair must build 8 + 8 fingers against 16 + 16.
+     - Fixed. The patch sets both M3A and M3B to 50 / 1 um in 8 fingers, and the common-centroid pair draws instances of 8 fingers against 16. In the faults check of ``make`` the patched extracted r2v gave 59.86 to 64.19 mV (500 ohm) and 58.75 to 63.15 mV (1 kohm) over the 20 samples at tt, so both entries are caught.
      - tests/test_faults.py (every patch applies without offset or fuzz) and both [[fault]] entries of signoff/r2v.toml in CI
    * - W5
      - The body of the high limiter M31 is not named. On N1 it needs an n-well and ring of its own, whose capacitance on N1 was not counted. On VDD the rise to fall delay is 6.88 ns against 6.48 ns at ss_hot and 6.64 against 6.19 ns at ff_hot without mismatch, and both pass.
      - minor
-     - Open. The schematic names the body, and an own well adds its area and its N1 capacitance to the budgets.
-     - planned: extracted read runs at ss_hot and ff_hot
+     - Fixed. M31's body is VDD, so it shares the n-well of M7 and the buffer's PMOS devices and needs no well of its own. The delay rows at ss_hot and ff_hot pass on the extracted r2v with it (V3).
+     - the schematic xschem/r2v_comparator.sch; the own rows ending in _mc in ``signoff run``
    * - W6
      - I_th away from 75 uA, outside the bench's conditions: at ff_hot without mismatch 90 uA gives 11.09 ns fall to rise with the proposed change against 10.54 ns today, and 60 uA gives 10.03 ns rise to fall against 17.17 ns today. Neither design leaves room for an I_th error.
      - minor
@@ -222,3 +222,23 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - minor
      - Open. The datasheet is to define MCLK during start-up, and a start-up bench of the whole r2v is to count MCLK edges.
      - planned: a start-up bench of r2v that counts MCLK edges
+   * - X1
+     - With the margins change built and the I_th sink at 5 / 0.5 um, one sample fell far behind the others on the R_mtj rise to MCLK fall: 10.66 ns at tt sample 12, which fails the locked delay row over the samples at tt, 10.25 ns at ss_hot, 10.38 ns at ff_hot and 12.30 ns at ff_cold in the same sample. N1 fell at about 0.13 V/ns against 0.28 V/ns nominally, so the copy of I_th less the copy of I_mtj was about 9 uA in place of 25 uA, which points at the mismatch of the small sink mirror. That build had M32's gate on PCASC (X2), and with the gate on ITH the same decks gave 10.68 ns at tt sample 12.
+     - serious
+     - Fixed. M9, M10, M15 and M16 are 10 / 1 um in 2 fingers, four times the gate area at the same W/L, which the matched cascode stack draws in one strip. On copies of that build's extracted decks with the sink resized finger by finger, sample 12 took 9.20 ns at tt, 9.48 ns at ss_hot and ff_hot and 9.57 ns at ff_cold, every edge present. M10 and M16 alone at 10 / 1 um gave 9.01 ns at tt but are not drawable as one stack of two lengths, and the sink at 10 / 0.5 um (wider only, M32 on PCASC) made the sample slower (11.11 against 10.66 ns at tt). On the built r2v, which draws other mismatch values, the slowest delay over the samples is 7.98 ns at tt.
+     - the locked delay rows over the samples at tt and the own rows ending in _mc in ``signoff run``
+   * - X2
+     - M32 with its gate on PCASC, as W1 asked, so that the low limit tracks VDD. At the 3.0 V corners the limit PCASC - V_TN lies lower than V(ITH) - V_TN, so N1 rises further to the first-stage threshold. On the extracted decks of the first build the R_mtj fall to MCLK rise at ss_hot took 8.72 ns without mismatch and 10.28 ns at sample 4, against 7.40 and 8.77 ns with the gate on ITH on the same decks.
+     - serious
+     - Fixed. M32's gate is on ITH. The own fall-to-rise rows at ss_hot and ff_hot, added for W1, judge the edge.
+     - the own rows read_tp_fall2rise_ss_hot_mc and read_tp_fall2rise_ff_hot_mc in ``signoff run``
+   * - X3
+     - M3 and M6 as two instances drawn as one strip each, A1 B1 over B2 A2 with 16 fingers a strip, made the conveyor's NMOS group, and with it the whole column, 60.62 um wide, and r2v measured 7268.0 um2 against 4633.5 um2 before the change.
+     - serious
+     - Fixed. Each instance is drawn as two strips of 8 fingers in four rows (A1 B1, B2 A2, A2 B2, B1 A1), so the pair keeps the width of the one-instance pair, and r2v measures 5740.7 um2 (40.42 x 142.03 um). The area row stays open (W3).
+     - test_common_centroid_pair_of_instances in tests/test_patterns.py; the area row of ``signoff run``
+   * - X4
+     - The built change lengthens the rows of the comparator's groups (M31 beside M7, M32 beside the sink, the sink four times the area), and the wire on N1 grows from 32.6 to 42.6 fF, on N2 to N4 to 32.0 to 39.7 fF and the coupling of N1 to N2 from 1.5 to 1.9 fF.
+     - minor
+     - Open, as the wire budget (the arete:parasitics rows of signoff/pending), for the dense floorplan.
+     - python -m arete.parasitics in ``make``

@@ -41,7 +41,7 @@ Arrays and matched devices
    * - cascode_stack
      - two devices in series sharing the middle diffusion, in the pattern ABBA
    * - common_centroid_pair
-     - two devices that share no source or drain net, on separate strips as AB over BA, with a finger count of its own for each device, so that a pair such as 8 over 16 can be drawn
+     - two devices that share no source or drain net, on separate strips as AB over BA, with a finger count of its own for each device, so that a pair such as 8 over 16 can be drawn. A device wider than one instance may be given as two instances of one finger count, which are drawn in four rows, A1 B1, B2 A2, A2 B2 and B1 A1 from the top, so that each instance has a strip in an upper and a lower row on opposite sides and its centre is the pair's
    * - cascode_stack with matched
      - two stacks that must match, such as M16 under M15 and M10 under M9 of the comparator, in one strip of a centred pattern (M15 M16 M10 M9 M9 M10 M16 M15) in which each cascode meets its lower device on their shared net
    * - well_group
@@ -58,7 +58,7 @@ A well group puts parts that share a body net into one guard ring. Each part is 
 
 A group routes its nets over its own devices. A net whose tracks all cover some common x is joined by one metal 3 trunk there, which lands on each of its tracks through via 2 and passes over the tracks of other nets. A net of parts that share no such x, and every net that leaves the group, also gets a metal 2 line under the ring across its whole width, and a trunk over each part joins the part's tracks to that line. The line is then the one track that the group offers to the block around it. The body's tracks are joined to the ring side next to their part. Trunks are placed narrowest span first, at the trunk pitch from every trunk whose height they share. A block joins the nets between its parts the same way, over the parts where the tracks allow, and in its channel on the left where they do not.
 
-The conveyor's NMOS clamp M3 (L = 1 um) and its drain cascode M19 (L = 0.5 um) share N3, and M6 and M20 share N6, but a strip of this library has one gate length, so neither pair can be drawn as a cascode stack. They are two common-centroid pairs in one compartment row of the conveyor's NMOS group instead. M16 with M15 and M10 with M9 in the comparator have one size, and they are drawn as matched cascode stacks in one strip.
+The conveyor's NMOS clamp M3 (L = 1 um) and its drain cascode M19 (L = 0.5 um) share N3, and M6 and M20 share N6, but a strip of this library has one gate length, so neither pair can be drawn as a cascode stack. They are two common-centroid pairs in one compartment row of the conveyor's NMOS group instead, M3 and M6 as two instances each in four rows. M16 with M15 and M10 with M9 in the comparator have one size, and they are drawn as matched cascode stacks in one strip.
 
 Parameter errors
 ----------------

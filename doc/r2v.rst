@@ -403,31 +403,31 @@ The delay parts are measured on the slowest toggle of each direction at every co
 Layout
 ------
 
-r2v_comparator and r2v_buffer are generated from their netlisted schematics by ``python -m blocks.r2v.build``, each device group as a primitive with its own guard ring and end dummies. The sink of I_th is one strip of matched cascode stacks, M15 M16 M10 M9 M9 M10 M16 M15, in which M15 meets M16 on N15, M9 meets M10 on N9, and M16 and M10 are interdigitated about VSS (Layout primitives, Arrays and matched devices). Its end dummies sit on ITH. M7 and M8 are finger rows, M8 in an n-well on P7. The buffer is one finger row for each of its eight devices. The blocks join their nets by metal 3 trunks over their parts where the tracks allow.
+r2v_comparator and r2v_buffer are generated from their netlisted schematics by ``python -m blocks.r2v.build``, each device group as a primitive with its own guard ring and end dummies. The sink of I_th is one strip of matched cascode stacks at 10 / 1 um, M15 M16 M10 M9 M9 M10 M16 M15, in which M15 meets M16 on N15, M9 meets M10 on N9, and M16 and M10 are interdigitated about VSS (Layout primitives, Arrays and matched devices). Its end dummies sit on ITH. M7 and M8 are finger rows, M8 in an n-well on P7, and so are the swing limiters M31 and M32, each in its own ring. The buffer is one finger row for each of its eight devices. The blocks join their nets by metal 3 trunks over their parts where the tracks allow.
 
-The top cell r2v is generated from the netlisted r2v schematic, whose inner nets appear in the layout as x1_NET, x2_NET and x3_NET. It is one column, from the bottom: the conveyor's NMOS group, its PMOS group and its own-well cascodes M2 and M5 side by side, as in r2v_conveyor (Current conveyor, Layout); then an NMOS group of the comparator and buffer (the sink stacks, M12, M27, M29 and M14 in one row), M8 in its own well, and a PMOS group of M7, M11, M26, M28 and M13 in one row. The comparator's NMOS group offers its nets on metal 2 lines above its ring and its PMOS group on lines below it, so N1 to N4 and MCLK run from one group to the other across the row of M8 only. N1 lies next to the ring and the VSS or VDD line (Layout primitives, Well groups). The picture doc/r2v_layout.svg, of n-well, diffusion, tap, poly and metal 3, is drawn from the built GDS by ``make picture`` (doc/layout_picture.py).
+The top cell r2v is generated from the netlisted r2v schematic, whose inner nets appear in the layout as x1_NET, x2_NET and x3_NET. It is one column, from the bottom: the conveyor's NMOS group, its PMOS group and its own-well cascodes M2 and M5 side by side, as in r2v_conveyor (Current conveyor, Layout); then an NMOS group of the comparator and buffer (the sink stacks, M32, M12, M27, M29 and M14 in one row), M8 in its own well, and a PMOS group of M7, M31, M11, M26, M28 and M13 in one row. The comparator's NMOS group offers its nets on metal 2 lines above its ring and its PMOS group on lines below it, so N1 to N4 and MCLK run from one group to the other across the row of M8 only. N1 lies next to the ring and the VSS or VDD line (Layout primitives, Well groups). The picture doc/r2v_layout.svg, of n-well, diffusion, tap, poly and metal 3, is drawn from the built GDS by ``make picture`` (doc/layout_picture.py).
 
-.. list-table:: Areas from ``make`` (signoff run signoff/r2v.toml), every cell passing drc, lvs and pex
+.. list-table:: Areas from ``make`` on commit d58bf6d (signoff run signoff/r2v.toml, part boxes from ``python -m blocks.r2v.build``), every cell passing drc, lvs and pex
    :header-rows: 1
 
    * - Cell or part
      - Area (um2)
    * - r2v_conveyor
-     - 3018.5
+     - 3966.4
    * - r2v_comparator
-     - 364.55
+     - 852.33
    * - r2v_buffer
      - 618.08
    * - r2v
-     - 4633.5
+     - 5740.7
    * - in r2v: the conveyor's NMOS group, PMOS group, M2 and M5
-     - 1386.7, 878.1, 181.9, 181.9
+     - 2305.8, 878.1, 181.9, 181.9
    * - in r2v: the comparator and buffer NMOS group, M8, PMOS group
-     - 363.0, 112.2, 517.4
+     - 567.3, 94.7, 625.8
 
-The area row of the specification (3000 um2) is not met. The parts take 3621 um2 as boxes with their rings, trunks and lines, and the rest is the space between the rows of the column, the 2 um between n-wells and the parts that are narrower than the block. Three floorplans were built, each passing drc, lvs, pex and the ring check.
+The area row of the specification (3000 um2) is not met. The parts take 4835.5 um2 as boxes with their rings, trunks and lines, and the rest is the space between the rows of the column, the 2 um between n-wells and the parts that are narrower than the block. The two instances of M3 and M6 in four rows made the conveyor's NMOS group 22.6 um taller than the one-instance pair of the floorplans below. Three floorplans were built before the margins change, each passing drc, lvs, pex and the ring check.
 
-.. list-table:: Floorplans of r2v (read figures of ``signoff run`` on the extracted r2v; times in ns, V_mtj in mV)
+.. list-table:: Floorplans of r2v before the margins change (read figures of ``signoff run`` on the extracted r2v; times in ns, V_mtj in mV)
    :header-rows: 1
 
    * - Floorplan
@@ -445,7 +445,7 @@ The area row of the specification (3000 um2) is not met. The parts take 3621 um2
      - 42.4, 40.2 to 47.0
      - 12.01
      - 131.03
-   * - the conveyor's groups, then the comparator and buffer as two groups round M8 (built)
+   * - the conveyor's groups, then the comparator and buffer as two groups round M8 (the floorplan that is built)
      - 4633.5
      - 32.7, 28.9 to 36.8
      - 9.79
@@ -511,31 +511,31 @@ The area row of the specification (3000 um2) is not met. The parts take 3621 um2
      - 0.514 / 0.490
      - 1.498 / 1.497
 
-The built floorplan is 0.14 to 0.40 ns slower than the tiered one at every corner, and its clamp lies within 0.6 mV of the tiered one's.
+The built floorplan was 0.14 to 0.40 ns slower than the tiered one at every corner, and its clamp lay within 0.6 mV of the tiered one's.
 
 In the second floorplan the nets of the comparator and buffer ran on lines across the whole 39.5 um of the groups and on trunks past the cascodes, so the delay and the clamp rows failed (``signoff sim signoff/r2v.toml read`` on that layout). The built floorplan keeps the lines of N1 to N4 to the 30 to 34 um of the comparator's groups.
 
 The floorplan holds the wire of the comparator and buffer to a parasitic budget, which is a design target of the project. ``python -m arete.parasitics build/extracted/r2v.spice``, which ``make`` runs after ``signoff extract``, reads these figures from the extracted r2v. It sums every capacitor between a piece of the net and another net. Its tests compare the sums with those worked out for a small extracted netlist (tests/cases/parasitics_small.spice). N1, N2, N3, N4 and the coupling of N1 to N2 are judged each on its own. A figure over its budget fails ``make`` unless signoff/pending holds a row arete:parasitics:NET for it (NET is N1, N2, N3, N4 or N1_N2) with its figure and cause, and a listed row whose figure keeps its budget fails too, so that the list holds exactly the excess. A missing, empty or garbled netlist or pending list, a missing cell and a negative capacitance stop the reading with exit 2.
 
-.. list-table:: Parasitic budget, built floorplan (``make``)
+.. list-table:: Parasitic budget, built floorplan (``make`` on commit d58bf6d)
    :header-rows: 1
 
    * - Parasitic
      - Extracted
      - Budget
    * - wire on N1
-     - 32.7 fF
+     - 42.6 fF
      - 15 fF
    * - wire on each of N2, N3, N4
-     - 28.9, 31.0, 36.8 fF
+     - 32.0, 35.0, 39.7 fF
      - 15 fF
    * - coupling N1 to N2
-     - 1.5 fF
+     - 1.9 fF
      - 1 fF
 
-All three are over budget. N1's largest parts are 8.8 fF to P7, the drain of M8 and its well in the row between the groups, 8.4 fF to VSS and 6.0 fF to VDD, which come from the lines beside it, and 3.2 fF to PCASC. N2 couples 8.9 fF to N3, and N4 9.4 fF to MCLK, along the lines that run side by side. Holding N1 to 15 fF needs the comparator's drain M9 and the buffer's first stage next to M8, with N1 on a short metal 1 strap, which this library's rows of tracks and lines do not yet draw.
+All three are over budget. N1's largest parts are 16.8 fF to VSS and 7.4 fF to VDD, which come from the lines beside it along rows that M31, M32 and the larger sink made longer, 6.9 fF to P7, the drain of M8 and its well in the row between the groups, 3.2 fF to PCASC and 2.1 fF to N9. N2 couples 10.6 fF to N3, and N4 11.3 fF to N3 and 10.8 fF to MCLK, along the lines that run side by side. Holding N1 to 15 fF needs the comparator's drain M9 and the buffer's first stage next to M8, with N1 on a short metal 1 strap, which this library's rows of tracks and lines do not yet draw.
 
-Three more rules of the floorplan are design targets of the project. The block has an aspect ratio of about 1, MCLK is kept on the far side of the block from MTJ, NGATE and VBIAS, with VSS or VDD metal between them, and the matched nets of a group are drawn with equal length and equal via counts on both sides of its centre line. None is met in full. The block measures 39.98 by 115.90 um (Design review, V1). MCLK leaves the buffer in the comparator's groups in the upper part of the column, and MTJ and VBIAS lie in the conveyor's NMOS group at the bottom. NGATE runs up to M5's well (y 73.3 um), 3.2 um below the start of MCLK's metal 3 (y 76.5 um), with no VSS or VDD metal 2 or metal 3 between them (Design review, V7). Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, 0.003 fF to NGATE (x1_ngate) and 0.000 fF to VBIAS, against 28.08 fF of wire in all, of which 0.71 fF is to N1 and 0.19 fF to PCASC. Some matched pairs differ in their contacts, vias and extracted wire (Design review, V8).
+Three more rules of the floorplan are design targets of the project. The block has an aspect ratio of about 1, MCLK is kept on the far side of the block from MTJ, NGATE and VBIAS, with VSS or VDD metal between them, and the matched nets of a group are drawn with equal length and equal via counts on both sides of its centre line. None is met in full. The block measures 40.42 by 142.03 um (Design review, V1). MCLK leaves the buffer in the comparator's groups in the upper part of the column, and MTJ and VBIAS lie in the conveyor's NMOS group at the bottom. NGATE runs up to M5's well, below the start of MCLK's metal 3, with no VSS or VDD metal 2 or metal 3 between them (Design review, V7). Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, to NGATE (x1_ngate) and to VBIAS, against 33.09 fF of wire in all, of which 0.45 fF is to N1 and 0.23 fF to PCASC (make on commit d58bf6d). Some matched pairs differ in their contacts, vias and extracted wire (Design review, V8).
 
 PCASC capacitor
 ---------------
@@ -802,7 +802,7 @@ The highest V_mtj of a 500 ohm window lies at its end, the midpoint of the next 
 
 The excursion is the highest V_mtj of the 500 ohm window less V_mtj at the start of the next R_mtj edge, without mismatch. Every run but the one marked gave six MCLK edges for six toggles, the R_mtj fall to MCLK rise stays at 8.25 ns or less, and the clamp at 2.9 V stays within 75 to 125 mV. The area is that of the added device rows by the rules (finger pitch L + 0.29 um, finger width + 0.9 um, two dummies a row) with a ring of their own, and for cp its well. Wider M3 and M6 lower NGATE, and M25 at 2 / 1 um then no longer holds NSTART low at ff_hot, so M23 carries 52 uA in the 1 kohm state and stops MCLK. M25 at 8 / 1 um keeps M23 under 1 nA at ff_hot, ss_cold and 2.9 V. At 0.1 V neither capacitor device has a channel. The nfet gives 862 fF at ss_cold and 1054 fF at ff_hot and sits in the NMOS group on VSS, and the pfet gives 948 to 1570 fF and needs a well of its own. The capacitor goes to VSS, the far end of the MTJ, because a 100 mV supply step in 0.5 ns would drive C dV/dt = 200 uA per pF into MTJ from a capacitor on VDD, as much as the read current.
 
-The follower gives V_mtj a rise of I dR / (1 + (gm + gmbs) R). For the circuit as drawn at ff_hot, M3 carries 206.3 uA with gm = 1.569 mS and gmbs = 0.568 mS, so 206.3 uA x 250 ohm / (1 + 2.137 mS x 750 ohm) = 19.82 mV against 19.13 mV simulated (with gm alone 23.70 mV, so the body effect is part of the follower's stiffness). A capacitor C on MTJ adds a first-order lag to the R_mtj ramp with tau = C (R || 1 / (gm + gmbs)), and the ramp reaches (t - tau (1 - e^(-t / tau))) / t of its value at t = 0.5 ns. For b2cn, tau = 1.054 pF x (750 ohm || 357 ohm) = 255 ps gives 0.562 of the follower's 16.52 mV, or 9.29 mV against 9.17 mV simulated. Every candidate agrees with its calculation within 6 % (report, Calculation). The recommended candidate is b2cn, with M3 and M6 each drawn as two instances of 100 / 1 um, M25 at 8 / 1 um and an nfet capacitor of 2 x 80 / 4 um from MTJ to VSS. It halves the excursion at ff_hot, narrows the spread of the steady V_mtj over the samples (99.77 to 106.51 mV at ff_hot against 99.73 to 109.95 mV), and keeps the highest V_mtj over the samples at 115.94 mV at ff_hot and 114.90 mV at ss_hot, the lowest of all candidates, for 1417 um2. The 2 pF nfet alone takes 1823 um2 for 116.93 mV, and b4 leaves 120.30 mV and M20 with 70 mV of saturation margin at ff_hot. With b2cn the start-up bench settles within 0.019 us and the supply bench shifts an edge by 0.210 ns at most, with no miss, at every corner (0.016 us and 0.209 ns as drawn). A step of R_mtj at ff_hot overshoots PGATE by 23.5 % and NGATE by 8.3 % (21.3 and 6.7 % as drawn), with one crossing of a 2 % band and no ringing. A local loop around M3 was not taken, because a flipped or super source follower sends the change of I_mtj through a shunt device, so the current mirrored to the comparator is no longer I_mtj, and an amplifier on the gate of M3 parts the gates of M3 and M6 and sets the clamp by its own offset. The figures are those of the schematic, on which the circuit as drawn gives 129.74 mV at ff_hot against 127.06 mV on the extracted r2v (below).
+The follower gives V_mtj a rise of I dR / (1 + (gm + gmbs) R). For the circuit as drawn at ff_hot, M3 carries 206.3 uA with gm = 1.569 mS and gmbs = 0.568 mS, so 206.3 uA x 250 ohm / (1 + 2.137 mS x 750 ohm) = 19.82 mV against 19.13 mV simulated (with gm alone 23.70 mV, so the body effect is part of the follower's stiffness). A capacitor C on MTJ adds a first-order lag to the R_mtj ramp with tau = C (R || 1 / (gm + gmbs)), and the ramp reaches (t - tau (1 - e^(-t / tau))) / t of its value at t = 0.5 ns. For b2cn, tau = 1.054 pF x (750 ohm || 357 ohm) = 255 ps gives 0.562 of the follower's 16.52 mV, or 9.29 mV against 9.17 mV simulated. Every candidate agrees with its calculation within 6 % (report, Calculation). The recommended candidate is b2cn, with M3 and M6 each drawn as two instances of 100 / 1 um, M25 at 8 / 1 um and an nfet capacitor of 2 x 80 / 4 um from MTJ to VSS. It halves the excursion at ff_hot, narrows the spread of the steady V_mtj over the samples (99.77 to 106.51 mV at ff_hot against 99.73 to 109.95 mV), and keeps the highest V_mtj over the samples at 115.94 mV at ff_hot and 114.90 mV at ss_hot, the lowest of all candidates, for 1417 um2. The 2 pF nfet alone takes 1823 um2 for 116.93 mV, and b4 leaves 120.30 mV and M20 with 70 mV of saturation margin at ff_hot. With b2cn the start-up bench settles within 0.019 us and the supply bench shifts an edge by 0.210 ns at most, with no miss, at every corner (0.016 us and 0.209 ns as drawn). A step of R_mtj at ff_hot overshoots PGATE by 23.5 % and NGATE by 8.3 % (21.3 and 6.7 % as drawn), with one crossing of a 2 % band and no ringing. A local loop around M3 was not taken, because a flipped or super source follower sends the change of I_mtj through a shunt device, so the current mirrored to the comparator is no longer I_mtj, and an amplifier on the gate of M3 parts the gates of M3 and M6 and sets the clamp by its own offset. The figures are those of the schematic, on which the circuit as drawn gives 129.74 mV at ff_hot against 127.06 mV on the extracted r2v (below). The built circuit takes b2 without the capacitor (Margins as built, below).
 
 Mismatch at the other corners
 -----------------------------
@@ -855,9 +855,9 @@ Signoff runs the samples of the locked rows at tt only. With M30 in place, on th
      - 6.30
      - 0
 
-Each of the three kinds of failure in the table is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan, which draws other mismatch values, the rows of the highest V_mtj in the 1 kohm state at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) pass. The four others fail and stand in signoff/pending with their figures. The CI runs of commits 7ad24a6 and d97a405 gave the same figures.
+Each of the three kinds of failure in the table is kept as an own row with its corner and 20 samples (the rows ending in _mc in signoff/r2v.toml). On the built floorplan before the margins change, which drew other mismatch values, the rows of the highest V_mtj in the 1 kohm state at ff_hot (106.55 mV) and of the edge misses at ff_cold (none) passed and the four others failed, with the figures below (CI runs of commits 7ad24a6 and d97a405). With the margins change every own row ending in _mc passes (Margins as built, below).
 
-.. list-table:: Failing rows on the built floorplan, 20 samples each (CI runs of commits 7ad24a6 and d97a405)
+.. list-table:: Rows that failed on the built floorplan before the margins change, 20 samples each (CI runs of commits 7ad24a6 and d97a405)
    :header-rows: 1
 
    * - Row
@@ -1091,12 +1091,82 @@ The schematic decks read 1.61 ns under the extracted r2v for the R_mtj rise to M
      - 6.93 / 6.77
      - 1.970
 
-The N1 part of the slow edge follows from the charge that it moves. From 50 mV off its high rest to the first-stage threshold, t = (C_N1 dV + C_P7 dV_P7 + C_N9 dV_N9) / I_slew, with the device capacitances of operating points with N1 held at six levels over that span, the 32.65 fF of wire on N1, the moves of P7 and N9 up to the crossing in the transient, and I_slew the copy of I_mtj in M7 less the copy of I_th in M9. As drawn at ff_hot, 72.0 fF over 1.340 V on N1 and 76.0 fF over 0.660 V on P7 at 25.22 uA give 5.83 ns against 5.71 ns in the transient. With g2 the high clamp holds N1 at 3.09 V and the wider M11 raises the threshold to 2.25 V, so 66.4 fF over 0.794 V and 65.0 fF over 0.339 V at 24.64 uA give 3.04 ns against 3.40 ns. At ss_hot the two agree within 10.4 %. For the rising N1 the calculation reads 16 to 28 % short, because after an R_mtj fall the copy of I_mtj in M7 needs 3.0 to 3.4 ns at the hot corners to go 90 % of the way to its highest value, while the operating points take the settled copy. The study recommends g2. Of the three candidates run on the extracted r2v it is the only one that holds both delays under 9 ns, with 1.08 ns to spare over the 40 hot samples, 7.17 ns at most over the samples at tt (9.79 ns as extracted) and 6.95 ns over those at ff_cold, at a cost of 0.08 mW and 13.5 um2 of device rows, and its clamps take their levels from PCASC and ITH, so no bias is added. The larger I_th mirror raises N15 (by 56 mV at ss_hot with b1), lowers the low rest of N1 (from 0.330 to 0.248 V) and slows the other edge, and it leaves the slowest ff_hot sample within 0.11 ns of the drawn one, so the mirror is not the main cause of the spread there. The larger scales cost 0.26 and 0.52 mW and take at most 0.56 ns off the slowest hot sample. On the extracted r2v the wider M11 alone leaves 3 of the 20 ff_hot samples above 10 ns, and the high clamp alone 2 above 9 ns. With g2 the low rest of N1 rises to 1.0 to 1.2 V, and the first-stage threshold lies 0.47 V above it at ss_cold, the narrowest corner. The supply bench, the long 1 kohm hold and the 3 dB frequency were not run with g2, and the clamps are not drawn. M10 and M16 at another length than M9 and M15 would need a stack of two lengths, which cascode_stack_part does not draw.
+The N1 part of the slow edge follows from the charge that it moves. From 50 mV off its high rest to the first-stage threshold, t = (C_N1 dV + C_P7 dV_P7 + C_N9 dV_N9) / I_slew, with the device capacitances of operating points with N1 held at six levels over that span, the 32.65 fF of wire on N1, the moves of P7 and N9 up to the crossing in the transient, and I_slew the copy of I_mtj in M7 less the copy of I_th in M9. As drawn at ff_hot, 72.0 fF over 1.340 V on N1 and 76.0 fF over 0.660 V on P7 at 25.22 uA give 5.83 ns against 5.71 ns in the transient. With g2 the high clamp holds N1 at 3.09 V and the wider M11 raises the threshold to 2.25 V, so 66.4 fF over 0.794 V and 65.0 fF over 0.339 V at 24.64 uA give 3.04 ns against 3.40 ns. At ss_hot the two agree within 10.4 %. For the rising N1 the calculation reads 16 to 28 % short, because after an R_mtj fall the copy of I_mtj in M7 needs 3.0 to 3.4 ns at the hot corners to go 90 % of the way to its highest value, while the operating points take the settled copy. The study recommends g2. Of the three candidates run on the extracted r2v it is the only one that holds both delays under 9 ns, with 1.08 ns to spare over the 40 hot samples, 7.17 ns at most over the samples at tt (9.79 ns as extracted) and 6.95 ns over those at ff_cold, at a cost of 0.08 mW and 13.5 um2 of device rows, and its clamps take their levels from PCASC and ITH, so no bias is added. The larger I_th mirror raises N15 (by 56 mV at ss_hot with b1), lowers the low rest of N1 (from 0.330 to 0.248 V) and slows the other edge, and it leaves the slowest ff_hot sample within 0.11 ns of the drawn one, so the mirror is not the main cause of the spread there. The larger scales cost 0.26 and 0.52 mW and take at most 0.56 ns off the slowest hot sample. On the extracted r2v the wider M11 alone leaves 3 of the 20 ff_hot samples above 10 ns, and the high clamp alone 2 above 9 ns. With g2 the low rest of N1 rises to 1.0 to 1.2 V, and the first-stage threshold lies 0.47 V above it at ss_cold, the narrowest corner. The supply bench, the long 1 kohm hold and the 3 dB frequency were not run with g2, and the clamps are not drawn. M10 and M16 at another length than M9 and M15 would need a stack of two lengths, which cascode_stack_part does not draw. The built circuit takes g2 with the whole sink at 10 / 1 um (Margins as built, below).
+
+Margins as built
+----------------
+
+The built circuit takes the clamp study's b2 and the edge study's g2 with one more change. M3 and M6 are drawn at twice the bound of equation (1) with its margin, as two instances of 100 / 1 um each (Current conveyor, Sizing), and M25 at 8 / 1 um in 2 fingers, so that NSTART stays low with the lower NGATE. The capacitor on MTJ is left out, because its 1029 um2 of rows and ring would break the area row on any floorplan (Design review, W3). The comparator has the swing limiters M31 and M32, M8 at 42.75 / 0.5 um in 6 fingers and the first stage's M11 at 5 / 0.5 um in 2 fingers, as in g2. The sink of I_th, M9, M10, M15 and M16, is 10 / 1 um in 2 fingers each, the same W/L as before with four times the gate area, because with g2 built one mismatch sample whose copy of I_th came close to the copy of I_mtj took 10.66 ns at tt (Design review, X1).
+
+.. list-table:: Swing limiters of N1
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Gate, source, drain, body
+     - Conducts when
+   * - M31
+     - p
+     - 7.125 / 0.5, 1 finger
+     - PCASC, N1, VSS, VDD
+     - N1 rises past PCASC + abs(V_TP), and then carries the copy of I_mtj less the copy of I_th to VSS
+   * - M32
+     - n
+     - 1 / 0.5, 1 finger
+     - ITH, N1, VDD, VSS
+     - N1 falls below V(ITH) - V_TN, and then supplies the copy of I_th less the copy of I_mtj from VDD
+
+The limiters hold N1 away from both rails, so that each edge of N1 starts closer to the first-stage threshold. The low limit follows the diode stack at ITH. A low limit on PCASC, which follows VDD, lay lower at the 3.0 V corners and made the R_mtj fall to MCLK rise at ss_hot 1.3 ns longer (Design review, X2). At each rest a limiter carries the difference of the two copies, about 25 uA, which M7 and M8 or the sink shed before by leaving saturation, so the supply current rises.
+
+.. list-table:: Read figures of the built change on the extracted r2v (signoff run signoff/r2v.toml in ``make`` on commit d58bf6d), before it in parentheses (CI run of commit 7ad24a6); times in ns, V_mtj in mV, power in mW
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+   * - R_mtj rise to MCLK fall, without mismatch
+     - 7.15 (8.38)
+     - 7.91 (9.35)
+     - 7.67 (9.90)
+   * - R_mtj fall to MCLK rise, without mismatch
+     - 6.03 (6.19)
+     - 7.48 (7.52)
+     - 7.40 (7.01)
+   * - R_mtj rise to MCLK fall, slowest of 20 samples
+     - 7.98 (9.79)
+     - 8.61 (10.60)
+     - 8.49 (11.40)
+   * - R_mtj fall to MCLK rise, slowest of 20 samples
+     - 7.05 (7.29)
+     - 8.57
+     - 8.62
+   * - highest V_mtj 500 ohm, without mismatch
+     - 115.27 (118.52)
+     - 117.35 (121.37)
+     - 118.54 (122.76)
+   * - highest V_mtj 500 ohm, 20 samples
+     - 117.21 (122.43)
+     - 119.30 (125.60)
+     - 120.48 (127.06)
+   * - lowest V_mtj 1 kohm, 20 samples
+     - 90.34 (87.34)
+     - 89.58
+     - 90.40
+   * - power, without mismatch
+     - 1.768 (1.672)
+     - 1.565 (1.494)
+     - 1.998 (1.886)
+
+Every row of the specification and every own row passes but the area (Layout, above). Both delays stay under the 9 ns design target at every corner and in every sample, and the highest V_mtj over the samples at ff_hot misses the 120 mV target by 0.48 mV. A second draw of samples outside CI (``signoff sim signoff/r2v.toml read --corner tt,ss_hot,ff_hot --samples 20 --seed 1000 -j 8`` on the extracted r2v of the same build, 63 runs) gave at most 8.77 ns (R_mtj rise to MCLK fall, ss_hot), 8.57 ns (R_mtj fall to MCLK rise, ff_hot) and 121.34 mV (ff_hot), with every edge present. The power rises by about 0.1 mW, mostly by the limiters' current, and stays 0.5 mW under the 2.5 mW limit.
+
+At ff_hot without mismatch the highest V_mtj of the 500 ohm windows lies 16.64 mV over their lowest (118.54 and 101.90 mV), which stands in for the steady value, against 16.52 mV by the follower calculation of the clamp study for M3 and M6 twice as wide (Clamp at the hot corners, above). The faster N1 edge follows from the shorter swing. In the edge study's calculation for g2 at ff_hot the falling N1 moves 0.79 V from 50 mV off its rest to the threshold, where it moved 1.34 V as drawn before (N1 edge at the hot corners, above).
 
 Wire of the comparator and buffer
 ---------------------------------
 
-The delay rows of the hot samples depend on the wire of N1 to N4, which the built floorplan carries over its budget (Layout, above). ``python3 study/wire_scaling.py --runs DIR --decks DECK ... --variant NAME NET=FF ...`` scales every capacitor of the extracted r2v between a chosen net and another net so that the net's wire comes to a target, leaves resistors and devices alone, and runs signoff's read decks with the scaled netlist. It was run on the 40 decks of ss_hot and ff_hot samples of the CI run of 23 December 2026 (commit 715b90f), 80 runs. Times are in ns, V_mtj in mV.
+Before the margins change, the delay rows of the hot samples depended on the wire of N1 to N4, which the built floorplan carries over its budget (Layout, above). ``python3 study/wire_scaling.py --runs DIR --decks DECK ... --variant NAME NET=FF ...`` scales every capacitor of the extracted r2v between a chosen net and another net so that the net's wire comes to a target, leaves resistors and devices alone, and runs signoff's read decks with the scaled netlist. It was run on the 40 decks of ss_hot and ff_hot samples of the CI run of 23 December 2026 (commit 715b90f), 80 runs. Times are in ns, V_mtj in mV.
 
 .. list-table::
    :header-rows: 1
@@ -1105,7 +1175,7 @@ The delay rows of the hot samples depend on the wire of N1 to N4, which the buil
      - Slowest R_mtj rise to MCLK fall (sample)
      - Samples above 10 ns, of 40
      - Highest V_mtj, 500 ohm
-   * - as built (N1 32.65 fF, N2 to N4 28.86 to 36.81 fF)
+   * - as built before the margins change (N1 32.65 fF, N2 to N4 28.86 to 36.81 fF)
      - 11.40 (ff_hot 14)
      - 15
      - 127.06
@@ -1150,7 +1220,7 @@ With 0.2 ns steps and the default tolerances, the MCLK edges of the first extrac
 Extracted read figures
 ----------------------
 
-The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v in ``make``, with the built floorplan and M30 (Layout, above), beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
+The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2v in ``make`` on commit d58bf6d, with the margins change (Margins as built, above), beside ``signoff sim signoff/r2v.toml read --schematic`` on the netlisted schematic of the same commit, which has no wire and no junction areas. Times are in ns, V_mtj in mV and power in mW. Every run gave six MCLK edges for six toggles (read_edge_misses 0 at every corner and in every sample).
 
 .. list-table:: Extracted r2v at every corner, schematic in parentheses
    :header-rows: 1
@@ -1164,61 +1234,61 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - MCLK fall
      - Power
    * - tt
-     - 100.90 to 118.52 (101.57 to 117.97)
-     - 90.75 to 101.17 (91.09 to 101.50)
-     - 8.38 (4.49)
-     - 6.19 (3.89)
-     - 0.537 (0.382)
-     - 0.420 (0.287)
-     - 1.672 (1.653)
+     - 100.63 to 115.27 (101.19 to 115.22)
+     - 92.54 to 100.92 (92.52 to 101.21)
+     - 7.15 (3.64)
+     - 6.03 (3.74)
+     - 0.554 (0.382)
+     - 0.436 (0.287)
+     - 1.768 (1.744)
    * - ss_cold
-     - 100.06 to 115.55 (100.74 to 114.76)
-     - 91.12 to 100.51 (91.67 to 100.87)
-     - 7.83 (4.03)
-     - 5.83 (3.57)
-     - 0.551 (0.393)
-     - 0.406 (0.276)
-     - 1.486 (1.472)
+     - 99.98 to 112.87 (100.55 to 112.51)
+     - 92.78 to 100.36 (92.99 to 100.68)
+     - 7.36 (3.55)
+     - 5.23 (3.13)
+     - 0.569 (0.391)
+     - 0.430 (0.275)
+     - 1.565 (1.548)
    * - ss_hot
-     - 101.00 to 121.37 (101.70 to 121.45)
-     - 89.74 to 101.27 (89.78 to 101.68)
-     - 9.35 (5.17)
-     - 7.52 (4.68)
-     - 0.719 (0.533)
-     - 0.561 (0.404)
-     - 1.494 (1.480)
+     - 100.72 to 117.35 (101.32 to 118.01)
+     - 91.93 to 101.00 (91.60 to 101.36)
+     - 7.91 (4.12)
+     - 7.48 (4.66)
+     - 0.731 (0.534)
+     - 0.581 (0.405)
+     - 1.565 (1.548)
    * - ff_cold
-     - 100.98 to 116.05 (101.61 to 115.08)
-     - 91.88 to 101.17 (92.51 to 101.48)
-     - 7.92 (4.13)
-     - 5.41 (3.43)
-     - 0.431 (0.285)
-     - 0.342 (0.226)
-     - 1.872 (1.845)
+     - 100.67 to 113.37 (101.21 to 112.82)
+     - 93.31 to 100.92 (93.59 to 101.19)
+     - 6.79 (3.36)
+     - 5.29 (3.27)
+     - 0.445 (0.285)
+     - 0.357 (0.226)
+     - 1.999 (1.969)
    * - ff_hot
-     - 102.51 to 122.76 (103.17 to 122.63)
-     - 90.81 to 103.19 (90.92 to 102.73)
-     - 9.90 (5.59)
-     - 7.01 (4.47)
-     - 0.558 (0.397)
-     - 0.463 (0.325)
-     - 1.886 (1.856)
+     - 101.90 to 118.54 (102.45 to 118.97)
+     - 92.79 to 101.96 (92.54 to 102.27)
+     - 7.67 (4.10)
+     - 7.39 (4.66)
+     - 0.583 (0.401)
+     - 0.482 (0.324)
+     - 1.998 (1.962)
    * - sf_cold
-     - 100.09 to 115.33 (100.77 to 114.48)
-     - 91.10 to 100.44 (91.73 to 100.78)
-     - 7.80 (4.04)
-     - 5.42 (3.36)
-     - 0.547 (0.391)
-     - 0.378 (0.252)
-     - 1.492 (1.476)
+     - 100.02 to 112.84 (100.59 to 112.37)
+     - 92.69 to 100.34 (92.99 to 100.64)
+     - 7.49 (3.62)
+     - 4.57 (2.73)
+     - 0.561 (0.392)
+     - 0.401 (0.253)
+     - 1.592 (1.574)
    * - fs_cold
-     - 100.37 to 115.81 (101.02 to 114.94)
-     - 91.49 to 100.86 (91.99 to 101.16)
-     - 7.50 (3.92)
-     - 5.63 (3.50)
-     - 0.490 (0.344)
-     - 0.405 (0.275)
-     - 1.497 (1.484)
+     - 100.20 to 113.02 (100.74 to 112.64)
+     - 93.07 to 100.62 (93.23 to 100.91)
+     - 6.59 (3.26)
+     - 5.20 (3.18)
+     - 0.511 (0.344)
+     - 0.423 (0.275)
+     - 1.576 (1.559)
    * - limit
      - 75 to 125
      - 75 to 125
@@ -1235,39 +1305,39 @@ The figures below come from ``signoff run signoff/r2v.toml`` on the extracted r2
      - Least
      - Greatest
    * - V_mtj 500 ohm, lowest and highest
-     - 97.17 (98.48)
-     - 122.43 (124.49)
+     - 98.38 (98.53)
+     - 117.21 (119.65)
    * - V_mtj 1 kohm, lowest and highest
-     - 87.34 (88.25)
-     - 104.63 (107.48)
+     - 90.34 (89.90)
+     - 102.68 (105.63)
    * - R_mtj rise to MCLK fall
-     - 6.86 (4.13)
-     - 9.79 (5.52)
+     - 6.04 (3.25)
+     - 7.98 (4.28)
    * - R_mtj fall to MCLK rise
-     - 5.53 (3.32)
-     - 7.29 (4.28)
+     - 5.50 (3.17)
+     - 7.05 (4.28)
    * - MCLK rise
-     - 0.536 (0.380)
-     - 0.542 (0.383)
+     - 0.552 (0.381)
+     - 0.558 (0.384)
    * - MCLK fall
-     - 0.418 (0.286)
-     - 0.422 (0.288)
+     - 0.435 (0.286)
+     - 0.439 (0.288)
    * - power
-     - 1.611 (1.591)
-     - 1.730 (1.768)
+     - 1.708 (1.687)
+     - 1.804 (1.839)
 
-Every read row of the specification passes at tt, at every corner and over the samples at tt. The narrowest are the slowest delay without mismatch, 9.90 ns against 10 ns (R_mtj rise to MCLK fall, ff_hot), and over the samples 9.79 ns (tt sample 12). The own rows of mismatch at ss_hot and ff_hot fail (Mismatch at the other corners, above).
+Every read row of the specification passes at every corner and over the samples at tt, and so do the own rows of mismatch at ss_hot, ff_hot and ff_cold (Margins as built, above). The narrowest are the slowest delay without mismatch, 7.91 ns against 10 ns (R_mtj rise to MCLK fall, ss_hot), and the highest V_mtj, 118.54 mV without mismatch (ff_hot) and 117.21 mV over the samples at tt, against 125 mV.
 
-The lowest V_mtj in the 1 kohm state is 89.74 mV (ss_hot) without mismatch and 87.34 mV over the samples at tt. When N1 falls, the drain of M8 pulls PCASC, and with it the conveyor cascodes, which took V_mtj down to 74.46 mV at the start of the 1 kohm window on the first layout (tt sample 7, Design review, T4). N1 and the buffer nets no longer run under the whole block, and PCASC is held by M30 (PCASC capacitor, above).
+The lowest V_mtj in the 1 kohm state is 91.93 mV (ss_hot) without mismatch and 90.34 mV over the samples at tt. When N1 falls, the drain of M8 pulls PCASC, and with it the conveyor cascodes, which took V_mtj down to 74.46 mV at the start of the 1 kohm window on the first layout (tt sample 7, Design review, T4). PCASC is held by M30 (PCASC capacitor, above).
 
-The R_mtj rise to MCLK fall is 3.6 to 4.3 ns longer than on the schematic at every corner, and the R_mtj fall to MCLK rise 2.0 to 2.8 ns longer. The schematic study's figures with its 10 fF N1 allowance (Results, above) lie between the two. The extracted wire on N1 (32.7 fF) and on N2 to N4 (28.9 to 36.8 fF) takes the rest (Layout, above). The MCLK edges and the power hold with margin, the power at 1.886 mW at ff_hot against 2.5 mW.
+The R_mtj rise to MCLK fall is 3.3 to 3.9 ns longer than on the schematic at every corner, and the R_mtj fall to MCLK rise 1.8 to 2.8 ns longer. The extracted wire on N1 (42.6 fF) and on N2 to N4 (32.0 to 39.7 fF) takes most of it (Layout, above). The MCLK edges and the power hold with margin, the power at 1.999 mW at ff_cold against 2.5 mW.
 
 Undersized M3 fault
 -------------------
 
-tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (50 um in 8 fingers) and leaves M6 at 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so M3 is drawn as two strips of 4 fingers against two of 8 for M6.
+tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (both instances at 50 um in 8 fingers, 100 um in all) and leaves M6 at 2 x 100 um. It is planted by signoff's faults check in two entries, undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``. The sizing check of ``make build`` would refuse the patched schematic, and it is not part of that build, so the layout is drawn from the patched schematic and LVS still passes. The common-centroid pair takes a finger count for each device, so each instance of M3 is drawn as two strips of 4 fingers against two of 8 for each instance of M6.
 
-The square-law calculation in the header of the patch gives 44.6 mV (500 ohm) and 56.1 mV (1 kohm). The conveyor bench on the patched schematic at tt gave 55.7 to 68.4 mV and 55.8 to 64.1 mV, and tb_read on the same schematic 55.6 to 68.5 mV and 55.8 to 64.1 mV with MCLK stopped (six misses, every delay 350 ns). In the faults check of ``make`` on the built floorplan, the patched extracted r2v gave 51.73 to 56.69 mV for the lowest V_mtj in the 500 ohm state and 52.26 to 57.24 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught.
+The square-law calculation in the header of the patch gives 56.1 mV (500 ohm) and 66.3 mV (1 kohm). The conveyor bench on the patched schematic at tt (``signoff sim signoff/r2v.toml conveyor read --schematic --corner tt --samples 0`` on a patched copy of commit d58bf6d) gave 62.87 to 75.07 mV and 61.34 to 69.00 mV, and tb_read on the same schematic 62.87 to 75.13 mV and 61.31 to 69.00 mV with MCLK stopped (every delay 350 ns). In the faults check of ``make`` on commit d58bf6d, the patched extracted r2v gave 59.86 to 64.19 mV for the lowest V_mtj in the 500 ohm state and 58.75 to 63.15 mV in the 1 kohm state over the 20 samples at tt, with every clamp figure printed, and both undersized_m3_500 and undersized_m3_1k are caught.
 
 Supply step
 -----------
@@ -1355,7 +1425,7 @@ The 3.0 V corners were also read with the supply stepped down to 2.9 V at 40 ns,
 Long 1 kohm hold
 ----------------
 
-The read bench starts from the operating point in the 500 ohm state, so no toggle of it follows the 1 kohm state held for long, and a bias node that settles slowly could make the first R_mtj fall after such a hold slower than the periodic ones (Design review, U2). ``python3 study/long_hold.py --runs DIR --corners ...`` takes signoff's read decks on the extracted r2v, turns the R_mtj pattern over (STATE becomes 1 - STATE, so the operating point is in the 1 kohm state and toggles 1, 3 and 5 are R_mtj falls), and takes the time of each MCLK crossing of VDD/2 with ngspice's own meas. It was run on the decks of the CI run of 23 December 2026 (commit 715b90f), at the three corners of the slowest delays and on the slowest mismatch sample at each. Delays are in ns, for toggles 1, 3 and 5 and for toggles 2, 4 and 6.
+The read bench starts from the operating point in the 500 ohm state, so no toggle of it follows the 1 kohm state held for long, and a bias node that settles slowly could make the first R_mtj fall after such a hold slower than the periodic ones (Design review, U2). ``python3 study/long_hold.py --runs DIR --corners ...`` takes signoff's read decks on the extracted r2v, turns the R_mtj pattern over (STATE becomes 1 - STATE, so the operating point is in the 1 kohm state and toggles 1, 3 and 5 are R_mtj falls), and takes the time of each MCLK crossing of VDD/2 with ngspice's own meas. It was run on the decks of the signoff run in ``make`` on commit d58bf6d, at the three corners of the slowest delays and on the slowest mismatch sample at each, 6 runs. Delays are in ns, for toggles 1, 3 and 5 and for toggles 2, 4 and 6.
 
 .. list-table::
    :header-rows: 1
@@ -1364,25 +1434,25 @@ The read bench starts from the operating point in the 500 ohm state, so no toggl
      - R_mtj fall to MCLK rise (first after the hold, then two later)
      - R_mtj rise to MCLK fall
    * - tt
-     - 6.192, 6.192, 6.192
-     - 8.377, 8.377, 8.377
+     - 6.025, 6.025, 6.025
+     - 7.147, 7.147, 7.147
    * - ss_hot
-     - 7.516, 7.520, 7.520
-     - 9.349, 9.349, 9.349
+     - 7.475, 7.476, 7.475
+     - 7.911, 7.911, 7.911
    * - ff_hot
-     - 7.002, 7.005, 7.005
-     - 9.899, 9.899, 9.899
-   * - tt sample 12
-     - 5.819, 5.819, 5.819
-     - 9.790, 9.790, 9.790
-   * - ss_hot sample 14
-     - 6.818, 6.821, 6.821
-     - 10.598, 10.598, 10.598
-   * - ff_hot sample 14
-     - 6.274, 6.276, 6.276
-     - 11.399, 11.400, 11.399
+     - 7.392, 7.395, 7.395
+     - 7.670, 7.670, 7.670
+   * - tt sample 20
+     - 5.503, 5.503, 5.503
+     - 7.975, 7.975, 7.975
+   * - ss_hot sample 20
+     - 6.883, 6.885, 6.885
+     - 8.608, 8.608, 8.608
+   * - ff_hot sample 12
+     - 8.621, 8.624, 8.624
+     - 6.770, 6.770, 6.770
 
-The first delay after the hold is within 5 ps of the later ones, and 3 to 5 ps shorter, so the periodic bench does not under-report the worst case here. The R_mtj rise to MCLK fall of the same runs agrees within 6 ps with the bench's own figures of the CI run (8.38 ns at tt, 10.60 ns at ss_hot sample 14, 11.40 ns at ff_hot sample 14), which take their crossings by their own interpolation. The measurement is tested in tests/test_study.py: MCLK crossings known by construction, a crossing just outside its period on either side, a missing crossing, both orders of the later delays, and a garbled R_mtj pattern or a deck without a control block, which must fail.
+The first delay after the hold is within 3 ps of the later ones, and never longer, so the periodic bench does not under-report the worst case here. The delays of the same runs agree within 1 ps with the bench's own figures of that signoff run (7.15 ns at tt, 8.61 ns at ss_hot sample 20, 8.62 ns at ff_hot sample 12), which take their crossings by their own interpolation. The measurement is tested in tests/test_study.py: MCLK crossings known by construction, a crossing just outside its period on either side, a missing crossing, both orders of the later delays, and a garbled R_mtj pattern or a deck without a control block, which must fail.
 
 Sign-off time
 -------------
