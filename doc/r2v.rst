@@ -47,7 +47,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um. The sizes are those of the schematics xschem/r2v_comparator.sch and xschem/r2v_buffer.sch, which the schematic study reads from their netlists. M14 is 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. At 20 um in 4 fingers the kit's combined models refuse it at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters. The study's runs have that check turned off, and so do signoff's own runs: the .spiceinit that ``signoff run`` and ``signoff sim`` write (build/signoff/r2v/spice/.spiceinit in the CI run of this page, and the same under ``--schematic``) sets ng_nomodcheck, and with that setting an operating point of the buffer with M14 at 20 um in 4 fingers runs without a message at tt. The model check is therefore the project's own: tests/test_models.py runs every netlisted schematic with it on. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7 and M8 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 2.5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um, except the I_th sink M9, M10, M15 and M16 at L = 1 um. The sizes are those of the schematics xschem/r2v_comparator.sch and xschem/r2v_buffer.sch, which the schematic study reads from their netlists. M14 is 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. At 20 um in 4 fingers the kit's combined models refuse it at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters. The study's runs have that check turned off, and so do signoff's own runs: the .spiceinit that ``signoff run`` and ``signoff sim`` write (build/signoff/r2v/spice/.spiceinit in the CI run of this page, and the same under ``--schematic``) sets ng_nomodcheck, and with that setting an operating point of the buffer with M14 at 20 um in 4 fingers runs without a message at tt. The model check is therefore the project's own: tests/test_models.py runs every netlisted schematic with it on. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7, M8 and M31 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor. The swing limiters M31 and M32 are not in the paper's comparator.
 
 .. list-table::
    :header-rows: 1
@@ -64,23 +64,33 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L
      - copy of I_mtj, gate PGATE, source and body VDD
    * - M8
      - p
-     - 57 / 0.5
-     - 8
+     - 42.75 / 0.5
+     - 6
      - cascode, gate PCASC, in a well on its own source (P7)
    * - M15, M16
      - n
-     - 5 / 0.5
+     - 10 / 1
      - 2, 2
      - diode stack that takes I_th at ITH
    * - M9, M10
      - n
-     - 5 / 0.5
+     - 10 / 1
      - 2, 2
      - cascode and mirror that sink the copy of I_th from N1
+   * - M31
+     - p
+     - 7.125 / 0.5
+     - 1
+     - swing limiter of N1, gate PCASC, source N1, drain VSS, body VDD, holds N1 under PCASC + V_TP
+   * - M32
+     - n
+     - 1 / 0.5
+     - 1
+     - swing limiter of N1, gate ITH, source N1, drain VDD, body VSS, holds N1 over V(ITH) - V_TN
    * - M11, M12
      - p, n
-     - 2.5 / 0.5, 0.5 / 0.5
-     - 1, 1
+     - 5 / 0.5, 0.5 / 0.5
+     - 2, 1
      - first stage, N1 to N2
    * - M26, M27
      - p, n
@@ -101,7 +111,7 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L
 Schematic study
 ---------------
 
-``python3 study/r2v_read.py`` reads the conveyor, the comparator and the buffer as ``make netlists`` writes them to build/netlist/, joins them and runs every figure below. It stops and asks for ``make netlists`` where a netlist is missing. The figures come from ``python3 study/r2v_read.py --jobs 2``, which made 153 ngspice runs in 599 s, at most two at once, and wrote its report to build/study/r2v/report.txt.
+``python3 study/r2v_read.py`` reads the conveyor, the comparator and the buffer as ``make netlists`` writes them to build/netlist/, joins them and runs every figure below. It stops and asks for ``make netlists`` where a netlist is missing. The figures come from ``python3 study/r2v_read.py --jobs 2`` on commit d58bf6d, which made 153 ngspice runs in 638 s, at most two at once, and wrote its report to build/study/r2v/report.txt.
 
 The read transient toggles R_mtj between 500 ohm and 1 kohm at 10 MHz with 1 ns linear edges (a B source driven by a PULSE), with V_bias at 0.1 V, I_th from an ideal source on VDD and 600 fF on MCLK. It starts from the operating point in the 500 ohm state and runs 290 ns, which holds five toggles. A toggle is the midpoint of the R_mtj edge.
 
@@ -125,7 +135,7 @@ Two additions make the schematic closer to the layout. The kit's device subcircu
    * - N1 slew current
      - current into N1 in the operating point with N1 held at the first-stage threshold, in each state
    * - N1 capacitance
-     - sum of the self-capacitances of the own device terminals on N1 in that operating point, which are cdd, cgdo and capbd for a drain and cgg, cgso, cgdo and cgbo for a gate
+     - sum of the self-capacitances of the own device terminals on N1 in that operating point, which are cdd, cgdo and capbd for a drain, css, cgso and capbs for a source, and cgg, cgso, cgdo and cgbo for a gate
    * - power
      - mean of VDD times its current over two whole periods from the first toggle, I_th source included
 
@@ -146,53 +156,53 @@ The comparator and buffer meet the edge, delay and power limits at every corner 
      - Power
    * - tt
      - 5 / 5
-     - 5.19
-     - 4.41
+     - 4.01
+     - 3.99
      - 0.39
      - 0.29
-     - 1.655
+     - 1.746
    * - ss_cold
      - 5 / 5
-     - 4.69
-     - 4.02
+     - 3.93
+     - 3.30
      - 0.39
      - 0.28
-     - 1.473
+     - 1.548
    * - ss_hot
      - 5 / 5
-     - 5.85
-     - 5.23
+     - 4.50
+     - 4.94
      - 0.54
      - 0.41
-     - 1.481
+     - 1.549
    * - ff_cold
      - 5 / 5
-     - 4.83
-     - 3.96
+     - 3.72
+     - 3.51
      - 0.29
      - 0.23
-     - 1.849
+     - 1.970
    * - ff_hot
      - 5 / 5
-     - 6.32
-     - 5.07
+     - 4.45
+     - 4.99
      - 0.40
      - 0.33
-     - 1.859
+     - 1.964
    * - sf_cold
      - 5 / 5
-     - 4.73
-     - 3.78
+     - 4.00
+     - 2.86
      - 0.39
      - 0.25
-     - 1.477
+     - 1.575
    * - fs_cold
      - 5 / 5
-     - 4.51
-     - 3.96
+     - 3.59
+     - 3.36
      - 0.34
      - 0.28
-     - 1.486
+     - 1.559
    * - limit
      - 5 / 5
      - 10
@@ -213,72 +223,72 @@ The comparator and buffer meet the edge, delay and power limits at every corner 
      - Slew current, rising
      - Slew current, falling
    * - tt
-     - 3.122
-     - 0.304
-     - 2.82
-     - 1.729
-     - 0.6
-     - 27.8
-     - 23.3
+     - 2.878
+     - 1.260
+     - 1.62
+     - 1.896
+     - -10.7
+     - 25.3
+     - 24.7
    * - ss_cold
-     - 2.843
-     - 0.285
-     - 2.56
-     - 1.488
-     - -3.0
-     - 26.9
-     - 23.5
+     - 2.649
+     - 1.265
+     - 1.38
+     - 1.592
+     - -26.4
+     - 24.5
+     - 25.0
    * - ss_hot
-     - 2.801
-     - 0.330
-     - 2.47
-     - 1.631
-     - 2.6
-     - 28.0
-     - 23.1
+     - 2.566
+     - 1.206
+     - 1.36
+     - 1.777
+     - -8.1
+     - 25.3
+     - 24.7
    * - ff_cold
-     - 3.428
-     - 0.302
-     - 3.13
-     - 1.876
-     - 0.4
-     - 27.9
-     - 23.4
+     - 3.177
+     - 1.297
+     - 1.88
+     - 2.070
+     - -8.9
+     - 25.5
+     - 24.6
    * - ff_hot
-     - 3.398
-     - 0.338
-     - 3.06
-     - 2.009
-     - 4.6
-     - 29.7
-     - 22.8
-   * - sf_cold
-     - 2.840
-     - 0.264
-     - 2.58
-     - 1.362
-     - -7.4
+     - 3.092
+     - 1.247
+     - 1.84
+     - 2.246
+     - 4.2
      - 27.0
-     - 23.5
+     - 24.0
+   * - sf_cold
+     - 2.644
+     - 1.239
+     - 1.41
+     - 1.487
+     - -32.3
+     - 25.5
+     - 24.1
    * - fs_cold
-     - 2.842
-     - 0.317
-     - 2.53
-     - 1.618
-     - 1.5
-     - 27.3
-     - 23.4
+     - 2.627
+     - 1.300
+     - 1.33
+     - 1.725
+     - -18.0
+     - 24.7
+     - 25.0
 
-The slowest delay is R_mtj rise to MCLK fall at ff_hot, where N1 leaves its high rest. There M7 and M8 are in triode and N1 carries 67.3 fF of device capacitance, against 29.5 fF at the threshold. At the threshold the drain of M8 holds 22.4 to 24.4 fF of it, M9 2.1 to 3.0 fF and the first stage about 4 fF. The rising slew current is the larger, partly because V_mtj sits 1 to 3 mV above V_bias (Current conveyor, Chosen topology).
+The slowest delay is R_mtj fall to MCLK rise at ff_hot (4.99 ns), in which N1 rises from its low rest to a first-stage threshold 4.2 % of the swing above the middle. M31 and M32 hold the N1 swing to 1.33 to 1.88 V, with the low rest at 1.21 to 1.30 V and the high rest 0.35 to 0.51 V under VDD. The first-stage threshold lies below the middle of that swing at every corner but ff_hot, lowest at sf_cold, where it is 32.3 % of the swing under the middle and 0.25 V above the low rest. At the high rest N1 carries 53.5 to 58.7 fF of device capacitance, against 33.1 to 38.4 fF at the threshold. At the threshold in the 500 ohm state the drain of M8 holds 16.9 to 18.5 fF of it, M9 4.2 to 8.6 fF, M31 and M32 together 4.4 to 5.3 fF and the first stage about 7 fF. The two slew currents lie within 3.0 uA of each other at every corner.
 
-With 20 mismatch samples at tt (tt_mm, seeds 1 to 20), every sample gave 5 edges for 5 toggles, and the delays were 4.77 to 6.41 ns (R_mtj rise to MCLK fall) and 3.77 to 4.87 ns (R_mtj fall to MCLK rise). The same 20 seeds at ff_hot (ff_mm) gave 5.84 to 7.58 ns and 4.34 to 5.62 ns, with every edge present. At half scale each millivolt of V_mtj in the 500 ohm state moves the copy of I_mtj by 1 uA, and the conveyor's clamp moves by up to about 8 mV over mismatch (Current conveyor, Chosen topology).
+With 20 mismatch samples at tt (tt_mm, seeds 1 to 20), every sample gave 5 edges for 5 toggles, and the delays were 3.65 to 4.71 ns (R_mtj rise to MCLK fall) and 3.34 to 4.52 ns (R_mtj fall to MCLK rise). The same 20 seeds at ff_hot (ff_mm) gave 4.07 to 5.22 ns and 4.16 to 5.61 ns, with every edge present. At half scale each millivolt of V_mtj in the 500 ohm state moves the copy of I_mtj by 1 uA, and the conveyor's clamp moves by up to about 8 mV over mismatch (Current conveyor, Chosen topology).
 
-The supply bench steps the supply of one copy of the whole circuit by 100 mV down or up in 0.5 ns at ss_cold, at the R_mtj toggle and 2 and 5 ns after it, for a rising and a falling toggle, and compares each MCLK edge through half its own supply with the same edge of an unstepped copy in the same deck. The largest shift of the 12 cases was 0.171 ns (step down, 2 ns after an R_mtj fall), against 1 ns, and both copies gave 5 edges for 5 toggles in every case.
+The supply bench steps the supply of one copy of the whole circuit by 100 mV down or up in 0.5 ns at ss_cold, at the R_mtj toggle and 2 and 5 ns after it, for a rising and a falling toggle, and compares each MCLK edge through half its own supply with the same edge of an unstepped copy in the same deck. The largest shift of the 12 cases was 0.110 ns, in each of the six steps down, against 1 ns, and both copies gave 5 edges for 5 toggles in every case.
 
 Scale
 -----
 
-The comparator runs at half scale. Doubling M7 and M8 doubles the slew current, but it also doubles the drain of M8, which holds most of the N1 capacitance, so N1 slews no faster. The full-scale comparator was run with the same buffer, its NMOS devices doubled to 4 fingers and I_th at 150 uA. Its N1 part of the delay grew (4.91 against 4.54 ns at ff_hot), because the capacitance at the high rest doubled (130.1 against 66.5 fF at tt), and its conveyor part grew (0.94 against 0.69 ns) with a second M7 instance on PGATE.
+The comparator runs at half scale. The full-scale comparator was run with the same buffer, every comparator device in twice its fingers and I_th at 150 uA. M7 is then two instances of 57 um, M8 is 85.5 um in 12 fingers, M9, M10, M15 and M16 have 4 fingers and M31 and M32 have 2. Doubling the comparator doubles the slew current and its own capacitance on N1, while the first stage and the wire allowance stay as they are, so N1 slews a little faster. At ff_hot the N1 part of the delay fell (2.54 against 2.68 ns after an R_mtj rise, 2.32 against 2.52 ns after a fall), and the conveyor part grew by about as much (0.92 against 0.74 ns and 1.65 against 1.46 ns) with a second M7 instance on PGATE.
 
 .. list-table:: Half and full scale (``python3 study/r2v_read.py --jobs 2``)
    :header-rows: 1
@@ -287,53 +297,53 @@ The comparator runs at half scale. Doubling M7 and M8 doubles the slew current, 
      - Half scale
      - Full scale
    * - slowest delay, tt, ss_cold, sf_cold and ff_hot (ns)
-     - 6.32 (ff_hot)
-     - 6.94 (ff_hot)
+     - 4.99 (ff_hot)
+     - 4.97 (ff_hot)
    * - N1 capacitance at the threshold, tt, with the wire allowance (fF)
-     - 39.6
-     - 65.1
+     - 44.2
+     - 71.2
    * - slew current, tt, rising and falling (uA)
-     - 27.8, 23.3
-     - 55.6, 46.7
+     - 25.3, 24.7
+     - 50.6, 49.5
    * - power, ff_hot (mW)
-     - 1.859
-     - 2.387
+     - 1.964
+     - 2.535
    * - 3 dB frequency, tt (MHz)
-     - 106.2
-     - 106.8
+     - 117.6
+     - 121.5
 
-Half scale is faster, uses 22 % less power at ff_hot and needs one PMOS instance less for each of M7 and M8. The two scales reach 3 dB frequencies within 0.6 MHz of each other. Full scale would leave 0.1 mW of margin on the power limit.
+The two scales give the same slowest delay within 0.02 ns. Half scale uses 23 % less power at ff_hot and needs one PMOS instance less for M7. Full scale reaches a 3 dB frequency 3.9 MHz higher, but at 2.535 mW it exceeds the 2.5 mW power limit at ff_hot.
 
 3 dB frequency
 --------------
 
-The frequency bench sweeps the R_mtj toggle frequency at tt, keeping the 1 ns edges, and takes the N1 swing as the peak-to-peak value over the last three periods after at least 100 ns. The 3 dB frequency is where the swing first falls below its 10 MHz value divided by the square root of 2, interpolated on a log frequency scale between sweep points. The sweep runs from 10 to 200 MHz and is refined twice around the crossing. With the wire allowance the chosen circuit reaches 106.2 MHz, above the stretch goal of 105 MHz (``python3 study/r2v_read.py --jobs 2``).
+The frequency bench sweeps the R_mtj toggle frequency at tt, keeping the 1 ns edges, and takes the N1 swing as the peak-to-peak value over the last three periods after at least 100 ns. The 3 dB frequency is where the swing first falls below its 10 MHz value divided by the square root of 2, interpolated on a log frequency scale between sweep points. The sweep runs from 10 to 200 MHz and is refined twice around the crossing. With the wire allowance the chosen circuit reaches 117.6 MHz, above the stretch goal of 105 MHz (``python3 study/r2v_read.py --jobs 2``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
+   * - Circuit
      - Wire on N1 (fF)
      - 10 MHz swing (V)
      - 3 dB frequency (MHz)
    * - full scale
      - 10
-     - 2.915
-     - 106.8
+     - 1.834
+     - 121.5
    * - half scale, first two stages at M11 5 um / 2, M12 1 um / 2, M26 8 um / 2, M27 3 um / 2
      - 10
-     - 2.865
-     - 97.8
+     - 1.808
+     - 116.3
    * - half scale, as chosen
      - 10
-     - 2.869
-     - 106.2
+     - 1.809
+     - 117.6
    * - half scale, as chosen
      - 0
-     - 2.878
-     - 127.2
+     - 1.816
+     - 131.9
 
-The smaller first two stages of the chosen buffer gave 8.4 MHz more than the second attempt. Without the allowance the chosen circuit reaches 127.2 MHz, so the goal depends on the N1 wire of the layout. By linear interpolation between the last two rows, it is met with up to about 10.6 fF of wire.
+The chosen buffer has the M11 of the second row and a smaller M12, M26 and M27, and it reaches 1.3 MHz more. Without the allowance the chosen circuit reaches 131.9 MHz, so the goal depends on the N1 wire of the layout. Extrapolated linearly from the last two rows, it is met with up to about 18.8 fF of wire.
 
 Budgets
 -------
@@ -348,57 +358,57 @@ The table gives the project's budgets for the half-scale comparator, which are i
      - Simulated
    * - N1 capacitance at the first-stage threshold
      - about 60 fF of drain, gate and wire
-     - 28.6 to 30.6 fF of devices, and the 10 fF wire allowance
+     - 33.1 to 38.4 fF of devices, and the 10 fF wire allowance
    * - N1 capacitance at the high rest
      - not budgeted
-     - 64.4 to 67.6 fF of devices
+     - 53.5 to 58.7 fF of devices
    * - N1 capacitance at the low rest
      - not budgeted
-     - 30.0 to 31.3 fF of devices
+     - 43.4 to 45.9 fF of devices
    * - N1 rest levels, tt
      - not budgeted, estimated at 0.33 and 3.0 V before design
-     - 0.304 and 3.122 V
+     - 1.260 and 2.878 V
    * - first-stage threshold
      - middle of the N1 swing
-     - -7.4 to 4.6 % of the swing from the middle (sf_cold, ff_hot)
+     - -32.3 to 4.2 % of the swing from the middle (sf_cold, ff_hot)
    * - N1 slew current
      - 25 uA with a perfect clamp, 15 uA with 10 mV of clamp error
-     - 26.9 to 29.7 uA rising, 22.8 to 23.5 uA falling
+     - 24.5 to 27.0 uA rising, 24.0 to 25.0 uA falling
    * - delay, conveyor current settles
      - 1.5 ns
-     - 0.43 to 0.70 ns for an R_mtj rise, 0.83 to 1.52 ns for a fall
+     - 0.45 to 0.75 ns for an R_mtj rise, 0.85 to 1.55 ns for a fall
    * - delay, N1 to the first-stage threshold
      - 5.2 ns
-     - 3.06 to 4.54 ns for an R_mtj rise, 1.88 to 2.66 ns for a fall
+     - 2.12 to 2.68 ns for an R_mtj rise, 0.81 to 2.52 ns for a fall
    * - delay, buffer stages
      - 2 ns
-     - 0.81 to 1.34 ns
+     - 0.80 to 1.40 ns
    * - delay, total at the slow corners
      - 8.7 ns
-     - 6.32 ns at most, at ff_hot
+     - 4.99 ns at most, at ff_hot
    * - supply step, edge shift
      - about 0.13 ns per mV of clamp movement
-     - 0.171 ns at most
+     - 0.110 ns at most
    * - power of the conveyor sense branch, ff_hot
      - 150 uA, 0.54 mW
-     - 0.556 mW
+     - 0.553 mW
    * - power of the conveyor replica branch, ff_hot
      - 75 uA, 0.27 mW (half-scale replica)
-     - 0.571 mW (full replica), and 0.100 mW for the bias and start-up devices
+     - 0.568 mW (full replica), and 0.099 mW for the bias and start-up devices
    * - power of the comparator M7 to M10, ff_hot
      - 65 uA, 0.23 mW
-     - 0.236 mW
+     - 0.301 mW, with M31 and M32
    * - power of the I_th reference M15, M16, ff_hot
      - 75 uA, 0.27 mW
      - 0.270 mW
    * - power of the buffer, ff_hot
      - 10 uA static in the first stage and 0.08 mW for MCLK
-     - 0.125 mW in all, of which about 0.1 uW is static current of the first stage
+     - 0.176 mW in all, of which 49.6 uW (13.8 uA over both states) is static current of the first stage
    * - total power, ff_hot
      - 1.35 mW static and 0.08 mW switching
-     - 1.859 mW
+     - 1.964 mW
 
-The delay parts are measured on the slowest toggle of each direction at every corner. The conveyor part runs from the toggle until the conveyor's supply current crosses the middle of its two rest values, the N1 part from there until N1 crosses the first-stage threshold, and the buffer part from there until MCLK crosses VDD/2. N1 needs less time than the budget because its capacitance at the threshold is lower and the clamp error is about 1 to 3 mV, not 10 mV. The power exceeds the budget mainly by the conveyor's full replica branch (0.30 mW more) and its bias and start-up devices (0.10 mW), both choices of the conveyor (Current conveyor, Chosen topology), and still leaves 0.64 mW of margin at ff_hot.
+The delay parts are measured on the slowest toggle of each direction at every corner. The conveyor part runs from the toggle until the conveyor's supply current crosses the middle of its two rest values, the N1 part from there until N1 crosses the first-stage threshold, and the buffer part from there until MCLK crosses VDD/2. N1 needs less time than the budget because its capacitance at the threshold is lower and the clamp error is about 1 to 3 mV, not 10 mV. The conveyor part after an R_mtj fall exceeds its budget at ss_hot (1.55 ns), and the first stage draws more static current than budgeted, because M11 and M12 both conduct at the low rest of N1 (27.2 uA at ff_hot in the 1 kohm state, from the operating point of the study). The power exceeds the budget mainly by the conveyor's full replica branch (0.30 mW more) and its bias and start-up devices (0.10 mW), both choices of the conveyor (Current conveyor, Chosen topology), and by the comparator branch (0.07 mW), which also carries the current of M31 and M32. It still leaves 0.54 mW of margin at ff_hot and 0.53 mW at ff_cold, the corner of the highest power.
 
 Layout
 ------
