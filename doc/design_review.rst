@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X4 came from building that change, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X5 came from building that change and rerunning the read study on it, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - minor
      - Open, as the wire budget (the arete:parasitics rows of signoff/pending), for the dense floorplan.
      - python -m arete.parasitics in ``make``
+   * - X5
+     - With the low limiter the low rest of N1 lies at 1.21 to 1.30 V, above V_TN of the first stage's M12, so M11 and M12 both conduct there: 27.2 uA at ff_hot in the 1 kohm state (34.1 uA at ff_cold), against the 10 uA static budget of the first stage. The first-stage threshold lies 0.25 V over the low rest at sf_cold, 32.3 % of the swing under its middle.
+     - minor
+     - Open. The power row holds (1.999 mW at most on the extracted r2v against 2.5 mW), and both delays keep 1.2 ns to the 10 ns limit at every corner and in every sample. A first stage with a higher threshold, or a low limit further from V_TN, would cut the current and centre the threshold, and has not been tried.
+     - python3 study/r2v_read.py (Read circuit, Budgets); the power row and the delay rows in ``signoff run``

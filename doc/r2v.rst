@@ -1,7 +1,7 @@
 Read circuit: comparator and output buffer
 ==========================================
 
-The current comparator and the output buffer turn the conveyor's current into the logic signal MCLK, as in section II of "Performance of a Resistance-To-Voltage Read Circuit for Sensing Magnetic Tunnel Junctions". M7 and its cascode M8 copy I_mtj from the conveyor's PGATE and PCASC at half scale and source it into N1. M9 and M10 sink a copy of the threshold current I_th, which the diode stack M15, M16 takes at ITH. N1 rises while the copy of I_mtj is the larger (R_mtj of 500 ohm) and falls while the copy of I_th is the larger (1 kohm). Four inverters follow N1, so MCLK is high while R_mtj is 500 ohm. The first is small, so that N1 stays light, and its threshold lies in the middle of the N1 swing. The last drives the 600 fF load.
+The current comparator and the output buffer turn the conveyor's current into the logic signal MCLK, as in section II of "Performance of a Resistance-To-Voltage Read Circuit for Sensing Magnetic Tunnel Junctions". M7 and its cascode M8 copy I_mtj from the conveyor's PGATE and PCASC at half scale and source it into N1. M9 and M10 sink a copy of the threshold current I_th, which the diode stack M15, M16 takes at ITH. N1 rises while the copy of I_mtj is the larger (R_mtj of 500 ohm) and falls while the copy of I_th is the larger (1 kohm). The swing limiters M31 and M32 hold N1 between about V(ITH) - V_TN and PCASC + |V_TP|, so that each edge of N1 starts near the threshold of the first stage. Four inverters follow N1, so MCLK is high while R_mtj is 500 ohm. The first is small, so that N1 stays light, and its threshold lies inside the limited swing, nearest its middle at ff_hot. The last drives the 600 fF load.
 
 The nominal I_th is the conductance midpoint, V_bias (1/500 + 1/1000) / 2 = 150 uA, times the mirror ratio, which gives 75 uA at half scale. In the benches it comes from an ideal current source fed from VDD, so that its power is counted.
 
@@ -1101,7 +1101,7 @@ The schematic decks read 1.61 ns under the extracted r2v for the R_mtj rise to M
      - 6.93 / 6.77
      - 1.970
 
-The N1 part of the slow edge follows from the charge that it moves. From 50 mV off its high rest to the first-stage threshold, t = (C_N1 dV + C_P7 dV_P7 + C_N9 dV_N9) / I_slew, with the device capacitances of operating points with N1 held at six levels over that span, the 32.65 fF of wire on N1, the moves of P7 and N9 up to the crossing in the transient, and I_slew the copy of I_mtj in M7 less the copy of I_th in M9. As drawn at ff_hot, 72.0 fF over 1.340 V on N1 and 76.0 fF over 0.660 V on P7 at 25.22 uA give 5.83 ns against 5.71 ns in the transient. With g2 the high clamp holds N1 at 3.09 V and the wider M11 raises the threshold to 2.25 V, so 66.4 fF over 0.794 V and 65.0 fF over 0.339 V at 24.64 uA give 3.04 ns against 3.40 ns. At ss_hot the two agree within 10.4 %. For the rising N1 the calculation reads 16 to 28 % short, because after an R_mtj fall the copy of I_mtj in M7 needs 3.0 to 3.4 ns at the hot corners to go 90 % of the way to its highest value, while the operating points take the settled copy. The study recommends g2. Of the three candidates run on the extracted r2v it is the only one that holds both delays under 9 ns, with 1.08 ns to spare over the 40 hot samples, 7.17 ns at most over the samples at tt (9.79 ns as extracted) and 6.95 ns over those at ff_cold, at a cost of 0.08 mW and 13.5 um2 of device rows, and its clamps take their levels from PCASC and ITH, so no bias is added. The larger I_th mirror raises N15 (by 56 mV at ss_hot with b1), lowers the low rest of N1 (from 0.330 to 0.248 V) and slows the other edge, and it leaves the slowest ff_hot sample within 0.11 ns of the drawn one, so the mirror is not the main cause of the spread there. The larger scales cost 0.26 and 0.52 mW and take at most 0.56 ns off the slowest hot sample. On the extracted r2v the wider M11 alone leaves 3 of the 20 ff_hot samples above 10 ns, and the high clamp alone 2 above 9 ns. With g2 the low rest of N1 rises to 1.0 to 1.2 V, and the first-stage threshold lies 0.47 V above it at ss_cold, the narrowest corner. The supply bench, the long 1 kohm hold and the 3 dB frequency were not run with g2, and the clamps are not drawn. M10 and M16 at another length than M9 and M15 would need a stack of two lengths, which cascode_stack_part does not draw. The built circuit takes g2 with the whole sink at 10 / 1 um (Margins as built, below).
+The N1 part of the slow edge follows from the charge that it moves. From 50 mV off its high rest to the first-stage threshold, t = (C_N1 dV + C_P7 dV_P7 + C_N9 dV_N9) / I_slew, with the device capacitances of operating points with N1 held at six levels over that span, the 32.65 fF of wire on N1, the moves of P7 and N9 up to the crossing in the transient, and I_slew the copy of I_mtj in M7 less the copy of I_th in M9. As drawn at ff_hot, 72.0 fF over 1.340 V on N1 and 76.0 fF over 0.660 V on P7 at 25.22 uA give 5.83 ns against 5.71 ns in the transient. With g2 the high clamp holds N1 at 3.09 V and the wider M11 raises the threshold to 2.25 V, so 66.4 fF over 0.794 V and 65.0 fF over 0.339 V at 24.64 uA give 3.04 ns against 3.40 ns. At ss_hot the two agree within 10.4 %. For the rising N1 the calculation reads 16 to 28 % short, because after an R_mtj fall the copy of I_mtj in M7 needs 3.0 to 3.4 ns at the hot corners to go 90 % of the way to its highest value, while the operating points take the settled copy. The study recommends g2. Of the three candidates run on the extracted r2v it is the only one that holds both delays under 9 ns, with 1.08 ns to spare over the 40 hot samples, 7.17 ns at most over the samples at tt (9.79 ns as extracted) and 6.95 ns over those at ff_cold, at a cost of 0.08 mW and 13.5 um2 of device rows, and its clamps take their levels from PCASC and ITH, so no bias is added. The larger I_th mirror raises N15 (by 56 mV at ss_hot with b1), lowers the low rest of N1 (from 0.330 to 0.248 V) and slows the other edge, and it leaves the slowest ff_hot sample within 0.11 ns of the drawn one, so the mirror is not the main cause of the spread there. The larger scales cost 0.26 and 0.52 mW and take at most 0.56 ns off the slowest hot sample. On the extracted r2v the wider M11 alone leaves 3 of the 20 ff_hot samples above 10 ns, and the high clamp alone 2 above 9 ns. With g2 the low rest of N1 rises to 1.0 to 1.2 V, and the first-stage threshold lies 0.47 V above it at ss_cold, the narrowest corner. The study did not run the supply bench, the long 1 kohm hold or the 3 dB frequency with g2. They were run on the built change (Margins as built, below; Long 1 kohm hold; 3 dB frequency). M10 and M16 at another length than M9 and M15 would need a stack of two lengths, which cascode_stack_part does not draw. The built circuit takes g2 with the whole sink at 10 / 1 um (Margins as built, below).
 
 Margins as built
 ----------------
