@@ -225,6 +225,7 @@ class Array:
                                          "g": device.g, "s": device.s, "b": device.b})
         self.rows.append({"number": number, "patterns": [s.pattern for s in strips],
                           "columns": [p[2] for p in placed], "y": y_diff,
+                          "sd_nets": list(sd_nets), "gate_nets": list(gate_nets),
                           "x": [(p[0], p[0] + self._strip_width(p[1])) for p in placed]})
         return gate_base + len(gate_nets) * TRACK_PITCH + TRACK_GAP
 

@@ -165,13 +165,13 @@ class WellGroup(Primitive):
 
     def __init__(self, name, rows, exports=None, lines_above=False, line_order=()):
         rows = [list(row) if isinstance(row, (list, tuple)) else [row] for row in rows]
-        parts = [part for row in rows for part in row]
+        parts = [part for row in rows for entry in row for part in _members(entry)]
         self.lines_above = lines_above
         self.line_order = list(line_order)
         if not parts:
             raise ParameterError(f"well group {name} has no parts")
-        if any(not row for row in rows):
-            raise ParameterError(f"well group {name}: a row holds no part")
+        if any(not row for row in rows) or any(not _members(entry) for row in rows for entry in row):
+            raise ParameterError(f"well group {name}: a row or a column holds no part")
         kinds = {part.kind for part in parts}
         bodies = {part.body for part in parts}
         if len(kinds) != 1 or len(bodies) != 1:
@@ -195,24 +195,40 @@ class WellGroup(Primitive):
             needed = (rules.HVNTM_SPACE.value + 2 * rules.HVNTM_GROWTH.value - ring.TAP + 1) // 2
             extra = max(0, needed - rules.DIFF_TAP_SPACE.value)
         pitch = ring.TAP + 2 * extra
-        width = max(sum(size(part)[0] for part in row) + pitch * (len(row) - 1) for row in rows)
+
+        def entry_size(entry):
+            members = _members(entry)
+            widths = [size(part)[0] for part in members]
+            return max(widths), sum(size(part)[1] for part in members) + ring.TAP * (len(members) - 1)
+
+        width = max(sum(entry_size(entry)[0] for entry in row) + pitch * (len(row) - 1) for row in rows)
         straps = []
         y = 0
         for number, row in enumerate(rows):
-            height = max(size(part)[1] for part in row)
+            height = max(entry_size(entry)[1] for entry in row)
             x = 0
-            for index, part in enumerate(row):
-                x0, y0, x1, y1 = boxes[id(part)]
+            for index, entry in enumerate(row):
                 last = index == len(row) - 1
-                dx = width - x1 if last and index else x - x0
-                dy = y - y0
-                self.cell.place(part.array.cell, dx, dy)
-                self.offsets.append((dx, dy))
-                tracks = {net: [rect.moved(dx, dy) for rect in rects] for net, rects in part.array.tracks.items()}
+                left = 0 if index == 0 else x - extra
+                right = width if last else x + entry_size(entry)[0] + extra
                 edge = "left" if index == 0 else ("right" if last else None)
-                placed.append((edge, tracks))
+                members = _members(entry)
+                member_y = y
+                for position, part in enumerate(members):
+                    x0, y0, x1, y1 = boxes[id(part)]
+                    dx = width - x1 if last and index else x - x0
+                    dy = member_y - y0
+                    self.cell.place(part.array.cell, dx, dy)
+                    self.offsets.append((dx, dy))
+                    tracks = {net: [rect.moved(dx, dy) for rect in rects] for net, rects in part.array.tracks.items()}
+                    placed.append((edge, tracks))
+                    member_y += y1 - y0
+                    # a column's parts are parted by straps across its compartment
+                    if position < len(members) - 1:
+                        straps.append((left, member_y, right, member_y + ring.TAP))
+                        member_y += ring.TAP
                 if not last:
-                    x += x1 - x0 + extra
+                    x += entry_size(entry)[0] + extra
                     straps.append((x, y, x + ring.TAP, y + height))
                     x += ring.TAP + extra
             y += height
@@ -302,6 +318,21 @@ class WellGroup(Primitive):
 
 def _span(box):
     return box[2] - box[0], box[3] - box[1]
+
+
+class Column:
+    """Parts stacked bottom to top in one compartment of a well group's row, with a tap strap between them."""
+
+    def __init__(self, parts):
+        self.parts = list(parts)
+
+
+def column(*parts):
+    return Column(parts)
+
+
+def _members(entry):
+    return entry.parts if isinstance(entry, Column) else [entry]
 
 
 def well_group(name, rows, exports=None, lines_above=False, line_order=()):

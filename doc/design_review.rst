@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X5 came from building that change and rerunning the read study on it, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X5 came from building that change and rerunning the read study on it, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. Y1 to Y8 came from the dense floorplan: Y1 from drawing its groups with the library, and Y2 to Y8 from a review of the paper plan (Read circuit, Floorplan) before any build, by one reviewer who had no part in it and was given the requirements and the plan. It ran the floorplan script, variants of its model against its test, and scripts of its own on the built groups and the kit's rule decks, and no GDS, DRC, extraction or simulation. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,43 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - minor
      - Open. The power row holds (1.999 mW at most on the extracted r2v against 2.5 mW), and both delays keep 1.2 ns to the 10 ns limit at every corner and in every sample. A first stage with a higher threshold, or a low limit further from V_TN, would cut the current and centre the threshold, and has not been tried.
      - python3 study/r2v_read.py (Read circuit, Budgets); the power row and the delay rows in ``signoff run``
+   * - Y1
+     - The dense plan's NMOS group cannot be drawn: ``primitives.well_group`` stops with "no room over the devices for a trunk of VDD". Every net that leaves the group takes a line above its ring, and the trunks of the clamp pair's nets cross the shelf above to reach them, over M32 at the right end of that shelf. With M32 in the sink's column the trunk of x1_NGATE finds no room, and with the buffer's NMOS devices in one column that of x3_N4 (eight trunks over 5.77 um).
+     - serious
+     - Open. r2v stays drawn as the column. The group needs a router that reaches its lines, or the other groups, over the rows without one trunk per part and net.
+     - test_dense_plan_nmos_group_routes in tests/test_floorplan.py (listed miss, xfail); arete:floorplan:r2v in signoff/pending
+   * - Y2
+     - The paper model put 1.34 um between stacked rows with n-wells (2 um less both enclosures), while the block draws 2 um from the PMOS group of the conveyor to the M2, M5 row and 0.6 um from M8 to the PMOS group above it, where lines lie between the wells. In the built plan the two errors cancelled (-0.66 and +0.74 um). In the dense plan the correct gap gives an aspect ratio of 2.0001 by the review's own count.
+     - serious
+     - Fixed. The model measures nwell.8 from well edge to well edge and counts a band of lines where it lies between. The dense plan comes to 51.42 x 102.38 um, aspect ratio 1.99.
+     - test_well_gap_counts_the_lines_between_the_wells in tests/test_floorplan.py
+   * - Y3
+     - The dense plan cannot meet the wire budget. Each of N1 to N4 carries 99.8 um of line against 76.9 um today, which at the 0.23 fF/um of V5 is about 23 fF of line alone, and the review's estimate is N1 52, N2 42, N3 45 and N4 50 fF, against 15 fF each. N1 keeps the comparator cell's own 16.15 fF even with lines cut at their last via (V5).
+     - serious
+     - Open. The dense plan is not built (Y1), and the budget stands as the arete:parasitics rows. The mend is M9 and the buffer's first stage next to M8 with a short N1 strap.
+     - the review's estimate from the plan and the figures of V5; python -m arete.parasitics in ``make`` for the built column
+   * - Y4
+     - The dense plan puts the buffer's NMOS half at about y 0 to 21 um and its PMOS half at about y 75 to 88 um, 55 to 65 um apart against 20.4 um today (V2), and NGATE's riser crosses MCLK's line band with no line order given (V7). The plan text had net errors: only N1 joins M8's well, PGATE also reaches M2, M7 and M23, and PCASC also M31.
+     - serious
+     - Open for the placement, fixed in the text. The plan is not built (Y1). A buffer as one chain needs both halves of each stage in one shelf, which needs NMOS and PMOS in one compartment row, and no primitive draws that.
+     - the review's reading of the plan and of the schematics
+   * - Y5
+     - The test could not catch a wrong model. With no well rule at all, or with the correct 2 um rule, all eight tests still passed, no drawn group had a column, lines were modelled at n x 0.5 + 0.60 um against n x 0.5 + 0.36 um drawn, and 5 % of the clamp's height is 2 um, so one track too few per row in the clamp alone would pass.
+     - minor
+     - Fixed. Each dimension must agree within 5 % and within 0.1 um (compartments), 0.25 um (groups) or 1 um (the box). The line band is 0.39 um beyond the ring plus 0.5 um a line, a group with a column is drawn and compared, and the well gap has a test of its own.
+     - tests/test_floorplan.py
+   * - Y6
+     - The farthest diffusion from a tap is 13.71 um, in the middle of the M3, M6 pair, whose 27.42 um compartment has no strap inside, against the 15 um of LU.3, and the plan did not mention latch-up. A pair two fingers a strip wider would break the rule.
+     - minor
+     - Fixed. The floorplan script reports the distance and exits 1 past 15 um.
+     - test_latchup_distance_just_past_the_rule_fails in tests/test_floorplan.py
+   * - Y7
+     - Matching. The row of M2, M5 and M8 puts M8, whose N1 and P7 swing on every read, 2 um from M5 only, which breaks the M2, M5 symmetry, and the centred row puts M2 and M5 at 11.2 and 29.7 um against the mirror's centre at about 14.6 um, so the P1 and P4 trunks differ. The suggested 2 : 2 : 1 array of M1, M4 and M7 can be drawn (a balanced row of 40 fingers, 34.21 x 10.73 um against 372.2 um2 for the two parts today), with VDD between P7 and the P1, P4 tracks. The suggested shared array of M2, M5 and M8 cannot, because their bodies P1, P4 and P7 each need a well of their own, and the library refuses it ("device M5 has body P4, the ring is on P1").
+     - minor
+     - Open. The plan is not built, and the 2 : 2 : 1 array is for the next attempt.
+     - the review's scripts on the library (mirror221)
+   * - Y8
+     - The area analysis left out the largest lever. Of the 3039.1 um2 of compartments, 915 um2 are track bands, and with the tracks over the rows the compartments sum to 2124.3 um2. The dense plan without lines is then 3213.0 um2 by the review's count, and a shelf search of its own with the corrected well gap reached 3002.5 um2 (47.61 x 63.06 um).
+     - serious
+     - Open, with the analysis corrected. The floorplan script takes ``--tracks-over`` and ``--routed-over`` and gives 3244.9 um2 for the dense plan with both (Read circuit, Floorplan). Both are changes of the primitives and the router, and the box would still sit at the area row.
+     - python3 -m blocks.r2v.floorplan --plan dense --tracks-over --routed-over

@@ -54,7 +54,7 @@ Within a primitive, every net that appears on more than one metal 2 track is joi
 Well groups
 -----------
 
-A well group puts parts that share a body net into one guard ring. Each part is the rows of one of the primitives above before its ring is drawn (``finger_row_part``, ``matched_mirror_part`` and so on), so a matched part keeps its pattern and dummies and stays one block of rows. The parts are given as rows of one or two parts. The rows are stacked bottom to top with a tap strap across the ring between them, and the two parts of a row have a strap between them, so every part sits in a compartment of its own and no diffusion lies farther from a tap than the height of its part. Each part keeps the spacing to the strap that it would keep to its own ring. Between two NMOS parts the strap is moved 0.02 um further from each diffusion than difftap.15b asks, because Magic draws hvntm 0.185 um around thick-oxide n diffusion and cuts it 0.185 um short of p tap, and the two hvntm areas across a 0.29 um strap must be 0.7 um apart (hvntm.2). The match record names every device that shares the ring (``ring_shared_by``) and the primitive of each part (``members``).
+A well group puts parts that share a body net into one guard ring. Each part is the rows of one of the primitives above before its ring is drawn (``finger_row_part``, ``matched_mirror_part`` and so on), so a matched part keeps its pattern and dummies and stays one block of rows. The parts are given as rows of parts, and an entry of a row may be a column of parts (``primitives.column``), stacked bottom to top in one compartment with a tap strap across the compartment between them. The rows are stacked bottom to top with a tap strap across the ring between them, and the two parts of a row have a strap between them, so every part sits in a compartment of its own and no diffusion lies farther from a tap than the height of its part. Each part keeps the spacing to the strap that it would keep to its own ring. Between two NMOS parts the strap is moved 0.02 um further from each diffusion than difftap.15b asks, because Magic draws hvntm 0.185 um around thick-oxide n diffusion and cuts it 0.185 um short of p tap, and the two hvntm areas across a 0.29 um strap must be 0.7 um apart (hvntm.2). The match record names every device that shares the ring (``ring_shared_by``) and the primitive of each part (``members``).
 
 A group routes its nets over its own devices. A net whose tracks all cover some common x is joined by one metal 3 trunk there, which lands on each of its tracks through via 2 and passes over the tracks of other nets. A net of parts that share no such x, and every net that leaves the group, also gets a metal 2 line under the ring across its whole width, and a trunk over each part joins the part's tracks to that line. The line is then the one track that the group offers to the block around it. The body's tracks are joined to the ring side next to their part. Trunks are placed narrowest span first, at the trunk pitch from every trunk whose height they share. A block joins the nets between its parts the same way, over the parts where the tracks allow, and in its channel on the left where they do not.
 

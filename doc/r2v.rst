@@ -547,6 +547,68 @@ All three are over budget. N1's largest parts are 16.8 fF to VSS and 7.4 fF to V
 
 Three more rules of the floorplan are design targets of the project. The block has an aspect ratio of about 1, MCLK is kept on the far side of the block from MTJ, NGATE and VBIAS, with VSS or VDD metal between them, and the matched nets of a group are drawn with equal length and equal via counts on both sides of its centre line. None is met in full. The block measures 40.42 by 142.03 um (Design review, V1). MCLK leaves the buffer in the comparator's groups in the upper part of the column, and MTJ and VBIAS lie in the conveyor's NMOS group at the bottom. NGATE runs up to M5's well, below the start of MCLK's metal 3, with no VSS or VDD metal 2 or metal 3 between them (Design review, V7). Read from the same extracted netlist with ``arete.parasitics.wire`` (capacitors of the subcircuit r2v in build/extracted/r2v.spice after ``make parasitics``), MCLK couples 0.000 fF to MTJ, to NGATE (x1_ngate) and to VBIAS, against 33.09 fF of wire in all, of which 0.45 fF is to N1 and 0.23 fF to PCASC (make on commit d58bf6d). Some matched pairs differ in their contacts, vias and extracted wire (Design review, V8).
 
+Floorplan
+---------
+
+``python3 -m blocks.r2v.floorplan --plan NAME`` (blocks/r2v/floorplan.py) lays a floorplan out on paper from the netlisted schematics and the layout rules, with the library's routing grid. A row of fingers is (fingers + dummies) x (L + 0.29 um) + 0.29 um long for each strip, with 0.30 um (difftap.15a) between strips, and W + 1.065 um high plus 0.5 um for every source, drain and gate net on its metal 2 tracks. A compartment is the rows with 0.37 um (difftap.15b) beside the diffusion and 0.11 um beyond the metal 1 above and below. A group stacks shelves, each a row of entries side by side, and an entry is a compartment or a column of compartments (``primitives.column``). Tap straps of 0.29 um lie between shelves and between the parts of a column, and of 0.33 um between the entries of an NMOS shelf, which keeps hvntm.2 and hvdifftap.25 with no margin. Around them come the ring, the n-well enclosure of 0.33 um for PMOS, and a band of metal 2 lines at 0.5 um pitch, 0.39 um beyond the ring, for every net that leaves the group or joins parts that share no x. Rows are stacked 0.6 um apart, and n-wells of neighbouring rows at least 2 um (nwell.8) apart from well edge to well edge, with a band of lines counted where it lies between them. The script also gives the farthest distance from a diffusion to the tap around it, half the smaller side of its compartment, and exits 1 when that passes the 15 um of the kit's latch-up rule LU.3. The plan "built" is the column as ``python -m blocks.r2v.build`` draws it. tests/test_floorplan.py holds every compartment within 0.1 um, every group within 0.25 um and the box within 1 um of the drawn parts (and each within 5 %), and draws a group with a column to compare it as well.
+
+.. list-table:: The built column on paper and as drawn (``python3 -m blocks.r2v.floorplan --plan built`` and ``python -m blocks.r2v.build`` on commit d58bf6d), um and um2
+   :header-rows: 1
+
+   * - Group or row
+     - Paper
+     - Drawn
+   * - conveyor NMOS group (clamp and drain cascodes, bias and M25, M23), 10 lines below
+     - 39.87 x 57.56 = 2294.9
+     - 39.93 x 57.74 = 2305.8
+   * - conveyor PMOS group (mirror and M22, M24, M30 and M17), 8 lines below
+     - 32.82 x 26.57 = 872.0
+     - 32.82 x 26.75 = 878.1
+   * - M2 and M5 in their wells
+     - 16.49 x 10.97 each
+     - 16.49 x 11.03 each
+   * - comparator and buffer NMOS group, 8 lines above
+     - 38.69 x 14.57 = 563.9
+     - 38.75 x 14.64 = 567.3
+   * - M8 in its well
+     - 8.59 x 10.97
+     - 8.59 x 11.03
+   * - comparator and buffer PMOS group, 10 lines below
+     - 38.10 x 16.36 = 623.3
+     - 38.10 x 16.43 = 625.8
+   * - r2v
+     - 39.87 x 141.40 = 5637.8
+     - 40.42 x 142.03 = 5740.7
+
+The device rows by the rule of thumb, fingers and dummies at the finger pitch by the finger width plus 0.9 um, sum to 1923.6 um2, of which the M3, M6 pair takes 737.9 um2. The compartments with their track bands, and the three own-well parts with their rings, sum to 3039.1 um2, over the 3000 um2 of the area row before any ring, strap, line or well spacing is counted, so no arrangement of today's parts meets the row. Of that sum, 915 um2 are the track bands beside the rows, 329 um2 of them in the M3, M6 pair (27.42 x 40.80 um, four rows of two strips with four source and drain tracks each). The farthest diffusion from a tap, 13.71 um, lies in the middle of the same pair, whose compartment has no strap inside, so a pair two fingers a strip wider would break LU.3.
+
+The plan "dense" packs every NMOS part into one group on VSS and every PMOS part on VDD into one group, as shelves with columns, and places M2, M5 and M8 in their wells side by side above them.
+
+.. list-table:: Plan dense (``python3 -m blocks.r2v.floorplan --plan dense``), bottom to top, um and um2
+   :header-rows: 1
+
+   * - Group
+     - Shelves, bottom to top (an entry in brackets is a column, bottom to top)
+     - Box
+   * - NMOS on VSS, one p tap ring, 17 lines above
+     - the M3, M6 pair, [M19 and M20, the I_th sink, M25], [M14, M29, M27, M12]; the bias mirror, M23, M32
+     - 48.36 x 55.16 = 2667.8
+   * - PMOS on VDD, one n-well and n tap ring, 14 lines below
+     - the mirror M1, M4, then M22, M31, M7, M17; M30, M24, M13; M28, M26, M11
+     - 51.42 x 33.65 = 1730.3
+   * - own wells, 2 um over the PMOS group's n-well
+     - M2 on P1, M5 on P4, M8 on P7, 2 um apart
+     - 45.57 x 10.97
+   * - r2v
+     - aspect ratio 1.99, device rows 36.5 % of the box
+     - 51.42 x 102.38 = 5264.6
+
+The nets between the groups run on the lines of both groups, which face each other, and on metal 3 trunks between them. N1 to N4 and MCLK join the NMOS and PMOS groups, and N1 also M8's well, so each takes a line on both groups (48 and 51 um long) and a trunk across the PMOS group. NGATE runs from M5's well down to the M3, M6 pair and M25, PGATE from the mirror and M2 to M19, M22, M7 and M23, PCASC from M17 and M30 to the three own wells, M31 and M18, and MTJ and VBIAS leave the NMOS group. The line bands take 16.3 um of the box's height.
+
+The dense plan was not built. ``floorplan.well_groups_of`` draws a plan's groups with the library's well groups, and the PMOS group comes out within 0.25 um of its paper box (tests/test_floorplan.py). The NMOS group cannot be routed. Every net that leaves the group takes a line over its ring, and the trunks of the clamp's nets cross the shelf above to reach their lines, so the router finds no room over M32 for VDD (listed miss test_dense_plan_nmos_group_routes, Design review, Y1). Two other arrangements of the same parts, tried on the builder, ran out of room for other trunks, x3_N4 with the buffer's NMOS devices in one column and x1_NGATE with M32 in the sink's column and the buffer's NMOS devices in a shelf of their own. r2v is therefore still drawn as the column (Layout, above).
+
+The area row needs the parts and the routing to change, not only the arrangement. On paper, the dense plan with the groups routed over the rows and no lines (``--routed-over``) comes to 4427.5 um2, with every row's tracks drawn over its fingers in place of bands beside them (``--tracks-over``) to 4082.0 um2, and with both to 51.42 x 63.10 um, 3244.9 um2, with the compartments summing to 2124.3 um2. Both are changes of the primitives and the router. Even then the box sits just over the row, and the 2400 um2 design target needs smaller parts, first the clamp devices, which hold 400 um2 of gate at twice the bound of equation (1) (Margins as built). The wire budget is not met by the dense plan either: its lines for N1 to N4 are 99.8 um long against 76.9 um today (Design review, Y3). The area row and arete:floorplan:r2v stay in signoff/pending with these figures.
+
 PCASC capacitor
 ---------------
 

@@ -55,6 +55,11 @@ def base_primitives(devices):
             [primitives.finger_row_part("pair_row_m3", m["M3"], 2, 1.0, 1.0),
              primitives.finger_row_part("pair_row_m9", m["M9"], 2, 0.5, 1.0)],
             [primitives.finger_row_part("pair_row_m10", m["M10"], 2, 0.5, 1.0)]]),
+        # a column of two parts beside a taller one, as the dense floorplan packs its shelves
+        primitives.well_group("group_column", [
+            [primitives.finger_row_part("column_row_m3", m["M3"], 2, 1.0, 3.0),
+             primitives.column(primitives.finger_row_part("column_row_m9", m["M9"], 2, 0.5, 1.0),
+                               primitives.finger_row_part("column_row_m10", m["M10"], 2, 0.5, 1.0))]]),
     ]
     return {primitive.cell.name: primitive for primitive in made}
 

@@ -98,7 +98,8 @@ def test_clamp_fingers_come_in_fours():
 
 
 def test_clamp_is_twice_the_bound_of_equation_1():
-    # 76.9 x 1.25 x 2 = 192.3 by hand: two instances of 16 fingers of 6.25 um at L = 1 um, W/L 200
+    # equation (1) with the margin and the factor: 76.9 x 1.25 x 2 = 192.3, so two instances of 16 fingers
+    # of 6.25 um at L = 1 um, W/L 200
     group = sizing.GROUPS[0]
     assert group.stiffness == sizing.FOLLOWER_STIFFNESS == 2
     sizes = sizing.size_group(group, 76.9)

@@ -32,6 +32,36 @@ def test_rows_and_straps(devices):
     assert max(m3.y1, m9.y1) <= horizontal[0][1] and horizontal[0][3] <= m10.y0
 
 
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_column_beside_a_taller_part(devices, place):
+    parts = n_rows(devices)
+    tall = primitives.finger_row_part("row_tall", devices["M3"], 2, 1.0, 4.0)
+    column = primitives.column(parts["m9"], parts["m10"])
+    group = primitives.well_group("group", [[tall, column] if place == "last" else [column, tall]])
+    vertical = [s for s in group.straps if s[2] - s[0] == ring.TAP and s[3] - s[1] > ring.TAP]
+    horizontal = [s for s in group.straps if s not in vertical]
+    assert len(vertical) == 1 and len(horizontal) == 1
+    strips = diffusions(group.cell)
+    wide = max(strips, key=lambda r: r.y1 - r.y0)
+    lower, upper = sorted((r for r in strips if r is not wide), key=lambda r: r.y0)
+    strap, cross = vertical[0], horizontal[0]
+    # the column's strap runs across its compartment, from the vertical strap to the ring
+    assert lower.y1 <= cross[1] and cross[3] <= upper.y0
+    bottom, top, left, right = group.ring_sides
+    if place == "last":
+        assert wide.x1 <= strap[0] and strap[2] <= min(lower.x0, upper.x0)
+        assert cross[0] == strap[2] and cross[2] > max(lower.x1, upper.x1)
+    else:
+        assert max(lower.x1, upper.x1) <= strap[0] and strap[2] <= wide.x0
+        assert cross[0] == 0 and cross[2] == strap[0]
+
+
+def test_empty_column_fails(devices):
+    parts = n_rows(devices)
+    with pytest.raises(ParameterError, match="a row or a column holds no part"):
+        primitives.well_group("group", [[parts["m3"], primitives.column()]])
+
+
 def test_n_diffusions_across_a_strap_keep_their_hvntm_apart(devices):
     parts = n_rows(devices)
     group = primitives.well_group("group", [[parts["m3"], parts["m9"]]])

@@ -204,24 +204,43 @@ R2V_PMOS = [[("r2v_comparator", "M7"), ("r2v_comparator", "M31"), ("r2v_buffer",
 R2V_LINES = ["N1", "VSS", "VDD", "x3_N2", "x3_N3", "x3_N4", "MCLK"]
 
 
+def r2v_children(netlists=NETLISTS):
+    """The netlisted r2v, and each child with its subcircuit, its net map into r2v and its name prefix."""
+    cells = read_all(f"{netlists}/r2v.spice")
+    if "r2v" not in cells:
+        raise ParameterError(f"{netlists}/r2v.spice has no subcircuit r2v")
+    children = []
+    for child in cells["r2v"].children.values():
+        if child.cell not in PIECES and child.cell != "r2v_conveyor":
+            raise ParameterError(f"r2v: no layout for {child.cell}")
+        inner = cells[child.cell]
+        nets = dict(zip(inner.ports, child.nets))
+        prefix = f"x{child.name}_"
+        children.append((child, inner, lambda name, nets=nets, prefix=prefix: nets.get(name, prefix + name), prefix))
+    return cells, children
+
+
+def r2v_parts(netlists=NETLISTS):
+    """Every part of r2v by its floorplan name (conveyor.clamp, comparator.sink, ...), with the top cell's nets."""
+    cells, children = r2v_children(netlists)
+    parts = {}
+    for child, inner, net, prefix in children:
+        found, wells = (conveyor_pieces if child.cell == "r2v_conveyor" else PIECES[child.cell])(inner, net, prefix)
+        short = child.cell.replace("r2v_", "")
+        parts.update({f"{short}.{name}": part for name, part in found.items()})
+        parts.update({f"{short}.{well.cell.name}": well for well in wells})
+    return parts, cells
+
+
 def r2v(netlists=NETLISTS):
     """The read circuit: the conveyor's groups, then the comparator and buffer as two small groups around M8.
 
     The comparator's NMOS group offers its nets on lines above its ring and
     the PMOS group on lines below it, so N1 to N4 cross only the row of M8.
     """
-    cells = read_all(f"{netlists}/r2v.spice")
-    if "r2v" not in cells:
-        raise ParameterError(f"{netlists}/r2v.spice has no subcircuit r2v")
-    top = cells["r2v"]
+    cells, children = r2v_children(netlists)
     pieces, wells, conveyor = {}, [], None
-    for child in top.children.values():
-        if child.cell not in PIECES and child.cell != "r2v_conveyor":
-            raise ParameterError(f"r2v: no layout for {child.cell}")
-        inner = cells[child.cell]
-        nets = dict(zip(inner.ports, child.nets))
-        prefix = f"x{child.name}_"
-        net = lambda name, nets=nets, prefix=prefix: nets.get(name, prefix + name)
+    for child, inner, net, prefix in children:
         if child.cell == "r2v_conveyor":
             conveyor = conveyor_parts(inner, net, prefix)
             continue
