@@ -1,22 +1,38 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from arete import ring
-from arete.block import Block
 from arete.devices import ParameterError
 from arete.geometry import um
 from blocks.r2v import cells, floorplan
 
-NETLISTS = "build/netlist"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def found():
-    return floorplan.pieces(NETLISTS)
+def netlists(tmp_path_factory):
+    """r2v as make netlists writes it."""
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    folder = tmp_path_factory.mktemp("netlist")
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"), "-o",
+                           str(folder), str(ROOT / "xschem" / "r2v.sch")], capture_output=True, text=True,
+                          timeout=60, env=dict(os.environ, ARETE_NETLIST="cell"))
+    assert done.returncode == 0 and (folder / "r2v.spice").is_file(), done.stdout + done.stderr
+    return str(folder)
 
 
 @pytest.fixture(scope="module")
-def built():
-    block, _ = cells.r2v(NETLISTS)
+def found(netlists):
+    return floorplan.pieces(netlists)
+
+
+@pytest.fixture(scope="module")
+def built(netlists):
+    block, _ = cells.r2v(netlists)
     return block
 
 
@@ -31,9 +47,9 @@ def close(paper, drawn, within):
     return all(abs(a - b) <= min(0.05 * b, within) for a, b in zip(paper, drawn))
 
 
-def test_every_compartment_matches_the_drawn_part(found):
+def test_every_compartment_matches_the_drawn_part(found, netlists):
     # the inside of each part's ring as the well group measures it, against the paper compartment
-    subcircuits = floorplan.read_all(f"{NETLISTS}/r2v.spice")
+    subcircuits = floorplan.read_all(f"{netlists}/r2v.spice")
     for name, piece in found.items():
         assert piece.rows, name
     block_pieces = {}
@@ -117,8 +133,8 @@ def test_missing_netlist_fails(tmp_path, capsys):
 # the dense plan drawn by the library
 
 @pytest.fixture(scope="module")
-def parts():
-    return cells.r2v_parts(NETLISTS)[0]
+def parts(netlists):
+    return cells.r2v_parts(netlists)[0]
 
 
 def test_dense_plan_pmos_group_is_drawn_as_planned(parts):
@@ -154,14 +170,14 @@ def test_well_gap_counts_the_lines_between_the_wells(found):
     assert plan.box()[1] == pytest.approx(parts_height + floorplan.WELL_SPACE)
 
 
-def test_latchup_distance_just_past_the_rule_fails(found, monkeypatch, capsys):
+def test_latchup_distance_just_past_the_rule_fails(found, netlists, monkeypatch, capsys):
     farthest = floorplan.dense_plan(found).tap_distance()
     assert farthest.name == "conveyor.clamp" and farthest.tap_distance == pytest.approx(13.71, abs=0.01)
     monkeypatch.setattr(floorplan, "LATCHUP", farthest.tap_distance - 0.01)
-    assert floorplan.main(["--plan", "dense"]) == 1
+    assert floorplan.main(["--plan", "dense", "--netlists", netlists]) == 1
     assert "over the" in capsys.readouterr().out
     monkeypatch.setattr(floorplan, "LATCHUP", farthest.tap_distance + 0.01)
-    assert floorplan.main(["--plan", "dense"]) == 0
+    assert floorplan.main(["--plan", "dense", "--netlists", netlists]) == 0
 
 
 @pytest.mark.xfail(strict=True, raises=ParameterError,
