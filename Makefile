@@ -9,7 +9,7 @@ endif
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v
-BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply
+BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 .PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture test clean

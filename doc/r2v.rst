@@ -1526,6 +1526,92 @@ The read bench starts from the operating point in the 500 ohm state, so no toggl
 
 The first delay after the hold is within 3 ps of the later ones, and never longer, so the periodic bench does not under-report the worst case here. The delays of the same runs agree within 1 ps with the bench's own figures of that signoff run (7.15 ns at tt, 8.61 ns at ss_hot sample 20, 8.62 ns at ff_hot sample 12), which take their crossings by their own interpolation. The measurement is tested in tests/test_study.py: MCLK crossings known by construction, a crossing just outside its period on either side, a missing crossing, both orders of the later delays, and a garbled R_mtj pattern or a deck without a control block, which must fail.
 
+Frequency bench
+---------------
+
+The testbench tb_freq holds r2v under the read conditions of tb_read and is the bench ``freq`` of signoff/r2v.toml, which signoff runs on the extracted r2v at tt for the stretch row f3db. STATE is a pulse with 1 ns linear edges, and its rate is set by ``alter`` before each transient. The control script runs 10 MHz first and then the coarse list 40, 70, 90, 110, 130, 160, 200 and 250 MHz, each transient 12 periods to settle and 3 periods to measure, with time steps of at most 0.2 ns and a fiftieth of the period. The N1 swing is the highest less the lowest v(xr2v.n1) over the 3 measured periods. The first coarse rate whose swing lies under the 10 MHz swing divided by the square root of 2 ends the list, and three rates follow, spaced evenly on a log scale between it and the rate before. A transient that stops short prints a swing of -1 V. Every point is printed as ``freq_point = K rate_mhz = R swing_mv = S``, and the count as ``freq_points = N``.
+
+``python3 -m arete.freq``, the bench's post step, reads the points from the run's log. It takes the first pair of neighbouring rates, in rate order, that brackets the 3 dB drop and interpolates the rate on a log scale against the swing in dB. It fails, printing no figure, where the log lacks a point or the count, a line does not parse, a transient stopped short, the first point is not 10 MHz, the 10 MHz swing lies under half of VDD, a rate is run twice, or no pair brackets the drop. tests/test_freq.py holds a crossing worked out by hand (134.6 MHz between 100 and 200 MHz for swings of 2000, 1600 and 1200 mV), swings just inside and just outside the drop, crossings at the first and the last pair, a swing that rises again after the first crossing, the points in any order, a 10 MHz swing just under and just over half of VDD, and garbled or short logs.
+
+.. list-table:: Freq bench on the extracted r2v at tt (``signoff sim signoff/r2v.toml freq --corner tt -j 1`` on the tree of commit a30e114 with this bench)
+   :header-rows: 1
+
+   * - Rate (MHz)
+     - N1 swing (mV)
+   * - 10
+     - 1775.95
+   * - 40
+     - 1747.99
+   * - 70
+     - 1444.25
+   * - 74.54
+     - 1304.44
+   * - 79.37
+     - 1213.67
+   * - 84.52
+     - 1204.67
+   * - 90
+     - 1173.83
+
+The 3 dB frequency is 77.05 MHz, between 74.54 and 79.37 MHz, against the 105 MHz of the stretch row, which gates nothing. The swing falls because N1 no longer reaches the limiters' levels within half a period, and the 42.6 fF of wire on N1 (Layout, above) slows it. ``python3 study/freq_wire.py`` runs the same bench on the netlisted schematic (129.64 MHz) and again with the 42.59 fF of N1's extracted wire as one capacitor from N1 to VSS in r2v, which gives 87.41 MHz, 13.5 % over the extracted figure and outside the 10 % that the comparison asks. With the 43.32 fF of P7's wire added as well it gives 85.11 MHz, 10.5 % over. The lumped wire leaves out the coupling of N1 to P7 (6.9 fF) and to N2, which the extracted r2v holds as capacitors between the nets, and the wire resistance, so the schematic with lumped wire reads high (Design review, Z1).
+
+Noise bench
+-----------
+
+The testbench tb_noise is the bench ``noise`` of signoff/r2v.toml, which signoff runs on the extracted r2v at tt for the stretch rows jitter_rise and jitter_fall. It holds r2v under the read conditions of tb_read (VBIAS at 0.1 V, R_mtj toggled between 500 ohm and 1 kohm with 1 ns edges every 12.5 ns, 600 fF on MCLK) and runs three analyses in one deck.
+
+The operating point holds N1 at the first stage's switching point. A behavioural source sets I_th to 75 uA plus 1 mA/V times the offset of MCLK from VDD/2, low-pass filtered by 1 Mohm and 1 F, so the DC solution puts MCLK near VDD/2 and every inverter of the buffer in its high-gain region, with R_mtj at 500 ohm. tests/test_benches.py runs this operating point on the netlisted schematic and requires M7, M8, M9 and M10 and the first inverter (M11, M12) to be in saturation by more than 50 mV, MCLK within 50 mV of VDD/2, and N1 and N2 away from the rails. On the schematic at tt M7 to M10 have 0.31 V to 0.91 V of margin and N1 sits at 1.90 V with I_th at 100.3 uA.
+
+The .noise analysis takes N1 as output and a unit AC current into N1 as input, from 40 MHz, the read rate of the bench, to 10 GHz. Between edges N1 rests on one of its swing limiters, so only noise above the read rate moves an edge. Below 40 MHz the flicker noise of the mirrors is left out, and it is also left out of the transient. The conveyor, the comparator and the whole buffer are in the circuit, so the buffer's input loads N1. The filter capacitor of the hold holds I_th still at every frequency of the band. The run prints the rms noise on N1 over the band and the input-referred current noise integrated over the band, inoise_total.
+
+The transient injects that current noise into N1 as a white source. Its density is taken as flat over the band, S = inoise_total^2 / (10 GHz - 40 MHz). A trrandom source that draws a new Gaussian value every step T has a one-sided density of 2 sigma^2 T at low frequencies, flat within 1 dB up to about 0.25 / T, so sigma = sqrt(S / (2 T)). With T = 0.1 ns the source is flat to about 2.5 GHz and falls to zero at 10 GHz. On the schematic at tt the density is 4.51 pA/sqrt(Hz), and sigma is 319 nA. The source is trrandom with a delay of 0.05 ns, so that its steps never fall on the corners of the R_mtj pulse, and it repeats under the seed that signoff fixes (trnoise does not). Before the transient the hold is opened (I_th fixed at 75 uA as in tb_read), and the transient runs 4 toggles to settle and 200 measured toggles at a step of 0.1 ns. The toggle count is a number in the bench.
+
+``python3 -m arete.jitter``, the bench's post step, reads the waves and the log. Each measured toggle of R_mtj must be followed by exactly one MCLK crossing of VDD/2, in the direction that follows from the toggle, before the next toggle. The delay from the toggle to that crossing is collected for rising and falling MCLK edges, and the jitter of each is the standard deviation of its delays over 100 edges. The hand figure beside it divides the rms noise on N1 by the mean N1 slope where N1 crosses the held threshold in the same direction. The step fails, printing no figure, where the log lacks a figure, the transient stopped short, a toggle is followed by no MCLK edge, two edges or one of the wrong direction, fewer than 100 edges of a direction remain, N1 never crosses the threshold, or a line of the waves does not parse. tests/test_jitter.py holds delays with rms values of 10 ps and 30 ps worked out by hand, rising and falling apart and swapped, a hand figure of 2.5 ps from 1 mV over 0.4 V/ns, edge counts of 198 to 201, a missed and a doubled edge, an edge missed in the settling toggles (which is not judged), and garbled or short logs and waves.
+
+.. list-table:: Noise bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted r2v
+   * - N1 at the hold (V)
+     - 1.8976
+     - 1.8952
+   * - I_th at the hold (uA)
+     - 100.33
+     - 83.92
+   * - rms noise on N1, 40 MHz to 10 GHz (mV)
+     - 3.4388
+     - 0.4479
+   * - current noise density (pA/sqrt(Hz))
+     - 4.5149
+     - 4.6705
+   * - sigma of the source (nA)
+     - 319.25
+     - 330.25
+   * - jitter_rise (ps rms, 100 edges)
+     - 4.3946
+     - 5.1737
+   * - hand figure, rising (ps)
+     - 6.4563
+     - 1.3836
+   * - N1 slope, rising (V/ns)
+     - 0.5326
+     - 0.3237
+   * - jitter_fall (ps rms, 100 edges)
+     - 6.0095
+     - 8.8603
+   * - hand figure, falling (ps)
+     - 5.8096
+     - 1.5789
+   * - N1 slope, falling (V/ns)
+     - 0.5919
+     - 0.2837
+
+The schematic column is ``signoff sim signoff/r2v.toml noise --schematic --corner tt -j 1`` and the extracted column ``signoff sim signoff/r2v.toml noise --corner tt -j 1``, both on the tree of commit a30e114 with this bench. Both jitter rows are met on the extracted r2v, 5.17 ps rising and 8.86 ps falling against 10 ps, and the extracted run took 864 s on one core.
+
+On the schematic the hand figure lies within a factor of 1.5 of the measured jitter for both edges (hand over measured 1.47 rising and 0.97 falling). On the extracted r2v it does not: the measured jitter is 3.7 and 5.6 times the hand figure, because the .noise run reads 0.45 mV on N1 against 3.44 mV on the schematic while the input-referred density is nearly the same (4.67 against 4.51 pA/sqrt(Hz)). At the hold every inverter of the buffer has a high gain, and the extracted wire couples N1 to N2, N3, N4 and MCLK. Through those couplings the buffer feeds back onto N1, so at the hold the impedance of N1 is 139 ohm at 1 MHz and 1.2 kohm at 100 MHz, against 487 kohm and 31 kohm on the schematic. An AC run of the extracted hold deck with N2, N3, N4 and MCLK held by 1 F capacitors gives 2.0 Mohm at 1 MHz and 19.7 kohm at 100 MHz, and its .noise gives 2.06 mV on N1, which over the measured slopes is 6.37 ps rising and 7.26 ps falling, within a factor of 1.5 of the measured 5.17 and 8.86 ps. During an edge the later stages of the buffer are not all at high gain at once, so the held loop is not what the edge sees. The bench is left as it is, and its extracted comparison stands as a failing case (Design review, Z3).
+
 Sign-off time
 -------------
 
@@ -1554,6 +1640,14 @@ Each run of a bench is one ngspice process on one core. The times per run are si
      - 7
      - 73.4
      - about 510
+   * - freq (r2v, tt only, 7 to 12 transients of 15 periods in one deck)
+     - 1
+     - about 720 (one run beside a CI run on 8 cores, not on an idle core)
+     - about 720
+   * - noise (r2v, tt only, an operating point, a .noise run and a transient of 206 toggles in one deck)
+     - 1
+     - 864 (one run beside other runs on 8 cores, not on an idle core)
+     - 864
    * - faults undersized_m3_500 and undersized_m3_1k (a rebuild of the patched copy each, then 20 read runs)
      - 40
      - 13.2

@@ -56,7 +56,7 @@ def benches(tmp_path_factory):
     assert shutil.which("xschem"), "xschem is not on PATH"
     folder = tmp_path_factory.mktemp("bench")
     decks = {}
-    for name in ("tb_conveyor", "tb_conveyor_startup", "tb_read", "tb_supply"):
+    for name in ("tb_conveyor", "tb_conveyor_startup", "tb_read", "tb_supply", "tb_noise"):
         done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
                                "-o", str(folder), str(ROOT / "xschem" / f"{name}.sch")],
                               capture_output=True, text=True, timeout=60)
@@ -367,6 +367,38 @@ def test_supply_shift_against_two_copies_in_one_deck(benches, tmp_path):
     stepped = [edge for edge in crossings(times, [row[3] for row in rows], [row[4] / 2 for row in rows]) if edge[0] > 100e-9]
     assert steady[0][1] == stepped[0][1] == 1
     assert shifts[0] == pytest.approx(stepped[0][0] - steady[0][0], abs=10e-12)
+
+
+# noise bench
+
+# the devices that carry N1's noise, and the first inverter of the buffer, with their polarity
+HELD = {"x2.xm7": "pfet", "x2.xm8": "pfet", "x2.xm9": "nfet", "x2.xm10": "nfet", "x3.xm11": "pfet",
+        "x3.xm12": "nfet"}
+
+
+def hold_control():
+    lines = [".control", "op"]
+    for device, kind in HELD.items():
+        name = f"@m.xr2v.{device}.msky130_fd_pr__{kind}_g5v0d10v5"
+        lines.append(f"let margin = abs({name}[vds]) - abs({name}[vdsat])")
+        lines.append(f"echo margin_{device.replace('.', '_')} = $&margin")
+    lines += ["let n1 = v(xr2v.n1)", "echo hold_n1 = $&n1", "let n2 = v(xr2v.x3.n2)", "echo hold_n2 = $&n2",
+              "let mclk = v(mclk)", "echo hold_mclk = $&mclk", ".endc"]
+    return "\n".join(lines)
+
+
+def test_noise_hold_point_has_m7_to_m10_saturated_and_the_first_inverter_switching(benches, tmp_path):
+    deck = benches["tb_noise"]
+    assert deck.count(".control") == 1
+    deck = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", lambda _: hold_control(), deck)
+    names = [f"margin_{device.replace('.', '_')}" for device in HELD] + ["hold_n1", "hold_n2", "hold_mclk"]
+    found = run_clean(with_kit(deck), tmp_path, names)
+    for device in HELD:
+        assert found[f"margin_{device.replace('.', '_')}"] > 0.05, (device, found)
+    # the hold loop puts MCLK at VDD / 2, so each inverter of the chain sits in its high-gain region
+    assert found["hold_mclk"] == pytest.approx(1.65, abs=0.05)
+    assert 0.5 < found["hold_n2"] < 2.8
+    assert 0.5 < found["hold_n1"] < 2.8
 
 
 # configuration

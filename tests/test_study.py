@@ -326,3 +326,15 @@ def test_garbled_variant_fails():
 
 def test_delay_limit_is_the_specifications():
     assert wire_scaling.delay_limit() == 10
+
+
+# the freq bench beside the schematic with lumped wire
+
+def test_freq_wire_reads_the_bench_log_and_fails_on_a_garbled_one():
+    import freq_wire
+
+    text = ("freq_point = 0 rate_mhz = 10 swing_mv = 2000\nfreq_point = 1 rate_mhz = 100 swing_mv = 1600\n"
+            "freq_point = 2 rate_mhz = 200 swing_mv = 1200\nfreq_points = 3\n")
+    assert freq_wire.f3db_of(text, "log", 3.3) == pytest.approx(134.63, abs=0.01)
+    with pytest.raises(ngspice_jobs.SimulationError, match="log: .*freq_points"):
+        freq_wire.f3db_of(text.replace("freq_points = 3\n", ""), "log", 3.3)
