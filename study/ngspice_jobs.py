@@ -12,13 +12,22 @@ BUILD = REPOSITORY / "build" / "study"
 LIMITS = REPOSITORY / "signoff" / "r2v.limits.toml"
 MAX_PROCESSES = 4
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# signoff's compatibility mode, which bins the kit's devices by finger width, with the model check left on
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 FAILURE_PATTERNS = re.compile(
-    r"^\s*error|\berror:|could not find|simulation\(s\) aborted|timestep too small"
-    r"|singular matrix|no such vector|iteration limit reached",
+    r"^\s*error|\berror:|^\s*fatal|could not find|simulation\(s\) aborted|timestep too small"
+    r"|singular matrix|no such vector|iteration limit reached|transient op started",
     re.IGNORECASE | re.MULTILINE,
 )
+
+# what a deck asks ngspice for
+MEASURE_LINE = re.compile(r"^[ \t]*\.?meas(?:ure)?[ \t]+\w+[ \t]+(\w+)", re.IGNORECASE | re.MULTILINE)
+PRINT_LINE = re.compile(r"^[ \t]*print[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
+ECHO_LINE = re.compile(r'^[ \t]*echo[ \t]+"?(\w+) = \$&\w+"?[ \t]*$', re.IGNORECASE | re.MULTILINE)
+WRDATA_LINE = re.compile(r"^[ \t]*wrdata[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+PRINTED = re.compile(r"\w+|[vi]\([\w.#]+\)", re.IGNORECASE)
+PRINT_KEYWORDS = {"all", "col", "line"}
 
 VALUE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -104,9 +113,42 @@ def corners():
     return result
 
 
-def _run_one(folder, deck, timeout, spiceinit=SPICEINIT):
+def asked_for(deck):
+    """The measurement names and the wrdata files that a deck asks ngspice for."""
+    names = {name.lower() for name in MEASURE_LINE.findall(deck) + ECHO_LINE.findall(deck)}
+    # a print line with an expression on it names no single measurement
+    for arguments in PRINT_LINE.findall(deck):
+        words = arguments.split()
+        if all(PRINTED.fullmatch(word) for word in words):
+            names.update(word.lower() for word in words if word.lower() not in PRINT_KEYWORDS)
+    return sorted(names), sorted(set(WRDATA_LINE.findall(deck)))
+
+
+def missing(log, folder, names, files):
+    """What a finished run left out: names without a finite value in its log, files it did not write."""
+    absent = []
+    for name in names:
+        found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)", log, re.IGNORECASE | re.MULTILINE)
+        try:
+            readable = bool(found) and all(math.isfinite(float(value)) for value in found)
+        except ValueError:
+            readable = False
+        if not readable:
+            absent.append(name)
+    for file in files:
+        path = folder / file
+        if not path.is_file() or path.stat().st_size == 0:
+            absent.append(file)
+    return absent
+
+
+def _run_one(folder, name, deck, spiceinit=SPICEINIT):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
+    where = f"deck {name} ({folder / 'deck.spice'})"
+    names, files = asked_for(deck)
+    if not names and not files:
+        raise DeckError(f"{where} asks for no measurement")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -114,24 +156,33 @@ def _run_one(folder, deck, timeout, spiceinit=SPICEINIT):
     (folder / "deck.spice").write_text(deck)
     with open(folder / "log.txt", "w") as log:
         completed = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, timeout=timeout)
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / "log.txt").read_text(errors="replace")
-    if completed.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {completed.returncode}")
     failure = FAILURE_PATTERNS.search(text)
     if failure:
-        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
-        raise SimulationError(f"{folder}: {line.strip()}")
+        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())].strip()
+        if "transient op" in line.lower():
+            line = f"no operating point within the deck's iteration limits ({line})"
+        raise SimulationError(f"{where}: {line}")
+    if completed.returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited with {completed.returncode}")
+    absent = missing(text, folder, names, files)
+    if absent:
+        raise SimulationError(f"{where} ended without {', '.join(absent)}")
     return text
 
 
-def run_decks(decks, group, timeout=900, processes=None, spiceinit=SPICEINIT):
-    """Run every deck in its own folder under build/study/<group>/, at most MAX_PROCESSES (or processes) at once."""
+def run_decks(decks, group, processes=None, spiceinit=SPICEINIT):
+    """Run every deck in its own folder under build/study/<group>/, at most MAX_PROCESSES (or processes) at once.
+
+    No run has a time limit. A deck is bounded by its own analyses and ngspice's iteration limits, and a run
+    fails, naming its deck, when ngspice reports an error or leaves out a measurement that the deck asks for.
+    """
     base = BUILD / group
     base.mkdir(parents=True, exist_ok=True)
     logs = {}
     with concurrent.futures.ThreadPoolExecutor(processes or MAX_PROCESSES) as pool:
-        futures = {pool.submit(_run_one, base / name, deck, timeout, spiceinit): name
+        futures = {pool.submit(_run_one, base / name, name, deck, spiceinit): name
                    for name, deck in decks.items()}
         try:
             for future in concurrent.futures.as_completed(futures):
@@ -140,6 +191,14 @@ def run_decks(decks, group, timeout=900, processes=None, spiceinit=SPICEINIT):
             pool.shutdown(cancel_futures=True)
             raise
     return logs
+
+
+def model_check(spiceinit=SPICEINIT):
+    """How the runs treat ngspice's model parameter check, for the first lines of a report."""
+    words = {line.split()[1] for line in spiceinit.splitlines() if len(line.split()) > 1}
+    if "ng_nomodcheck" in words:
+        return "ngspice runs with the model check off (ng_nomodcheck)"
+    return "ngspice runs with the model check on (.spiceinit: " + ", ".join(spiceinit.strip().splitlines()) + ")"
 
 
 def signoff_deck(runs, name):
