@@ -47,6 +47,7 @@ build/bench/%.spice: xschem/%.sch $(SOURCES)
 	$(XSCHEM) -o $(@D) $< > build/bench/$*.xschem.out 2>&1 || { cat build/bench/$*.xschem.out; exit 1; }
 	@test -s $@
 
+# at most N Magic processes under make -j N, else JOBS=N, else one
 layouts: install netlists
 	$(PYTHON) -m blocks.r2v.build
 

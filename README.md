@@ -25,4 +25,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2v.toml` is signed
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | primitives and the ring and dummy check, kit parameters, conveyor, read circuit, design review |
 
-Built views go to build/ and are never committed. `make build` writes the netlists, decks and layouts without running signoff. `make` then runs the ring and dummy check (`make ringcheck`, which runs `python -m arete.ringcheck` with the klayout Python module from PyPI), reads the wire of N1 to N4 of the extracted r2v against the floorplan's budget and the `arete:parasitics:` rows of signoff/pending (`make parasitics`), and runs signoff last, so that its verdict is the last line. `make picture` redraws doc/r2v_layout.svg from the built GDS, and `python3 -m blocks.r2v.floorplan --plan built|dense` prints the paper floorplan after `make netlists`. `.ci/run` installs any missing Debian package and runs `make test`.
+Built views go to build/ and are never committed. `make build` writes the netlists, decks and layouts without running signoff. Magic writes each layout in a process of its own, at most N at once under `make -j N` or with `JOBS=N`, and one at a time otherwise. `make` then runs the ring and dummy check (`make ringcheck`, which runs `python -m arete.ringcheck` with the klayout Python module from PyPI), reads the wire of N1 to N4 of the extracted r2v against the floorplan's budget and the `arete:parasitics:` rows of signoff/pending (`make parasitics`), and runs signoff last, so that its verdict is the last line. `make picture` redraws doc/r2v_layout.svg from the built GDS, and `python3 -m blocks.r2v.floorplan --plan built|dense` prints the paper floorplan after `make netlists`. `.ci/run` installs any missing Debian package and runs `make test`.
