@@ -93,7 +93,7 @@ Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5). M1,
 Topology study
 --------------
 
-The study netlists each candidate, runs the operating point at every corner of the specification with VDD at its corner value and 0.1 V below and above it, for R_mtj of 500 ohm and 1 kohm, and a 10 MHz toggle transient at tt and ss_cold. The table was made by ``python3 study/conveyor_topology.py`` (259 ngspice runs, 356 s on four cores), whose full report is committed as study/conveyor/topology.txt. The design target of the clamp is V_mtj within 90 to 110 mV at every corner, supply and mismatch sample, inside the 75 to 125 mV of the specification. Each candidate was run with M3 and M6 at L = 0.5 um and at L = 1 um, at the same W/L. V_mtj is in mV; the window columns are the lowest and highest V_mtj from 10 ns after each toggle to the next one, at tt and ss_cold.
+The study netlists each candidate, runs the operating point at every corner of the specification with VDD at its corner value and 0.1 V below and above it, for R_mtj of 500 ohm and 1 kohm, and a 10 MHz toggle transient at tt and ss_cold. The table was made by ``python3 study/conveyor_topology.py`` at commit 52c30b8 with ngspice's model check on (259 ngspice runs, 614 s two at a time), whose full report is committed as study/conveyor/topology.txt. Its figures are those of the earlier run with the check off. The design target of the clamp is V_mtj within 90 to 110 mV at every corner, supply and mismatch sample, inside the 75 to 125 mV of the specification. Each candidate was run with M3 and M6 at L = 0.5 um and at L = 1 um, at the same W/L. V_mtj is in mV; the window columns are the lowest and highest V_mtj from 10 ns after each toggle to the next one, at tt and ss_cold.
 
 .. list-table::
    :header-rows: 1
