@@ -47,7 +47,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um, except the I_th sink M9, M10, M15 and M16 at L = 1 um. The sizes are those of the schematics xschem/r2v_comparator.sch and xschem/r2v_buffer.sch, which the schematic study reads from their netlists. M14 is 22 um in 4 fingers of 5.5 um, which the models accept at tt, ss, ff, sf and fs. At 20 um in 4 fingers the kit's combined models refuse it at every process corner ("Pclm = -0.576224 is not positive" at tt) once ngspice checks the model parameters. The study's runs have that check turned off, and so do signoff's own runs: the .spiceinit that ``signoff run`` and ``signoff sim`` write (build/signoff/r2v/spice/.spiceinit in the CI run of this page, and the same under ``--schematic``) sets ng_nomodcheck, and with that setting an operating point of the buffer with M14 at 20 um in 4 fingers runs without a message at tt. The model check is therefore the project's own: tests/test_models.py runs every netlisted schematic with it on. In a scan of single devices in 4 fingers at tt, 16, 18 and 20 um failed and 21, 22 and 24 um ran. M7, M8 and M31 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor. The swing limiters M31 and M32 are not in the paper's comparator.
+Every device is a thick-oxide transistor (nfet_g5v0d10v5 or pfet_g5v0d10v5) at L = 0.5 um, except the I_th sink M9, M10, M15 and M16 at L = 1 um. The sizes are those of the schematics xschem/r2v_comparator.sch and xschem/r2v_buffer.sch, which the schematic study reads from their netlists. M14 is 22 um in 4 fingers of 5.5 um. ngspice bins the kit's combined models by finger width only under ngbehavior=hsa, which the kit's own spinit, signoff's runs and the studies set. Without it a device is binned by its whole width, and there 16, 18 and 20 um in 4 fingers stop with "Pclm = -0.576224 is not positive" (20 um at tt), while 21, 22 and 24 um run. Under hsa with the model check on, 20 um in 4 fingers runs at every process corner. M14 was moved from 20 to 22 um on the whole-width result, and 22 um runs in both modes. signoff's own .spiceinit sets ng_nomodcheck, so the model check is the project's own: tests/test_models.py runs every netlisted schematic at every corner with the check on in both binning modes, and tests/test_ngspice_jobs.py pins the two bins of the 20 um device. The studies run with the check on and under hsa from commit 52c30b8. M7, M8 and M31 use the conveyor's 7.125 um PMOS fingers, and M9, M10, M15 and M16 share one finger width of 5 um. The added inverters are numbered from M26 on, because M17 to M25 belong to the conveyor. The swing limiters M31 and M32 are not in the paper's comparator.
 
 .. list-table::
    :header-rows: 1
@@ -669,7 +669,7 @@ Four fixes were compared before layout, on the schematic with the kit's models a
      - 6.09
      - 1.928
 
-On the schematic the comparator moved the clamp by less than 0.2 mV in every variant and over the 20 samples at tt, so the schematic could not rank the fixes by the clamp. The study's runs keep ngspice's model check off, and M17 drawn at 6.4 um in 4 fingers stops under the kit's models with the model check on with "Dsub = -0.0809 is negative" (Design review, U5), so the four-times variant could not have been drawn as run. The variants that add devices draw other mismatch values for every later device, so their samples cannot be compared one by one with those of the circuit as built.
+On the schematic the comparator moved the clamp by less than 0.2 mV in every variant and over the 20 samples at tt, so the schematic could not rank the fixes by the clamp. That study ran with the model check off. M17 drawn at 6.4 um in 4 fingers stops with "Dsub = -0.0809 is negative" when the models are binned by whole width, and runs under hsa (Design review, U5, and Z4). The variants that add devices draw other mismatch values for every later device, so their samples cannot be compared one by one with those of the circuit as built.
 
 The fixes were therefore also tried on the extracted r2v before M30, with the netlist edited and rerun from signoff's decks. The worst sample was tt sample 13.
 

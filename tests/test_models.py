@@ -41,7 +41,12 @@ def netlist(schematic, folder):
     return path
 
 
-def operating_point(cell, path, corner, folder):
+# ngspice bins the kit's models by finger width only under ngbehavior=hsa, which signoff's runs and the
+# kit's own spinit set; without it a device is binned by its whole width, where more sizes are refused
+MODES = {"hsa": "set ngbehavior=hsa\n", "whole_width": ""}
+
+
+def operating_point(cell, path, corner, folder, mode="hsa"):
     """The log of an operating point of the cell under the kit's combined models, as signoff loads them."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     name, process, vdd, temperature = corner
@@ -50,7 +55,7 @@ def operating_point(cell, path, corner, folder):
     nodes, sources, probe = HARNESS[cell]
     folder.mkdir(parents=True, exist_ok=True)
     # no ng_nomodcheck: a size outside the model's own parameter check must stop the run
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(MODES[mode] + "set num_threads=1\n")
     lines = [f"* operating point of {cell} at {name}", f".lib {library} {process}", f".temp {temperature}",
              f".param vdd={vdd}", f".include {path}", f"xcell {nodes} {cell}", *sources,
              ".control", "op", f"print {probe}", ".endc", ".end", ""]
@@ -70,16 +75,17 @@ def test_every_cell_has_a_harness():
     assert schematics == set(HARNESS)
 
 
+@pytest.mark.parametrize("mode", list(MODES))
 @pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner[0])
 @pytest.mark.parametrize("cell", list(HARNESS))
-def test_schematic_has_an_operating_point(netlists, tmp_path, cell, corner):
-    code, log = operating_point(cell, netlists[cell], corner, tmp_path)
+def test_schematic_has_an_operating_point(netlists, tmp_path, cell, corner, mode):
+    code, log = operating_point(cell, netlists[cell], corner, tmp_path, mode)
     assert code == 0 and not FAILURE.search(log), log[-2000:]
     assert re.search(rf"^{re.escape(HARNESS[cell][2])} = \S+", log, re.MULTILINE), log[-2000:]
 
 
-def test_size_outside_the_model_check_fails(tmp_path):
-    # a deliberate test bug: M14 back at 20 um in 4 fingers, where the model's Pclm comes out negative
+def buffer_with_m14_at_20_um(tmp_path):
+    # a deliberate test bug: M14 back at 20 um in 4 fingers, where the whole-width bin's Pclm comes out negative
     text = (ROOT / "xschem" / "r2v_buffer.sch").read_text()
     start = text.index("name=M14\n")
     block = text[start:text.index("}", start)]
@@ -87,6 +93,17 @@ def test_size_outside_the_model_check_fails(tmp_path):
     schematic = tmp_path / "r2v_buffer.sch"
     schematic.write_text(text.replace(block, broken, 1))
     shutil.copy(ROOT / "xschem" / "r2v_buffer.sym", tmp_path / "r2v_buffer.sym")
-    code, log = operating_point("r2v_buffer", netlist(schematic, tmp_path), corners()[0], tmp_path / "run")
+    return netlist(schematic, tmp_path)
+
+
+def test_size_outside_the_model_check_fails(tmp_path):
+    code, log = operating_point("r2v_buffer", buffer_with_m14_at_20_um(tmp_path), corners()[0], tmp_path / "run",
+                                "whole_width")
     assert code != 0 or FAILURE.search(log)
     assert "Pclm" in log
+
+
+def test_size_refused_by_whole_width_runs_under_finger_binning(tmp_path):
+    # the same size takes the finger bin under hsa, as in signoff's runs, and runs there
+    code, log = operating_point("r2v_buffer", buffer_with_m14_at_20_um(tmp_path), corners()[0], tmp_path / "run")
+    assert code == 0 and not FAILURE.search(log), log[-2000:]
