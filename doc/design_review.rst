@@ -56,7 +56,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - The CI budget leaves out the supply cases, the stretch benches and the fault.
      - minor
      - Fixed. Every bench of signoff/r2v.toml, the stretch benches noise and freq among them, is counted with its run count and time per run. On the first layout one clamp run of the extracted conveyor took 12.3 s and one start-up run 16.6 s on one core at tt, and .ci/run took 150 s on eight cores.
-     - The table in Read circuit, Sign-off time, with every bench, its run count and its time per run at tt on one core, from the decks of the CI run of commit 715b90f: conveyor 27 runs of 8.0 s, conveyor_startup 7 of 13.8 s, read 87 of 13.2 s, supply 7 of 73.4 s and the two faults 40 read runs after their rebuilds, and 1615 s for the whole .ci/run on two cores. The stretch benches stand in the pending rows arete:bench:noise and arete:bench:freq.
+     - The table in Read circuit, Sign-off time, with every bench, its run count and its time per run at tt on one core, from the decks of the CI run of commit 715b90f: conveyor 27 runs of 8.0 s, conveyor_startup 7 of 13.8 s, read 87 of 13.2 s, supply 7 of 73.4 s and the two faults 40 read runs after their rebuilds, freq 1 run of about 720 s and noise 1 run of 864 s, and 2418 s for the whole .ci/run of commit 3dd94cb on two cores.
    * - R10
      - A PMOS of 125 um has no model in the kit's ngspice library, and a sizing test of W/L alone would not see it.
      - minor

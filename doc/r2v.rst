@@ -1608,7 +1608,7 @@ The transient injects that current noise into N1 as a white source. Its density 
      - 0.5919
      - 0.2837
 
-The schematic column is ``signoff sim signoff/r2v.toml noise --schematic --corner tt -j 1`` and the extracted column ``signoff sim signoff/r2v.toml noise --corner tt -j 1``, both on the tree of commit a30e114 with this bench. Both jitter rows are met on the extracted r2v, 5.17 ps rising and 8.86 ps falling against 10 ps, and the extracted run took 864 s on one core.
+The schematic column is ``signoff sim signoff/r2v.toml noise --schematic --corner tt -j 1`` and the extracted column ``signoff sim signoff/r2v.toml noise --corner tt -j 1``, both on the tree of commit a30e114 with this bench. Both jitter rows are met on the extracted r2v, 5.17 ps rising and 8.86 ps falling against 10 ps, and the extracted run took 864 s on one core. In the CI run of commit 3dd94cb on a fresh clone the rows read 5.11 ps and 8.75 ps. That clone's extraction numbers the wire nodes of r2v in another order than the tree's own, with the same elements and values, and the layouts of the two builds differ only in their timestamps. Two extractions of one build were identical, byte for byte, so a rerun on one build repeats the seed and the netlist, while a fresh build moves the jitter by about 1 %.
 
 On the schematic the hand figure lies within a factor of 1.5 of the measured jitter for both edges (hand over measured 1.47 rising and 0.97 falling). On the extracted r2v it does not: the measured jitter is 3.7 and 5.6 times the hand figure, because the .noise run reads 0.45 mV on N1 against 3.44 mV on the schematic while the input-referred density is nearly the same (4.67 against 4.51 pA/sqrt(Hz)). At the hold every inverter of the buffer has a high gain, and the extracted wire couples N1 to N2, N3, N4 and MCLK. Through those couplings the buffer feeds back onto N1, so at the hold the impedance of N1 is 139 ohm at 1 MHz and 1.2 kohm at 100 MHz, against 487 kohm and 31 kohm on the schematic. An AC run of the extracted hold deck with N2, N3, N4 and MCLK held by 1 F capacitors gives 2.0 Mohm at 1 MHz and 19.7 kohm at 100 MHz, and its .noise gives 2.06 mV on N1, which over the measured slopes is 6.37 ps rising and 7.26 ps falling, within a factor of 1.5 of the measured 5.17 and 8.86 ps. During an edge the later stages of the buffer are not all at high gain at once, so the held loop is not what the edge sees. The bench is left as it is, and its extracted comparison stands as a failing case (Design review, Z3).
 
@@ -1653,4 +1653,4 @@ Each run of a bench is one ngspice process on one core. The times per run are si
      - 13.2
      - about 530
 
-The supply bench runs its thirteen transients in one deck, one after another, so that one run prints the largest shift of the locked row (Design review, T6); two copies of r2v in one deck would double the netlist of every transient. A ``.ci/run`` on a fresh clone of commit 715b90f with an empty HOME, held to two cores with taskset, took 1615 s: 200 s of unit tests (814 tests), 1157 s of specification runs and 215 s of faults, the rest in installing, building, DRC, LVS and extraction. Before the rows ending in _mc and the supply bench it took 743 s.
+The supply bench runs its thirteen transients in one deck, one after another, so that one run prints the largest shift of the locked row (Design review, T6); two copies of r2v in one deck would double the netlist of every transient. A ``.ci/run`` on a fresh clone of commit 3dd94cb with an empty HOME, held to two cores with taskset while other runs used the machine's other six cores, took 2418 s: 238 s of unit tests (1209 tests), 1869 s of specification runs and 261 s of faults, the rest in installing, building, DRC, LVS and extraction. The two stretch benches run once each at tt and add about 1600 s of core time, so on two cores they add about 800 s of the 2418 s, and the run stays inside the 60 minutes that CI allows. An earlier run of commit 715b90f on two cores, before the rows ending in _mc, the supply bench and the stretch benches, took 1615 s.
