@@ -8,15 +8,15 @@ endif
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v
-BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise
+CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v ota5
+BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise tb_ota5_offset tb_ota5_ac
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture test clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff signoff-ota5 parasitics picture test clean
 
-# the signoff verdict is the last line
+# both verdicts are printed, r2v's last; make fails if either run fails
 all: build ringcheck parasitics
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory signoff-ota5; status=$$?; $(MAKE) --no-print-directory signoff && exit $$status
 
 build: install kit sizing netlists benches layouts
 
@@ -62,6 +62,9 @@ ringcheck: layouts
 
 signoff:
 	signoff run signoff/r2v.toml
+
+signoff-ota5:
+	signoff run signoff/ota5.toml
 
 # wire on N1 to N4 of the extracted r2v against the floorplan's budget
 parasitics: layouts
