@@ -52,10 +52,12 @@ layouts: install netlists
 
 kit: install
 	$(PYTHON) -m arete.kit --out build/kit/parameters.csv
+	$(PYTHON) -m arete.ota5_sizing --characterise --out build/kit/ota5_conductance.csv
 
 # the schematic must hold the sizes that the committed parameter table gives
 sizing: kit
 	$(PYTHON) -m arete.sizing --table doc/kit_parameters.csv
+	$(PYTHON) -m arete.ota5_sizing --table doc/kit_parameters.csv --conductance doc/ota5_conductance.csv
 
 ringcheck: layouts
 	$(PYTHON) -m arete.ringcheck --config signoff/r2v.toml --gds-dir build/gds --schematics build/netlist --matches build/match

@@ -10,7 +10,7 @@ MD1 to MD3 are the end dummies of the layout rows: MD1 of the pair on TAIL, MD2 
 tail mirror on their supply. The sizes come from python -m arete.ota5_sizing.} -40 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=4
-W=40
+W=54
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=M2
 L=4
-W=40
+W=54
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,7 +46,7 @@ C {lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 240 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M3
 L=4
-W=12
+W=11
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,7 +64,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l11 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 -200 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -200 0 0 {name=M4
 L=4
-W=12
+W=11
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -82,7 +82,7 @@ C {lab_pin.sym} 200 -200 0 0 {name=l15 sig_type=std_logic lab=X}
 C {lab_pin.sym} 240 -200 2 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 200 0 0 {name=M5
 L=2
-W=10
+W=9
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,7 +100,7 @@ C {lab_pin.sym} 200 200 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 240 200 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M6
 L=2
-W=10
+W=9
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 200 2 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=MD1
 L=4
-W=20
+W=27
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -136,7 +136,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 0 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -200 0 0 {name=MD2
 L=4
-W=6
+W=5.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -154,7 +154,7 @@ C {lab_pin.sym} 480 -200 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -200 2 0 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=MD3
 L=2
-W=5
+W=4.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
