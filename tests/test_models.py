@@ -22,6 +22,7 @@ HARNESS = {
     "r2v_buffer": ("VDD 0 N1 MCLK", ["vdd VDD 0 {vdd}", "vn1 N1 0 0"], "v(mclk)"),
     "r2v": ("VDD 0 VBIAS MTJ ITH MCLK", ["vdd VDD 0 {vdd}", "vbias VBIAS 0 0.1", "rmtj MTJ 0 500",
                                          "ith VDD ITH 75u"], "v(mclk)"),
+    "ota5": ("VDD 0 INP OUT OUT IBIAS", ["vdd VDD 0 {vdd}", "vinp INP 0 2.0", "ibias VDD IBIAS 20u"], "v(out)"),
 }
 
 
