@@ -49,6 +49,7 @@ build/bench/%.spice: xschem/%.sch $(SOURCES)
 
 layouts: install netlists
 	$(PYTHON) -m blocks.r2v.build
+	$(PYTHON) -m blocks.ota5.build
 
 kit: install
 	$(PYTHON) -m arete.kit --out build/kit/parameters.csv
@@ -61,6 +62,7 @@ sizing: kit
 
 ringcheck: layouts
 	$(PYTHON) -m arete.ringcheck --config signoff/r2v.toml --gds-dir build/gds --schematics build/netlist --matches build/match
+	$(PYTHON) -m arete.ringcheck --config signoff/ota5.toml --gds-dir build/gds --schematics build/netlist --matches build/match
 
 signoff:
 	signoff run signoff/r2v.toml

@@ -137,7 +137,8 @@ def check_balance(rows):
 class Array:
     """Rows of strips of one device kind, with their tracks, before the ring is added."""
 
-    def __init__(self, name, kind, length, width, rows, off_rail):
+    def __init__(self, name, kind, length, width, rows, off_rail, track_order=()):
+        self.track_order = list(track_order)
         self.cell = Cell(name)
         self.kind = kind
         self.length = length
@@ -181,6 +182,10 @@ class Array:
             for _, net, _ in gates:
                 if net not in gate_nets:
                     gate_nets.append(net)
+        # nets named in track_order come first, nearest the strip, in that order
+        rank = lambda net: self.track_order.index(net) if net in self.track_order else len(self.track_order)
+        sd_nets.sort(key=rank)
+        gate_nets.sort(key=rank)
 
         # tracks: sources and drains below, gates above
         below = len(sd_nets)

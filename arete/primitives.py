@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from . import ring, routing, rules
 from .devices import INSTANCE_WIDTH_MAX_UM, Device, ParameterError, check_finger_width, check_fingers, check_length
 from .geometry import Cell, um
-from .mos import DUMMY, TRACK, TRACK_PITCH, Array, Strip, assign_columns, check_balance
+from .mos import COLUMN, DUMMY, M1_COLUMN, TRACK, TRACK_PITCH, VIA_END, Array, Strip, assign_columns, check_balance
 
 
 @dataclass(frozen=True)
@@ -306,8 +306,12 @@ class WellGroup(Primitive):
         # the narrowest spans first, so that a net over a short row still finds room
         self.trunks = {}
         used = []
+        preferred = pair_trunks(self.parts, self.offsets)
         for net, tracks in sorted(wanted, key=lambda item: min(t.x1 for t in item[1]) - max(t.x0 for t in item[1])):
-            x = routing.place_over(tracks, used)
+            if net in preferred:
+                x = routing.place_near(tracks, used, preferred[net])
+            else:
+                x = routing.place_over(tracks, used)
             if x is None:
                 raise ParameterError(f"well group {self.cell.name}: no room over the devices for a trunk of {net}")
             trunk = routing.trunk(self.cell, x, tracks)
@@ -603,3 +607,177 @@ def cascode_stack(*arguments, **options):
 def common_centroid_pair(*arguments, **options):
     return Primitive.of(common_centroid_pair_part(*arguments, **options))
 
+
+
+# the differential pair
+
+# the repeated unit of each row, bottom row first; a letter of the pattern's name stands for two fingers
+PAIR_PATTERNS = {
+    "ABBA": ("AABBBBAA",),
+    "ABBA/BAAB": ("AABBBBAA", "BBAAAABB"),
+}
+
+
+@dataclass(frozen=True)
+class PairPart(Part):
+    matching: dict
+
+
+class PairArray(Array):
+    """Rows in which the drain columns and the gates of both devices reach the farther of the two devices' tracks.
+
+    Each drain column of either device then carries the same metal 1 and
+    crosses the other drain's track once, and so does each gate.
+    """
+
+    def __init__(self, name, kind, length, width, rows, off_rail, track_order, matched):
+        self.matched = [tuple(nets) for nets in matched]
+        super().__init__(name, kind, length, width, rows, off_rail, track_order)
+
+    def _partners(self, net):
+        return next((nets for nets in self.matched if net in nets), ())
+
+    def _row_track(self, net, y_diff, below):
+        """The track of net in the row being drawn: the nearest below its strip, or the nearest above."""
+        rects = [rect for rect in self.tracks[net] if (rect.y1 <= y_diff if below else rect.y0 >= y_diff)]
+        return max(rects, key=lambda rect: rect.y0) if below else min(rects, key=lambda rect: rect.y0)
+
+    def _column(self, x, y_diff, net, track):
+        super()._column(x, y_diff, net, track)
+        nets = self._partners(net)
+        if nets:
+            low = min(self._row_track(other, y_diff, True).y0 for other in nets)
+            if low < track[0]:
+                mid = x + COLUMN // 2
+                self.cell.add("metal1", mid - M1_COLUMN // 2, low - VIA_END, mid + M1_COLUMN // 2, track[0])
+
+    def _gate(self, x, y_diff, net, track):
+        super()._gate(x, y_diff, net, track)
+        nets = self._partners(net)
+        if nets:
+            high = max(self._row_track(other, y_diff, False).y1 for other in nets)
+            if high > track[1]:
+                mid = x + self.length // 2
+                self.cell.add("metal1", mid - M1_COLUMN // 2, track[1], mid + M1_COLUMN // 2, high + VIA_END)
+
+
+def pair_rows(pattern, fingers):
+    """The finger patterns of the rows of a pair, without dummies, for fingers of each device."""
+    if pattern not in PAIR_PATTERNS:
+        raise ParameterError(f"pattern {pattern!r} is not one of {', '.join(PAIR_PATTERNS)}")
+    units = PAIR_PATTERNS[pattern]
+    step = sum(unit.count("A") for unit in units)
+    if fingers % step:
+        raise ParameterError(f"{fingers} fingers of each device: the pattern {pattern} needs a multiple of {step}")
+    return [unit * (fingers // step) for unit in units]
+
+
+def diff_pair_part(name, kind, first, second, fingers, length_um, finger_width_um, body, pattern="ABBA"):
+    """Two matched devices with a common source, in common centroid.
+
+    A letter of the pattern is a unit of two fingers of one device around its
+    drain column, so every row ends on the common source, where its dummies
+    sit, and both drains have as many columns. ABBA is one row, and needs a
+    multiple of 4 fingers of each device. ABBA/BAAB is two rows, ABBA under
+    BAAB, and needs a multiple of 8. More fingers repeat the unit along each row.
+    """
+    if kind not in ring.TAPS:
+        raise ParameterError(f"unknown device kind {kind!r} for a pair (n or p)")
+    for device in (first, second):
+        if device.kind != kind or device.b != body:
+            raise ParameterError(f"device {device.name} does not belong in a {kind}-type pair on {body}")
+    if first.name == second.name:
+        raise ParameterError(f"pair {first.name}: a device cannot be matched with itself")
+    if first.s != second.s:
+        raise ParameterError(f"pair {first.name} and {second.name}: sources {first.s} and {second.s}, "
+                             "a differential pair has one common source")
+    if first.d == second.d or first.s in (first.d, second.d):
+        raise ParameterError(f"pair {first.name} and {second.name}: drains {first.d} and {second.d} must differ "
+                             f"from each other and from the source {first.s}")
+    length, width = _sizes(length_um, finger_width_um)
+    check_fingers(f"{first.name} and {second.name}", fingers)
+    patterns = pair_rows(pattern, fingers)
+    devices = {"A": first, "B": second}
+    rows = [[Strip(_with_dummies(row), devices)] for row in patterns]
+    check_balance([list(_with_dummies(row)) for row in patterns])
+    order = [first.s, first.d, second.d, first.g, second.g, body]
+    matched = [(first.d, second.d), (first.g, second.g)]
+    array = PairArray(name, kind, length, width, rows, body, order, matched)
+    matching = {"devices": [first.name, second.name], "how": "common-centroid differential pair",
+                "pattern": pattern, "rows": len(patterns), "common": first.s}
+    return PairPart(array, kind, body, [[first.name, second.name]], "differential pair", matching)
+
+
+class DiffPair(Primitive):
+    """A differential pair in its own ring, its two devices' trunks mirrored about the pair's centre line."""
+
+    def __init__(self, part):
+        self.matching = part.matching
+        super().__init__(part.array, part.kind, part.body, part.groups, part.primitive)
+
+    def _join_tracks(self):
+        """The first device's drain and gate on trunks left of the ring, the second's right of it, the source on both."""
+        enclosure = rules.NWELL_NTAP_ENCLOSURE.value if self.kind == "p" else 0
+        left = self.ring_sides[2].x0 - ring.EDGE + 6 - enclosure
+        right = self.ring_sides[3].x1 + ring.EDGE - 6 + enclosure
+        first, second = self.matching["devices"]
+        device = {d["name"]: d for d in self.cell.devices}
+        sides = [(left, -1, [device[first]["s"], device[first]["d"], device[first]["g"]]),
+                 (right, 1, [device[second]["s"], device[second]["d"], device[second]["g"]])]
+        trunks = {}
+        for outer, sign, nets in sides:
+            index = 0
+            for net in nets:
+                if len(self.tracks.get(net, [])) < 2 or net == self.body:
+                    continue
+                x = outer + sign * (routing.TRUNK_PITCH // 2 + index * routing.TRUNK_PITCH)
+                trunks.setdefault(net, []).append(routing.trunk(self.cell, x, self.tracks[net]))
+                index += 1
+        self.used = [((trunk.x0 + trunk.x1) // 2, trunk.y0, trunk.y1) for found in trunks.values() for trunk in found]
+        return {net: found[0] for net, found in trunks.items()}
+
+    def match_record(self):
+        record = super().match_record()
+        record["matched"] = [self.matching]
+        return record
+
+
+def pair_trunks(parts, offsets):
+    """Where a well group's trunks of each differential pair go, as x by net.
+
+    The common source lies on the pair's centre line, and the drains and then
+    the gates of the two devices one and two trunk pitches either side of it,
+    so that the pair is routed as a mirror image of itself.
+    """
+    found = {}
+    for part, (dx, _) in zip(parts, offsets):
+        if not isinstance(part, PairPart):
+            continue
+        strips = [span for row in part.array.rows for span in row["x"]]
+        centre = dx + (min(x0 for x0, _ in strips) + max(x1 for _, x1 in strips)) // 2
+        devices = {device["name"]: device for device in part.array.cell.devices}
+        first, second = (devices[name] for name in part.matching["devices"])
+        found[first["s"]] = centre
+        for index, terminal in enumerate(("d", "g"), start=1):
+            found[first[terminal]] = centre - index * routing.TRUNK_PITCH
+            found[second[terminal]] = centre + index * routing.TRUNK_PITCH
+    return found
+
+
+def pair_lines(part, above):
+    """The order of a well group's lines, from its ring outwards, that gives both devices of a pair trunks of one length.
+
+    The first device's drain and gate tracks lie one pitch nearer the strip
+    than the second's. Above the ring its drain line therefore lies one pitch
+    further out than the second's and its gate line one pitch nearer, and
+    below the ring the other way round.
+    """
+    devices = {device["name"]: device for device in part.array.cell.devices}
+    first, second = (devices[name] for name in part.matching["devices"])
+    if above:
+        return [second["d"], first["d"], first["g"], second["g"]]
+    return [first["d"], second["d"], second["g"], first["g"]]
+
+
+def diff_pair(*arguments, **options):
+    return DiffPair(diff_pair_part(*arguments, **options))

@@ -94,3 +94,18 @@ def place_over(tracks, used, step=TRUNK_PITCH):
         x = max(blocked) + step
     return None
 
+
+
+def place_near(tracks, used, near, step=TRUNK_PITCH):
+    """The x nearest to near inside the span that every track covers, clear of the trunks in used, or None."""
+    margin = TRUNK // 2 + VIA2_M2_END + 4
+    low = max(track.x0 for track in tracks) + margin
+    high = min(track.x1 for track in tracks) - margin
+    y0, y1 = span(tracks)
+    rivals = [ux for ux, uy0, uy1 in used if uy0 < y1 + M3_SPACE and uy1 > y0 - M3_SPACE]
+    # a free x nearest to near is near itself, or one step from a trunk in the way
+    candidates = {min(max(near, low), high)} | {ux + sign * step for ux in rivals for sign in (-1, 1)}
+    for x in sorted((x for x in candidates if low <= x <= high), key=lambda x: (abs(x - near), x)):
+        if all(abs(ux - x) >= step for ux in rivals):
+            return x
+    return None
