@@ -306,7 +306,7 @@ class WellGroup(Primitive):
         # the narrowest spans first, so that a net over a short row still finds room
         self.trunks = {}
         used = []
-        preferred = pair_trunks(self.parts, self.offsets)
+        preferred = matched_trunks(self.parts, self.offsets)
         for net, tracks in sorted(wanted, key=lambda item: min(t.x1 for t in item[1]) - max(t.x0 for t in item[1])):
             if net in preferred:
                 x = routing.place_near(tracks, used, preferred[net])
@@ -742,19 +742,44 @@ class DiffPair(Primitive):
         return record
 
 
-def pair_trunks(parts, offsets):
-    """Where a well group's trunks of each differential pair go, as x by net.
+@dataclass(frozen=True)
+class CentredPart(Part):
+    source: str
 
-    The common source lies on the pair's centre line, and the drains and then
-    the gates of the two devices one and two trunk pitches either side of it,
-    so that the pair is routed as a mirror image of itself.
+
+def centred(part):
+    """The part with its common source joined on its centre line in a well group.
+
+    A mirror whose devices must see one source voltage needs this, because a
+    source track fed from one end drops more towards the far end, and the
+    devices of a centred pattern sit at unlike distances from it.
+    """
+    sources = {device["s"] for device in part.array.cell.devices}
+    if len(sources) != 1:
+        raise ParameterError(f"{part.array.cell.name}: sources {sorted(sources)}, a centred part needs one")
+    return CentredPart(part.array, part.kind, part.body, part.groups, part.primitive, sources.pop())
+
+
+def _centre(part, dx):
+    strips = [span for row in part.array.rows for span in row["x"]]
+    return dx + (min(x0 for x0, _ in strips) + max(x1 for _, x1 in strips)) // 2
+
+
+def matched_trunks(parts, offsets):
+    """Where a well group's trunks of its pairs and centred parts go, as x by net.
+
+    The common source lies on the part's centre line. In a differential pair
+    the drains and then the gates of the two devices lie one and two trunk
+    pitches either side of it, so that the pair is routed as a mirror image of
+    itself.
     """
     found = {}
     for part, (dx, _) in zip(parts, offsets):
+        if isinstance(part, CentredPart):
+            found[part.source] = _centre(part, dx)
         if not isinstance(part, PairPart):
             continue
-        strips = [span for row in part.array.rows for span in row["x"]]
-        centre = dx + (min(x0 for x0, _ in strips) + max(x1 for _, x1 in strips)) // 2
+        centre = _centre(part, dx)
         devices = {device["name"]: device for device in part.array.cell.devices}
         first, second = (devices[name] for name in part.matching["devices"])
         found[first["s"]] = centre

@@ -320,11 +320,40 @@ def test_common_source_trunk_stays_over_a_narrow_tail():
     assert middle("X") + middle("OUT") == 2 * (wide.x0 + wide.x1)
 
 
+def mirror_part(name="load", sources=("VDD", "VDD")):
+    m3 = Device("M3", "p", "X", "X", sources[0], "VDD")
+    m4 = Device("M4", "p", "OUT", "X", sources[1], "VDD")
+    return primitives.matched_mirror_part(name, "p", m3, [m4], {"M3": 4, "M4": 4}, 1.0, 2.0, "VDD")
+
+
+def test_centred_part_takes_its_source_trunk_on_its_centre_line():
+    part = primitives.centred(mirror_part())
+    group = primitives.well_group("group", [[part]], exports=["X", "OUT", "VDD"])
+    diffusion = [rect for rect in group.cell.rects if rect.layer == "mvpdiff"][0]
+    trunk = group.trunks["VDD"]
+    assert trunk.x0 + trunk.x1 == diffusion.x0 + diffusion.x1
+    assert primitives.matched_trunks(group.parts, group.offsets) == {"VDD": (diffusion.x0 + diffusion.x1) // 2}
+
+
+def test_part_not_centred_keeps_its_source_trunk_left():
+    group = primitives.well_group("group", [[mirror_part()]], exports=["X", "OUT", "VDD"])
+    diffusion = [rect for rect in group.cell.rects if rect.layer == "mvpdiff"][0]
+    assert group.trunks["VDD"].x1 < (diffusion.x0 + diffusion.x1) // 2
+
+
+def test_centred_part_of_two_sources_fails():
+    part = primitives.interdigitated_array_part(
+        "two", "p", {"A": Device("M3", "p", "X", "X", "VDD", "VDD"), "B": Device("M4", "p", "X", "X", "P1", "VDD")},
+        {"A": 2, "B": 2}, 1.0, 2.0, "VDD")
+    with pytest.raises(ParameterError, match=r"sources \['P1', 'VDD'\], a centred part needs one"):
+        primitives.centred(part)
+
+
 def test_group_without_a_pair_keeps_its_trunks_left():
     m5 = Device("M5", "n", "TAIL", "IBIAS", "VSS", "VSS")
     rows = [[primitives.finger_row_part("row_m5", m5, 4, 1.0, 2.0)]]
     group = primitives.well_group("group", rows, exports=["TAIL", "IBIAS", "VSS"])
-    assert primitives.pair_trunks(group.parts, group.offsets) == {}
+    assert primitives.matched_trunks(group.parts, group.offsets) == {}
 
 
 # trunk placement near an x

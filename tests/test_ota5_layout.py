@@ -83,6 +83,14 @@ def test_pair_is_routed_as_its_mirror_image(built):
         assert nmos.trunks[first].height == nmos.trunks[second].height
 
 
+def test_load_takes_its_source_on_its_centre_line(built):
+    pmos = built[0].parts[1]
+    load = pmos.parts[0]
+    dx = pmos.offsets[0][0]
+    strips = [span for row in load.array.rows for span in row["x"]]
+    assert pmos.trunks["VDD"].x0 + pmos.trunks["VDD"].x1 == 2 * dx + strips[0][0] + strips[-1][1]
+
+
 def test_drains_reach_the_load_on_trunks_of_one_length(built):
     block = built[0]
     assert block.trunks["X"].height == block.trunks["OUT"].height

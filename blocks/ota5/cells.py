@@ -30,8 +30,8 @@ def ota5_parts(schematic):
     tail = primitives.matched_mirror_part("ota5_tail", "n", get("M6"), [get("M5")], counts, length, finger,
                                           get("M6").b)
     length, finger, counts = same_fingers(schematic, ["M3", "M4"])
-    load = primitives.matched_mirror_part("ota5_load", "p", get("M3"), [get("M4")], counts, length, finger,
-                                          get("M3").b)
+    load = primitives.centred(primitives.matched_mirror_part("ota5_load", "p", get("M3"), [get("M4")], counts, length,
+                                                             finger, get("M3").b))
 
     # the PMOS group takes the drains' lines in the order opposite to the NMOS group's, so that both
     # drains reach the load on metal 3 of one length
