@@ -60,6 +60,39 @@ A group routes its nets over its own devices. A net whose tracks all cover some 
 
 The conveyor's NMOS clamp M3 (L = 1 um) and its drain cascode M19 (L = 0.5 um) share N3, and M6 and M20 share N6, but a strip of this library has one gate length, so neither pair can be drawn as a cascode stack. They are two common-centroid pairs in one compartment row of the conveyor's NMOS group instead, M3 and M6 as two instances each in four rows. M16 with M15 and M10 with M9 in the comparator have one size, and they are drawn as matched cascode stacks in one strip.
 
+Differential pair
+-----------------
+
+``diff_pair`` draws two matched devices that share their source, such as the input pair of an amplifier, in common centroid. A letter of its pattern stands for a unit of two fingers of one device on either side of its drain column. Neighbouring units share a source column, so every row ends on the common source, the end dummies sit on it, and both drains have as many diffusion columns and vias. Units of single fingers were not used, because such a row ends on one device's drain, which then carries an extra column, its vias and both dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Rows
+     - Fingers of each device
+     - Fingers at the smallest count, bottom row first
+   * - ABBA
+     - one
+     - a multiple of 4
+     - DAABBBBAAD
+   * - ABBA/BAAB
+     - two
+     - a multiple of 8
+     - DAABBBBAAD under DBBAAAABBD
+
+A larger count repeats the unit along each row. Each row is a palindrome, so the centroid of each device lies on the pair's centre line, and in two rows each device has half its fingers in each row, so its centroid is the pair's centre.
+
+Below each row the tracks lie in the order common source, first drain, second drain from the strip, and above it first gate, second gate and the off rail. Every drain column of either device runs on metal 1 to the farther of the two drain tracks, and every gate to the farther of the two gate tracks, so each drain column and each gate carries the same metal 1 and crosses the other device's track once. Below metal 2 the cell is therefore its own mirror image about the pair's centre line, and each device's gates are mirror images of each other. In its own ring the pair joins the first device's drain and gate tracks by trunks left of the ring and the second device's by trunks right of it, at mirrored distances, and the common source on both sides, so both drains and both gates have the same metal 2 and metal 3 and as many vias of each kind. The match record adds ``matched``, which names the two devices, the pattern, the number of rows and the common source.
+
+In a well group the pair's trunks lie on its centre line. The common source trunk is on the line, the drain trunks one trunk pitch either side and the gate trunks two. ``pair_lines`` gives the order of the group's lines for the drains and gates in which both devices' trunks have one length, because the first device's tracks lie one pitch nearer the strip than the second's. The common source trunk also lands on the tail device's track, which can only be reached where the tail's row spans the centre line. A narrower tail row, which the group places at its left edge, moves the trunk to the nearest x over the tail. A part given as ``centred(part)``, such as a mirror load, gets its common source trunk on its centre line as well. A source track fed from one end drops more towards the far end, and the devices of a centred pattern do not sit at one mean distance from that end.
+
+The pair stops with ``ParameterError`` and a message that names the cause for a finger count that its pattern cannot take, zero or negative fingers, a length or finger width under the minimum (zero and negative values included), a device kind other than n and p, a device of the other kind or on another body, a pattern other than ABBA and ABBA/BAAB, two devices without one common source, and drains that are not two nets apart from the source.
+
+The ring and dummy check passes an NMOS pair in one row and a PMOS pair in two rows as Magic wrote them, and fails copies of them with the left dummy removed, with both dummies removed, with the right dummy of the upper row removed, with a whole ring side removed (the left side of a p tap ring and the top side of an n tap ring) and with the contacts of one ring side removed.
+
+The layout of ota5, the five-transistor OTA that signs off the pair, is built by ``python -m blocks.ota5.build`` from the netlisted schematic, whose sizes and finger counts it takes. The pair M1 and M2 is drawn as ABBA/BAAB where its count is a multiple of 8 and as ABBA otherwise, over the tail mirror of M6 and M5 in one NMOS well group, and the load mirror of M3 and M4 is centred in a PMOS well group above it. The NMOS group offers its nets on lines above its ring and the PMOS group on lines below its ring, with X and OUT in opposite orders, so that X and OUT reach the load on metal 3 trunks of one length. With the sizes of the schematic at commit 0af08b0 (M1 and M2 of 54 / 4 um in 8 fingers) the cell is 45.2 um wide and 40.8 um tall, and ``signoff run signoff/ota5.toml --only drc,lvs,pex -j 2`` at that commit passes DRC, LVS and extraction with ota5.area_um2 = 1844.5.
+
 Parameter errors
 ----------------
 
