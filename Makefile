@@ -8,15 +8,15 @@ endif
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v
-BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise
+CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v ota5
+BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise tb_ota5_offset tb_ota5_ac
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture test clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff signoff-ota5 parasitics picture test clean
 
-# the signoff verdict is the last line
+# both verdicts are printed, r2v's last; make fails if either run fails
 all: build ringcheck parasitics
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory signoff-ota5; status=$$?; $(MAKE) --no-print-directory signoff && exit $$status
 
 build: install kit sizing netlists benches layouts
 
@@ -50,19 +50,26 @@ build/bench/%.spice: xschem/%.sch $(SOURCES)
 # at most N Magic processes under make -j N, else JOBS=N, else one
 layouts: install netlists
 	$(PYTHON) -m blocks.r2v.build
+	$(PYTHON) -m blocks.ota5.build
 
 kit: install
 	$(PYTHON) -m arete.kit --out build/kit/parameters.csv
+	$(PYTHON) -m arete.ota5_sizing --characterise --out build/kit/ota5_conductance.csv
 
 # the schematic must hold the sizes that the committed parameter table gives
 sizing: kit
 	$(PYTHON) -m arete.sizing --table doc/kit_parameters.csv
+	$(PYTHON) -m arete.ota5_sizing --table doc/kit_parameters.csv --conductance doc/ota5_conductance.csv
 
 ringcheck: layouts
 	$(PYTHON) -m arete.ringcheck --config signoff/r2v.toml --gds-dir build/gds --schematics build/netlist --matches build/match
+	$(PYTHON) -m arete.ringcheck --config signoff/ota5.toml --gds-dir build/gds --schematics build/netlist --matches build/match
 
 signoff:
 	signoff run signoff/r2v.toml
+
+signoff-ota5:
+	signoff run signoff/ota5.toml
 
 # wire on N1 to N4 of the extracted r2v against the floorplan's budget
 parasitics: layouts
