@@ -184,165 +184,4 @@ Results
 
 The offset's sigma over the 20 samples at tt is 1.121 mV on the extracted cell and 1.030 mV on the schematic (``signoff sim signoff/ota5.toml offset ac --schematic -j 2`` on commit 0754fc8). The schematic gives a UGF of 15.66 MHz at ss_hot, and the extracted cell 13.79 MHz, because the wiring adds about 77 fF to X, which lowers the mirror's pole, and about 53 fF to OUT.
 
-Comparisons
------------
-
-``python3 study/ota5_hand.py`` makes every figure below from its own ngspice runs on the bench decks of ``make benches``, one thread per run and two runs at a time, with the model check on, and writes build/study/ota5_hand/report.txt.
-
-The figures are from ``python3 study/ota5_hand.py --samples 200`` on commit e962feb, after ``signoff extract signoff/ota5.toml ota5`` on the layout of that commit. The run took 9 minutes.
-
-Offset sigma against Pelgrom's law
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The kit's combined models add sw_mm_vth0 x AGAUSS(0, 1, 1) / sqrt(l w mult) to delvto of every instance of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 when MC_MM_SWITCH is 1, with sw_mm_vth0 = 8.2 mV um for the nfet and 12 mV um for the pfet, and l and w in um. These are A_VT of one device, and nothing else of the two models is drawn per instance. A second simulation confirms them. Twenty instances of each of M1's and M3's sizes, each as a diode at 1.2 V, in each of 20 runs (seeds 1001 to 1020), give a sigma of V_T of 0.5451 mV for the nfet against 8.2 / sqrt(216) = 0.5579 mV (-2.3 %) and 1.8012 mV for the pfet against 12 / sqrt(44) = 1.8091 mV (-0.4 %).
-
-The follower's offset is the pair's V_T difference plus the load's, scaled by gm3 / gm1 because M3 and M4 set the current of M1 and M2:
-
-    sigma_os = sqrt(2 A_N^2 / (W_1 L_1) + (gm3 / gm1)^2 2 A_P^2 / (W_3 L_3))
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Hand
-     - 200 samples at tt (seeds 1 to 200)
-   * - sigma of V_T1 - V_T2
-     - 0.7890 mV
-     - 0.8918 mV
-   * - sigma of V_T3 - V_T4
-     - 2.5584 mV
-     - 2.5189 mV
-   * - gm3 / gm1
-     - 0.2836, from the operating point at tt
-     -
-   * - offset sigma
-     - 1.0720 mV
-     - 1.2179 mV (+13.6 %)
-
-The simulated sigma lies within 30 % of Pelgrom's law. Most of the difference is in the draws of V_T1 - V_T2, which spread 13 % more than A_N sqrt(2 / (W L)) over these 200 seeds. With the sampled V_T differences in the sum, sqrt(0.8918^2 + (0.2836 x 2.5189)^2) = 1.143 mV, 6 % under the simulated 1.2179 mV. The first 20 seeds, which signoff's row uses, give 1.0295 mV, the same as signoff's 1.030 mV on the schematic, so the study's sampling repeats signoff's.
-
-Gain and unity-gain frequency against the operating point
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The open-loop bench is run on the schematic at every corner with the operating point of M1 to M4 printed before the sweep. The hand gain is gm1 / (gds2 + gds4), and the hand UGF is gm1 / (2 pi C_out), where C_out is 1 pF plus cdd, capbd and cgdo of M2 and M4.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - gm1 (uS)
-     - gds2 + gds4 (nS)
-     - C_out (pF)
-     - Gain (dB)
-     - Hand (dB)
-     - UGF (MHz)
-     - Hand (MHz)
-     - UGF over hand
-   * - tt
-     - 142.05
-     - 286.89
-     - 1.0272
-     - 53.87
-     - 53.89
-     - 19.93
-     - 22.01
-     - 0.905
-   * - ss_cold
-     - 176.10
-     - 327.20
-     - 1.0273
-     - 54.55
-     - 54.62
-     - 24.22
-     - 27.28
-     - 0.888
-   * - ss_hot
-     - 110.07
-     - 370.76
-     - 1.0277
-     - 49.37
-     - 49.45
-     - 15.52
-     - 17.05
-     - 0.911
-   * - ff_cold
-     - 177.89
-     - 277.19
-     - 1.0267
-     - 56.16
-     - 56.15
-     - 24.83
-     - 27.58
-     - 0.900
-   * - ff_hot
-     - 111.22
-     - 277.96
-     - 1.0270
-     - 52.06
-     - 52.04
-     - 15.95
-     - 17.24
-     - 0.925
-   * - sf_cold
-     - 178.10
-     - 335.10
-     - 1.0261
-     - 54.44
-     - 54.51
-     - 24.45
-     - 27.62
-     - 0.885
-   * - fs_cold
-     - 176.14
-     - 328.72
-     - 1.0281
-     - 54.53
-     - 54.58
-     - 24.38
-     - 27.27
-     - 0.894
-
-The gain agrees within 0.1 dB (1 %) at every corner, and the UGF lies 7.5 to 11.5 % under gm1 / (2 pi C_out), inside the 20 %. The UGF falls short because the signal through M3 and M4 passes the pole at X, gm3 / (2 pi (cgg3 + cgg4)), which is 32 to 45 MHz, only twice the UGF. Above that pole only the half of the current that M2 delivers directly reaches OUT. The study's UGF at tt is 0.7 % under the 20.08 MHz of ``signoff sim --schematic``, which simulates the cell's LVS netlist, whose devices have no ad, as, pd and ps and so no junction capacitance. The study uses the bench's own copy of the schematic, which has them.
-
-Extracted offset against the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The offset bench is run on the schematic and, with the subcircuit replaced by the extracted netlist of ``signoff extract``, on the layout.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Schematic (mV)
-     - Extracted (mV)
-     - Difference (mV)
-   * - tt
-     - -0.2873
-     - -0.3256
-     - -0.0383
-   * - ss_cold
-     - -1.0190
-     - -1.0549
-     - -0.0359
-   * - ss_hot
-     - -1.3156
-     - -1.3560
-     - -0.0404
-   * - ff_cold
-     - +0.2332
-     - +0.1965
-     - -0.0367
-   * - ff_hot
-     - +0.7324
-     - +0.6888
-     - -0.0436
-   * - sf_cold
-     - -1.1462
-     - -1.1813
-     - -0.0350
-   * - fs_cold
-     - -0.7519
-     - -0.7897
-     - -0.0378
-
-At tt the layout moves the offset by -0.038 mV, inside the 0.2 mV that a symmetric layout must keep, and by -0.035 to -0.044 mV at the other corners. The nearly equal shift at every corner points to a small fixed asymmetry, such as a difference in the source or drain wiring resistance of M1 and M2 or of M3 and M4, rather than to a mismatch that scales with the operating point. It was not traced further.
+The comparisons of its offset, gain and unity-gain frequency with hand calculations stand in Layout primitives, Differential pair in ota5.
