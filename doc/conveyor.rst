@@ -230,7 +230,7 @@ Chosen topology
 
 In the 10 MHz toggle run, V_mtj settles to within 1 mV of its final value 8.9 ns after a toggle at tt and 7.6 ns at ss_cold, and to within 5 mV in 1.9 ns. With 20 mismatch samples at tt (tt_mm, seeds 1 to 20) V_mtj lies between 98.38 and 107.81 mV over both states and all three supplies.
 
-The supply current is about 440 uA in the 500 ohm state, because the replica branch carries the full I_mtj into VBIAS. A half-scale M4 to M6, as the power budget assumed, would save about 100 uA in this state, but would give up the equal current densities of M3 and M6 that the clamp relies on. The whole read circuit takes 1.886 mW at ff_hot against the 2.5 mW limit (Read circuit, Budgets and Extracted read figures).
+The supply current is about 440 uA in the 500 ohm state, because the replica branch carries the full I_mtj into VBIAS. A half-scale M4 to M6, as the power budget assumed, would save about 100 uA in this state, but would give up the equal current densities of M3 and M6 that the clamp relies on. The whole read circuit takes 1.998 mW at ff_hot against the 2.5 mW limit (Read circuit, Budgets and Extracted read figures).
 
 Start-up
 --------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X5 came from building that change and rerunning the read study on it, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. Y1 to Y8 came from the dense floorplan: Y1 from drawing its groups with the library, and Y2 to Y8 from a review of the paper plan (Read circuit, Floorplan) before any build, by one reviewer who had no part in it and was given the requirements and the plan. It ran the floorplan script, variants of its model against its test, and scripts of its own on the built groups and the kit's rule decks, and no GDS, DRC, extraction or simulation. Z1 came from the frequency bench, Z4 from the repairs of the study runner, and Z2 and Z3 from the noise bench, each from signoff's runs of the benches and, for Z3, about ten operating point, AC and .noise runs of copies of the extracted and schematic hold decks. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X5 came from building that change and rerunning the read study on it, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. Y1 to Y8 came from the dense floorplan: Y1 from drawing its groups with the library, and Y2 to Y8 from a review of the paper plan (Read circuit, Floorplan) before any build, by one reviewer who had no part in it and was given the requirements and the plan. It ran the floorplan script, variants of its model against its test, and scripts of its own on the built groups and the kit's rule decks, and no GDS, DRC, extraction or simulation. Z1 came from the frequency bench, Z4 from the repairs of the study runner, and Z2 and Z3 from the noise bench, each from signoff's runs of the benches and, for Z3, about ten operating point, AC and .noise runs of copies of the extracted and schematic hold decks. H1 to H16 came from the history sections of the read circuit's document when it became a reference manual: the candidates, layouts and bench settings that were not kept, and runs that were not repeated on the built circuit, each with the run that gave its figures. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,22 +15,22 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - R1
      - With the paper's sizes, V_mtj falls below 75 mV at ss_cold (3.0 V) and rises above 125 mV at ff_hot (3.6 V), the first from M2's body effect and M3 near triode, the second from the unequal drain voltages of M3 and M6 at L = 0.5 um.
      - serious
-     - Fixed on the schematic, and held on the extracted cells at every corner and over 20 samples at tt. The conveyor has M3 and M6 at L = 1 um, cascodes M2 and M5 in wells of their own, a wide-swing bias of their gates and NMOS drain cascodes M19 and M20. The topology study kept V_mtj between 100.6 and 103.3 mV at every corner at VDD and VDD +- 0.1 V, and between 98.4 and 107.8 mV over 20 mismatch samples at tt. On the extracted r2v V_mtj stays within 75 to 125 mV at every corner and over the samples at tt, and leaves the 90 to 110 mV design target only in the half R_mtj edge that each window takes in. Over mismatch at ss_hot and ff_hot the highest V_mtj in the 500 ohm state exceeds 125 mV (125.60 and 127.06 mV), which stays open (V4).
-     - The topology study (``python3 study/conveyor_topology.py``, study/conveyor/topology.txt), the coded sizing (``python -m arete.sizing``, checked by ``make build``), the conveyor clamp rows on the extracted r2v_conveyor and the read clamp rows on the extracted r2v at every corner and over 20 samples at tt (Current conveyor, Sign-off; Read circuit, Extracted read figures); the pending rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc
+     - Fixed on the schematic, and held on the extracted cells at every corner and over 20 samples at tt. The conveyor has M3 and M6 at L = 1 um, cascodes M2 and M5 in wells of their own, a wide-swing bias of their gates and NMOS drain cascodes M19 and M20. The topology study kept V_mtj between 100.6 and 103.3 mV at every corner at VDD and VDD +- 0.1 V, and between 98.4 and 107.8 mV over 20 mismatch samples at tt. On the extracted r2v V_mtj stays within 75 to 125 mV at every corner and over the samples at tt, and leaves the 90 to 110 mV design target only in the half R_mtj edge that each window takes in. Over mismatch at ss_hot and ff_hot the highest V_mtj in the 500 ohm state exceeded 125 mV (125.60 and 127.06 mV) before the margins change, which fixed it (V4).
+     - The topology study (``python3 study/conveyor_topology.py``, study/conveyor/topology.txt), the coded sizing (``python -m arete.sizing``, checked by ``make build``), the conveyor clamp rows on the extracted r2v_conveyor and the read clamp rows on the extracted r2v at every corner and over 20 samples at tt (Current conveyor, Sign-off; Read circuit, Extracted read figures); the own rows read_vmtj_500_max_ss_hot_mc and read_vmtj_500_max_ff_hot_mc
    * - R2
      - A clamp at 74 mV in the 500 ohm state gives I_mtj below I_th, so N1 never rises and MCLK stays low, and every delay and edge row fails with it.
      - serious
      - Fixed. R1's fix leaves I_mtj at 201 uA or more in the 500 ohm state at every corner of the topology study. The schematic read transient of the whole circuit counted one MCLK edge for every R_mtj toggle (5 of 5) at every corner and in 20 mismatch samples at tt, and the extracted r2v gives six edges for six toggles at every corner, in every sample at tt and in every sample at ff_cold.
-     - ``python3 study/r2v_read.py`` (Read circuit, Results); the own rows read_edge_misses at every corner, read_edge_misses_samples over 20 samples at tt and read_edge_misses_ff_cold_mc over 20 samples at ff_cold, which count every toggle without exactly one MCLK edge of the right direction on the extracted r2v (Read circuit, Extracted read figures and Mismatch at the other corners)
+     - ``python3 study/r2v_read.py`` (Read circuit, Results); the own rows read_edge_misses at every corner, read_edge_misses_samples over 20 samples at tt and read_edge_misses_ff_cold_mc over 20 samples at ff_cold, which count every toggle without exactly one MCLK edge of the right direction on the extracted r2v (Read circuit, Extracted read figures and Margins as built)
    * - R3
      - N1 swings nearly rail to rail with about 60 fF, so at quarter scale its delay alone is about 6.4 ns and the read path exceeds 10 ns at ss_cold.
      - serious
-     - Held at every corner and over the samples at tt, open over mismatch at ss_hot and ff_hot. The comparator runs at half scale with a first inverter whose threshold lies within 7.4 % of the middle of the N1 swing, and N1 carries 28.6 to 30.6 fF of device capacitance at that threshold. With a 10 fF wire allowance both delays stay at 6.63 ns or less at every corner of the schematic study, and at 7.91 ns or less over 20 mismatch samples at ff_hot. The built floorplan puts 32.7 fF of wire on N1 against its 15 fF budget. The extracted r2v takes 9.90 ns at ff_hot and 9.79 ns at most over the samples at tt, and 4 of 20 samples at ss_hot (10.60 ns) and 11 of 20 at ff_hot (11.40 ns) exceed 10 ns (V3).
-     - ``python3 study/r2v_read.py`` at every corner (Read circuit, Results); the locked delay rows over 20 samples at tt and the own delay rows at every corner on the extracted r2v (Read circuit, Extracted read figures); the pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc (Read circuit, Mismatch at the other corners)
+     - Fixed. The comparator runs at half scale, and the swing limiters M31 and M32 hold N1 near the first inverter's threshold (V3). On the schematic both delays stay at 4.99 ns or less at every corner with a 10 fF wire allowance. The extracted r2v, with 42.6 fF of wire on N1, takes 7.91 ns at most at the corners and 8.62 ns at most over 20 samples at tt, ss_hot and ff_hot.
+     - ``python3 study/r2v_read.py`` (Read circuit, Results); the locked delay rows over 20 samples at tt, the own delay rows at every corner and the own rows ending in _mc on the extracted r2v (Read circuit, Extracted read figures and Margins as built)
    * - R4
      - A 100 mV supply step takes the 3.0 V corners to 2.9 V, moves V_mtj and shifts the MCLK edge by 2 to 10 ns.
      - serious
-     - Held. The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the topology study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. On the schematic of the whole circuit, a 100 mV step at ss_cold moved an MCLK edge by 0.262 ns at most. On the extracted r2v the largest shift is 0.500 ns (ss_hot, a step down 2 ns after the R_mtj fall) with no edge missed, and reads at 2.9 V at the 3.0 V corners give six edges for six toggles.
+     - Held. The coded sizing evaluates equations (1) and (2) at every corner at its own VDD and at 2.9 V and 3.7 V, and the topology study simulated every corner at VDD +- 0.1 V. V_mtj moves by less than 0.3 mV over that range at every corner, against the 7 mV that the edge budget allows. On the schematic of the whole circuit, a 100 mV step at ss_cold moved an MCLK edge by 0.110 ns at most. Both supply rows pass at every corner on the extracted r2v, whose largest shift was 0.500 ns before the margins change (H14), and reads at 2.9 V at the 3.0 V corners gave six edges for six toggles on that floorplan (H15).
      - The topology study and ``python3 study/r2v_read.py``; the locked supply row and the own row supply_edge_misses on the extracted r2v at every corner (Read circuit, Supply step); ``python3 study/supply_low.py`` on the read decks of the CI run of commit 715b90f
    * - R5
      - An end dummy that shares the MTJ diffusion cannot have every terminal on VSS, and M3 and M6 share no source or drain net, so they cannot share a strip.
@@ -41,7 +41,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - M3 at 0.95 times equation (1) still passes at tt, so that fault proves nothing, and a fault build that calls the signoff target would recurse.
      - serious
      - Fixed. ``make build`` never runs signoff. tests/faults/undersized_m3.patch halves M3 and leaves M6, with a square-law calculation of the clamp in its header, in two fault entries, one for each lower clamp row, rebuilt with ``make netlists benches layouts``.
-     - The faults check of ``signoff run`` on the built floorplan: undersized_m3_500 is caught by vmtj_500_min (51.73 to 56.69 mV over 20 samples on the patched extracted r2v) and undersized_m3_1k by vmtj_1k_min (52.26 to 57.24 mV). The calculation (44.6 and 56.1 mV) and the patched schematic at tt (55.7 to 68.4 mV) are compared in Read circuit, Undersized M3 fault.
+     - The faults check of ``signoff run`` in make on commit d58bf6d: undersized_m3_500 is caught by vmtj_500_min (59.86 to 64.19 mV over 20 samples on the patched extracted r2v) and undersized_m3_1k by vmtj_1k_min (58.75 to 63.15 mV). The calculation (56.1 and 66.3 mV) and the patched schematic at tt are compared in Read circuit, Undersized M3 fault.
    * - R7
      - The ring and dummy check passes a cell with no devices, with thin-oxide devices or with a misnamed top cell.
      - minor
@@ -70,7 +70,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - S2
      - A half-scale comparator cannot reach the 105 MHz 3 dB frequency, and a full-scale one does not fit the area budget, and f3db was first to be simulated after the r2v layout.
      - serious
-     - Held in part. The schematic study simulated f3db at tt for both scales before the comparator sizes were fixed. Half scale was chosen, and r2v_comparator measures 364.55 um2. In the study's rerun on today's netlisted conveyor, comparator and buffer (``python3 study/r2v_read.py --jobs 2``), half scale reaches 106.2 MHz and full scale 106.8 MHz with 10 fF of N1 wire, and half scale 127.2 MHz without it, so the 105 MHz stretch goal holds on the schematic with up to about 10.6 fF of N1 wire. The built floorplan puts 32.7 fF of wire on N1 (T5).
+     - Held in part. The schematic study simulated f3db at tt for both scales before the comparator sizes were fixed, and half scale was chosen (H1). In its run on commit d58bf6d (``python3 study/r2v_read.py --jobs 2``) half scale reaches 117.6 MHz and full scale 121.5 MHz with 10 fF of N1 wire, and half scale 131.9 MHz without it, so the 105 MHz stretch goal holds on the schematic with up to about 18.8 fF of N1 wire. The built floorplan puts 42.6 fF of wire on N1 (T5).
      - ``python3 study/r2v_read.py`` (Read circuit, 3 dB frequency); the area of ``make`` (Read circuit, Layout); the freq bench on the extracted r2v, 77.05 MHz against the stretch row's 105 MHz (Read circuit, Frequency bench)
    * - S3
      - A .noise run at a rest state, with N1 near a rail, sizes the trnoise sources far too low, so both jitter rows can pass while the real jitter exceeds 10 ps.
@@ -80,7 +80,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - T1
      - A group ring with a tap strap between rows is one tap polygon with two holes, and the ring check reads only the first hole, so two strapped rows in one ring fail as if they had no ring and no dummies.
      - serious
-     - Fixed. Every hole of a tap polygon is a ring of its own, and the contacts of each edge are counted on the tap beside it, so a strap counts for both compartments. A cut strap first joined two compartments, so that a strap without contacts passed on the contacts of the neighbour; the check now closes each cut across the hole before it counts, and a compartment with a side of tap without contacts fails whether or not its strap is cut. A strap removed along its whole length leaves no trace of the compartment, so a ring side without contacts beside one of its rows still passes (Primitives, Strap faults).
+     - Fixed. Every hole of a tap polygon is a ring of its own, and the contacts of each edge are counted on the tap beside it, so a strap counts for both compartments. A cut strap first joined two compartments, so that a strap without contacts passed on the contacts of the neighbour; the check now closes each cut across the hole before it counts, and a compartment with a side of tap without contacts fails whether or not its strap is cut. A strap removed along its whole length leaves no trace of the compartment, so a ring side without contacts beside one of its rows still passes (Layout primitives, Ring and dummy check).
      - the planted cases group_strapped_ring (pass), group_outer_gap_beside_compartment, group_strap_no_contact, group_strap_no_contact_cut, group_row_no_right_dummy and group_unlike_tap_type (fail), the cut-strap cases group_strap_*, group_side_by_side_strap_* and group_ring_side_no_contact_strap_cut* in tests/cases/ringcheck/, the listed miss group_ring_side_no_contact_strap_removed, and the ring check of every cell of signoff/r2v.toml in every ``make``
    * - T2
      - The fault cannot build. With M3 at 50 um in 8 fingers the sizing check exits 1, and past it the cell builder refused M3 and M6 of unlike size.
@@ -95,12 +95,12 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - T4
      - On the extracted tiered r2v the read rows are near their limits: 8.17 ns at tt and 9.77 ns at ff_hot from the R_mtj rise to the MCLK fall, and a lowest V_mtj in the 1 kohm window of 80.0 mV at tt and 75.8 mV at ff_hot, because M8's drain pulls PCASC, and with it the conveyor cascodes, when N1 falls.
      - serious
-     - Fixed for the clamp, and open for the delay over mismatch at ss_hot and ff_hot (R3, V3). The first layout gave 8.13 ns at tt and 9.74 ns at ff_hot, and 79.74 mV at tt, 76.31 mV at ff_hot and 74.46 mV at tt sample 7, so vmtj_1k_min failed. Its N1 carried 29.5 fF of wire, N2 to N4 52 to 70 fF each and N1 to N2 7.3 fF of coupling, as read in this round. A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low and PCASC at 1.56 V against 1.85 V settled where the window opens. PCASC is now held to VDD by the PMOS capacitor M30 (U1 shows why M8 has no bias of its own), and the built floorplan keeps N1 to N4 within the comparator's groups, with 32.7 fF of wire on N1 against the 15 fF budget. The extracted r2v gives a lowest V_mtj in the 1 kohm state of 89.74 mV at the corners (ss_hot) and 87.34 mV over the samples at tt, and an R_mtj rise to MCLK fall of 9.90 ns at ff_hot and 9.79 ns at most over the samples at tt.
-     - the locked read rows over 20 samples at tt and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures); the pending rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc
+     - Fixed (R3, V3). The first layout gave 8.13 ns at tt and 9.74 ns at ff_hot, and 79.74 mV at tt, 76.31 mV at ff_hot and 74.46 mV at tt sample 7, so vmtj_1k_min failed. Its N1 carried 29.5 fF of wire, N2 to N4 52 to 70 fF each and N1 to N2 7.3 fF of coupling, as read in this round. A probe at tt put the deepest point 1 ns after the MCLK fall, with NGATE 56 mV low and PCASC at 1.56 V against 1.85 V settled where the window opens. PCASC is now held to VDD by the PMOS capacitor M30 (U1 shows why M8 has no bias of its own), and the built floorplan keeps N1 to N4 within the comparator's groups, with 42.6 fF of wire on N1 against the 15 fF budget. The extracted r2v of make on commit d58bf6d gives a lowest V_mtj in the 1 kohm state of 91.93 mV at the corners (ss_hot) and 90.34 mV over the samples at tt, and an R_mtj rise to MCLK fall of 7.91 ns at most at the corners and 7.98 ns over the samples at tt.
+     - the locked read rows over 20 samples at tt and the own rows at every corner on the extracted r2v (Read circuit, Extracted read figures); the own rows read_tp_rise2fall_ss_hot_mc and read_tp_rise2fall_ff_hot_mc
    * - T5
      - The extracted comparator alone has 15.8 fF of wire on N1, so the budget of 5 fF that the 105 MHz stretch goal needs cannot be met.
      - minor
-     - Open. The floorplan budgets N1 at 15 fF, and the built floorplan puts 32.7 fF on it. The stretch goal is expected to stay a recorded miss.
+     - Open. The floorplan budgets N1 at 15 fF, and the built floorplan puts 42.6 fF on it. The stretch goal is expected to stay a recorded miss.
      - the wire of N1 read by ``python -m arete.parasitics`` in ``make`` (Read circuit, Layout); the freq bench on the extracted r2v, 77.05 MHz (Read circuit, Frequency bench)
    * - T6
      - A signoff row reads one figure of one bench, so supply cases in separate decks cannot give the locked largest shift.
@@ -126,7 +126,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - The cascode bias follows the R_mtj state, because M22 takes its gate from PGATE: NCASC moves between 1.55 and 1.38 V and PCASC between 1.66 and 1.83 V at tt, and with the conveyor alone PCASC is still 82 mV short of settled 10 ns after the R_mtj rise. Part of the PCASC move is the conveyor's own settling, not M8.
      - minor
      - Recorded, not changed. The whole-circuit clamp is within 0.84 mV of the conveyor's own at every corner on the built floorplan (0.80 mV on the tiered layout with M30), so the part that the comparator adds is small.
-     - the per-corner comparison in Read circuit, PCASC capacitor
+     - the comparison of the whole circuit's clamp with the conveyor's in Read circuit, PCASC capacitor
    * - U4
      - The 2.1 fF of wire between N1 and PCASC holds PCASC 14 mV lower at the start of the window and costs 0.10 ns on the fall.
      - minor
@@ -135,8 +135,8 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - U5
      - M17 drawn at 6.4 um in 4 fingers, as the four-times-stiffer PCASC variant needs, stops under signoff's models with "Dsub = -0.0809 is negative" at tt, ss, ff, sf and fs.
      - minor
-     - That variant is not built. The project's study had run it with the model check off, which its table now says. Every netlisted schematic is run with the check on in tests/test_models.py. Signoff's own runs set ng_nomodcheck, so the stop is seen with the check on, not under signoff as such.
-     - tests/test_models.py; Read circuit, PCASC capacitor
+     - That variant is not built. The project's study had run it with the model check off (H4). Every netlisted schematic is run with the check on in tests/test_models.py. Signoff's own runs set ng_nomodcheck, so the stop is seen with the check on, not under signoff as such.
+     - tests/test_models.py; H4
    * - U6
      - Making NCASC a port on a routed high-impedance node adds load and coupling: 2 fF from N1 to NCASC adds 0.08 ns at tt.
      - minor
@@ -161,12 +161,12 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - The failing delay rows come from the floorplan's wire, and N1 alone at its budget is not enough. With N1 scaled to 15 fF, 4 of 20 samples at ff_hot still take more than 10 ns (10.35 ns at sample 14), and only with N1 to N4 each at 15 fF do all 40 hot samples pass (9.97 ns, 35 ps left). The delay grows by 0.06 to 0.07 ns for each fF on N1.
      - serious
      - Fixed for the delay rows, with the wire still over its budget. Reproduced in the project, 80 runs with the same figures as the review's. The edge study (study/margins_edge.py) showed that the wire is not the only lever, and the built comparator has the swing limiters M31 and M32 on N1, M11 at 5 / 0.5 um, M8 at 42.75 / 0.5 um and the I_th sink at 10 / 1 um (X1). On the extracted r2v the slowest of the 20 samples takes 8.61 ns at ss_hot (R_mtj rise to MCLK fall) and 8.62 ns at ff_hot (R_mtj fall to MCLK rise), against 10.60 and 11.40 ns before, with 42.6 fF of wire on N1. A second draw of 20 samples at tt, ss_hot and ff_hot (seed 1000) gave 8.77 ns at most. The wire budget stands open in signoff/pending.
-     - study/wire_scaling.py on the hot samples of the CI run of commit 715b90f (Read circuit, Wire of the comparator and buffer), tested in tests/test_study.py; study/margins_edge.py (Read circuit, N1 edge at the hot corners), tested in tests/test_margins_edge.py; the own rows ending in _mc in ``signoff run`` (Read circuit, Margins as built)
+     - ``python3 study/wire_scaling.py`` on the hot samples of the CI run of commit 715b90f, tested in tests/test_study.py; study/margins_edge.py (Read circuit, N1 edge at the hot corners), tested in tests/test_margins_edge.py; the own rows ending in _mc in ``signoff run`` (Read circuit, Margins as built)
    * - V4
      - The failing V_mtj rows at the hot corners do not depend on the floorplan. In every wire variant of V3 the highest V_mtj in the 500 ohm state moved by 0.002 mV at most (127.06 mV at ff_hot sample 20, 125.60 mV at ss_hot sample 20). The netlisted schematic in the same decks also failed, 130.06 mV with 5 of 20 samples at ff_hot and 128.76 mV with 3 of 20 at ss_hot. The nominal tt figure of 118.52 mV lies outside the 90 to 110 mV design target.
      - serious
      - Fixed for the rows, with the 120 mV design target missed by up to 1.34 mV. The clamp study (study/margins_clamp.py) places the peak at M3's stiffness as a follower: I dR / (1 + (gm3 + gmbs3) R) gives 19.82 mV against 19.13 mV simulated at ff_hot, and the body effect must be counted. The built conveyor has M3 and M6 at twice the bound of equation (1) with its margin, two instances of 100 / 1 um each, and M25 at 8 / 1 um, without the capacitor (W2, W3). On the extracted r2v the highest V_mtj in the 500 ohm state is 118.54 mV at ff_hot without mismatch, and 119.30 mV at ss_hot and 120.48 mV at ff_hot over the 20 samples, against 125.60 and 127.06 mV before. The second draw (seed 1000) gave 121.34 mV at most (ff_hot).
-     - study/wire_scaling.py (Read circuit, Wire of the comparator and buffer, 127.06 mV in every variant); study/margins_clamp.py (Read circuit, Clamp at the hot corners), tested in tests/test_margins_clamp.py; the own rows ending in _mc in ``signoff run`` (Read circuit, Margins as built)
+     - study/wire_scaling.py on the same decks (127.06 mV in every variant); study/margins_clamp.py (Read circuit, Clamp at the hot corners), tested in tests/test_margins_clamp.py; the own rows ending in _mc in ``signoff run`` (Read circuit, Margins as built)
    * - V5
      - N1 carries 16.5 fF more wire than the comparator cell alone (32.65 against 16.15 fF). In the cell, 8.95 fF goes to P7 from M8's straps, 60 % of the 15 fF budget before any route. In r2v the VSS and VDD lines beside N1's 62.8 um of metal 2 add 8.43 and 5.96 fF, where the vias on those lines span 19.4 um.
      - serious
@@ -307,3 +307,83 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - major
      - Fixed for the models test, which runs every netlisted schematic at every corner in both modes, with M14 at 20 um refused by whole width and running under hsa. The sizing's operating point still runs without hsa. M14 stays at 22 um, which runs in both modes.
      - test_schematic_has_an_operating_point, test_size_outside_the_model_check_fails and test_size_refused_by_whole_width_runs_under_finger_binning in tests/test_models.py; test_kit_device_is_binned_by_its_finger_in_the_studies_mode and test_kit_device_is_binned_by_its_whole_width_without_the_mode in tests/test_ngspice_jobs.py
+   * - H1
+     - A full-scale comparator (every device in twice its fingers, I_th at 150 uA) gave the same slowest delay as half scale (4.97 against 4.99 ns) and 121.5 against 117.6 MHz, but drew 2.535 mW at ff_hot against the 2.5 mW limit (``python3 study/r2v_read.py --jobs 2`` on commit d58bf6d).
+     - serious
+     - Not built. The comparator runs at half scale, 1.964 mW at ff_hot on the schematic and 1.999 mW at most on the extracted r2v.
+     - ``python3 study/r2v_read.py`` (Read circuit, Scale); the power row of ``signoff run``
+   * - H2
+     - A buffer with M11 at 5 um, M12 at 1 um, M26 at 8 um and M27 at 3 um, two fingers each, reached 116.3 MHz against 117.6 MHz for the built buffer, with 10 fF on N1 (same run).
+     - minor
+     - Not built. The built buffer keeps M11 and has a smaller M12, M26 and M27.
+     - ``python3 study/r2v_read.py`` (Read circuit, 3 dB frequency)
+   * - H3
+     - Earlier floorplans of r2v: every primitive in its own ring in tiers of two (8447.3 um2, 31.6 fF on N1, 9.85 ns at most over 20 samples at tt), and one NMOS and one PMOS group for the whole block (4102.3 um2, 42.4 fF on N1, 12.01 ns and 131.03 mV in the 1 kohm state over the samples at tt), which failed the delay and clamp rows (``signoff run`` on each extracted r2v, recorded in commit dfca9f0). The column that followed was 0.14 to 0.40 ns slower than the tiered one at every corner (recorded in commit 715b90f).
+     - serious
+     - The column with the comparator and buffer as two groups round M8 is built, and the lines of N1 to N4 stay within those groups (Read circuit, Layout). The area row stays open (V1, W3).
+     - the read rows and the area row of ``signoff run``
+   * - H4
+     - Fixes for PCASC before M30. On the schematic with wire allowances (``python3 study/m8_bias.py``, 287 runs with the model check off, recorded in commit cf1029b) every variant moved the clamp by less than 0.2 mV, so the schematic could not rank them, and a four times stiffer PCASC bias took 2.063 against 1.929 mW. On edited netlists of the extracted r2v, every fix lifted the dip of tt sample 13 from 86.05 to 91.67 to 91.75 mV.
+     - serious
+     - M30, about 100 fF of PMOS gate from PCASC to VDD, is built. It costs no power and one row of 4 fingers, where a stiffer bias widens the L = 5 um bias row and a branch for M8 alone slows the edges (U1).
+     - the read clamp rows of ``signoff run`` (Read circuit, PCASC capacitor)
+   * - H5
+     - M3 and M6 at four times the bound (4 x 100 / 1 um each) gave 120.30 mV at ff_hot over 20 samples against 123.15 mV at twice, for 1098 um2 of rows, and left M20 70 mV of saturation margin. With M25 at 2 / 1 um the wider pair lowers NGATE until NSTART is no longer held low, M23 carries 52 uA in the 1 kohm state at ff_hot, and MCLK stops in every sample (``python3 study/margins_clamp.py`` on commit d852259).
+     - serious
+     - M3 and M6 are built at twice the bound, with M25 at 8 / 1 um, which holds M23 under 1 nA at ff_hot, ss_cold and 2.9 V.
+     - study/margins_clamp/report.txt, tests/test_margins_clamp.py; the conveyor_startup rows and read_edge_misses in ``signoff run``
+   * - H6
+     - A capacitor from MTJ to VSS lags the R_mtj ramp and lowers the peak: 0.5 to 2 pF ideal, an nfet of 2 x 80 / 4 um (1.05 pF at ff_hot, 1029 um2) or a pfet in a well of its own (1255 um2). The nfet with M3 and M6 doubled gave the lowest peak, 115.94 mV at ff_hot, for 1417 um2 in all (same run). On VDD a 100 mV step in 0.5 ns would drive 200 uA per pF into MTJ.
+     - minor
+     - Not built, for its area (W2, W3).
+     - study/margins_clamp/report.txt; the area row of ``signoff run``
+   * - H7
+     - A local loop around M3, such as a flipped or super source follower or an amplifier on M3's gate, would stiffen MTJ further. It was considered in the clamp study and not simulated.
+     - minor
+     - Not built. Such a follower sends the change of I_mtj through a shunt device, so the mirrored current is no longer I_mtj, and an amplifier parts the gates of M3 and M6 and sets the clamp by its own offset.
+     - none, a design argument (Read circuit, Clamp at the hot corners)
+   * - H8
+     - A larger I_th mirror alone (M10 and M16, or M9 and M15, at 10 / 1 or 20 / 2 um) left the slowest ff_hot sample within 0.11 ns, lowered the low rest of N1 from 0.330 to 0.248 V and slowed the other edge, to 15.06 ns at ss_hot with M9 and M15 at 20 / 2 um (``python3 study/margins_edge.py`` with the CI run of commit d97a405).
+     - serious
+     - Not built alone. The whole sink is 10 / 1 um together with the limiters, which keep the other edge short (X1).
+     - study/margins_edge/report.txt, tests/test_margins_edge.py
+   * - H9
+     - The first stage or M8 resized alone: M11 at 7.5 / 0.5 um left 3 of 20 ff_hot samples above 10 ns on the extracted decks (10.27 ns), M11 at 1.5 / 0.5 um gave 10.54 ns at ff_hot on the schematic decks, and M8 at 14.25 um made the R_mtj fall to MCLK rise 13.61 ns at ss_hot (same run).
+     - serious
+     - Built only together with the limiters, as M11 at 5 / 0.5 um and M8 at 42.75 / 0.5 um.
+     - study/margins_edge/report.txt; the own rows ending in _mc in ``signoff run``
+   * - H10
+     - A comparator at three quarters or full scale took at most 0.56 ns off the slowest hot sample for 0.26 and 0.52 mW more at ff_hot, and full scale left 6 of 20 ff_hot samples above 9 ns (same run).
+     - minor
+     - Not built. Half scale with the limiters costs 0.08 mW.
+     - study/margins_edge/report.txt
+   * - H11
+     - One limiter alone: the high limiter M31 left 2 samples above 9 ns on the extracted decks (9.06 ns at ff_hot), and the low limiter M32 gave 9.88 ns at ff_hot with 8 of 20 samples above 9 ns on the schematic decks (same run).
+     - minor
+     - Both limiters are built.
+     - the own rows ending in _mc in ``signoff run``
+   * - H12
+     - On the tiered layout with M30, 20 samples at each of the six other corners (``signoff sim signoff/r2v.toml read --corner CORNER --samples 20 -j 6``, 120 runs, recorded in commit dde00e6) failed at ss_hot (126.35 mV, 10.63 ns), at ff_hot (127.82 mV, 11.30 ns) and at ff_cold, where MCLK toggled 17 times after each R_mtj fall in sample 9. The column built next failed four of these rows (up to 127.06 mV and 11.40 ns, CI runs of commits 7ad24a6 and d97a405).
+     - serious
+     - Each failure became an own row ending in _mc, and with the margins change every one passes (Read circuit, Margins as built). A sink at L = 1 um, tried then, removed the oscillation but slowed the other edge without limiters (7.23 to 9.39 ns at ss_hot), and is built with them (X1).
+     - the own rows ending in _mc in ``signoff run``
+   * - H13
+     - With 0.2 ns steps and the default tolerances, the MCLK edges of the first extracted layout at tt read 0.563 and 0.554 ns against 0.511 and 0.483 ns with 0.05 ns steps (single ngspice runs at tt, recorded in commit bb06ac7).
+     - minor
+     - Fixed. tb_read runs 0.2 ns steps with reltol = 1e-4, which read 0.513 and 0.484 ns with delays within 6 ps of the 0.05 ns run, in 15 s per run against 41 s.
+     - the control block of xschem/tb_read.sch (Read circuit, Read bench)
+   * - H14
+     - The shifts of single supply cases are recorded only for the column before the margins change, 0.321 to 0.500 ns over the corners with no miss, largest at ss_hot for a step down 2 ns after the R_mtj fall (``make``, recorded in commit dfca9f0).
+     - minor
+     - Open for the record. Both supply rows pass at every corner in make on commit d58bf6d, and the cases are to be read again for the datasheet.
+     - the supply rows of ``signoff run``; planned: arete:doc:datasheet
+   * - H15
+     - Reads with the supply at 2.9 V from before the first toggle at the 3.0 V corners (``python3 study/supply_low.py`` on the read decks of the CI run of commit 715b90f, the column before the margins change) gave six edges for six toggles, V_mtj within 89.65 to 121.22 mV and delays up to 9.32 ns (ss_hot). They were not run on the built circuit.
+     - minor
+     - Open, for the corner runs outside CI.
+     - ``python3 study/supply_low.py``; planned: arete:crossings:r2v
+   * - H16
+     - Samples at ss_cold, sf_cold and fs_cold are not own rows. On the column before the margins change, 20 samples at each (``signoff sim signoff/r2v.toml read --corner CORNER --samples 20 -j 2 --out DIR``, 60 runs, recorded in commit 13b294d) met every read row, with 0.5 to 0.9 ns left to the delay limit. They were not run on the built circuit.
+     - minor
+     - Open, for the corner runs outside CI.
+     - planned: arete:crossings:r2v
