@@ -300,8 +300,8 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - Z3
      - The noise bench's hand comparison misses on the extracted r2v at tt: 1.38 ps rising and 1.58 ps falling by hand against 5.17 ps and 8.86 ps measured, 3.7 and 5.6 times, against the factor of 1.5 asked.
      - minor
-     - Open, as a listed failing case. At the hold the buffer's stages all have high gain, and the extracted coupling of N1 to N2, N3, N4 and MCLK lets the buffer feed back onto N1, so the .noise run reads 0.45 mV on N1 against 2.06 mV with those four nodes held by 1 F. The held point overstates a loop that an edge passes through one stage at a time. The jitter rows are measured by the transient and are met, and the bench is unchanged.
-     - the noise bench on the extracted r2v, ``signoff sim signoff/r2v.toml noise --corner tt``, and the AC and .noise runs of its hold deck with the buffer's nodes held (Read circuit, Noise bench)
+     - Open, as a listed failing case. At the hold the buffer's stages all have high gain, and the extracted coupling of N1 to N2, N3, N4 and MCLK lets the buffer feed back onto N1, so the .noise run reads 0.45 mV on N1 against 2.06 mV with those four nodes held by 1 F. Held, the schematic's rising hand figure moves outside the factor (8.23 against 4.39 ps), so the held model is not taken either. The held point overstates a loop that an edge passes through one stage at a time. The jitter rows are measured by the transient and are met, and the bench is unchanged.
+     - the noise bench on the extracted r2v, ``signoff sim signoff/r2v.toml noise --corner tt``, and ``python3 study/noise_hold.py`` (Read circuit, Noise bench)
    * - Z4
      - tests/test_models.py and the sizing's operating point ran the kit's models without ngbehavior=hsa, so they binned devices by whole width and refused sizes that signoff's mode accepts. The move of M14 from 20 to 22 um and the Dsub stop of M17 at 6.4 um in 4 fingers (U5) rest on whole-width binning. Under hsa with the model check on none of 84 single-device sizes (nfet and pfet, L from 0.5 to 8 um, W from 0.42 to 100 um) was refused.
      - major

@@ -311,7 +311,7 @@ The transient injects that noise into N1 as a white source of density S = inoise
    "jitter_fall (ps rms, 100 edges), hand figure (ps)", "6.0095, 5.8096", "8.8603, 1.5789"
    "N1 slope, rising and falling (V/ns)", "0.5326, 0.5919", "0.3237, 0.2837"
 
-Both jitter rows are met on the extracted r2v, 5.17 ps rising and 8.86 ps falling against 10 ps, in 864 s on one core. The CI run of commit 3dd94cb on a fresh clone, whose extraction numbers the wire nodes in another order, read 5.11 and 8.75 ps. On the extracted r2v the hand figure misses by a factor of 3.7 and 5.6, because at the hold the extracted coupling of N1 to the buffer's nodes feeds the high-gain buffer back onto N1 (Design review, Z3).
+Both jitter rows are met on the extracted r2v, 5.17 ps rising and 8.86 ps falling against 10 ps, in 864 s on one core. The CI run of commit 3dd94cb on a fresh clone, whose extraction numbers the wire nodes in another order, read 5.11 and 8.75 ps. On the extracted r2v the hand figure misses by a factor of 3.7 and 5.6, because at the hold the extracted coupling of N1 to the buffer's nodes feeds the high-gain buffer back onto N1 (Design review, Z3). ``python3 study/noise_hold.py --runs`` on the extracted run's folder, on the tree of commit 7771928 with this study, repeats the hold's .noise run and adds AC runs of N1, as drawn and with N2, N3, N4 and MCLK held by 1 F. On the extracted r2v the impedance of N1 is 0.14 kohm at 1 MHz and 1.22 kohm at 100 MHz as drawn and 1994 and 19.7 kohm held, and the noise on N1 is 0.448 mV as drawn and 2.061 mV held. On the schematic it is 540 and 31.7 kohm as drawn and 546 and 40.1 kohm held, with 3.439 and 4.384 mV of noise. With the buffer held the hand figures are 6.37 and 7.26 ps on the extracted r2v, within 1.5 of the measured jitter, and 8.23 and 7.41 ps on the schematic, where the rising edge falls outside it (1.87), so holding the buffer is no better a hand model, and the bench is left as drawn.
 
 Sign-off time
 -------------

@@ -338,3 +338,23 @@ def test_freq_wire_reads_the_bench_log_and_fails_on_a_garbled_one():
     assert freq_wire.f3db_of(text, "log", 3.3) == pytest.approx(134.63, abs=0.01)
     with pytest.raises(ngspice_jobs.SimulationError, match="log: .*freq_points"):
         freq_wire.f3db_of(text.replace("freq_points = 3\n", ""), "log", 3.3)
+
+
+def test_noise_hold_replaces_the_control_script_and_holds_the_buffer():
+    import noise_hold
+    deck = "* noise\nR1 a 0 1\n.control\nop\ntran 1n 10n\n.endc\n.end\n"
+    held = noise_hold.with_control(deck, noise_hold.HELD["extracted"])
+    assert "tran" not in held and held.count(".control") == 1 and held.count(".endc") == 1
+    assert "Cheld0 mclk 0 1" in held and "Cheld3 xr2v.x3_n2 0 1" in held
+    assert "noise v(xr2v.n1) iin" in held
+    assert held.index("noise v(xr2v.n1)") < held.index("ac lin")
+    live = noise_hold.with_control(deck, ())
+    assert "Cheld" not in live
+
+
+@pytest.mark.parametrize("deck", ["* no control\nR1 a 0 1\n.end\n",
+                                  "* two\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n"])
+def test_noise_hold_refuses_a_deck_without_one_control_script(deck):
+    import noise_hold
+    with pytest.raises(noise_hold.ngspice_jobs.DeckError):
+        noise_hold.with_control(deck, ())
