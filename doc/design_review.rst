@@ -291,7 +291,7 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - The freq bench's second simulation misses its bound. The netlisted schematic with N1's extracted wire (42.59 fF) as one capacitor to VSS gives an f3db of 87.41 MHz against 77.05 MHz on the extracted r2v, 13.5 % over, against the 10 % asked, and 85.11 MHz (10.5 % over) with P7's wire (43.32 fF) added.
      - minor
      - Open, as a listed failing case. The extracted r2v holds N1's wire partly as coupling to P7, N2 and PCASC, which swing with N1, and the lumped model does not. The 3 dB figure of the bench is the extracted one.
-     - python3 study/freq_wire.py (exits 1 while the bound is missed)
+     - python3 study/freq_wire.py on the tree of commit a30e114 with the freq bench (exits 1 while the bound is missed)
    * - Z2
      - The noise bench's first band, 10 MHz to 10 GHz, missed the hand comparison on the schematic at tt: hand figures of 12.81 ps rising and 11.53 ps falling against measured jitter of 4.70 ps and 6.39 ps.
      - minor
