@@ -12,7 +12,7 @@ CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v ota5
 BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise tb_ota5_offset tb_ota5_ac
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff signoff-ota5 parasitics picture test clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff signoff-ota5 parasitics picture datasheet test clean
 
 # both verdicts are printed, r2v's last; make fails if either run fails
 all: build ringcheck parasitics
@@ -75,6 +75,10 @@ signoff-ota5:
 parasitics: layouts
 	signoff extract signoff/r2v.toml r2v
 	$(PYTHON) -m arete.parasitics build/extracted/r2v.spice
+
+# the datasheet's plots and table, from the signoff run of make and from make characterise
+datasheet: install
+	$(PYTHON) doc/datasheet.py --commit $$(git rev-parse --short HEAD)
 
 picture: layouts
 	$(PYTHON) doc/layout_picture.py build/gds/r2v.gds r2v doc/r2v_layout.svg
