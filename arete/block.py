@@ -148,14 +148,14 @@ class Block:
         return trunks
 
     def _spur(self, bottom, side, x):
-        """Metal 1 from a ring's bottom corner out to a via 1 just right of the trunk at x.
+        """Metal 1 from a ring's bottom corner out to a via 1 under the trunk at x.
 
         A ring whose body net has no track of its own reaches its trunk this way.
         The spur grows only outwards, so the ring's spacing to its contents holds.
         """
         via = routing.VIA1
         end = routing.VIA1_END
-        via_x = x + routing.TRUNK // 2 + 40
+        via_x = x - via // 2
         y1 = bottom.y1
         y0 = y1 - via - 2 * end
         self.cell.add("metal1", via_x - end, y0, side.x1, y1)

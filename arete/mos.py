@@ -19,11 +19,20 @@ COLUMN = rules.LICON_GATE_SPACE.value * 2 + CONTACT
 COLUMN_EDGE = rules.LICON_GATE_SPACE.value
 M1_COLUMN = rules.VIA1.value
 TRACK = rules.VIA1.value
-TRACK_PITCH = 100
-TRACK_GAP = 40
-POLYCON_GAP = rules.POLYCON_PDIFF_SPACE.value
 VIA_END = rules.VIA1_METAL_END.value
+POLYCON_GAP = rules.POLYCON_PDIFF_SPACE.value
 STRIP_GAP = rules.DIFF_SPACE.value
+LI_END = rules.LI_LICON_ENCLOSURE.value
+GATE_LI = max(CONTACT + 2 * LI_END, rules.LI_AREA.length(CONTACT))
+M1_END = rules.M1_MCON_ENCLOSURE_END.value
+
+# a via 2 landing is as tall as via 2 and keeps met2.2 from the next track
+TRACK_PITCH = (TRACK + rules.VIA2.value) // 2 + rules.M2_SPACE.value
+# tracks run met2.5 past the via 1 of the end columns
+TRACK_END = VIA_END - (COLUMN - M1_COLUMN) // 2
+# from the last gate track of a row to the first track of the next, where via 1 of a gate and of a column
+# may meet with their metal 1 ends facing
+ROW_SPACE = max(rules.M1_SPACE.value + 2 * VIA_END, TRACK_PITCH - TRACK)
 
 LAYERS = {
     "n": {"diff": "mvndiff", "gate": "mvnmos", "contact": "mvndiffc"},
@@ -183,21 +192,21 @@ class Array:
                     gate_nets.append(net)
 
         # tracks: sources and drains below, gates above
-        below = len(sd_nets)
-        y_diff = y_base + below * TRACK_PITCH + TRACK_GAP
+        # metal 2 meets no rule with diffusion, poly or their contacts, so the nearest tracks lie against them
+        y_diff = y_base + (len(sd_nets) - 1) * TRACK_PITCH + TRACK
         w = self.width
         sd_tracks = {}
         for index, net in enumerate(sd_nets):
-            top = y_diff - TRACK_GAP - index * TRACK_PITCH
+            top = y_diff - index * TRACK_PITCH
             sd_tracks[net] = (top - TRACK, top)
-        gate_base = y_diff + w + POLYCON_GAP + CONTACT + 12 + TRACK_GAP
+        gate_base = y_diff + w + POLYCON_GAP + CONTACT
         gate_tracks = {}
         for index, net in enumerate(gate_nets):
             bottom = gate_base + index * TRACK_PITCH
             gate_tracks[net] = (bottom, bottom + TRACK)
 
-        x_left = -TRACK_GAP
-        x_right = row_width + TRACK_GAP
+        x_left = -TRACK_END
+        x_right = row_width + TRACK_END
         for net, (y0, y1) in list(sd_tracks.items()) + list(gate_tracks.items()):
             rect = cell.add("metal2", x_left, y0, x_right, y1)
             self.tracks.setdefault(net, []).append(rect)
@@ -227,7 +236,7 @@ class Array:
                           "columns": [p[2] for p in placed], "y": y_diff,
                           "sd_nets": list(sd_nets), "gate_nets": list(gate_nets),
                           "x": [(p[0], p[0] + self._strip_width(p[1])) for p in placed]})
-        return gate_base + len(gate_nets) * TRACK_PITCH + TRACK_GAP
+        return gate_base + (len(gate_nets) - 1) * TRACK_PITCH + TRACK + ROW_SPACE
 
     def _column(self, x, y_diff, net, track):
         layers = LAYERS[self.kind]
@@ -235,7 +244,7 @@ class Array:
         w = self.width
         edge = COLUMN_EDGE
         cell.add(layers["contact"], x + edge, y_diff + edge, x + edge + CONTACT, y_diff + w - edge)
-        cell.add("locali", x + edge, y_diff + edge - 16, x + edge + CONTACT, y_diff + w - edge + 16)
+        cell.add("locali", x + edge, y_diff + edge - LI_END, x + edge + CONTACT, y_diff + w - edge + LI_END)
         cell.add("viali", x + edge, y_diff + edge, x + edge + CONTACT, y_diff + w - edge)
         y0, y1 = track
         half = M1_COLUMN // 2
@@ -255,9 +264,9 @@ class Array:
         mid = x + length // 2
         half = CONTACT // 2
         cell.add("polycont", mid - half, pc_y0, mid + half + CONTACT % 2, pc_y1)
-        cell.add("locali", mid - half, pc_y0 - 20, mid + half + CONTACT % 2, pc_y1 + 16)
+        cell.add("locali", mid - half, pc_y1 + LI_END - GATE_LI, mid + half + CONTACT % 2, pc_y1 + LI_END)
         cell.add("viali", mid - half, pc_y0, mid + half + CONTACT % 2, pc_y1)
         y0, y1 = track
         half = M1_COLUMN // 2
-        cell.add("metal1", mid - half, pc_y0 - 12, mid + half, y1 + VIA_END)
+        cell.add("metal1", mid - half, pc_y0 - M1_END, mid + half, y1 + VIA_END)
         cell.add("via1", mid - half, y0, mid + half, y1)

@@ -49,14 +49,16 @@ class Primitive:
         self.cell.match = self.match_record()
 
     def _join_tracks(self):
-        """Join every net drawn on more than one track with a metal 3 trunk left of the ring."""
-        outer = self.ring_sides[2].x0 - ring.EDGE + 6
-        if self.kind == "p":
-            outer -= rules.NWELL_NTAP_ENCLOSURE.value
+        """Join every net drawn on more than one track with a metal 3 trunk left of the ring.
+
+        Metal 3 meets no rule with tap or n-well, so the first trunk stands
+        against the tap's outer edge.
+        """
+        outer = self.ring_sides[2].x0 - ring.M1_INSET
         trunks = {}
         nets = [net for net, rects in self.tracks.items() if len(rects) > 1 and net != self.body]
         for index, net in enumerate(nets):
-            x = outer - routing.TRUNK_PITCH // 2 - index * routing.TRUNK_PITCH
+            x = outer - routing.TRUNK // 2 - index * routing.TRUNK_PITCH
             trunks[net] = routing.trunk(self.cell, x, self.tracks[net])
         return trunks
 
@@ -268,13 +270,12 @@ class WellGroup(Primitive):
                     ring.strap_track(self.cell, rect, self.ring_sides, ends=(edge,))
 
         enclosure = rules.NWELL_NTAP_ENCLOSURE.value if self.kind == "p" else 0
-        floor = bottom.y0 - ring.EDGE + 6 - enclosure
-        ceiling = top.y1 + ring.EDGE - 6 + enclosure
+        floor = bottom.y0 - ring.M1_INSET - enclosure
+        ceiling = top.y1 + ring.M1_INSET + enclosure
         nets = list(dict.fromkeys(net for _, tracks in placed for net in tracks))
-        margin = routing.TRUNK // 2 + routing.VIA2_M2_END + 4
 
         def apart(rects):
-            return max(r.x0 for r in rects) + margin > min(r.x1 for r in rects) - margin
+            return max(r.x0 for r in rects) + routing.LANDING > min(r.x1 for r in rects) - routing.LANDING
 
         every = {net: [rect for _, tracks in placed for rect in tracks.get(net, [])] for net in nets}
         lined = [net for net in nets if net in exports or (net == self.body and middle)

@@ -7,7 +7,9 @@ from .geometry import bbox
 TAP = rules.TAP_WIDTH.value
 EDGE = rules.LICON_DIFF_ENCLOSURE.value
 CONTACT = rules.LICON.value
-CORNER_GAP = TAP + 30
+M1_INSET = EDGE - rules.M1_MCON_ENCLOSURE.value
+# contact strips end where the mcon of a crossing side's strip is ct.2 away
+CORNER_GAP = EDGE + CONTACT + rules.MCON_SPACE.value
 
 TAPS = {
     "n": {"tap": "mvpsd", "contact": "mvpsc", "name": "p tap"},
@@ -18,18 +20,19 @@ TAPS = {
 def inner_box(cell):
     """Smallest inner edge of the ring that keeps its tap, li and metal 1 clear of the contents."""
     found = {}
-    for layers in (("mvndiff", "mvpdiff", "mvnmos", "mvpmos", "mvndiffc", "mvpdiffc"),
+    for layers in (("mvndiff", "mvnmos", "mvndiffc"), ("mvpdiff", "mvpmos", "mvpdiffc"),
                    ("poly", "polycont"), ("locali", "viali"), ("metal1", "via1")):
         rects = [r for r in cell.rects if r.layer in layers]
         if rects:
             found[layers[0]] = bbox(rects)
-    if "mvndiff" not in found:
+    if "mvndiff" not in found and "mvpdiff" not in found:
         raise ParameterError(f"cell {cell.name}: a guard ring needs devices inside it")
     margins = {
         "mvndiff": rules.DIFF_TAP_SPACE.value,
+        "mvpdiff": rules.PDIFF_NTAP_SPACE.value,
         "poly": rules.POLY_TAP_SPACE.value,
         "locali": rules.LI_SPACE.value - EDGE,
-        "metal1": rules.M1_SPACE.value - (EDGE - 6),
+        "metal1": rules.M1_SPACE.value - M1_INSET,
     }
     x0 = min(box[0] - margins[key] for key, box in found.items())
     y0 = min(box[1] - margins[key] for key, box in found.items())
@@ -81,7 +84,7 @@ def add_ring(cell, kind, net, inner=None, label=True, straps=()):
 
     # li and metal 1 straps as closed bands
     sides = []
-    for layer, inset in (("locali", EDGE), ("metal1", EDGE - 6)):
+    for layer, inset in (("locali", EDGE), ("metal1", M1_INSET)):
         width = TAP - 2 * inset
         bands = [
             (ox0 + inset, oy0 + inset, ox1 - inset, oy0 + inset + width),

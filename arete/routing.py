@@ -5,21 +5,22 @@ from . import rules
 VIA2 = rules.VIA2.value
 VIA2_M2_END = rules.VIA2_M2_END.value
 M3_ENCLOSURE = rules.VIA2_M3_ENCLOSURE.value
-TRUNK = VIA2 + 2 * M3_ENCLOSURE
-TRUNK_PITCH = 140
-TRUNK_MIN_LENGTH = 160
 M3_SPACE = rules.M3_SPACE.value
 VIA1 = rules.VIA1.value
 VIA1_END = rules.VIA1_METAL_END.value
+TRUNK = VIA2 + 2 * M3_ENCLOSURE
+TRUNK_PITCH = TRUNK + M3_SPACE
+TRUNK_MIN_LENGTH = rules.M3_AREA.length(TRUNK)
+# half the metal 2 landing of a via 2, which is as long as via2.4a asks
+LANDING = VIA2 // 2 + VIA2_M2_END
 
 
 def reach(cell, track, x):
     """Extend a horizontal metal 2 track so that a trunk at x lands on it."""
-    margin = TRUNK // 2 + VIA2_M2_END + 4
-    if track.x0 <= x - margin and track.x1 >= x + margin:
+    if track.x0 <= x - LANDING and track.x1 >= x + LANDING:
         return track
-    x0 = min(track.x0, x - margin)
-    x1 = max(track.x1, x + margin)
+    x0 = min(track.x0, x - LANDING)
+    x1 = max(track.x1, x + LANDING)
     return cell.add("metal2", x0, track.y0, x1, track.y1)
 
 
@@ -27,7 +28,7 @@ def land(cell, x, track):
     """Via 2 from a metal 2 track up to a trunk centred at x."""
     mid = (track.y0 + track.y1) // 2
     half = VIA2 // 2
-    cell.add("metal2", x - half - VIA2_M2_END, mid - half, x + half + VIA2_M2_END, mid + half)
+    cell.add("metal2", x - LANDING, mid - half, x + LANDING, mid + half)
     cell.add("via2", x - half, mid - half, x + half, mid + half)
 
 
@@ -52,16 +53,6 @@ def trunk(cell, x, tracks, extra_y=()):
     return cell.add("metal3", x - half, y0, x + half, y1)
 
 
-def ring_tap(cell, side, x, y_mid):
-    """A metal 2 stub on a horizontal metal 1 ring side, for a trunk to land on."""
-    half = VIA1 // 2
-    cell.add("metal1", x - half - VIA1_END, side.y0, x + half + VIA1_END, side.y1)
-    y0 = y_mid - half
-    cell.add("metal1", x - half, y0 - VIA1_END, x + half, y0 + VIA1 + VIA1_END)
-    cell.add("via1", x - half, y0, x + half, y0 + VIA1)
-    return cell.add("metal2", x - half - VIA1_END - 40, y0, x + half + VIA1_END + 40, y0 + VIA1)
-
-
 def span(tracks, ys=()):
     """The y range that a trunk over these track middles, and any extra y, must cover."""
     mids = [(track.y0 + track.y1) // 2 for track in tracks] + list(ys)
@@ -81,9 +72,8 @@ def place_over(tracks, used, step=TRUNK_PITCH):
     of its own tracks where it crosses them, so over a row it needs no metal 2
     of its own, and it passes over the tracks of other nets on metal 3.
     """
-    margin = TRUNK // 2 + VIA2_M2_END + 4
-    low = max(track.x0 for track in tracks) + margin
-    high = min(track.x1 for track in tracks) - margin
+    low = max(track.x0 for track in tracks) + LANDING
+    high = min(track.x1 for track in tracks) - LANDING
     y0, y1 = span(tracks)
     x = low
     while x <= high:

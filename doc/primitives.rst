@@ -8,6 +8,8 @@ Finger row
 
 A finger row is one diffusion strip with a gate for each letter of a pattern such as ``DABBAD``. Each source and drain column is 0.29 um wide (a 0.17 um contact with 0.06 um to each gate), strapped on local interconnect and metal 1, and taken down to a metal 2 track of its net below the strip. Each gate has a poly contact above the diffusion and runs up on metal 1 to a metal 2 track of its net above the strip. The finger pitch is therefore L + 0.29 um.
 
+The tracks lie on a pitch of 0.41 um, so that the landing of a via 2, which is as tall as via 2 (0.28 um), keeps the 0.14 um of met2.2 from the next track. Metal 2 meets no rule with diffusion or poly contacts, so the first track below lies against the diffusion and the first track above against the poly contacts. Every track runs 0.03 um (met2.5) past the via 1 of the end columns. The rows of an array are 0.2 um apart from the last gate track of one row to the first track of the next, because a gate's via 1 and a column's via 1 may face each other there, and their metal 1 ends must keep met1.2. The local interconnect over a poly contact is 0.33 um long, the li.5 enclosure at both ends, which also gives the 0.0561 um2 of li.6.
+
 The columns are assigned nets by a search over the orientation of every finger. Two neighbouring fingers must agree on the net of the column that they share, so fingers of devices that share only their source come in pairs around each drain. Among the assignments that work, one whose end columns are sources is chosen. A pattern in which some pair of neighbours shares no net stops with an error.
 
 Dummies
@@ -22,7 +24,7 @@ Because every dummy is in the schematic, the benches simulate the capacitance th
 Guard ring
 ----------
 
-Every primitive is closed by a ring of tap, p tap (mvpsd) around NMOS and n tap (mvnsd) around PMOS. Each side of the ring is 0.29 um of tap with a contact strip, the four sides overlap at the corners, and local interconnect and metal 1 run as closed bands over it. The ring lies 0.37 um from the diffusion (difftap.15b) and clear of the cell's local interconnect and metal 1. For PMOS the n-well covers the devices and the ring with 0.33 um to spare (difftap.17, difftap.19). The tracks of the ring's own net, which carry the dummy gates, are joined to the ring's metal 1 on both sides through via 1. A ring may also carry straps, bands of the same tap with their own contact strip and li and metal 1, which run across the inside from side to side or from strap to strap and divide it into compartments.
+Every primitive is closed by a ring of tap, p tap (mvpsd) around NMOS and n tap (mvnsd) around PMOS. Each side of the ring is 0.29 um of tap with a contact strip, the four sides overlap at the corners, and local interconnect and metal 1 run as closed bands over it. The ring lies 0.37 um from n diffusion (difftap.15b) and 0.27 um from p diffusion (difftap.3), and clear of the cell's local interconnect and metal 1. The contact strip of each side stops 0.19 um (ct.2) short of the strip of the side that it meets. For PMOS the n-well covers the devices and the ring with 0.33 um to spare (difftap.17, difftap.19). The tracks of the ring's own net, which carry the dummy gates, are joined to the ring's metal 1 on both sides through via 1. A ring may also carry straps, bands of the same tap with their own contact strip and li and metal 1, which run across the inside from side to side or from strap to strap and divide it into compartments.
 
 Arrays and matched devices
 --------------------------
@@ -49,7 +51,7 @@ Arrays and matched devices
 
 A centred pattern has the same number of fingers of each device on both sides of the centre line. It is searched half by half, so that every neighbouring pair shares a net, and the right half mirrors the left. Devices that share no source or drain net (M3 and M6 of the conveyor, or the two cascodes of a mirror) cannot share a strip, because the shared column would short their nets. They are drawn on separate strips, either as a b b a along one row or as a b over b a, and each strip needs an even finger count so that it ends on its source at both sides.
 
-Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. A block such as the conveyor stacks its primitives and groups in a column and joins the nets between them with one metal 3 trunk per net, over the parts where their tracks share an x and otherwise in a channel on the left. The port labels are placed on the trunks. The top cell r2v is such a block (blocks/r2v/cells.py). From the bottom, it holds the conveyor's NMOS group, its PMOS group, its own-well cascodes M2 and M5 side by side, a well group of the NMOS devices of the comparator and buffer, M8 in its own well, and a well group of their PMOS devices. Every row is centred on the widest one, and the rows are 0.6 um apart. That is 0.17 um more than the n-well to p tap spacing of difftap.20, the largest that any two layers meeting across the gap need. Parts of one row are placed side by side at the n-well spacing of nwell.8, and their tracks of one net at one height are joined on metal 2 across the gap. A row whose n-well lies above an n-well of the row below is raised until the two wells are that far apart as well. The NMOS group of the comparator and buffer offers its nets on metal 2 lines above its ring and the PMOS group on lines below its ring, in an order that puts N1 next to the ring, so the nets between the two groups cross the row of M8 only. A trunk in the channel keeps the metal 3 spacing of met3.2 from the parts. In the built cells every trunk finds room over the parts, and the channel holds none. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
+Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. Metal 3 meets no rule with tap or n-well, so the first trunk stands against the outer edge of the tap. Trunks are 0.33 um wide, the via 2 with its met3.4 enclosure, lie on a pitch of 0.63 um with met3.2 between them, and are at least 0.73 um long (met3.6). A block such as the conveyor stacks its primitives and groups in a column and joins the nets between them with one metal 3 trunk per net, over the parts where their tracks share an x and otherwise in a channel on the left. The port labels are placed on the trunks. The top cell r2v is such a block (blocks/r2v/cells.py). From the bottom, it holds the conveyor's NMOS group, its PMOS group, its own-well cascodes M2 and M5 side by side, a well group of the NMOS devices of the comparator and buffer, M8 in its own well, and a well group of their PMOS devices. Every row is centred on the widest one, and the rows are 0.6 um apart. That is 0.17 um more than the n-well to p tap spacing of difftap.20, the largest that any two layers meeting across the gap need. Parts of one row are placed side by side at the n-well spacing of nwell.8, and their tracks of one net at one height are joined on metal 2 across the gap. A row whose n-well lies above an n-well of the row below is raised until the two wells are that far apart as well. The NMOS group of the comparator and buffer offers its nets on metal 2 lines above its ring and the PMOS group on lines below its ring, in an order that puts N1 next to the ring, so the nets between the two groups cross the row of M8 only. A trunk in the channel keeps the metal 3 spacing of met3.2 from the parts. In the built cells every trunk finds room over the parts, and the channel holds none. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
 
 Well groups
 -----------

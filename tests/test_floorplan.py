@@ -42,7 +42,7 @@ def size(cell):
 
 
 def close(paper, drawn, within):
-    """Each dimension within 5 % and within an absolute bound in um, so that one track (0.5 um) too many or
+    """Each dimension within 5 % and within an absolute bound in um, so that one track (0.41 um) too many or
     too few in a tall part is caught as well."""
     return all(abs(a - b) <= min(0.05 * b, within) for a, b in zip(paper, drawn))
 
@@ -83,10 +83,11 @@ def test_built_plan_matches_the_drawn_groups_and_box(found, built):
 
 
 def test_row_length_and_height_by_hand():
-    # 8 fingers and 2 dummies at L = 1 um: 10 x 1.29 + 0.29; tracks for 2 nets below and 1 above
+    # 8 fingers and 2 dummies at L = 1 um: 10 x 1.29 + 0.29; tracks for 2 nets below and 1 above at a 0.41 um
+    # pitch, the gate contact 0.235 + 0.17 um above the finger and 0.2 um to the next row
     row = floorplan.Row(1.0, 6.25, [10], 2, 1)
     assert row.length == pytest.approx(13.19)
-    assert row.height == pytest.approx(3 * 0.5 + 3 * 0.2 + 6.25 + 0.465)
+    assert row.height == pytest.approx(3 * 0.41 - 2 * 0.15 + 6.25 + 0.405 + 0.2)
     assert row.device_area == pytest.approx(10 * 1.29 * 7.15)
 
 

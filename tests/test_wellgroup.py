@@ -75,7 +75,7 @@ def test_p_diffusions_across_a_strap_keep_the_tap_spacing(devices):
     other = primitives.finger_row_part("row_m1", Device("M30", "p", "Q", "PGATE", "VDD", "VDD"), 2, 0.5, 1.0)
     group = primitives.well_group("group", [[mirror, other]])
     left, right = sorted(diffusions(group.cell), key=lambda r: r.x0)
-    assert right.x0 - left.x1 == ring.TAP + 2 * rules.DIFF_TAP_SPACE.value
+    assert right.x0 - left.x1 == ring.TAP + 2 * rules.PDIFF_NTAP_SPACE.value
 
 
 def test_the_ring_encloses_every_part(devices):
@@ -194,7 +194,7 @@ def track(x0, x1, y):
     return Rect("metal2", x0, y, x1, y + 52)
 
 
-MARGIN = routing.TRUNK // 2 + routing.VIA2_M2_END + 4
+MARGIN = routing.LANDING
 
 
 def test_trunk_lands_inside_the_common_span():

@@ -7,7 +7,7 @@ import argparse
 import sys
 from dataclasses import dataclass, field
 
-from arete import mos, routing, rules
+from arete import mos, ring, routing, rules
 from arete.block import GAP, WELL_GAP
 from arete.devices import ParameterError
 from arete.geometry import um
@@ -19,11 +19,12 @@ from . import cells
 # the library's routing grid: metal 2 tracks below (sources and drains) and above (gates) each row
 TRACK_PITCH = um(mos.TRACK_PITCH)
 TRACK = um(mos.TRACK)
-TRACK_GAP = um(mos.TRACK_GAP)
-TRACK_END = um(mos.VIA_END)
+ROW_SPACE = um(mos.ROW_SPACE)
+VIA_END = um(mos.VIA_END)
 COLUMN = 2 * rules.LICON_GATE_SPACE.um + rules.LICON.um
-GATE_CONTACT = rules.POLYCON_PDIFF_SPACE.um + rules.LICON.um + 0.06
-METAL1_MARGIN = rules.M1_SPACE.um - rules.LICON_DIFF_ENCLOSURE.um + 0.03
+GATE_CONTACT = rules.POLYCON_PDIFF_SPACE.um + rules.LICON.um
+METAL1_MARGIN = um(rules.M1_SPACE.value - ring.M1_INSET)
+DIFF_TAP = {"n": rules.DIFF_TAP_SPACE.um, "p": rules.PDIFF_NTAP_SPACE.um}
 TAP = rules.TAP_WIDTH.um
 # a strap between n diffusions keeps their hvntm apart
 HVNTM_PAD = max(0.0, round((rules.HVNTM_SPACE.um + 2 * rules.HVNTM_GROWTH.um - TAP) / 2 + 0.0025, 2)
@@ -35,7 +36,7 @@ WELL_ENCLOSURE = {"n": 0.0, "p": rules.NWELL_NTAP_ENCLOSURE.um}
 ROW_GAP = um(GAP)
 WELL_SPACE = um(WELL_GAP)
 # a trunk keeps this far inside the common span of the tracks that it joins
-TRUNK_MARGIN = um(routing.TRUNK // 2 + routing.VIA2_M2_END + 4)
+TRUNK_MARGIN = um(routing.LANDING)
 # the farthest that any diffusion may lie from a tap of its well or substrate (LU.3)
 LATCHUP = 15.0
 # device rows by the rule of thumb: the finger pitch by the finger width plus end caps and gate strap
@@ -57,12 +58,14 @@ class Row:
 
     @property
     def height(self):
-        return (self.sd_nets + self.gate_nets) * TRACK_PITCH + 3 * TRACK_GAP + self.finger_um + GATE_CONTACT
+        """From the bottom of its lowest track to the bottom of the next row's."""
+        bands = (self.sd_nets + self.gate_nets) * TRACK_PITCH - 2 * (TRACK_PITCH - TRACK)
+        return bands + self.finger_um + GATE_CONTACT + ROW_SPACE
 
     @property
     def height_tracks_over(self):
         """The same row with its metal 2 tracks drawn over the fingers in place of bands beside them."""
-        return 3 * TRACK_GAP + self.finger_um + GATE_CONTACT
+        return self.finger_um + GATE_CONTACT + ROW_SPACE
 
     @property
     def device_area(self):
@@ -80,12 +83,10 @@ class Piece:
 
     @property
     def compartment(self):
-        """Inside of the tap around the piece: diffusion plus difftap.15b across, metal 1 plus met1.2 along."""
-        width = max(row.length for row in self.rows) + 2 * rules.DIFF_TAP_SPACE.um
-        below = TRACK_PITCH - TRACK + TRACK_END - METAL1_MARGIN
-        above = TRACK_PITCH + TRACK_GAP - TRACK - TRACK_END - METAL1_MARGIN
+        """Inside of the tap around the piece: diffusion plus its tap spacing across, metal 1 plus met1.2 along."""
+        width = max(row.length for row in self.rows) + 2 * DIFF_TAP[self.kind]
         heights = [row.height_tracks_over if self.tracks_over else row.height for row in self.rows]
-        return width, sum(heights) - below - above
+        return width, sum(heights) - ROW_SPACE + 2 * (VIA_END + METAL1_MARGIN)
 
     @property
     def tap_distance(self):
