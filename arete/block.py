@@ -6,11 +6,8 @@ from . import routing, rules
 from .devices import MODELS
 from .geometry import Cell, Rect, bbox
 
-# rows keep 0.17 um more than difftap.20, which an n-well facing a p tap ring needs and which is the widest
-# spacing across the gap. With rows at difftap.20 alone the redrawn mismatch samples of the extracted r2v put
-# the delay row at tt over 10 ns.
-ROW_CLEARANCE = 34
-GAP = rules.NWELL_PTAP_SPACE_HV.value + ROW_CLEARANCE
+# an n-well facing a p tap ring needs the widest spacing across the gap between rows
+GAP = rules.NWELL_PTAP_SPACE_HV.value
 WELL_GAP = rules.NWELL_SPACE_HV.value
 # the channel trunks keep metal 3 spacing from the trunks of the parts
 CHANNEL_GAP = rules.M3_SPACE.value

@@ -51,7 +51,7 @@ Arrays and matched devices
 
 A centred pattern has the same number of fingers of each device on both sides of the centre line. It is searched half by half, so that every neighbouring pair shares a net, and the right half mirrors the left. Devices that share no source or drain net (M3 and M6 of the conveyor, or the two cascodes of a mirror) cannot share a strip, because the shared column would short their nets. They are drawn on separate strips, either as a b b a along one row or as a b over b a, and each strip needs an even finger count so that it ends on its source at both sides.
 
-Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. Metal 3 meets no rule with tap or n-well, so the first trunk stands against the outer edge of the tap. Trunks are 0.33 um wide, the via 2 with its met3.4 enclosure, lie on a pitch of 0.63 um with met3.2 between them, and are at least 0.73 um long (met3.6). A block such as the conveyor stacks its primitives and groups in a column and joins the nets between them with one metal 3 trunk per net, over the parts where their tracks share an x and otherwise in a channel on the left. The port labels are placed on the trunks. The top cell r2v is such a block (blocks/r2v/cells.py). From the bottom, it holds the conveyor's NMOS group, its PMOS group, its own-well cascodes M2 and M5 side by side, a well group of the NMOS devices of the comparator and buffer, M8 in its own well, and a well group of their PMOS devices. Every row is centred on the widest one, and the rows are 0.6 um apart. That is 0.17 um more than the n-well to p tap spacing of difftap.20, the largest that any two layers meeting across the gap need. Parts of one row are placed side by side at the n-well spacing of nwell.8, and their tracks of one net at one height are joined on metal 2 across the gap. A row whose n-well lies above an n-well of the row below is raised until the two wells are that far apart as well. The NMOS group of the comparator and buffer offers its nets on metal 2 lines above its ring and the PMOS group on lines below its ring, in an order that puts N1 next to the ring, so the nets between the two groups cross the row of M8 only. A trunk in the channel keeps the metal 3 spacing of met3.2 from the parts. In the built cells every trunk finds room over the parts, and the channel holds none. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
+Within a primitive, every net that appears on more than one metal 2 track is joined by a metal 3 trunk left of the ring. Metal 3 meets no rule with tap or n-well, so the first trunk stands against the outer edge of the tap. Trunks are 0.33 um wide, the via 2 with its met3.4 enclosure, lie on a pitch of 0.63 um with met3.2 between them, and are at least 0.73 um long (met3.6). A block such as the conveyor stacks its primitives and groups in a column and joins the nets between them with one metal 3 trunk per net, over the parts where their tracks share an x and otherwise in a channel on the left. The port labels are placed on the trunks. The top cell r2v is such a block (blocks/r2v/cells.py). From the bottom, it holds the conveyor's NMOS group, its PMOS group, its own-well cascodes M2 and M5 side by side, a well group of the NMOS devices of the comparator and buffer, M8 in its own well, and a well group of their PMOS devices. Every row is centred on the widest one, and the rows are 0.43 um apart, the n-well to p tap spacing of difftap.20, which is the largest that any two layers meeting across the gap need. Parts of one row are placed side by side at the n-well spacing of nwell.8, and their tracks of one net at one height are joined on metal 2 across the gap. A row whose n-well lies above an n-well of the row below is raised until the two wells are that far apart as well. The NMOS group of the comparator and buffer offers its nets on metal 2 lines above its ring and the PMOS group on lines below its ring, in an order that puts N1 next to the ring, so the nets between the two groups cross the row of M8 only. A trunk in the channel keeps the metal 3 spacing of met3.2 from the parts. In the built cells every trunk finds room over the parts, and the channel holds none. Every finger reaches its track through the same contacts and vias, so the via count of each device of a match group is the same. The track length from a finger to the trunk differs along the row, and the interdigitated pattern gives each device of a group the same mean length.
 
 Well groups
 -----------

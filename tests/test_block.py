@@ -45,11 +45,11 @@ def layer_box(cell, layers):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_an_nwell_and_a_p_tap_ring_keep_difftap_20_and_the_clearance_apart(order):
+def test_an_nwell_and_a_p_tap_ring_keep_difftap_20_apart(order):
     nmos, pmos = row("M9", 4), row("M1", 4, kind="p")
     block = Block("stack", [nmos, pmos][::order], ["VSS", "VDD"])
     low, high = sorted((layer_box(block.cell, [layer]) for layer in ("mvpsd", "nwell")), key=lambda box: box[1])
-    assert high[1] - low[3] == blocks.GAP == rules.NWELL_PTAP_SPACE_HV.value + blocks.ROW_CLEARANCE
+    assert high[1] - low[3] == blocks.GAP == rules.NWELL_PTAP_SPACE_HV.value
 
 
 def test_channel_trunks_keep_metal_3_spacing_from_the_parts(monkeypatch):

@@ -43,14 +43,14 @@ SPACINGS = {
     ("ring", "CONTACT"): (rules.LICON.value, 34),
     ("ring", "M1_INSET"): (rules.LICON_DIFF_ENCLOSURE.value - rules.M1_MCON_ENCLOSURE.value, 6),
     ("ring", "CORNER_GAP"): (rules.LICON_DIFF_ENCLOSURE.value + rules.LICON.value + rules.MCON_SPACE.value, 84),
-    ("block", "GAP"): (rules.NWELL_PTAP_SPACE_HV.value + block.ROW_CLEARANCE, 120),
+    ("block", "GAP"): (rules.NWELL_PTAP_SPACE_HV.value, 86),
     ("block", "WELL_GAP"): (rules.NWELL_SPACE_HV.value, 400),
     ("block", "CHANNEL_GAP"): (rules.M3_SPACE.value, 60),
     ("primitives", "JOIN_GAP"): (rules.M2_SPACE.value + primitives.LINE_CLEARANCE, 120),
 }
 
 # clearances kept beyond their rule, each with its reason beside it in the source
-CLEARANCES = {("block", "ROW_CLEARANCE"): 34, ("primitives", "LINE_CLEARANCE"): 92}
+CLEARANCES = {("primitives", "LINE_CLEARANCE"): 92}
 
 
 def module_integers(name):
@@ -108,7 +108,7 @@ def test_no_bare_number_in_the_geometry(module):
 
 def test_a_bare_number_is_found(tmp_path):
     source = tmp_path / "mos.py"
-    source.write_text("GAP = 3\nROW_CLEARANCE = 34\n\n\ndef f(x):\n    return x[3] + x % 4 + 40\n")
+    source.write_text("GAP = 3\nLINE_CLEARANCE = 34\n\n\ndef f(x):\n    return x[3] + x % 4 + 40\n")
     assert sorted(bare_numbers(source)) == [(1, 3), (6, 40)]
 
 
