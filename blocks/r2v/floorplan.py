@@ -30,8 +30,9 @@ TAP = rules.TAP_WIDTH.um
 HVNTM_PAD = max(0.0, round((rules.HVNTM_SPACE.um + 2 * rules.HVNTM_GROWTH.um - TAP) / 2 + 0.0025, 2)
                 - rules.DIFF_TAP_SPACE.um)
 STRAP = {"n": TAP + 2 * HVNTM_PAD, "p": TAP}
-# lines start JOIN_GAP beyond the ring's metal 1, which lies 0.03 um inside the tap
-LINE_GAP = um(JOIN_GAP) - (TRACK_PITCH - TRACK) + 0.03
+# lines start JOIN_GAP beyond the ring's tap, or beyond its n-well around PMOS, and the trunks that land on the
+# outermost line end past it
+LINE_GAP = um(JOIN_GAP) - (TRACK_PITCH - TRACK) + um(routing.TRUNK - mos.TRACK) / 2
 WELL_ENCLOSURE = {"n": 0.0, "p": rules.NWELL_NTAP_ENCLOSURE.um}
 ROW_GAP = um(GAP)
 WELL_SPACE = um(WELL_GAP)
@@ -224,7 +225,7 @@ class Plan:
         return out
 
     def box(self):
-        """Rows centred on the widest, 0.6 um apart, and n-wells of neighbouring rows at least nwell.8 apart."""
+        """Rows centred on the widest, difftap.20 apart, and n-wells of neighbouring rows at least nwell.8 apart."""
         width, height, previous = 0.0, 0.0, None
         for index, (_, boxes, insets) in enumerate(self.sizes()):
             width = max(width, sum(w for w, _ in boxes) + WELL_SPACE * (len(boxes) - 1))
