@@ -6,11 +6,8 @@ from . import routing, rules
 from .devices import MODELS
 from .geometry import Cell, Rect, bbox
 
-# rows keep 0.17 um more than difftap.20, which an n-well facing a p tap ring needs and which is the widest
-# spacing across the gap. With rows at difftap.20 alone the redrawn mismatch samples of the extracted r2v put
-# the delay row at tt over 10 ns.
-ROW_CLEARANCE = 34
-GAP = rules.NWELL_PTAP_SPACE_HV.value + ROW_CLEARANCE
+# an n-well facing a p tap ring needs the widest spacing across the gap between rows
+GAP = rules.NWELL_PTAP_SPACE_HV.value
 WELL_GAP = rules.NWELL_SPACE_HV.value
 # the channel trunks keep metal 3 spacing from the trunks of the parts
 CHANNEL_GAP = rules.M3_SPACE.value
@@ -148,14 +145,14 @@ class Block:
         return trunks
 
     def _spur(self, bottom, side, x):
-        """Metal 1 from a ring's bottom corner out to a via 1 just right of the trunk at x.
+        """Metal 1 from a ring's bottom corner out to a via 1 under the trunk at x.
 
         A ring whose body net has no track of its own reaches its trunk this way.
         The spur grows only outwards, so the ring's spacing to its contents holds.
         """
         via = routing.VIA1
         end = routing.VIA1_END
-        via_x = x + routing.TRUNK // 2 + 40
+        via_x = x - via // 2
         y1 = bottom.y1
         y0 = y1 - via - 2 * end
         self.cell.add("metal1", via_x - end, y0, side.x1, y1)
