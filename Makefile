@@ -12,7 +12,7 @@ CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v
 BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture test clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff parasitics picture characterise test clean
 
 # the signoff verdict is the last line
 all: build ringcheck parasitics
@@ -71,6 +71,11 @@ parasitics: layouts
 
 picture: layouts
 	$(PYTHON) doc/layout_picture.py build/gds/r2v.gds r2v doc/r2v_layout.svg
+
+# every bench at every corner, crossing and wire point, outside CI; runs at once from make -j N, else CORES=N,
+# else every CPU
+characterise: build
+	$(PYTHON) -m arete.characterise --config signoff/r2v.toml --out build/characterise
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q
