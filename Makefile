@@ -12,7 +12,7 @@ CELLS := lvs_dummy_pair r2v_conveyor r2v_comparator r2v_buffer r2v ota5
 BENCHES := tb_conveyor tb_conveyor_startup tb_read tb_supply tb_freq tb_noise tb_ota5_offset tb_ota5_ac
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
-.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff signoff-ota5 parasitics picture datasheet test clean
+.PHONY: all build install netlists benches layouts kit sizing ringcheck signoff signoff-ota5 parasitics picture datasheet characterise test clean
 
 # both verdicts are printed, r2v's last; make fails if either run fails
 all: build ringcheck parasitics
@@ -82,6 +82,11 @@ datasheet: install
 
 picture: layouts
 	$(PYTHON) doc/layout_picture.py build/gds/r2v.gds r2v doc/r2v_layout.svg
+
+# every bench at every corner, crossing and wire point, outside CI; runs at once from make -j N, else CORES=N,
+# else every CPU
+characterise: build
+	$(PYTHON) -m arete.characterise --config signoff/r2v.toml --out build/characterise
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q
