@@ -719,8 +719,8 @@ class DiffPair(Primitive):
     def _join_tracks(self):
         """The first device's drain and gate on trunks left of the ring, the second's right of it, the source on both."""
         enclosure = rules.NWELL_NTAP_ENCLOSURE.value if self.kind == "p" else 0
-        left = self.ring_sides[2].x0 - ring.EDGE + 6 - enclosure
-        right = self.ring_sides[3].x1 + ring.EDGE - 6 + enclosure
+        left = self.ring_sides[2].x0 - ring.M1_INSET - enclosure
+        right = self.ring_sides[3].x1 + ring.M1_INSET + enclosure
         first, second = self.matching["devices"]
         device = {d["name"]: d for d in self.cell.devices}
         sides = [(left, -1, [device[first]["s"], device[first]["d"], device[first]["g"]]),

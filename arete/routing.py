@@ -88,9 +88,8 @@ def place_over(tracks, used, step=TRUNK_PITCH):
 
 def place_near(tracks, used, near, step=TRUNK_PITCH):
     """The x nearest to near inside the span that every track covers, clear of the trunks in used, or None."""
-    margin = TRUNK // 2 + VIA2_M2_END + 4
-    low = max(track.x0 for track in tracks) + margin
-    high = min(track.x1 for track in tracks) - margin
+    low = max(track.x0 for track in tracks) + LANDING
+    high = min(track.x1 for track in tracks) - LANDING
     y0, y1 = span(tracks)
     rivals = [ux for ux, uy0, uy1 in used if uy0 < y1 + M3_SPACE and uy1 > y0 - M3_SPACE]
     # a free x nearest to near is near itself, or one step from a trunk in the way

@@ -368,15 +368,16 @@ def test_trunk_goes_where_asked_when_free():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_trunk_takes_the_nearest_free_x(order):
-    used = [(2010, 0, 452), (1750, 0, 452)][::order]
-    # 2010 - 140 = 1870 is blocked by 1750, so the nearest free x is 2010 + 140
-    assert routing.place_near(tracks_over(0, 4000), used, 2000) == 2150
+    pitch = routing.TRUNK_PITCH
+    used = [(2010, 0, 452), (2010 - 2 * pitch + 20, 0, 452)][::order]
+    # 2010 - pitch is blocked by the second trunk, so the nearest free x is 2010 + pitch
+    assert routing.place_near(tracks_over(0, 4000), used, 2000) == 2010 + pitch
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_trunk_prefers_the_nearer_side(order):
     used = [(2010, 0, 452), (2400, 0, 452)][::order]
-    assert routing.place_near(tracks_over(0, 4000), used, 2000) == 1870
+    assert routing.place_near(tracks_over(0, 4000), used, 2000) == 2010 - routing.TRUNK_PITCH
 
 
 def test_trunk_at_another_height_does_not_block():
@@ -384,7 +385,7 @@ def test_trunk_at_another_height_does_not_block():
 
 
 def test_trunk_outside_the_span_is_brought_inside():
-    margin = routing.TRUNK // 2 + routing.VIA2_M2_END + 4
+    margin = routing.LANDING
     assert routing.place_near(tracks_over(1000, 3000), [], 0) == 1000 + margin
     assert routing.place_near(tracks_over(1000, 3000), [], 5000) == 3000 - margin
 
