@@ -10,8 +10,6 @@ each, and writes the PNG plots and spec_table.rst to OUT. Every file it writes s
 
 import argparse
 import concurrent.futures
-import csv
-import math
 import re
 import shutil
 import statistics
@@ -20,6 +18,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from arete import characterise  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "r2v.limits.toml"
 CONFIG = ROOT / "signoff" / "r2v.toml"
@@ -27,7 +29,6 @@ SUPPLIES = (2.9, 3.0, 3.15, 3.3, 3.45, 3.6)
 PERIOD_NS = (50.0, 250.0)
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 VALUE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
-HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = {corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
@@ -38,25 +39,11 @@ class DatasheetError(ValueError):
 # values
 
 def read_values(path):
-    """(row, where, value) of every line of a signoff values.csv; a missing file, a short line or a bad number fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(HEADER)}")
-    found = []
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != len(HEADER):
-            raise DatasheetError(f"{path}: line {number} has {len(line)} fields")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise DatasheetError(f"{path}: line {number} value {line[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}: line {number} value {line[2]!r} is not finite")
-        found.append((line[0], line[1], value))
+    """(row, where, value) of every line of a signoff values.csv, as make characterise reads them; none fails."""
+    try:
+        found = characterise.read_values(path)
+    except characterise.CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
     if not found:
         raise DatasheetError(f"{path} holds no values")
     return found

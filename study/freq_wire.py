@@ -10,7 +10,6 @@ signoff's run on the extracted r2v (make writes it).
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -49,15 +48,7 @@ def main(argv=None):
     # the source of M8 as well, whose wire slows the N1 edge too (Read circuit, N1 edge at the hot corners)
     source = parasitics.wire(capacitors, "x2_p7")
 
-    decks = OUTPUT / "decks"
-    command = ["signoff", "sim", "signoff/r2v.toml", "freq", "--schematic", "--corner", CORNER, "-j", "1",
-               "--out", str(decks)]
-    done = subprocess.run(command, cwd=ngspice_jobs.REPOSITORY, capture_output=True, text=True)
-    lines = done.stdout.strip().splitlines()
-    if done.returncode not in (0, 1) or not lines or not lines[-1].startswith("Not a sign-off."):
-        raise ngspice_jobs.SimulationError(f"{' '.join(command)} exited with {done.returncode}:\n"
-                                           + done.stdout[-2000:] + done.stderr[-2000:])
-    runs = decks / "spec" / "freq"
+    runs = ngspice_jobs.signoff_sim("freq", OUTPUT / "decks", CORNER)
     folder = runs / CORNER
     schematic = f3db_of((folder / "run.log").read_text(errors="replace"), str(folder / "run.log"), vdd)
     decks = {}

@@ -201,6 +201,18 @@ def model_check(spiceinit=SPICEINIT):
     return "ngspice runs with the model check on (.spiceinit: " + ", ".join(spiceinit.strip().splitlines()) + ")"
 
 
+def signoff_sim(bench, out, corner="tt"):
+    """Run signoff's deck of the bench on the netlisted schematic at the corner; the run folders under out/spec/bench."""
+    command = ["signoff", "sim", "signoff/r2v.toml", bench, "--schematic", "--corner", corner, "-j", "1",
+               "--out", str(out)]
+    done = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
+    lines = done.stdout.strip().splitlines()
+    if done.returncode not in (0, 1) or not lines or not lines[-1].startswith("Not a sign-off."):
+        raise SimulationError(f"{' '.join(command)} exited with {done.returncode}:\n"
+                              + done.stdout[-2000:] + done.stderr[-2000:])
+    return pathlib.Path(out) / "spec" / bench
+
+
 def signoff_deck(runs, name):
     """The deck of one of signoff's runs (run.sp beside its cells.spice), with the include made absolute."""
     folder = pathlib.Path(runs) / name

@@ -12,7 +12,6 @@ paths by which the buffer's later stages reach back to N1.
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -56,24 +55,13 @@ def with_control(deck, held):
 NAMES = [f"hold_z{index}" for index in range(len(FREQUENCIES))] + ["hold_n1_mv", "hold_density"]
 
 
-def schematic_runs():
-    decks = OUTPUT / "decks"
-    command = ["signoff", "sim", "signoff/r2v.toml", "noise", "--schematic", "--corner", CORNER, "-j", "1",
-               "--out", str(decks)]
-    done = subprocess.run(command, cwd=ngspice_jobs.REPOSITORY, capture_output=True, text=True)
-    lines = done.stdout.strip().splitlines()
-    if done.returncode not in (0, 1) or not lines or not lines[-1].startswith("Not a sign-off."):
-        raise ngspice_jobs.SimulationError(f"{' '.join(command)} exited with {done.returncode}:\n"
-                                           + done.stdout[-2000:] + done.stderr[-2000:])
-    return decks / "spec" / "noise"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 study/noise_hold.py")
     parser.add_argument("--runs", default="build/signoff/r2v/spec/noise")
     arguments = parser.parse_args(argv)
 
-    sources = {"extracted": pathlib.Path(arguments.runs), "schematic": schematic_runs()}
+    sources = {"extracted": pathlib.Path(arguments.runs),
+               "schematic": ngspice_jobs.signoff_sim("noise", OUTPUT / "decks", CORNER)}
     decks = {}
     for netlist, runs in sources.items():
         deck = ngspice_jobs.signoff_deck(runs, CORNER)
