@@ -180,47 +180,47 @@ r2v_comparator and r2v_buffer are generated from their netlisted schematics by `
 
 The top cell r2v is one column, from the bottom: the conveyor's NMOS group, its PMOS group and its own-well cascodes M2 and M5 (Current conveyor, Layout), an NMOS well group of the sink, M32, M12, M27, M29 and M14, M8 in its own well, and a PMOS well group of M7, M31, M11, M26, M28 and M13. The NMOS group offers its nets on metal 2 lines above its ring and the PMOS group below its ring, N1 nearest, so N1 to N4 and MCLK cross the row of M8 only (Layout primitives, Well groups). The column replaced three earlier floorplans (Design review, H3). ``make picture`` draws doc/r2v_layout.svg from the built GDS.
 
-.. csv-table:: Areas in um2 from make on commit d58bf6d (signoff run, part boxes from ``python -m blocks.r2v.build``), every cell passing DRC, LVS and extraction
+.. csv-table:: Areas in um2 from ``signoff run signoff/r2v.toml -j 2`` on commit 0d5c64c (the layout of today's tree), part boxes from the parts of ``blocks.r2v.cells.r2v``, every cell passing DRC, LVS and extraction
    :header: "Cell or part", "Area"
 
-   "r2v_conveyor, r2v_comparator, r2v_buffer", "3966.4, 852.33, 618.08"
-   r2v, 5740.7
-   "in r2v: the conveyor's NMOS group, PMOS group, M2 and M5", "2305.8, 878.1, 181.9, 181.9"
-   "in r2v: the comparator and buffer NMOS group, M8, PMOS group", "567.3, 94.7, 625.8"
+   "r2v_conveyor, r2v_comparator, r2v_buffer", "3555.3, 774.93, 547.20"
+   r2v, 5158.6
+   "in r2v: the conveyor's NMOS group, PMOS group, M2 and M5", "2033.8, 784.7, 169.3, 169.3"
+   "in r2v: the comparator and buffer NMOS group, M8, PMOS group", "504.1, 87.2, 552.6"
 
-The area row (3000 um2) is not met (Floorplan, below). The parts take 4835.5 um2 as boxes, and the rest lies between them.
+The area row (3000 um2) is not met (Floorplan, below). The parts take 4301.0 um2 as boxes, and the rest lies between them.
 
 The wire of the comparator and buffer has a budget, a design target of the project. ``python -m arete.parasitics build/extracted/r2v.spice``, run by ``make`` after ``signoff extract``, sums the capacitors from each of N1 to N4 to other nets and from N1 to N2. A figure over its budget fails ``make`` unless signoff/pending lists it as arete:parasitics:NET, and a listed figure within budget fails too. A missing or garbled input, a missing cell and a negative capacitance stop it with exit 2, and tests/cases/parasitics_small.spice holds sums worked out by hand.
 
-.. csv-table:: Parasitic budget in fF (make on commit d58bf6d)
+.. csv-table:: Parasitic budget in fF (``python -m arete.parasitics`` on the extracted r2v of commit 0d5c64c)
    :header: "Parasitic", "Extracted", "Budget"
 
-   wire on N1, 42.6, 15
-   "wire on N2, N3, N4", "32.0, 35.0, 39.7", 15 each
+   wire on N1, 43.4, 15
+   "wire on N2, N3, N4", "33.9, 37.0, 41.6", 15 each
    coupling N1 to N2, 1.9, 1
 
-N1's largest parts are 16.8 fF to VSS and 7.4 fF to VDD from the lines beside it and 6.9 fF to P7, and N2 to N4 and MCLK couple 10.6 to 11.3 fF to their neighbours along side-by-side lines. Holding N1 to 15 fF needs M9 and the first inverter next to M8 with N1 on a short metal 1 strap, which the library does not draw (Design review, V5 and X4).
+N1's largest parts are 17.7 fF to VSS and 7.4 fF to VDD from the lines beside it and 6.9 fF to P7, and N2 to N4 and MCLK couple 11.9 to 12.6 fF to their neighbours along side-by-side lines. Holding N1 to 15 fF needs M9 and the first inverter next to M8 with N1 on a short metal 1 strap, which the library does not draw (Design review, V5 and X4).
 
-Three more design targets of the floorplan are not met in full. The block measures 40.42 by 142.03 um against an aspect ratio of about 1 (Design review, V1), and NGATE runs up to M5's well below the start of MCLK's metal 3, with no supply metal between (Design review, V7). In the same extraction MCLK couples 0.000 fF to MTJ, NGATE and VBIAS, 0.45 fF to N1 and 0.23 fF to PCASC, of 33.09 fF of wire (``arete.parasitics.wire``). Some matched nets differ in length and via count about their group's centre line (Design review, V8).
+Three more design targets of the floorplan are not met in full. The block measures 40.42 by 127.63 um against an aspect ratio of about 1 (Design review, V1), and NGATE runs up to M5's well below the start of MCLK's metal 3, with no supply metal between (Design review, V7). In the same extraction MCLK couples at most 0.001 fF to MTJ, NGATE and VBIAS, 0.43 fF to N1 and 0.22 fF to PCASC, of 35.10 fF of wire (``arete.parasitics.wire``). Some matched nets differ in length and via count about their group's centre line (Design review, V8).
 
 Floorplan
 ---------
 
-``python3 -m blocks.r2v.floorplan --plan NAME`` lays a floorplan out on paper from the netlisted schematics and the layout rules. A row is (fingers + dummies) x (L + 0.29 um) + 0.29 um long for each strip, 0.30 um (difftap.15a) apart, and W + 1.065 um high plus 0.5 um for each net on its tracks. A compartment adds 0.37 um (difftap.15b) beside the diffusion and 0.11 um beyond the metal 1, and compartments stack in shelves and columns between tap straps of 0.29 um (0.33 um between NMOS entries, for hvntm.2). Around them come the ring, 0.33 um of n-well for PMOS, and a band of metal 2 lines at 0.5 um pitch for the nets that leave the group. Rows are 0.6 um apart, n-wells at least 2 um (nwell.8). The script exits 1 when a diffusion lies farther than 15 um from its tap (latch-up rule LU.3). tests/test_floorplan.py holds every compartment within 0.1 um, every group within 0.25 um and the box within 1 um of the drawn parts, and each within 5 %.
+``python3 -m blocks.r2v.floorplan --plan NAME`` lays a floorplan out on paper from the netlisted schematics and the layout rules. A row is (fingers + dummies) x (L + 0.29 um) + 0.29 um long for each strip, 0.30 um (difftap.15a) apart, and W + 0.305 um high plus 0.41 um for each net on its tracks. A compartment adds 0.37 um (difftap.15b) beside n diffusion or 0.27 um (difftap.3) beside p diffusion and 0.11 um beyond the metal 1, and compartments stack in shelves and columns between tap straps of 0.29 um (0.33 um between NMOS entries, for hvntm.2). Around them come the ring, 0.33 um of n-well for PMOS, and a band of metal 2 lines at 0.41 um pitch, 0.485 um beyond the ring, for the nets that leave the group. Rows are 0.43 um apart (difftap.20), n-wells at least 2 um (nwell.8). The script exits 1 when a diffusion lies farther than 15 um from its tap (latch-up rule LU.3). tests/test_floorplan.py holds every compartment within 0.1 um, every group within 0.25 um and the box within 1 um of the drawn parts, and each within 5 %.
 
-.. csv-table:: The built column on paper (``python3 -m blocks.r2v.floorplan --plan built`` on commit f1fb9ad after ``make netlists``) and as drawn (``python -m blocks.r2v.build`` on commit d58bf6d), um and um2
+.. csv-table:: The built column on paper (``python3 -m blocks.r2v.floorplan --plan built`` on commit 0d5c64c after ``make netlists``) and as drawn (the parts of ``blocks.r2v.cells.r2v``, and the signoff run for r2v, on the same commit), um and um2
    :header: "Group or row", "Paper", "Drawn"
 
-   "conveyor NMOS group, 10 lines below", 39.87 x 57.56 = 2294.9, 39.93 x 57.74 = 2305.8
-   "conveyor PMOS group, 8 lines below", 32.82 x 26.57 = 872.0, 32.82 x 26.75 = 878.1
-   "M2, M5 and M8 in their wells", "16.49, 16.49, 8.59 x 10.97", "16.49, 16.49, 8.59 x 11.03"
-   "comparator and buffer NMOS group, 8 lines above", 38.69 x 14.57 = 563.9, 38.75 x 14.64 = 567.3
-   "comparator and buffer PMOS group, 10 lines below", 38.10 x 16.36 = 623.3, 38.10 x 16.43 = 625.8
-   r2v, 39.87 x 141.40 = 5637.8, 40.42 x 142.03 = 5740.7
+   "conveyor NMOS group, 10 lines below", 39.87 x 50.93 = 2030.8, 39.93 x 50.94 = 2033.8
+   "conveyor PMOS group, 8 lines below", 32.42 x 24.20 = 784.7, 32.42 x 24.20 = 784.7
+   "M2, M5 and M8 in their wells", "16.29 x 10.39, 16.29 x 10.39, 8.39 x 10.39", "16.29 x 10.39, 16.29 x 10.39, 8.39 x 10.39"
+   "comparator and buffer NMOS group, 8 lines above", 38.69 x 13.01 = 503.4, 38.75 x 13.01 = 504.1
+   "comparator and buffer PMOS group, 10 lines below", 36.90 x 14.97 = 552.6, 36.90 x 14.97 = 552.6
+   r2v, 39.87 x 127.62 = 5088.4, 40.42 x 127.63 = 5158.6
 
-The device rows sum to 1923.6 um2, 737.9 um2 of it in the M3, M6 pair. The compartments with their track bands and the three own-well parts sum to 3039.1 um2, 915 um2 of it track bands, so no arrangement of today's parts meets the area row. The farthest diffusion from a tap is 13.71 um, in the M3, M6 pair (Design review, Y6).
+The device rows sum to 1923.6 um2, 737.9 um2 of it in the M3, M6 pair. The compartments with their track bands and the three own-well parts sum to 2723.3 um2, 636.6 um2 of it track bands (against ``--tracks-over``), so no arrangement of today's parts meets the area row. The farthest diffusion from a tap is 13.71 um, in the M3, M6 pair (Design review, Y6).
 
-The plan "dense" puts every NMOS part in one group on VSS and every PMOS part in one group on VDD, as shelves with columns, with M2, M5 and M8 in their wells above. On paper (``--plan dense`` on the same commit) it measures 51.42 x 102.38 um, 5264.6 um2. It is not built, because the library's router finds no room for the NMOS group's trunks (Design review, Y1), and its lines for N1 to N4 would be longer than today's (Design review, Y3). Routed over the rows without lines (``--routed-over``) it comes to 4427.5 um2, with the tracks over the fingers (``--tracks-over``) to 4082.0 um2, and with both to 51.42 x 63.10 um, 3244.9 um2 (Design review, Y8). Both need changes of the primitives and the router. The 2400 um2 design target needs smaller parts, first the clamp devices, which hold 400 um2 of gate at twice the bound of equation (1).
+The plan "dense" puts every NMOS part in one group on VSS and every PMOS part in one group on VDD, as shelves with columns, with M2, M5 and M8 in their wells above. On paper (``--plan dense`` on the same commit) it measures 50.82 x 91.87 um, 4669.1 um2. It is not built, because the library's router finds no room for the NMOS group's trunks (Design review, Y1), and its lines for N1 to N4 would be longer than today's (Design review, Y3). Routed over the rows without lines (``--routed-over``) it comes to 3973.9 um2, with the tracks over the fingers (``--tracks-over``) to 3847.8 um2, and with both to 50.82 x 62.03 um, 3152.6 um2 (Design review, Y8). Both need changes of the primitives and the router. The 2400 um2 design target needs smaller parts, first the clamp devices, which hold 400 um2 of gate at twice the bound of equation (1).
 
 Read bench
 ----------

@@ -271,7 +271,8 @@ def test_make_characterise_runs_the_driver_after_the_build(tmp_path):
 
 
 def test_make_test_never_characterises(tmp_path):
-    assert "characterise" not in make_commands(tmp_path, "test")
+    # ota5's sizing has a --characterise step of its own, so the driver is looked for by its module
+    assert "arete.characterise" not in make_commands(tmp_path, "test")
     assert "characterise" not in (ROOT / ".ci" / "run").read_text()
 
 
