@@ -291,14 +291,14 @@ The table holds the failing cases found in the reviews of the read circuit, each
      - The freq bench's second simulation misses its bound. The netlisted schematic with N1's extracted wire (42.59 fF) as one capacitor to VSS gives an f3db of 87.41 MHz against 77.05 MHz on the extracted r2v, 13.5 % over, against the 10 % asked, and 85.11 MHz (10.5 % over) with P7's wire (43.32 fF) added.
      - minor
      - Open, as a listed failing case. The extracted r2v holds N1's wire partly as coupling to P7, N2 and PCASC, which swing with N1, and the lumped model does not. The 3 dB figure of the bench is the extracted one.
-     - python3 study/freq_wire.py on the tree of commit a30e114 with the freq bench (exits 1 while the bound is missed)
+     - python3 study/freq_wire.py on the tree of commit a30e114 with the freq bench, and on the CI run of commit 256291e (86.92 against 78.76 MHz, 10.4 % over); it exits 1 while the bound is missed
    * - Z2
      - The noise bench's first band, 10 MHz to 10 GHz, missed the hand comparison on the schematic at tt: hand figures of 12.81 ps rising and 11.53 ps falling against measured jitter of 4.70 ps and 6.39 ps.
      - minor
      - Changed after that run. Between edges N1 rests on a swing limiter, so noise below the read rate does not move an edge, and the band starts at the bench's read rate of 40 MHz. On the schematic the hand figures are then 6.46 ps and 5.81 ps against 4.39 ps and 6.01 ps measured. The band was set after the first comparison was seen, which this row records.
      - the noise bench on the schematic, ``signoff sim signoff/r2v.toml noise --schematic --corner tt`` (Read circuit, Noise bench)
    * - Z3
-     - The noise bench's hand comparison misses on the extracted r2v at tt: 1.38 ps rising and 1.58 ps falling by hand against 5.17 ps and 8.86 ps measured, 3.7 and 5.6 times, against the factor of 1.5 asked.
+     - The noise bench's hand comparison misses on the extracted r2v at tt: 1.38 ps rising and 1.58 ps falling by hand against 5.17 ps and 8.86 ps measured, 3.7 and 5.6 times, against the factor of 1.5 asked. On the layout of commit 256291e it is 1.39 and 1.60 ps against 5.08 and 8.76 ps.
      - minor
      - Open, as a listed failing case. At the hold the buffer's stages all have high gain, and the extracted coupling of N1 to N2, N3, N4 and MCLK lets the buffer feed back onto N1, so the .noise run reads 0.45 mV on N1 against 2.06 mV with those four nodes held by 1 F. Held, the schematic's rising hand figure moves outside the factor (8.23 against 4.39 ps), so the held model is not taken either. The held point overstates a loop that an edge passes through one stage at a time. The jitter rows are measured by the transient and are met, and the bench is unchanged.
      - the noise bench on the extracted r2v, ``signoff sim signoff/r2v.toml noise --corner tt``, and ``python3 study/noise_hold.py`` (Read circuit, Noise bench)

@@ -161,17 +161,16 @@ with the capacitances of the devices and wire over that span, the moves of P7 an
 Margins as built
 ----------------
 
-The built circuit takes the choices of both studies. The capacitor on MTJ that the clamp study recommended is left out for its area (Design review, W2 and W3). M32's gate is on ITH, because a low limit on PCASC lay lower at the 3.0 V corners and slowed the rising N1 edge (Design review, X2). The own rows ending in _mc judge 20 samples at ss_hot, ff_hot and ff_cold, where earlier layouts failed (Design review, H12), and every one passes in the signoff run in make on commit d58bf6d, with every edge present. The samples at the other cold corners are not own rows (Design review, H16).
+The built circuit takes the choices of both studies. The capacitor on MTJ that the clamp study recommended is left out for its area (Design review, W2 and W3). M32's gate is on ITH, because a low limit on PCASC lay lower at the 3.0 V corners and slowed the rising N1 edge (Design review, X2). The own rows ending in _mc judge 20 samples at ss_hot, ff_hot and ff_cold, where earlier layouts failed (Design review, H12), and every one passes in the CI run of commit 256291e on a fresh clone, with every edge present. The samples at the other cold corners are not own rows (Design review, H16).
 
-.. csv-table:: Worst of 20 samples on the extracted r2v (signoff run in make on commit d58bf6d), ns and mV
+.. csv-table:: Worst of 20 samples on the extracted r2v (CI run of commit 256291e), ns and mV
    :header: "Figure", "tt", "ss_hot", "ff_hot", "Limit"
 
-   R_mtj rise to MCLK fall, 7.98, 8.61, 8.49, 10
-   R_mtj fall to MCLK rise, 7.05, 8.57, 8.62, 10
-   "highest V_mtj, 500 ohm", 117.21, 119.30, 120.48, 125
-   "lowest V_mtj, 1 kohm", 90.34, 89.58, 90.40, 75
+   R_mtj rise to MCLK fall, 8.22, 8.81, 8.63, 10
+   R_mtj fall to MCLK rise, 6.58, 8.18, 8.06, 10
+   "highest V_mtj, 500 ohm", 118.34, 120.65, 121.89, 125
 
-Both delays keep the 9 ns design target, and the highest V_mtj at ff_hot misses the 120 mV target by 0.48 mV. A second draw (``signoff sim signoff/r2v.toml read --corner tt,ss_hot,ff_hot --samples 20 --seed 1000 -j 8`` on the same build) gave at most 8.77 ns and 121.34 mV, with every edge present.
+Both delays keep the 9 ns design target, and the highest V_mtj misses the 120 mV target at ss_hot by 0.65 mV and at ff_hot by 1.89 mV. On the layout before the spacings were taken from the rules (commit d58bf6d) a second draw of 20 samples with other seeds gave at most 8.77 ns and 121.34 mV (Design review, X1 to X5).
 
 Layout
 ------
@@ -241,40 +240,38 @@ A missing edge gives 350 ns for its delay and transition, and the clamp figures 
 Extracted read figures
 ----------------------
 
-The figures come from the signoff run in make on commit d58bf6d on the extracted r2v, and the delays in parentheses from ``signoff sim signoff/r2v.toml read --schematic`` on the same commit, without wire and junction areas. Every run gave six MCLK edges for six toggles.
+The figures come from the CI run of commit 256291e on a fresh clone, on the extracted r2v, and the delays in parentheses from ``signoff sim signoff/r2v.toml read --schematic`` on commit d58bf6d, whose schematics are those of today, without wire and junction areas. Every run gave six MCLK edges for six toggles.
 
 .. csv-table:: Extracted r2v at every corner, V_mtj in mV, times in ns and power in mW
    :header: "Corner", "V_mtj 500 ohm", "V_mtj 1 kohm", "R_mtj rise to MCLK fall", "R_mtj fall to MCLK rise", "MCLK rise", "MCLK fall", "Power"
 
-   tt, 100.63 to 115.27, 92.54 to 100.92, 7.15 (3.64), 6.03 (3.74), 0.554, 0.436, 1.768
-   ss_cold, 99.98 to 112.87, 92.78 to 100.36, 7.36 (3.55), 5.23 (3.13), 0.569, 0.430, 1.565
-   ss_hot, 100.72 to 117.35, 91.93 to 101.00, 7.91 (4.12), 7.48 (4.66), 0.731, 0.581, 1.565
-   ff_cold, 100.67 to 113.37, 93.31 to 100.92, 6.79 (3.36), 5.29 (3.27), 0.445, 0.357, 1.999
-   ff_hot, 101.90 to 118.54, 92.79 to 101.96, 7.67 (4.10), 7.39 (4.66), 0.583, 0.482, 1.998
-   sf_cold, 100.02 to 112.84, 92.69 to 100.34, 7.49 (3.62), 4.57 (2.73), 0.561, 0.401, 1.592
-   fs_cold, 100.20 to 113.02, 93.07 to 100.62, 6.59 (3.26), 5.20 (3.18), 0.511, 0.423, 1.576
+   tt, 100.85 to 115.52, 92.65 to 101.03, 7.25 (3.64), 6.11 (3.74), 0.557, 0.438, 1.772
+   ss_cold, 100.20 to 113.12, 92.88 to 100.47, 7.48 (3.55), 5.32 (3.13), 0.565, 0.431, 1.569
+   ss_hot, 100.95 to 117.61, 92.03 to 101.10, 8.04 (4.12), 7.59 (4.66), 0.733, 0.592, 1.568
+   ff_cold, 100.90 to 113.63, 93.41 to 101.03, 6.89 (3.36), 5.35 (3.27), 0.444, 0.357, 2.004
+   ff_hot, 102.13 to 118.80, 92.90 to 102.07, 7.79 (4.10), 7.48 (4.66), 0.586, 0.484, 2.003
+   sf_cold, 100.24 to 113.09, 92.79 to 100.45, 7.62 (3.62), 4.65 (2.73), 0.564, 0.406, 1.595
+   fs_cold, 100.42 to 113.27, 93.17 to 100.73, 6.70 (3.26), 5.29 (3.18), 0.512, 0.421, 1.579
    limit, 75 to 125, 75 to 125, 10, 10, 1, 1, 2.5
 
 .. csv-table:: 20 mismatch samples at tt (signoff's samples 1 to 20) on the extracted r2v
    :header: "Figure", "Least", "Greatest"
 
-   "V_mtj 500 ohm, lowest and highest (mV)", 98.38, 117.21
-   "V_mtj 1 kohm, lowest and highest (mV)", 90.34, 102.68
-   "R_mtj rise to MCLK fall, R_mtj fall to MCLK rise (ns)", "6.04, 5.50", "7.98, 7.05"
-   "MCLK rise, MCLK fall (ns)", "0.552, 0.435", "0.558, 0.439"
-   power (mW), 1.708, 1.804
+   "V_mtj 500 ohm, lowest and highest (mV)", 97.41, 118.34
+   "V_mtj 1 kohm, lowest and highest (mV)", 89.34, 103.67
+   "R_mtj rise to MCLK fall, R_mtj fall to MCLK rise (ns)", "6.59, 5.64", "8.22, 6.58"
 
-Every read row and own row passes (Margins as built, above). The narrowest are the R_mtj rise to MCLK fall at ss_hot, 7.91 ns against 10 ns, and the highest V_mtj, 118.54 mV at ff_hot, which lies in the half of the next R_mtj edge that each window takes in (Clamp at the hot corners, above). The lowest V_mtj in the 1 kohm state follows the N1 fall, which pulls PCASC through M8 (PCASC capacitor, above). The delays exceed the schematic's by 1.8 to 3.9 ns, mostly through the wire on N1 to N4 (Layout, above).
+Every read row and own row passes (Margins as built, above). The narrowest are the R_mtj rise to MCLK fall at ss_hot, 8.04 ns against 10 ns, and the highest V_mtj, 118.80 mV at ff_hot, which lies in the half of the next R_mtj edge that each window takes in (Clamp at the hot corners, above). The lowest V_mtj in the 1 kohm state follows the N1 fall, which pulls PCASC through M8 (PCASC capacitor, above). The delays exceed the schematic's by 1.9 to 4.0 ns, mostly through the wire on N1 to N4 (Layout, above).
 
 Undersized M3 fault
 -------------------
 
-tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (both instances at 50 / 1 um in 8 fingers). signoff's faults check plants it in undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``, which leaves out the sizing check that would refuse it, and LVS passes. The square-law calculation in the patch header gives 56.1 mV (500 ohm) and 66.3 mV (1 kohm). On a patched copy of commit d58bf6d, ``signoff sim signoff/r2v.toml conveyor read --schematic --corner tt --samples 0`` gave 62.87 to 75.07 mV (500 ohm) and 61.34 to 69.00 mV (1 kohm), and tb_read the same within 0.06 mV with MCLK stopped. In the faults check of make on commit d58bf6d the patched extracted r2v gave a lowest V_mtj of 59.86 to 64.19 mV (500 ohm) and 58.75 to 63.15 mV (1 kohm) over the 20 samples at tt, so both entries are caught.
+tests/faults/undersized_m3.patch is a deliberate test bug that halves M3 (both instances at 50 / 1 um in 8 fingers). signoff's faults check plants it in undersized_m3_500 (fails = "spec:vmtj_500_min") and undersized_m3_1k (fails = "spec:vmtj_1k_min"), each rebuilt with ``make netlists benches layouts``, which leaves out the sizing check that would refuse it, and LVS passes. The square-law calculation in the patch header gives 56.1 mV (500 ohm) and 66.3 mV (1 kohm). On a patched copy of commit d58bf6d, ``signoff sim signoff/r2v.toml conveyor read --schematic --corner tt --samples 0`` gave 62.87 to 75.07 mV (500 ohm) and 61.34 to 69.00 mV (1 kohm), and tb_read the same within 0.06 mV with MCLK stopped. In the faults check of the CI run of commit 256291e the patched extracted r2v gave a lowest V_mtj of 59.49 to 65.37 mV (500 ohm) and 58.27 to 64.29 mV (1 kohm) over the 20 samples at tt, so both entries are caught.
 
 Supply step
 -----------
 
-The testbench tb_supply is the bench ``supply`` of signoff/r2v.toml, with the read conditions of tb_read. Its supply steps by 100 mV down or up in 0.5 ns and holds the new value. One deck runs 13 transients of 130 ns in turn, one without a step and one for each direction at the R_mtj rise at 50 ns or fall at 100 ns, or 2 or 5 ns after it (Design review, T6). supply.edge_shift_ns is the largest shift over the 12 cases of the MCLK edge after the stepped toggle, each crossing taken at half of the supply of its moment, from the same edge of the unstepped run, with a missing edge at 130 ns. The own row supply_edge_misses counts, over the 13 runs, the windows without exactly one MCLK crossing of the right direction after each toggle, and any crossing before the first. tests/test_benches.py tests it with stand-ins whose edges move by known amounts, 0.99 and 1.01 ns among them. Both supply rows pass at every corner in the signoff run in make on commit d58bf6d. The shifts of single cases and reads at 2.9 V were recorded on the floorplan before the margins change (Design review, H14 and H15).
+The testbench tb_supply is the bench ``supply`` of signoff/r2v.toml, with the read conditions of tb_read. Its supply steps by 100 mV down or up in 0.5 ns and holds the new value. One deck runs 13 transients of 130 ns in turn, one without a step and one for each direction at the R_mtj rise at 50 ns or fall at 100 ns, or 2 or 5 ns after it (Design review, T6). supply.edge_shift_ns is the largest shift over the 12 cases of the MCLK edge after the stepped toggle, each crossing taken at half of the supply of its moment, from the same edge of the unstepped run, with a missing edge at 130 ns. The own row supply_edge_misses counts, over the 13 runs, the windows without exactly one MCLK crossing of the right direction after each toggle, and any crossing before the first. tests/test_benches.py tests it with stand-ins whose edges move by known amounts, 0.99 and 1.01 ns among them. Both supply rows pass at every corner in the CI run of commit 256291e, with the largest shift 0.465 ns at ss_hot. The shifts of single cases and reads at 2.9 V were recorded on the floorplan before the margins change (Design review, H14 and H15).
 
 Long 1 kohm hold
 ----------------
@@ -286,12 +283,12 @@ Frequency bench
 
 The testbench tb_freq is the bench ``freq`` of signoff/r2v.toml, run on the extracted r2v at tt for the stretch row f3db, with the R_mtj rate set by ``alter`` before each transient. The control script runs 10 MHz and then 40, 70, 90, 110, 130, 160, 200 and 250 MHz, each for 12 periods to settle and 3 to measure, in steps of at most 0.2 ns and a fiftieth of the period, and takes the N1 swing as the highest less the lowest v(xr2v.n1) over the measured periods. The first rate whose swing lies under the 10 MHz swing over the square root of 2 ends the list, and three rates follow, spaced evenly on a log scale between it and the rate before. ``python3 -m arete.freq``, the post step, interpolates the rate on a log scale against the swing in dB within the first pair of rates that brackets the drop. It prints no figure for a short or garbled log, a transient stopped short, a first point other than 10 MHz or under half of VDD, a rate run twice, or no bracketing pair, and tests/test_freq.py holds such logs beside a crossing worked out by hand.
 
-.. csv-table:: Freq bench on the extracted r2v at tt (``signoff sim signoff/r2v.toml freq --corner tt -j 1`` on the tree of commit a30e114 with this bench), N1 swing in mV
+.. csv-table:: Freq bench on the extracted r2v at tt (CI run of commit 256291e), N1 swing in mV
    :header: "Rate (MHz)", "10", "40", "70", "74.54", "79.37", "84.52", "90"
 
-   N1 swing, 1775.95, 1747.99, 1444.25, 1304.44, 1213.67, 1204.67, 1173.83
+   N1 swing, 1776.49, 1748.02, 1451.39, 1313.49, 1248.30, 1233.32, 1191.78
 
-The 3 dB frequency is 77.05 MHz against the 105 MHz of the stretch row, which gates nothing. N1 no longer reaches the limiters' levels within half a period, slowed by its 42.6 fF of wire (Layout, above), and the schematic with that wire lumped to VSS reads high (Design review, Z1).
+The 3 dB frequency is 78.76 MHz against the 105 MHz of the stretch row, which gates nothing. N1 no longer reaches the limiters' levels within half a period, slowed by its 43.4 fF of wire (Layout, above). ``python3 study/freq_wire.py`` on the same run gives 129.64 MHz on the schematic and 86.92 MHz with N1's 43.38 fF of wire lumped to VSS, 10.4 % over the extracted figure and outside the 10 % asked, and 84.64 MHz (7.5 % over) with P7's 43.23 fF added as well (Design review, Z1).
 
 Noise bench
 -----------
@@ -300,18 +297,18 @@ The testbench tb_noise is the bench ``noise`` of signoff/r2v.toml, run on the ex
 
 The transient injects that noise into N1 as a white source of density S = inoise_total^2 / (10 GHz - 40 MHz). A trrandom source that draws a Gaussian value every step T has a density of 2 sigma^2 T, flat within 1 dB to about 0.25 / T, so sigma = sqrt(S / (2 T)) with T = 0.1 ns. Unlike trnoise it repeats under the seed that signoff fixes, and a delay of 0.05 ns keeps its steps off the corners of the R_mtj pulse. With I_th fixed at 75 uA the transient runs 4 toggles to settle and 200 to measure. ``python3 -m arete.jitter``, the post step, requires exactly one MCLK crossing of the right direction after each measured toggle, and takes the jitter of each direction as the standard deviation of its delays over 100 edges. The hand figure is the rms noise on N1 over the mean N1 slope at the held threshold. It prints no figure for a missing or garbled line, a transient stopped short, or an edge missing, doubled or of the wrong direction, and tests/test_jitter.py holds such cases beside delays worked out by hand.
 
-.. csv-table:: Noise bench at tt (``signoff sim signoff/r2v.toml noise --schematic --corner tt -j 1`` and ``signoff sim signoff/r2v.toml noise --corner tt -j 1`` on the tree of commit a30e114 with this bench)
+.. csv-table:: Noise bench at tt (``signoff sim signoff/r2v.toml noise --schematic --corner tt -j 1`` on the tree of commit a30e114 with this bench, whose schematics are those of today, and the CI run of commit 256291e on the extracted r2v)
    :header: "Figure", "Schematic", "Extracted r2v"
 
-   "N1 at the hold (V), I_th at the hold (uA)", "1.8976, 100.33", "1.8952, 83.92"
-   "rms noise on N1, 40 MHz to 10 GHz (mV)", 3.4388, 0.4479
-   current noise density (pA/sqrt(Hz)), 4.5149, 4.6705
-   sigma of the source (nA), 319.25, 330.25
-   "jitter_rise (ps rms, 100 edges), hand figure (ps)", "4.3946, 6.4563", "5.1737, 1.3836"
-   "jitter_fall (ps rms, 100 edges), hand figure (ps)", "6.0095, 5.8096", "8.8603, 1.5789"
-   "N1 slope, rising and falling (V/ns)", "0.5326, 0.5919", "0.3237, 0.2837"
+   "N1 at the hold (V), I_th at the hold (uA)", "1.8976, 100.33", "1.8952, 85.06"
+   "rms noise on N1, 40 MHz to 10 GHz (mV)", 3.4388, 0.4490
+   current noise density (pA/sqrt(Hz)), 4.5149, 4.5702
+   sigma of the source (nA), 319.25, 323.16
+   "jitter_rise (ps rms, 100 edges), hand figure (ps)", "4.3946, 6.4563", "5.0839, 1.3922"
+   "jitter_fall (ps rms, 100 edges), hand figure (ps)", "6.0095, 5.8096", "8.7566, 1.5983"
+   "N1 slope, rising and falling (V/ns)", "0.5326, 0.5919", "0.3225, 0.2809"
 
-Both jitter rows are met on the extracted r2v, 5.17 ps rising and 8.86 ps falling against 10 ps, in 864 s on one core. The CI run of commit 3dd94cb on a fresh clone, whose extraction numbers the wire nodes in another order, read 5.11 and 8.75 ps. On the extracted r2v the hand figure misses by a factor of 3.7 and 5.6, because at the hold the extracted coupling of N1 to the buffer's nodes feeds the high-gain buffer back onto N1 (Design review, Z3). ``python3 study/noise_hold.py --runs`` on the extracted run's folder, on the tree of commit 7771928 with this study, repeats the hold's .noise run and adds AC runs of N1, as drawn and with N2, N3, N4 and MCLK held by 1 F. On the extracted r2v the impedance of N1 is 0.14 kohm at 1 MHz and 1.22 kohm at 100 MHz as drawn and 1994 and 19.7 kohm held, and the noise on N1 is 0.448 mV as drawn and 2.061 mV held. On the schematic it is 540 and 31.7 kohm as drawn and 546 and 40.1 kohm held, with 3.439 and 4.384 mV of noise. With the buffer held the hand figures are 6.37 and 7.26 ps on the extracted r2v, within 1.5 of the measured jitter, and 8.23 and 7.41 ps on the schematic, where the rising edge falls outside it (1.87), so holding the buffer is no better a hand model, and the bench is left as drawn.
+Both jitter rows are met on the extracted r2v, 5.08 ps rising and 8.76 ps falling against 10 ps. The noise run took 864 s on one core on the layout of commit a30e114. Two extractions of one build are identical byte for byte, so a rerun on one build repeats the seed and the netlist. A fresh build numbers the wire nodes of the extraction in another order, with the same elements and values, and that moved the jitter by about 1 % on the layout of commit a30e114 (5.17 and 8.86 ps in the tree against 5.11 and 8.75 ps in the CI run of commit 3dd94cb). On the extracted r2v the hand figure misses by a factor of 3.7 and 5.5, because at the hold the extracted coupling of N1 to the buffer's nodes feeds the high-gain buffer back onto N1 (Design review, Z3). ``python3 study/noise_hold.py --runs`` on the extracted run's folder of the CI run of commit 256291e repeats the hold's .noise run and adds AC runs of N1, as drawn and with N2, N3, N4 and MCLK held by 1 F. On the extracted r2v the impedance of N1 is 0.14 kohm at 1 MHz and 1.24 kohm at 100 MHz as drawn and 1875 and 19.5 kohm held, and the noise on N1 is 0.449 mV as drawn and 2.050 mV held. On the schematic it is 540 and 31.7 kohm as drawn and 546 and 40.1 kohm held, with 3.439 and 4.384 mV of noise. With the buffer held the hand figures are 6.36 and 7.30 ps on the extracted r2v, within 1.5 of the measured jitter, and 8.23 and 7.41 ps on the schematic, where the rising edge falls outside it (1.87), so holding the buffer is no better a hand model, and the bench is left as drawn.
 
 Sign-off time
 -------------
@@ -354,4 +351,4 @@ Each run of a bench is one ngspice process on one core. The times per run are si
      - 13.2
      - about 530
 
-The supply bench runs its thirteen transients in one deck, one after another, so that one run prints the largest shift of the locked row (Design review, T6). Two copies of r2v in one deck would double the netlist of every transient. A ``.ci/run`` on a fresh clone of commit 3dd94cb with an empty HOME, held to two cores with taskset while other runs used the machine's other six cores, took 2418 s: 238 s of unit tests (1209 tests), 1869 s of specification runs and 261 s of faults, the rest in installing, building, DRC, LVS and extraction. The two stretch benches run once each at tt and add about 1600 s of core time, so on two cores they add about 800 s of the 2418 s, and the run stays inside the 60 minutes that CI allows. An earlier run of commit 715b90f on two cores, before the rows ending in _mc, the supply bench and the stretch benches, took 1615 s.
+The supply bench runs its thirteen transients in one deck, one after another, so that one run prints the largest shift of the locked row (Design review, T6). Two copies of r2v in one deck would double the netlist of every transient. A ``.ci/run`` on a fresh clone of commit 256291e with an empty HOME, held to two cores with taskset while other runs used the machine's other six cores, took 2335 s: 444 s of unit tests (1706 tests), 1556 s of the specification runs of r2v and 246 s of its faults, and about 20 s for the sign-off of ota5, the rest in installing, building, DRC, LVS and extraction. The two stretch benches run once each at tt and add about 1600 s of core time, so on two cores they add about 800 s, and the run stays inside the 60 minutes that CI allows. The run of commit 3dd94cb, before ota5 and the spacings from the rules, took 2418 s in the same way, and an earlier run of commit 715b90f, before the rows ending in _mc, the supply bench and the stretch benches, took 1615 s.
