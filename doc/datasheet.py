@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots and the specification table of the r2v datasheet, from a build's sign-off and characterisation runs.
+"""Plots and the specification table for the datasheet of r2v, made from a build's sign-off and characterisation runs.
 
 python3 doc/datasheet.py --commit HASH [--build build] [--out doc/datasheet] [--table-only]
 

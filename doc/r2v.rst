@@ -170,7 +170,7 @@ The built circuit takes the choices of both studies. The capacitor on MTJ that t
    R_mtj fall to MCLK rise, 6.58, 8.18, 8.06, 10
    "highest V_mtj, 500 ohm", 118.34, 120.65, 121.89, 125
 
-Both delays keep the 9 ns design target, and the highest V_mtj misses the 120 mV target at ss_hot by 0.65 mV and at ff_hot by 1.89 mV. On the layout before the spacings were taken from the rules (commit d58bf6d) a second draw of 20 samples with other seeds gave at most 8.77 ns and 121.34 mV (Design review, X1 to X5).
+Both delays keep the 9 ns design target, and the highest V_mtj misses the 120 mV target at ss_hot by 0.65 mV and at ff_hot by 1.89 mV. On the layout before the spacings were taken from the rules (commit d58bf6d) a second draw of 20 samples with other seeds gave at most 8.77 ns and 121.34 mV (Design review, X1).
 
 Layout
 ------

@@ -1,4 +1,3 @@
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -120,7 +119,6 @@ def test_an_unknown_extreme_fails():
         crossings.wire_factors("typical", TECH)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="the kit is not installed")
 def test_factors_of_the_kit():
     high = crossings.wire_factors("high")
     assert high.resistance.statement == "contact m2c"
@@ -262,7 +260,6 @@ def test_a_garbled_or_missing_values_file_fails(name, message):
         crossing_study.read_values(CASES / name)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="the kit is not installed")
 @pytest.mark.parametrize("hold, resistor, capacitor", [(None, "8.333333e+00", "2.338264e-15"),
                                                        ("R", "2.500000e+00", "2.338264e-15"),
                                                        ("C", "8.333333e+00", "1.000000e-15")])
