@@ -26,6 +26,7 @@ from pathlib import Path
 from arete import crossings
 
 SEED_STRIDE = 10000
+NOMINAL_AGREEMENT = 1e-4
 SAMPLED = ("tt", "ss_hot", "ff_hot")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["row", "figure", "unit", "limit", "point", "about", "runs", "min", "max", "mean", "sigma",
@@ -292,8 +293,10 @@ def table(config, jobs, points, collected):
     for job in jobs:
         found = collected[job.name]
         for name, value in found.nominal.items():
+            # each signoff sim extracts r2v again, and a new extraction may number the wire nodes in another
+            # order, so two nominal runs of one point agree only to ngspice's tolerances
             known = nominal.setdefault((name, job.point), value)
-            if known != value:
+            if abs(known - value) > NOMINAL_AGREEMENT * max(abs(known), abs(value)):
                 raise CharacteriseError(f"row {name} at {job.point}: the nominal run gave {known} and {value}")
         for name, values in found.samples.items():
             merged = samples.setdefault((name, job.point), {})

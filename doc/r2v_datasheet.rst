@@ -38,7 +38,7 @@ Each row is judged on the extracted r2v with wire resistance. Typical is the fig
 
 .. include:: datasheet/spec_table.rst
 
-The area row is not met and stands in the pending list with its analysis (Read circuit, Floorplan). The 3 dB frequency misses its stretch goal because of the wire on N1 (Read circuit, Frequency bench).
+The area row is not met and stands in the pending list with its analysis (Read circuit, Floorplan). The characterisation column includes the wire points, where the extracted wire is scaled by the greatest factor of any drawn layer, a bound above the kit's own corner. There the delays, the MCLK rise and the supply step shift miss their limits (14.58 ns at sf_cold_wire_high at worst), and they stand as rows ending in _crossing in the pending list (Corner crossings and characterisation, Wire points). The 3 dB frequency misses its stretch goal because of the wire on N1 (Read circuit, Frequency bench).
 
 Waveforms
 ---------

@@ -317,3 +317,18 @@ def test_a_partial_plan_keeps_the_base_of_its_wire_point(config, tmp_path):
     assert [point.name for point in points] == ["ss_2v9_hot", "tt_wire_low"]
     with pytest.raises(characterise.CharacteriseError, match="no bench or point nokit_wire_high"):
         characterise.plan(config, CONFIG, tmp_path, 4, 2, ["tt"], points=["nokit_wire_high"])
+
+
+@pytest.mark.parametrize("other, agree", [(92.65736, True), (92.65737 * (1 + 0.9e-4), True),
+                                          (92.65737 * (1 + 1.1e-4), False), (92.65737 * (1 - 1.1e-4), False)])
+def test_nominal_runs_agree_to_ngspice_tolerances_in_either_order(config, tmp_path, other, agree):
+    for order, values in enumerate(((92.65737, other), (other, 92.65737))):
+        first = values_job(tmp_path / str(order), [("delay", "tt", values[0])], (), name="first")
+        second = values_job(tmp_path / str(order), [("delay", "tt", values[1])], (), name="second")
+        collected = {job.name: characterise.collect(job, config) for job in (first, second)}
+        if agree:
+            lines = characterise.table(config, [first, second], [point()], collected)
+            assert any(line["row"] == "delay" and line["worst"] == values[0] for line in lines)
+        else:
+            with pytest.raises(characterise.CharacteriseError, match="nominal run gave"):
+                characterise.table(config, [first, second], [point()], collected)
