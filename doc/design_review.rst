@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X5 came from building that change and rerunning the read study on it, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. Y1 to Y8 came from the dense floorplan: Y1 from drawing its groups with the library, and Y2 to Y8 from a review of the paper plan (Read circuit, Floorplan) before any build, by one reviewer who had no part in it and was given the requirements and the plan. It ran the floorplan script, variants of its model against its test, and scripts of its own on the built groups and the kit's rule decks, and no GDS, DRC, extraction or simulation. Z1 came from the frequency bench, Z4 from the repairs of the study runner, and Z2 and Z3 from the noise bench, each from signoff's runs of the benches and, for Z3, about ten operating point, AC and .noise runs of copies of the extracted and schematic hold decks. H1 to H16 came from the history sections of the read circuit's document when it became a reference manual: the candidates, layouts and bench settings that were not kept, and runs that were not repeated on the built circuit, each with the run that gave its figures. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
+The table holds the failing cases found in the reviews of the read circuit, each with how the design handles it as it now stands and the file, run or test that covers it. R1 to R10 were found before design work, and S1 to S3 in a second reading of the specification. T1 to T7 came from a round on the compact floorplan, the planted fault and the read and supply benches. U1 to U7 came from a round on a proposed cascode bias of its own for M8, with about 280 schematic runs of the review's own decks, without parasitic extraction. V1 to V8 came from a round on the built r2v floorplan (two comparator groups round M8 in place of one NMOS and one PMOS group for the whole block), with about 170 runs of copies of signoff's extracted read decks with scaled wire and measurements of the built GDS by the review's own scripts, and no layout edited or extracted. W1 to W7 came from a review of a proposed change for the margins at the hot corners (M3 and M6 twice as wide, M25 wider, swing limiters on N1, M8 and M11 resized, and an optional 1 pF capacitor on MTJ), before it was built, by one reviewer who had no part in it and was given the requirements, the plan, the proposal and the netlisted schematic. It ran its own schematic decks with the wire of the tiered layout lumped (about 75 minutes of runs, one thread each), and no extracted netlist or signoff run. X1 to X5 came from building that change and rerunning the read study on it, from the signoff runs of ``make`` on each build and from about 130 runs of copies of their extracted read decks with single devices edited, with no reviewer of its own. Y1 to Y8 came from the dense floorplan: Y1 from drawing its groups with the library, and Y2 to Y8 from a review of the paper plan (Read circuit, Floorplan) before any build, by one reviewer who had no part in it and was given the requirements and the plan. It ran the floorplan script, variants of its model against its test, and scripts of its own on the built groups and the kit's rule decks, and no GDS, DRC, extraction or simulation. Z1 came from the frequency bench, Z4 from the repairs of the study runner, and Z2 and Z3 from the noise bench, each from signoff's runs of the benches and, for Z3, about ten operating point, AC and .noise runs of copies of the extracted and schematic hold decks. D1 came from a reading of the r2v datasheet and the Read circuit against runs that are not kept in the project, and changed only those documents. H1 to H16 came from the history sections of the read circuit's document when it became a reference manual: the candidates, layouts and bench settings that were not kept, and runs that were not repeated on the built circuit, each with the run that gave its figures. The failing case stands as it was found, and the fix describes the design as it now stands. Parts that are not built yet are marked planned, and their rule stands in the reason of the matching row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -300,13 +300,18 @@ The table holds the failing cases found in the reviews of the read circuit, each
    * - Z3
      - The noise bench's hand comparison misses on the extracted r2v at tt: 1.38 ps rising and 1.58 ps falling by hand against 5.17 ps and 8.86 ps measured, 3.7 and 5.6 times, against the factor of 1.5 asked. On the layout of commit 256291e it is 1.39 and 1.60 ps against 5.08 and 8.76 ps.
      - minor
-     - Open, as a listed failing case. At the hold the buffer's stages all have high gain, and the extracted coupling of N1 to N2, N3, N4 and MCLK lets the buffer feed back onto N1, so the .noise run reads 0.45 mV on N1 against 2.06 mV with those four nodes held by 1 F. Held, the schematic's rising hand figure moves outside the factor (8.23 against 4.39 ps), so the held model is not taken either. The held point overstates a loop that an edge passes through one stage at a time. The jitter rows are measured by the transient and are met, and the bench is unchanged.
+     - Open, as a listed failing case. At the hold the buffer's stages all have high gain, and the extracted coupling of N1 to N2, N3, N4 and MCLK lets the buffer feed back onto N1, so the .noise run reads 0.45 mV on N1 against 2.06 mV with those four nodes held by 1 F. Held, the schematic's rising hand figure moves outside the factor (8.23 against 4.39 ps), so the held model is not taken either. The held point overstates a loop that an edge passes through one stage at a time. The jitter rows are measured by the transient, and the bench is unchanged.
      - the noise bench on the extracted r2v, ``signoff sim signoff/r2v.toml noise --corner tt``, and ``python3 study/noise_hold.py`` (Read circuit, Noise bench)
    * - Z4
      - tests/test_models.py and the sizing's operating point ran the kit's models without ngbehavior=hsa, so they binned devices by whole width and refused sizes that signoff's mode accepts. The move of M14 from 20 to 22 um and the Dsub stop of M17 at 6.4 um in 4 fingers (U5) rest on whole-width binning. Under hsa with the model check on none of 84 single-device sizes (nfet and pfet, L from 0.5 to 8 um, W from 0.42 to 100 um) was refused.
      - major
      - Fixed for the models test, which runs every netlisted schematic at every corner in both modes, with M14 at 20 um refused by whole width and running under hsa. The sizing's operating point still runs without hsa. M14 stays at 22 um, which runs in both modes.
      - test_schematic_has_an_operating_point, test_size_outside_the_model_check_fails and test_size_refused_by_whole_width_runs_under_finger_binning in tests/test_models.py; test_kit_device_is_binned_by_its_finger_in_the_studies_mode and test_kit_device_is_binned_by_its_whole_width_without_the_mode in tests/test_ngspice_jobs.py
+   * - D1
+     - The datasheet and Read circuit claimed the jitter rows met, and omitted the V_mtj window, slow-edge chatter, VBIAS's sink current and ITH's headroom.
+     - minor
+     - Documents fixed; circuit unchanged.
+     - r2v datasheet; Read circuit, Noise bench
    * - H1
      - A full-scale comparator (every device in twice its fingers, I_th at 150 uA) gave the same slowest delay as half scale (4.97 against 4.99 ns) and 121.5 against 117.6 MHz, but drew 2.535 mW at ff_hot against the 2.5 mW limit (``python3 study/r2v_read.py --jobs 2`` on commit d58bf6d).
      - serious

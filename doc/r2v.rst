@@ -308,7 +308,7 @@ The transient injects that noise into N1 as a white source of density S = inoise
    "jitter_fall (ps rms, 100 edges), hand figure (ps)", "6.0095, 5.8096", "8.7566, 1.5983"
    "N1 slope, rising and falling (V/ns)", "0.5326, 0.5919", "0.3225, 0.2809"
 
-Both jitter rows are met on the extracted r2v, 5.08 ps rising and 8.76 ps falling against 10 ps. The noise run took 864 s on one core on the layout of commit a30e114. Two extractions of one build are identical byte for byte, so a rerun on one build repeats the seed and the netlist. A fresh build numbers the wire nodes of the extraction in another order, with the same elements and values, and that moved the jitter by about 1 % on the layout of commit a30e114 (5.17 and 8.86 ps in the tree against 5.11 and 8.75 ps in the CI run of commit 3dd94cb). On the extracted r2v the hand figure misses by a factor of 3.7 and 5.5, because at the hold the extracted coupling of N1 to the buffer's nodes feeds the high-gain buffer back onto N1 (Design review, Z3). ``python3 study/noise_hold.py --runs`` on the extracted run's folder of the CI run of commit 256291e repeats the hold's .noise run and adds AC runs of N1, as drawn and with N2, N3, N4 and MCLK held by 1 F. On the extracted r2v the impedance of N1 is 0.14 kohm at 1 MHz and 1.24 kohm at 100 MHz as drawn and 1875 and 19.5 kohm held, and the noise on N1 is 0.449 mV as drawn and 2.050 mV held. On the schematic it is 540 and 31.7 kohm as drawn and 546 and 40.1 kohm held, with 3.439 and 4.384 mV of noise. With the buffer held the hand figures are 6.36 and 7.30 ps on the extracted r2v, within 1.5 of the measured jitter, and 8.23 and 7.41 ps on the schematic, where the rising edge falls outside it (1.87), so holding the buffer is no better a hand model, and the bench is left as drawn.
+The bench gives 5.08 ps rising and 8.76 ps falling on the extracted r2v, against the 10 ps of the stretch rows. The source is sized to the mean density over 40 MHz to 10 GHz, which the gigahertz part of the band sets. The density on N1 is higher at the lower frequencies over which an edge integrates, so these figures understate the jitter and do not show the stretch rows met. The noise run took 864 s on one core on the layout of commit a30e114. Two extractions of one build are identical byte for byte, so a rerun on one build repeats the seed and the netlist. A fresh build numbers the wire nodes of the extraction in another order, with the same elements and values, and that moved the jitter by about 1 % on the layout of commit a30e114 (5.17 and 8.86 ps in the tree against 5.11 and 8.75 ps in the CI run of commit 3dd94cb). On the extracted r2v the hand figure misses by a factor of 3.7 and 5.5, because at the hold the extracted coupling of N1 to the buffer's nodes feeds the high-gain buffer back onto N1 (Design review, Z3). ``python3 study/noise_hold.py --runs`` on the extracted run's folder of the CI run of commit 256291e repeats the hold's .noise run and adds AC runs of N1, as drawn and with N2, N3, N4 and MCLK held by 1 F. On the extracted r2v the impedance of N1 is 0.14 kohm at 1 MHz and 1.24 kohm at 100 MHz as drawn and 1875 and 19.5 kohm held, and the noise on N1 is 0.449 mV as drawn and 2.050 mV held. On the schematic it is 540 and 31.7 kohm as drawn and 546 and 40.1 kohm held, with 3.439 and 4.384 mV of noise. With the buffer held the hand figures are 6.36 and 7.30 ps on the extracted r2v, within 1.5 of the measured jitter, and 8.23 and 7.41 ps on the schematic, where the rising edge falls outside it (1.87), so holding the buffer is no better a hand model, and the bench is left as drawn.
 
 Corner crossings
 ----------------
