@@ -24,6 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from arete import crossings
+from arete.layouts import make_jobs, positive
 
 SEED_STRIDE = 10000
 NOMINAL_AGREEMENT = 1e-4
@@ -72,7 +73,6 @@ class Collected:
 
 
 def cores_to_use(given=None, environment=None):
-    from blocks.r2v.build import make_jobs, positive
     environment = os.environ if environment is None else environment
     if given:
         return given

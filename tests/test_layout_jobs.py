@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from arete import magic
+from arete import layouts, magic
 from arete.geometry import Cell
 from blocks.r2v import build
 
@@ -44,7 +44,7 @@ DRIVER = """import sys
 sys.path.insert(0, {root!r})
 from arete import magic
 from arete.geometry import Cell
-from blocks.r2v.build import job_count
+from arete.layouts import job_count
 
 magic.build([Cell(f"cell{{index}}") for index in range({cells})], "out", jobs=job_count())
 """
@@ -69,7 +69,7 @@ magic.build([Cell(f"cell{{index}}") for index in range({cells})], "out", jobs=jo
 ], ids=["none", "empty", "flags", "j2", "cluster", "long", "spaced", "j1", "variable", "make-first",
         "after-dashes", "bare", "bare-variable"])
 def test_job_count(environment, jobs):
-    assert build.job_count(environment) == jobs
+    assert layouts.job_count(environment) == jobs
 
 
 @pytest.mark.parametrize("environment", [
@@ -78,7 +78,7 @@ def test_job_count(environment, jobs):
 ], ids=["jobs-zero", "jobs-word", "jobs-negative", "j0", "j-word", "long-word"])
 def test_garbled_job_count_fails(environment):
     with pytest.raises(ValueError, match="not a positive whole number"):
-        build.job_count(environment)
+        layouts.job_count(environment)
 
 
 def test_main_hands_the_job_count_to_magic(monkeypatch, tmp_path):

@@ -4,7 +4,6 @@ import sys
 
 from arete import layouts
 from arete.compare import compare
-from arete.layouts import job_count, make_jobs, positive  # noqa: F401
 from .cells import BUILDERS
 
 
